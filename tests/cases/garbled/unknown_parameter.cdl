@@ -1,0 +1,5 @@
+.SUBCKT inv_1 A Y VDD VSS
+MN1 Y A VSS VSS sg13_hv_nmos W=0.8u L=0.45u
+MP1 Y A VDD VDD sg13_hv_pmos W=1.6u L=0.4u
++ z1=0.3u
+.ENDS

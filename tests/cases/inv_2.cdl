@@ -1,0 +1,5 @@
+* inv_2: Y = !A, both devices folded
+.SUBCKT inv_2 A Y VDD VSS
+MN1 Y A VSS VSS sg13_hv_nmos W=1.6u L=0.45u
+MP1 Y A VDD VDD sg13_hv_pmos W=3.2u L=0.4u
+.ENDS

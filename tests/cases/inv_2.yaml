@@ -1,0 +1,6 @@
+function: "Y = !A"
+groups:
+  - {name: n1, kind: nmos, devices: [MN1]}
+  - {name: p1, kind: pmos, devices: [MP1]}
+copies: []
+probes: []

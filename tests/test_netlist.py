@@ -1,0 +1,87 @@
+from pathlib import Path
+
+import pytest
+
+from wardedrows.netlist import NetlistError, read_cdl
+
+CASES = Path(__file__).parent / "cases"
+GARBLED = CASES / "garbled"
+
+
+def test_inv_1():
+    subckt = read_cdl(CASES / "inv_1.cdl", "inv_1")
+    assert subckt.name == "inv_1"
+    assert subckt.ports == ["A", "Y", "VDD", "VSS"]
+    nmos, pmos = subckt.devices
+    assert (nmos.name, nmos.kind, nmos.drain, nmos.gate, nmos.source, nmos.bulk) == \
+        ("MN1", "nmos", "Y", "A", "VSS", "VSS")
+    assert (nmos.w_um, nmos.l_um, nmos.model) == (0.8, 0.45, "sg13_hv_nmos")
+    assert (pmos.kind, pmos.bulk, pmos.w_um, pmos.l_um) == ("pmos", "VDD", 1.6, 0.4)
+
+
+def test_nand2_1_without_cell_name():
+    subckt = read_cdl(CASES / "nand2_1.cdl")
+    assert [device.name for device in subckt.devices] == ["MN1", "MN2", "MP1", "MP2"]
+    assert subckt.devices[1].drain == "n1"
+
+
+def test_loose_forms():
+    subckt = read_cdl(CASES / "reader" / "forms.cdl", "inv_forms")
+    assert subckt.ports == ["A", "Y", "VDD", "VSS"]
+    first, second, third = subckt.devices
+    assert (first.w_um, first.l_um) == (0.6, 0.45)
+    assert (second.drain, second.gate, second.source, second.bulk) == ("Y", "A", "VSS", "VSS")
+    assert (second.w_um, second.l_um) == (0.8, 0.45)
+    assert (third.model, third.w_um, third.l_um) == ("sg13_hv_pmos", 1.6, 0.4)
+
+
+def test_picks_named_cell():
+    subckt = read_cdl(CASES / "reader" / "two_cells.cdl", "buf_1")
+    assert subckt.name == "buf_1"
+    assert len(subckt.devices) == 4
+
+
+def test_several_cells_need_a_name():
+    with pytest.raises(NetlistError, match=r"two_cells\.cdl: several subcircuits"):
+        read_cdl(CASES / "reader" / "two_cells.cdl")
+
+
+def test_wrong_cell_name():
+    with pytest.raises(NetlistError, match=r"inv_1\.cdl:2: \.SUBCKT inv_1 found where nand2_1"):
+        read_cdl(CASES / "inv_1.cdl", "nand2_1")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(NetlistError, match=r"absent\.cdl: cannot read"):
+        read_cdl(tmp_path / "absent.cdl")
+
+
+# GARBLED NETLISTS
+
+@pytest.mark.parametrize("name, line, item", [
+    ("unknown_model", 3, r"device MN1: unknown model sg13_lv_nmos"),
+    ("missing_w", 3, r"device MP1: W missing"),
+    ("missing_l", 2, r"device MN1: L missing"),
+    ("multiplier_two", 2, r"device MN1: m=2 is not allowed"),
+    ("multiplier_one", 3, r"device MP1: m=1 is not allowed"),
+    ("fingers_nf", 2, r"device MN1: nf=2"),
+    ("fingers_ng", 3, r"device MP1: ng=2"),
+    ("three_terminals", 2, r"device MN1: 3 terminals"),
+    ("five_terminals", 3, r"device MP1: 5 terminals"),
+    ("missing_ends", 2, r"\.SUBCKT inv_1: \.ENDS missing"),
+    ("nmos_bulk", 2, r"device MN1: bulk VDD"),
+    ("pmos_bulk", 3, r"device MP1: bulk Y"),
+    ("duplicate_device", 5, r"device MP1 defined twice"),
+    ("bad_value", 2, r"device MN1: W=0\.8x is not a length"),
+    ("resistor", 4, r"R1: unsupported element"),
+    ("unknown_parameter", 3, r"device MP1: unknown parameter z1"),
+])
+def test_garbled(name, line, item):
+    with pytest.raises(NetlistError, match=rf"{name}\.cdl:{line}: {item}"):
+        read_cdl(GARBLED / f"{name}.cdl")
+
+
+@pytest.mark.parametrize("name", ["empty", "comments_only"])
+def test_empty(name):
+    with pytest.raises(NetlistError, match=rf"{name}\.cdl: empty netlist"):
+        read_cdl(GARBLED / f"{name}.cdl")

@@ -1,0 +1,212 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+import yaml
+
+from wardedrows.enumerate import compare, place_bruteforce
+from wardedrows.netlist import read_cdl
+from wardedrows.place import Pitches, Placement, PlacementError, place_cpsat
+
+CASES = Path(__file__).parent / "cases"
+PITCHES = Pitches(end=340, contacted=380, plain=250, broken=890,
+                  margin={"nmos": 780, "pmos": 1130}, site=480)
+MAX_WIDTH = {"nmos": 0.8, "pmos": 1.6}
+SOLVERS = [place_cpsat, place_bruteforce]
+
+
+def load(name):
+    subckt = read_cdl(CASES / f"{name}.cdl", name)
+    record = yaml.safe_load((CASES / f"{name}.yaml").read_text())
+    return subckt, record["groups"]
+
+
+def row_width(placement, pitches=PITCHES):
+    halves = {"nmos": 0, "pmos": 0}
+    breaks = 0
+    for group in placement.groups:
+        assert len(group.gaps) == len(group.devices) - 1
+        for one, two, gap in zip(group.devices, group.devices[1:], group.gaps):
+            assert (gap == "broken") == (one.right != two.left)
+        breaks += group.gaps.count("broken")
+        halves[group.kind] += (2 * pitches.end
+                               + sum(round(placed.device.l_um * 1000) for placed in group.devices)
+                               + sum(getattr(pitches, gap) for gap in group.gaps)
+                               + 2 * pitches.margin[group.kind])
+    return math.ceil(max(halves.values()) / pitches.site), breaks
+
+
+def order(placement, group_name):
+    group = next(group for group in placement.groups if group.name == group_name)
+    return [placed.name for placed in group.devices]
+
+
+# BOTH SOLVERS AGREE
+
+@pytest.mark.parametrize("name", sorted(path.stem for path in CASES.glob("*.yaml")))
+def test_solvers_agree(name):
+    subckt, groups = load(name)
+    cpsat = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH)
+    brute = place_bruteforce(subckt, groups, PITCHES, MAX_WIDTH)
+    compare(cpsat, brute)
+    assert cpsat.stats["status"] == "OPTIMAL"
+    for placement in (cpsat, brute):
+        assert row_width(placement) == (placement.width_sites, placement.breaks)
+
+
+@pytest.mark.parametrize("solver", SOLVERS)
+def test_inv_1_by_hand(solver):
+    nmos = 2 * 340 + 450 + 2 * 780             # 2690
+    pmos = 2 * 340 + 400 + 2 * 1130            # 3340
+    assert math.ceil(max(nmos, pmos) / 480) == 7
+
+    placement = solver(*load("inv_1"), PITCHES, MAX_WIDTH)
+    assert (placement.width_sites, placement.breaks) == (7, 0)
+
+
+@pytest.mark.parametrize("solver", SOLVERS)
+def test_nand2_1_by_hand(solver):
+    nmos = 2 * 340 + 2 * 450 + 250 + 2 * 780   # n1 joins only MN1 and MN2, plain
+    pmos = 2 * 340 + 2 * 400 + 380 + 2 * 1130  # Y or VDD shared, contacted
+    assert (nmos, pmos) == (3390, 4120)
+    assert math.ceil(max(nmos, pmos) / 480) == 9
+
+    placement = solver(*load("nand2_1"), PITCHES, MAX_WIDTH)
+    assert (placement.width_sites, placement.breaks) == (9, 0)
+    assert [group.gaps for group in placement.groups] == [["plain"], ["contacted"]]
+
+
+@pytest.mark.parametrize("solver", SOLVERS)
+@pytest.mark.parametrize("margin, sites", [(1140, 7), (1141, 8)])
+def test_site_rounding(solver, margin, sites):
+    # The PMOS row of inv_1 is 3360 nm wide with a 1140 nm margin, exactly 7 sites.
+    pitches = replace(PITCHES, margin={"nmos": 780, "pmos": margin})
+    placement = solver(*load("inv_1"), pitches, MAX_WIDTH)
+    assert placement.width_sites == sites
+
+
+# PICKS THE LEAST
+
+@pytest.mark.parametrize("solver", SOLVERS)
+@pytest.mark.parametrize("name", ["nor3_1", "nor3_1_scrambled"])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_picks_fewer_sites(solver, name, reverse):
+    chain = 2 * 340 + 3 * 400 + 2 * 250 + 2 * 1130
+    with_break = 2 * 340 + 3 * 400 + 250 + 890 + 2 * 1130
+    assert (math.ceil(chain / 480), math.ceil(with_break / 480)) == (10, 11)
+
+    subckt, groups = load(name)
+    if reverse:
+        subckt = replace(subckt, devices=subckt.devices[::-1])
+        groups = [dict(group, devices=group["devices"][::-1]) for group in groups[::-1]]
+    placement = solver(subckt, groups, PITCHES, MAX_WIDTH)
+    assert (placement.width_sites, placement.breaks) == (10, 0)
+    assert order(placement, "p1") in (["MP1", "MP2", "MP3"], ["MP3", "MP2", "MP1"])
+
+
+@pytest.mark.parametrize("solver", SOLVERS)
+@pytest.mark.parametrize("name", ["nand2_1", "nand2_1_scrambled"])
+def test_picks_fewer_breaks(solver, name):
+    # A break in the NMOS stack leaves the cell at 9 sites, so only the break count decides.
+    with_break = 2 * 340 + 2 * 450 + 890 + 2 * 780
+    assert math.ceil(with_break / 480) <= 9
+
+    placement = solver(*load(name), PITCHES, MAX_WIDTH)
+    assert (placement.width_sites, placement.breaks) == (9, 0)
+    assert placement.groups[0].gaps == ["plain"]
+
+
+# COMPARE
+
+def fake(sites, breaks):
+    return Placement(groups=[], width_sites=sites, breaks=breaks, stats={"cell": "nand2_1"})
+
+
+def test_compare_equal():
+    compare(fake(9, 0), fake(9, 0))
+
+
+@pytest.mark.parametrize("first, second", [
+    (fake(9, 0), fake(10, 0)),
+    (fake(10, 0), fake(9, 0)),
+    (fake(9, 0), fake(9, 1)),
+    (fake(9, 1), fake(9, 0)),
+])
+def test_compare_differs(first, second):
+    with pytest.raises(PlacementError, match=r"^nand2_1: "):
+        compare(first, second)
+
+
+# FOLDING
+
+@pytest.mark.parametrize("solver", SOLVERS)
+@pytest.mark.parametrize("width, fingers", [(1.6, 1), (1.61, 2), (3.2, 2), (3.21, 3)])
+def test_folding(solver, width, fingers):
+    subckt, groups = load("inv_1")
+    devices = [replace(device, w_um=width) if device.name == "MP1" else device
+               for device in subckt.devices]
+    placement = solver(replace(subckt, devices=devices), groups, PITCHES, MAX_WIDTH)
+
+    placed = placement.groups[1].devices
+    expected = ["MP1"] if fingers == 1 else [f"MP1_f{index}" for index in range(fingers)]
+    assert sorted(device.name for device in placed) == expected
+    for device in placed:
+        assert device.device.w_um == pytest.approx(width / fingers)
+        assert (device.device.drain, device.device.gate, device.device.source) == ("Y", "A", "VDD")
+
+
+# LIMITS
+
+def test_conflict_limit():
+    subckt, groups = load("nand3_1")
+    needed = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH).stats["conflicts"]
+    assert needed >= 1
+
+    placement = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, max_conflicts=needed)
+    assert placement.stats["status"] == "OPTIMAL"
+    for limit in (0, needed - 1):
+        with pytest.raises(PlacementError, match=r"nand3_1: .*UNKNOWN"):
+            place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, max_conflicts=limit)
+
+
+def test_same_seed_same_search():
+    subckt, groups = load("aoi21_1")
+    runs = [place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, seed=7) for _ in range(2)]
+    assert [order(run, "p1") for run in runs] == [order(runs[0], "p1")] * 2
+    assert [(run.stats["branches"], run.stats["conflicts"]) for run in runs] == \
+        [(runs[0].stats["branches"], runs[0].stats["conflicts"])] * 2
+
+
+def test_brute_force_device_limit():
+    subckt, groups = load("nand3_1")
+    place_bruteforce(subckt, groups, PITCHES, MAX_WIDTH, max_devices=6)
+    with pytest.raises(PlacementError, match=r"nand3_1: 6 devices"):
+        place_bruteforce(subckt, groups, PITCHES, MAX_WIDTH, max_devices=5)
+
+
+def test_brute_force_counts_fingers():
+    subckt, groups = load("inv_2")
+    place_bruteforce(subckt, groups, PITCHES, MAX_WIDTH, max_devices=4)
+    with pytest.raises(PlacementError, match=r"inv_2: 4 devices after folding"):
+        place_bruteforce(subckt, groups, PITCHES, MAX_WIDTH, max_devices=3)
+
+
+# GROUP RECORD ERRORS
+
+@pytest.mark.parametrize("solver", SOLVERS)
+@pytest.mark.parametrize("groups, device", [
+    ([{"name": "n1", "kind": "nmos", "devices": ["MN1"]},
+      {"name": "p1", "kind": "pmos", "devices": ["MP1"]}], "MN2"),
+    ([{"name": "n1", "kind": "nmos", "devices": ["MN1", "MN2"]},
+      {"name": "n2", "kind": "nmos", "devices": ["MN2"]},
+      {"name": "p1", "kind": "pmos", "devices": ["MP1", "MP2"]}], "MN2"),
+    ([{"name": "n1", "kind": "nmos", "devices": ["MN1", "MN2", "MP2"]},
+      {"name": "p1", "kind": "pmos", "devices": ["MP1"]}], "MP2"),
+    ([{"name": "n1", "kind": "nmos", "devices": ["MN1", "MN2"]},
+      {"name": "p1", "kind": "pmos", "devices": ["MP1", "MP2", "MP9"]}], "MP9"),
+])
+def test_group_errors(solver, groups, device):
+    subckt, _ = load("nand2_1")
+    with pytest.raises(PlacementError, match=rf"nand2_1: .*device {device}"):
+        solver(subckt, groups, PITCHES, MAX_WIDTH)

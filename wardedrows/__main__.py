@@ -1,0 +1,28 @@
+import argparse
+import sys
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wardedrows")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="place, route, draw and check cells")
+    build.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+
+    if args.command == "build":
+        from wardedrows.build import build as build_cell
+        for name in args.cells:
+            try:
+                report = build_cell(name)
+            except Exception as error:
+                print(f"build {name}: FAILED: {error}", file=sys.stderr)
+                return 1
+            placement, routing = report["placement"], report["routing"]
+            print(f"build {name}: {report['width_sites']} sites, {report['area_um2']} um2, "
+                  f"CP-SAT {placement['status']} ({placement['branches']} branches, {placement['conflicts']} conflicts), "
+                  f"z3 {routing['result']} ({routing['conflicts']} conflicts, {routing['decisions']} decisions)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,216 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+BULK = {"nmos": "VSS", "pmos": "VDD"}
+IGNORED_PARAMETERS = {"ad", "as", "pd", "ps", "nrd", "nrs"}   # geometry hints from extraction
+
+VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(u|um|n|nm)?$", re.IGNORECASE)
+SCALE = {None: 1e6, "u": 1.0, "um": 1.0, "n": 1e-3, "nm": 1e-3}
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w_um: float
+    l_um: float
+    model: str
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    devices: list[Device] = field(default_factory=list)
+
+
+def read_cdl(path, cell=None) -> Subckt:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read netlist ({error.strerror})") from None
+
+    statements = _join_lines(path, text)
+    if not statements:
+        raise NetlistError(f"{path}: empty netlist, no .SUBCKT found")
+
+    found = []              # (line of .SUBCKT, subckt)
+    current = None
+    opened = 0
+    names = set()
+    for number, line in statements:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{path}:{number}: .SUBCKT {_name(tokens)}: "
+                                   f"nested inside {current.name}, .ENDS missing")
+            if len(tokens) < 2:
+                raise NetlistError(f"{path}:{number}: .SUBCKT without a name")
+            ports = [token for token in tokens[2:] if token != "/"]
+            repeated = sorted({port for port in ports if ports.count(port) > 1})
+            if repeated:
+                raise NetlistError(f"{path}:{number}: .SUBCKT {tokens[1]}: "
+                                   f"port {repeated[0]} listed twice")
+            current = Subckt(tokens[1], ports, [])
+            opened = number
+            names = set()
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"{path}:{number}: .ENDS without .SUBCKT")
+            if len(tokens) > 1 and tokens[1] != current.name:
+                raise NetlistError(f"{path}:{number}: .ENDS {tokens[1]} closes "
+                                   f".SUBCKT {current.name}")
+            found.append((opened, current))
+            current = None
+        elif keyword == ".param" and len(tokens) == 1:
+            continue
+        elif keyword[0] == "m":
+            if current is None:
+                raise NetlistError(f"{path}:{number}: device {tokens[0]} outside any .SUBCKT")
+            device = _device(path, number, tokens)
+            if device.name.upper() in names:
+                raise NetlistError(f"{path}:{number}: device {device.name} defined twice "
+                                   f"in {current.name}")
+            names.add(device.name.upper())
+            current.devices.append(device)
+        elif keyword.startswith("."):
+            raise NetlistError(f"{path}:{number}: {tokens[0]}: unsupported statement")
+        else:
+            raise NetlistError(f"{path}:{number}: {tokens[0]}: unsupported element, "
+                               f"only MOS devices (M) are read")
+
+    if current is not None:
+        raise NetlistError(f"{path}:{opened}: .SUBCKT {current.name}: .ENDS missing")
+    if not found:
+        raise NetlistError(f"{path}: empty netlist, no .SUBCKT found")
+
+    if cell is None:
+        if len(found) > 1:
+            listed = ", ".join(subckt.name for _, subckt in found)
+            raise NetlistError(f"{path}: several subcircuits ({listed}), name the cell")
+        number, subckt = found[0]
+    else:
+        matches = [(number, subckt) for number, subckt in found if subckt.name == cell]
+        if not matches:
+            number, subckt = found[0]
+            raise NetlistError(f"{path}:{number}: .SUBCKT {subckt.name} found where {cell} "
+                               f"was expected")
+        if len(matches) > 1:
+            raise NetlistError(f"{path}:{matches[1][0]}: .SUBCKT {cell} defined twice")
+        number, subckt = matches[0]
+
+    if not subckt.devices:
+        raise NetlistError(f"{path}:{number}: .SUBCKT {subckt.name} has no devices")
+    return subckt
+
+
+# LINE JOINING
+
+def _join_lines(path, text):
+    statements = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise NetlistError(f"{path}:{number}: continuation line with nothing to continue")
+            first, previous = statements[-1]
+            statements[-1] = (first, previous + " " + line[1:].strip())
+        else:
+            statements.append((number, line))
+
+    # Close up spaces around '=' before splitting, because CDL allows them.
+    return [(number, re.sub(r"\s*=\s*", "=", line)) for number, line in statements]
+
+
+def _name(tokens):
+    return tokens[1] if len(tokens) > 1 else ""
+
+
+# DEVICE LINE
+
+def _device(path, number, tokens):
+    name = tokens[0]
+    where = f"{path}:{number}: device {name}"
+
+    words = [token for token in tokens[1:] if "=" not in token and token != "/"]
+    settings = [token for token in tokens[1:] if "=" in token]
+    first_setting = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
+    if any("=" not in token and token != "/" for token in tokens[first_setting:]):
+        raise NetlistError(f"{where}: terminal or model after the parameters")
+    if len(words) != 5:
+        raise NetlistError(f"{where}: {len(words) - 1} terminals, a MOS device needs 4 "
+                           f"(drain gate source bulk) and a model")
+
+    drain, gate, source, bulk, model = words
+    kind = MODELS.get(model.lower())
+    if kind is None:
+        raise NetlistError(f"{where}: unknown model {model}, expected one of "
+                           f"{', '.join(sorted(MODELS))}")
+
+    values = {}
+    for setting in settings:
+        key, _, text = setting.partition("=")
+        key = key.lower()
+        if key in values:
+            raise NetlistError(f"{where}: parameter {key} given twice")
+        if key in IGNORED_PARAMETERS:
+            continue
+        if key == "m":
+            raise NetlistError(f"{where}: m={text} is not allowed, write each repeated "
+                               f"device out as its own line")
+        if key not in ("w", "l", "nf", "ng"):
+            raise NetlistError(f"{where}: unknown parameter {key}={text}")
+        values[key] = text
+
+    for key in ("nf", "ng"):
+        if key in values:
+            count = _number(where, key, values[key])
+            if count != 1:
+                raise NetlistError(f"{where}: {key}={values[key]}, only single-finger "
+                                   f"devices are read, the placer folds wide devices itself")
+
+    sizes = {}
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(f"{where}: {key.upper()} missing")
+        sizes[key] = _length_um(where, key, values[key])
+
+    if bulk != BULK[kind]:
+        raise NetlistError(f"{where}: bulk {bulk}, a {model} must have its bulk on {BULK[kind]}")
+
+    return Device(name=name, kind=kind, drain=drain, gate=gate, source=source, bulk=bulk,
+                  w_um=sizes["w"], l_um=sizes["l"], model=model.lower())
+
+
+def _number(where, key, text):
+    try:
+        return float(text)
+    except ValueError:
+        raise NetlistError(f"{where}: {key}={text} is not a number") from None
+
+
+def _length_um(where, key, text):
+    match = VALUE.match(text)
+    if not match:
+        raise NetlistError(f"{where}: {key.upper()}={text} is not a length "
+                           f"(units u, n or none)")
+    unit = match.group(2).lower() if match.group(2) else None
+    value = round(float(match.group(1)) * SCALE[unit], 9)
+    if value <= 0:
+        raise NetlistError(f"{where}: {key.upper()}={text} must be positive")
+    return value

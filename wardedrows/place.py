@@ -1,0 +1,239 @@
+import math
+import time
+from dataclasses import dataclass, replace
+
+from ortools.sat.python import cp_model
+
+from wardedrows.netlist import Device, Subckt
+
+KINDS = ("nmos", "pmos")
+
+
+@dataclass(frozen=True)
+class Pitches:              # nanometres
+    end: int                # gate edge to the end of a contacted diffusion at a row end
+    contacted: int          # gate to gate across a shared, contacted diffusion
+    plain: int              # gate to gate across a shared diffusion without contact
+    broken: int             # gate to gate across a diffusion break
+    margin: dict            # kind -> cell side edge to the outer diffusion end, each side
+    site: int
+
+
+@dataclass
+class PlacedDevice:
+    name: str
+    device: Device
+    flipped: bool           # False puts the source on the left
+    left: str
+    right: str
+
+
+@dataclass
+class GroupPlacement:
+    name: str
+    kind: str
+    devices: list[PlacedDevice]
+    gaps: list[str]         # 'contacted', 'plain' or 'broken' between neighbours
+
+
+@dataclass
+class Placement:
+    groups: list[GroupPlacement]
+    width_sites: int
+    breaks: int
+    stats: dict
+
+
+class PlacementError(Exception):
+    pass
+
+
+def place_cpsat(subckt: Subckt, groups, pitches: Pitches, max_width_um,
+                seed=1, max_conflicts=100000) -> Placement:
+    rows = _rows(subckt, groups, max_width_um)
+    plain_nets = _plain_nets(subckt, rows)
+
+    model = cp_model.CpModel()
+    half_lengths = {kind: [] for kind in KINDS}
+    break_terms = []
+    decoded = []
+
+    for group, devices in rows:
+        count = len(devices)
+        at = [[model.new_bool_var(f"{group['name']}_{d}_at_{p}") for p in range(count)]
+              for d in range(count)]
+        flip = [model.new_bool_var(f"{group['name']}_{d}_flip") for d in range(count)]
+        for d in range(count):
+            model.add_exactly_one(at[d])
+        for p in range(count):
+            model.add_exactly_one(at[d][p] for d in range(count))
+
+        # Device at position p, split by orientation
+        straight = [[None] * count for _ in range(count)]
+        turned = [[None] * count for _ in range(count)]
+        for d in range(count):
+            for p in range(count):
+                straight[d][p] = model.new_bool_var("")
+                turned[d][p] = model.new_bool_var("")
+                model.add(straight[d][p] + turned[d][p] == at[d][p])
+                model.add_implication(straight[d][p], ~flip[d])
+                model.add_implication(turned[d][p], flip[d])
+
+        def right_net(p, net):
+            return (sum(straight[d][p] for d in range(count) if devices[d].drain == net)
+                    + sum(turned[d][p] for d in range(count) if devices[d].source == net))
+
+        def left_net(p, net):
+            return (sum(straight[d][p] for d in range(count) if devices[d].source == net)
+                    + sum(turned[d][p] for d in range(count) if devices[d].drain == net))
+
+        nets = sorted({device.drain for device in devices} | {device.source for device in devices})
+        length = 2 * pitches.end + sum(_nm(device.l_um) for device in devices)
+        gap_length = []
+        gap_kind = []
+        for p in range(count - 1):
+            shared = {}
+            for net in nets:
+                facing = model.new_bool_var("")
+                right = right_net(p, net)
+                left = left_net(p + 1, net)
+                model.add(facing <= right)
+                model.add(facing <= left)
+                model.add(facing >= right + left - 1)
+                shared[net] = facing
+            plain = sum(shared[net] for net in nets if net in plain_nets)
+            contacted = sum(shared[net] for net in nets if net not in plain_nets)
+            broken = 1 - plain - contacted
+            gap_length.append(pitches.plain * plain + pitches.contacted * contacted
+                              + pitches.broken * broken)
+            gap_kind.append((plain, contacted))
+            break_terms.append(broken)
+
+        half_lengths[group["kind"]].append(length + sum(gap_length)
+                                           + 2 * pitches.margin[group["kind"]])
+        decoded.append((group, devices, at, flip, gap_kind))
+
+    most_breaks = sum(max(len(devices) - 1, 0) for _, devices in rows)
+    limit = sum(2 * pitches.end + 2 * max(pitches.margin.values())
+                + sum(_nm(device.l_um) + pitches.broken for device in devices)
+                for _, devices in rows)
+    sites = model.new_int_var(0, math.ceil(limit / pitches.site), "sites")
+    for kind in KINDS:
+        if half_lengths[kind]:
+            model.add(pitches.site * sites >= sum(half_lengths[kind]))
+    breaks = sum(break_terms)
+    model.minimize((most_breaks + 1) * sites + breaks)
+
+    # OR-Tools offers no branch limit. The conflict count is the only bound on the search.
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = seed
+    solver.parameters.max_number_of_conflicts = max_conflicts
+    solver.parameters.log_search_progress = False
+    started = time.perf_counter()
+    status = solver.solve(model)
+    stats = {
+        "cell": subckt.name,
+        "status": solver.status_name(status),
+        "branches": solver.num_branches,
+        "conflicts": solver.num_conflicts,
+        "wall_time": time.perf_counter() - started,
+    }
+    if status != cp_model.OPTIMAL:
+        raise PlacementError(f"{subckt.name}: CP-SAT placement ended {stats['status']} "
+                             f"after {stats['conflicts']} conflicts, not OPTIMAL")
+
+    # READ BACK
+    placed_groups = []
+    for group, devices, at, flip, gap_kind in decoded:
+        count = len(devices)
+        order = [next(d for d in range(count) if solver.boolean_value(at[d][p]))
+                 for p in range(count)]
+        placed = []
+        for d in order:
+            device = devices[d]
+            flipped = solver.boolean_value(flip[d])
+            left, right = (device.drain, device.source) if flipped else (device.source, device.drain)
+            placed.append(PlacedDevice(device.name, device, flipped, left, right))
+        gaps = []
+        for plain, contacted in gap_kind:
+            if solver.value(plain):
+                gaps.append("plain")
+            elif solver.value(contacted):
+                gaps.append("contacted")
+            else:
+                gaps.append("broken")
+        placed_groups.append(GroupPlacement(group["name"], group["kind"], placed, gaps))
+
+    return Placement(placed_groups, solver.value(sites), solver.value(breaks), stats)
+
+
+# GROUPS AND FOLDING
+
+def _rows(subckt, groups, max_width_um):
+    by_name = {device.name: device for device in subckt.devices}
+    owner = {}
+    names = set()
+    rows = []
+    for group in groups:
+        name = group.get("name")
+        kind = group.get("kind")
+        if name in names:
+            raise PlacementError(f"{subckt.name}: group {name} listed twice")
+        names.add(name)
+        if kind not in KINDS:
+            raise PlacementError(f"{subckt.name}: group {name} has kind {kind}, "
+                                 f"expected nmos or pmos")
+        if not group.get("devices"):
+            raise PlacementError(f"{subckt.name}: group {name} has no devices")
+        devices = []
+        for device_name in group["devices"]:
+            device = by_name.get(device_name)
+            if device is None:
+                raise PlacementError(f"{subckt.name}: group {name} lists device {device_name}, "
+                                     f"which is not in the netlist")
+            if device_name in owner:
+                raise PlacementError(f"{subckt.name}: device {device_name} is in groups "
+                                     f"{owner[device_name]} and {name}")
+            if device.kind != kind:
+                raise PlacementError(f"{subckt.name}: device {device_name} is {device.kind} "
+                                     f"but group {name} is {kind}")
+            owner[device_name] = name
+            devices.extend(_fold(device, max_width_um[kind]))
+        rows.append((group, devices))
+
+    for device in subckt.devices:
+        if device.name not in owner:
+            raise PlacementError(f"{subckt.name}: device {device.name} is in no group")
+    return rows
+
+
+def _fold(device, max_width):
+    fingers = math.ceil(round(device.w_um / max_width, 9))
+    if fingers <= 1:
+        return [device]
+    width = round(device.w_um / fingers, 9)
+    return [replace(device, name=f"{device.name}_f{index}", w_um=width)
+            for index in range(fingers)]
+
+
+def _plain_nets(subckt, rows):
+    # A shared diffusion can go without a contact only on an internal net whose sole
+    # terminals are a source or drain on each of two devices. Bulk terminals count as well.
+    terminals = {}
+    for _, devices in rows:
+        for device in devices:
+            for role in ("drain", "gate", "source", "bulk"):
+                terminals.setdefault(getattr(device, role), []).append((device.name, role))
+    plain = set()
+    for net, ends in terminals.items():
+        if net in subckt.ports or len(ends) != 2:
+            continue
+        (first, first_role), (second, second_role) = ends
+        if first != second and {first_role, second_role} <= {"drain", "source"}:
+            plain.add(net)
+    return plain
+
+
+def _nm(value_um):
+    return round(value_um * 1000)

@@ -1,0 +1,47 @@
+# wardedrows
+
+wardedrows is an upset-hardened 3.3 V standard-cell library for IHP SG13G2, built from Python. It is meant for detector and payload slow-control designs that need radiation-tolerant logic next to sg13g2_io. Every cell is drawn with sg13_hv_nmos and sg13_hv_pmos devices only.
+
+The cells are placed in rows of a separate site, WardedSite, which declares its Metal1 and Metal2 tracks. These rows do not abut sg13g2_stdcell rows.
+
+Each cell is generated from its CDL netlist and the rule table. OR-Tools CP-SAT orders the devices for diffusion sharing, z3 assigns the Metal1 and Metal2 tracks, and klayout.db draws the layout. GDS is generated in build/ and is never committed.
+
+## Set-up
+
+We use two commands from the repository root:
+
+```
+make        # builds the library
+make test   # runs the tests and the sign-off
+```
+
+`make test` runs the unit tests, rebuilds the cells, extracts them and runs the sign-off, in that order, and prints the wall time of each stage. The Makefile uses .venv/bin/python where that exists and python3 otherwise. CI runs .ci/run in a fresh clone, which installs the Debian packages and the pinned Python packages of requirements.txt into .venv before it calls `make test`.
+
+## Sign-off
+
+The library is judged by `signoff`, which is installed on the machine (see `signoff help`). It is configured in signoff/wardedrows.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, and `make test` accepts it while the first release is being drawn. Any other verdict fails `make test`.
+
+## Tools
+
+The following must be on the machine:
+- signoff
+- KLayout, Magic, Netgen, ngspice and OpenROAD
+- Python 3.11 with the packages in requirements.txt
+- the IHP SG13G2 PDK under PDK_ROOT (as $PDK_ROOT/ihp-sg13g2)
+
+The specification names OR-Tools, z3 and klayout. On PyPI they are served as ortools, z3-solver (the Python bindings of z3) and klayout (which provides klayout.db), and those are the packages we install.
+
+## Repository layout
+
+| Path | Contents |
+|---|---|
+| README.md, Makefile, requirements.txt, .ci/run | set-up, build targets, Python pins and the CI script |
+| rules/, scripts/import_rules.py | the rule table rules/sg13g2_hv.yaml, generated from the kit's DRC deck by `make rules`, and the template record rules/template.yaml |
+| cells/ | transistor netlists in CDL, written from the circuit and never from layout |
+| wardedrows/ | the Python package that places, routes and draws the cells (`python -m wardedrows build CELL`) |
+| benches/ | ngspice testbenches |
+| block/ | the OpenROAD block that uses every row cell |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
+| signoff/ | sign-off configuration and the pending list |
+| doc/ | engineering notes and datasheets |
+| tests/ | pytest tests, with inputs we write in tests/cases, files from elsewhere in tests/fixtures and fault patches in tests/faults |

@@ -240,7 +240,7 @@ def parse_main_deck(tech, path, rule_values):
         runtime = [variable for variable in unresolved if variable not in loops]
         clauses = [clause for clause in template.split(", ")
                    if not any(f"#{{{variable}}}" in clause for variable in runtime)]
-        template = ", ".join(clauses)
+        template = " ".join(", ".join(clauses).split())
         description = strip_heading(template, name)
         for variable, (_, number, _) in numbers.items():
             description = description.replace(f"#{{{variable}}}", ruby_text(number))
@@ -277,13 +277,14 @@ def parse_extra_deck(tech):
         if not match:
             raise RuleImportError(f"{path}:{number}: .output line not understood: {line_text.strip()}")
         name, description = match.groups()
+        description = " ".join(description.split())
         if "=" not in description:
             continue
         text_value = description.rsplit("=", 1)[1].strip()
         if not NUMBER.fullmatch(text_value):
             raise RuleImportError(f"{path}:{number}: rule {name} value {text_value!r} is not a number")
         rules.append({"name": name, "value": float(text_value), "unit": unit_of(description, text_value),
-                      "description": description.rsplit("=", 1)[0].strip(), "source": EXTRA_DECK, "line": number})
+                      "description": description, "source": EXTRA_DECK, "line": number})
     return rules
 
 

@@ -188,6 +188,11 @@ def probe_cnt_f(s, x, delta, limit):
     return limit + delta
 
 
+def probe_psd_c(s, x, delta, limit):
+    s.box("NWell", x - 1500, -1500, x + 2500, 2500)
+    return probe_psd_c1(s, x, delta, limit)
+
+
 def probe_psd_c1(s, x, delta, limit):
     s.box("Activ", x, 0, x + 1000, 1000)
     s.box("pSD", x - limit - delta, -300, x + 1300, 1300)
@@ -282,6 +287,7 @@ PROBES = {
     "M2.c": probe_cover_all("Metal2", "Via1", "V1.a"),
     "M2.c1": probe_cover_opposite("Metal2", "Via1", "V1.a"),
     "M2.d": probe_area("Metal2"),
+    "pSD.c": probe_psd_c,
     "pSD.c1": probe_psd_c1,
     "pSD.d": probe_psd_d,
     "pSD.d1": probe_psd_d1,
@@ -393,6 +399,16 @@ def test_contact_half_off_activ_is_negative_enclosure(tmp_path):
     sketch.box("Cont", -80, 400, 80, 560)
     findings = single(tmp_path, sketch, ["Cnt.c"])
     assert [(f.rule, f.measured_um) for f in findings] == [("Cnt.c", -0.08)]
+
+
+def test_pmos_activ_half_under_psd_fails_enclosure(tmp_path):
+    sketch = Sketch()
+    sketch.box("NWell", -1500, -1500, 2500, 2500)
+    sketch.box("Activ", 0, 0, 1000, 1000)
+    sketch.box("pSD", 500, -300, 1300, 1300)
+    findings = single(tmp_path, sketch, ["pSD.c"])
+    assert [finding.rule for finding in findings] == ["pSD.c"]
+    assert min(finding.measured_um for finding in findings) < 0
 
 
 def test_nmos_gate_under_psd_fails_spacing(tmp_path):
@@ -600,7 +616,7 @@ def clean_cell(sketch):
         strap(x + nm("Cnt.c"), row)
         strap(x + device - nm("Cnt.c") - cnt, row, with_via=index == 1)
         pmos_gates.append(um(gate, p0, gate + length, p1))
-    psd_margin = max(0, nm("pSD.i1") - extension) + 100
+    psd_margin = max(nm("pSD.c"), nm("pSD.i1") - extension) + 100
     psd_top = p1 + nm("pSD.i1") + 100
     sketch.box("pSD", left - psd_margin, p0 - nm("pSD.i1") - 100, left + pmos_span + psd_margin, psd_top)
 

@@ -88,14 +88,17 @@ def route(template, cell, width_sites, rlimit=20_000_000):
                                f"({terminal.kind} of {terminal.device or terminal.group})")
 
     # MODEL
-    solver = z3.Solver()
+    # A fresh context for every cell, so that the model found does not depend on what the
+    # process solved before (the global context keeps its terms between calls).
+    context = z3.Context()
+    solver = z3.Solver(ctx=context)
     solver.set("random_seed", 1)
     solver.set("rlimit", rlimit)
     nets = sorted({terminal.net for terminal in cell.terminals})
-    column = {net: z3.Int(f"column_{net}") for net in nets}
-    low = {net: z3.Int(f"low_{net}") for net in nets}
-    high = {net: z3.Int(f"high_{net}") for net in nets}
-    chosen = [z3.Bool(f"stub_{i}") for i in range(len(usable))]
+    column = {net: z3.Int(f"column_{net}", context) for net in nets}
+    low = {net: z3.Int(f"low_{net}", context) for net in nets}
+    high = {net: z3.Int(f"high_{net}", context) for net in nets}
+    chosen = [z3.Bool(f"stub_{i}", context) for i in range(len(usable))]
     minimum = -(-int(round(t.rules.value("M2.d") * 1e6)) // t.spine_width) - 2 * t.spine_cap
     edge = t.spine_cap + r("M2.b")
     for net in nets:

@@ -318,6 +318,9 @@ RULES = {
     "M2.c": ("min", 1, lambda g: g.cover_all(g.metal2, g.via1)),
     "M2.c1": ("min", 1, lambda g: g.cover_opposite(g.metal2, g.via1)),
     "M2.d": ("min", 2, area_of("metal2")),
+    # P+Activ in NWell: every Activ that pSD touches, so Activ that pSD only partly covers
+    # shows as negative enclosure.
+    "pSD.c": ("min", 1, lambda g: g.enclosure(g.psd, g.activ.overlapping(g.psd) & g.nwell)),
     "pSD.c1": ("min", 1, lambda g: g.enclosure(g.psd, g.ptap)),
     "pSD.d": ("min", 1, lambda g: g.separation(g.psd, g.nplus - g.nwell)),
     "pSD.d1": ("min", 1, lambda g: g.separation(g.psd, g.ntap)),

@@ -1,0 +1,73 @@
+import copy
+
+import pytest
+import yaml
+
+from wardedrows.rules import RuleTable
+from wardedrows.template import ROOT, Template, TemplateError
+
+TRACK = 0.42
+
+
+def stack_from_rules(rules, nmos=0.8, pmos=1.6):
+    """The row stack, bottom edge to top edge, written out again from the rule names."""
+    v = rules.value
+    ring = v("Cnt.a") + 2 * v("Cnt.c")
+    gate_contact = v("Cnt.e") + v("Cnt.a") + v("Cnt.d") + v("Gat.d")
+    parts = [
+        v("TGO.a"),                                   # edge to ptap, oxide stops at the outline
+        ring,
+        v("pSD.c1") + v("pSD.j1"),                    # ptap implant clear of the NMOS gate
+        nmos,
+        max(gate_contact, v("pSD.j1") + v("pSD.c1")),
+        ring,
+        v("NW.f1"),                                   # ptap to NWell
+        v("NW.e1"),                                   # NWell to ntap
+        ring,
+        max(gate_contact, v("pSD.d1") + v("pSD.i1")),
+        pmos,
+        v("pSD.i1") + v("pSD.d1"),
+        ring,
+        v("NW.e1"),                                   # NWell stops at the top edge
+    ]
+    return sum(parts)
+
+
+def test_stack_fits_the_chosen_height():
+    rules = RuleTable.load()
+    template = Template.load(rules=rules)
+    stack = stack_from_rules(rules)
+    assert stack == pytest.approx(7.47, abs=1e-9)
+    assert template.height_tracks * TRACK >= stack
+    assert (template.height_tracks - 1) * TRACK < stack
+    assert template.stack / 1000 == pytest.approx(stack, abs=1e-9)
+
+
+def test_one_track_less_fails(tmp_path):
+    record = yaml.safe_load((ROOT / "rules" / "template.yaml").read_text())
+    record["row"]["height_tracks"] -= 1
+    path = tmp_path / "template.yaml"
+    path.write_text(yaml.safe_dump(record))
+    with pytest.raises(TemplateError, match="under the stack"):
+        Template.load(path)
+
+
+def test_side_insets():
+    template = Template.load()
+    assert template.side == {"nmos": 270, "pmos": 620}
+    assert template.margin == {"nmos": 780, "pmos": 1130}
+
+
+def test_missing_and_garbled_template(tmp_path):
+    with pytest.raises(TemplateError, match="not found"):
+        Template.load(tmp_path / "absent.yaml")
+    garbled = tmp_path / "garbled.yaml"
+    garbled.write_text("site: [unclosed\n")
+    with pytest.raises(TemplateError, match="garbled.yaml"):
+        Template.load(garbled)
+    record = yaml.safe_load((ROOT / "rules" / "template.yaml").read_text())
+    del record["tracks"]["metal1_pitch_um"]
+    partial = tmp_path / "partial.yaml"
+    partial.write_text(yaml.safe_dump(copy.deepcopy(record)))
+    with pytest.raises(TemplateError, match="tracks.metal1_pitch_um"):
+        Template.load(partial)

@@ -40,6 +40,18 @@ def test_build_writes_views(tmp_path, name, sites):
     assert claims["width_sites"] == sites
 
 
+# Hand sums from doc/template.rst: margin + row end + gate length + ... on each side, in nm.
+# inv_1 NMOS 780 + 340 + 450 + 340 + 780; PMOS 1130 + 340 + 400 + 340 + 1130.
+# nand2_1 NMOS with a plain shared diffusion (250) between the two gates; PMOS with a
+# contacted shared diffusion (380).
+@pytest.mark.parametrize("name, nmos, pmos", [
+    ("inv_1", 2690, 3340), ("nand2_1", 780 + 340 + 450 + 250 + 450 + 340 + 780, 1130 + 340 + 400 + 380 + 400 + 340 + 1130)])
+def test_row_lengths_match_a_hand_sum(tmp_path, name, nmos, pmos):
+    report = build(name, out=tmp_path)
+    assert report["rows_um"] == {"nmos": pytest.approx(nmos / 1000), "pmos": pytest.approx(pmos / 1000)}
+    assert report["least_sites"] == -(-max(nmos, pmos) // 480)
+
+
 def test_committed_lef_matches_a_fresh_build(tmp_path):
     for name in ("inv_1", "nand2_1"):
         build(name, out=tmp_path)

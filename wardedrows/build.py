@@ -53,6 +53,18 @@ def mirror_choices(placement):
         yield replace(placement, groups=[mirror(g) if flip else g for g, flip in zip(groups, pattern)])
 
 
+def row_lengths(template, placement):
+    """Length in nm of each kind's rows as placed: margins, row ends, gates and the gaps between."""
+    gap = {"contacted": template.contacted, "plain": template.plain, "broken": template.broken}
+    lengths = {}
+    for group in placement.groups:
+        length = (2 * template.margin[group.kind] + 2 * template.end
+                  + sum(round(placed.device.l_um * 1000) for placed in group.devices)
+                  + sum(gap[kind] for kind in group.gaps))
+        lengths[group.kind] = lengths.get(group.kind, 0) + length
+    return lengths
+
+
 def build(name, root=ROOT, out=None):
     root = Path(root)
     out = Path(out) if out else root / "build"
@@ -68,8 +80,13 @@ def build(name, root=ROOT, out=None):
     # PLACE
     pitches, widths = template.pitches(), template.max_width_um()
     placement = place_cpsat(subckt, record["groups"], pitches, widths, seed=SEED, max_conflicts=MAX_CONFLICTS)
+    rows = row_lengths(template, placement)
     report = {"cell": name, "placement": placement.stats, "width_sites": placement.width_sites,
-              "breaks": placement.breaks}
+              "breaks": placement.breaks, "rows_um": {kind: value / 1000 for kind, value in sorted(rows.items())},
+              "least_sites": -(-max(rows.values()) // template.site)}
+    if report["least_sites"] != placement.width_sites:
+        raise BuildError(f"{name}: CP-SAT gives {placement.width_sites} sites but its rows need "
+                         f"{report['least_sites']} ({report['rows_um']} um)")
     fingers = sum(len(group.devices) for group in placement.groups)
     if fingers <= BRUTE_FORCE_DEVICES:
         brute = place_bruteforce(subckt, record["groups"], pitches, widths, max_devices=BRUTE_FORCE_DEVICES)

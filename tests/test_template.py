@@ -71,3 +71,11 @@ def test_missing_and_garbled_template(tmp_path):
     partial.write_text(yaml.safe_dump(copy.deepcopy(record)))
     with pytest.raises(TemplateError, match="tracks.metal1_pitch_um"):
         Template.load(partial)
+
+
+def test_area_rules_are_claimed_and_length_rules_are_not_areas():
+    template = Template.load()
+    assert template.area("M1.d") == 90_000
+    assert "M1.d" in template.assumed_rules()
+    with pytest.raises(TemplateError, match="M1.a is not an area"):
+        template.area("M1.a")

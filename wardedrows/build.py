@@ -116,7 +116,7 @@ def build(name, root=ROOT, out=None):
 
     gds = out / "gds" / f"{name}.gds"
     claims_path = out / "claims" / f"{name}.json"
-    cell.claims["assumed_rules"] = sorted(template.rule)
+    cell.claims["assumed_rules"] = template.assumed_rules()
     claims_path.parent.mkdir(parents=True, exist_ok=True)
     outputs = [gds, claims_path]
     try:

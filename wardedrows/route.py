@@ -58,7 +58,7 @@ def candidates(template, cell, columns):
 
 def r_area(t):
     # M1.d is an area in um2; the wire is in nm
-    return int(round(t.rules.value("M1.d") * 1e6))
+    return t.area("M1.d")
 
 
 def route(template, cell, width_sites, rlimit=20_000_000):
@@ -99,7 +99,7 @@ def route(template, cell, width_sites, rlimit=20_000_000):
     low = {net: z3.Int(f"low_{net}", context) for net in nets}
     high = {net: z3.Int(f"high_{net}", context) for net in nets}
     chosen = [z3.Bool(f"stub_{i}", context) for i in range(len(usable))]
-    minimum = -(-int(round(t.rules.value("M2.d") * 1e6)) // t.spine_width) - 2 * t.spine_cap
+    minimum = -(-t.area("M2.d") // t.spine_width) - 2 * t.spine_cap
     edge = t.spine_cap + r("M2.b")
     for net in nets:
         solver.add(z3.Or([column[net] == x for x in columns]))

@@ -28,6 +28,7 @@ class Template:
     rules: RuleTable
     path: Path
     rule: dict = field(default_factory=dict)
+    area_rule: dict = field(default_factory=dict)
 
     @classmethod
     def load(cls, path=None, rules=None):
@@ -56,6 +57,17 @@ class Template:
         if name not in self.rule:
             self.rule[name] = nm(self.rules.value(name))
         return self.rule[name]
+
+    def area(self, name):
+        """An area rule in nm2; like r, it records the rule among the assumed ones."""
+        if self.rules.unit(name) != "um2":
+            raise TemplateError(f"{self.path}: rule {name} is not an area")
+        if name not in self.area_rule:
+            self.area_rule[name] = int(round(self.rules.value(name) * 1e6))
+        return self.area_rule[name]
+
+    def assumed_rules(self):
+        return sorted(set(self.rule) | set(self.area_rule))
 
     def _derive(self):
         r = self.r

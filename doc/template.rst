@@ -1,0 +1,226 @@
+Row template
+============
+
+Every wardedrows cell sits in a row of our own site, ``WardedSite``, 0.48 µm wide and 18 Metal1
+tracks (7.56 µm) high. The cells use only ``sg13_hv_nmos`` and ``sg13_hv_pmos``, so the whole cell
+lies under ThickGateOx, and every device group sits inside a closed tap ring. The rows never abut
+``sg13g2_stdcell`` rows, whose ``CoreSite`` is 0.48 × 3.78 µm in the kit's LEF.
+
+The record is ``rules/template.yaml``. It holds only the choices made here. Every distance that
+follows from a kit rule is derived by ``wardedrows/template.py`` from ``rules/sg13g2_hv.yaml``,
+which ``scripts/import_rules.py`` writes from the kit's DRC deck (``make rules``).
+
+Site, tracks, rails and pins
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - reason
+   * - site width
+     - 0.48 µm
+     - one Metal2 column per site, as the kit's own site
+   * - Metal1 tracks
+     - horizontal, pitch 0.42 µm, at y = k × 0.42 µm
+     - a 0.21 µm wire (V1.a + 2 × V1.c) and M1.b (0.18 µm) fit in one pitch
+   * - Metal2 columns
+     - vertical, pitch 0.48 µm, offset 0.24 µm
+     - one column in the middle of every site
+   * - row height
+     - 18 tracks, 7.56 µm
+     - the least whole number of tracks above the stack below
+   * - VSS and VDD rails
+     - Metal1, 0.48 µm wide, centred on y = 0 and y = 7.56 µm
+     - shared by abutted rows, 0.24 µm inside each cell
+   * - pins
+     - Metal2, 0.20 µm wide, on the columns, pin purpose with a text label
+     - M2.a
+   * - devices
+     - NMOS up to 0.8 µm, PMOS up to 1.6 µm wide, L = 0.45 µm (Gat.a3) and 0.40 µm (Gat.a4)
+     - wider devices are folded, so the stack never grows
+
+Tap rings and edges
+-------------------
+
+Every NMOS group lies inside a closed ptap1 ring tied to VSS, and every PMOS group inside a closed
+ntap1 ring tied to VDD. A ring is 0.30 µm of Activ (Cnt.a + 2 × Cnt.c). Its contacts and Metal1
+sit only on the rail side, where the metal merges with the rail, so signals cross the ring on
+Metal1 between the contact groups. LVS sees both taps because the rings carry the supply nets.
+
+- ThickGateOx covers the whole outline. The ptap ring keeps TGO.a (0.27 µm) from the cell edge.
+- NWell runs from 3.16 µm to the top edge and across both side edges, so it merges with its
+  neighbours. The ntap ring keeps NW.e1 (0.62 µm) from every well edge, the outline included.
+- pSD encloses every P+ Activ by pSD.c (0.18 µm) in the well and by pSD.c1 (0.03 µm) on the
+  ptap ring. It never crosses a cell edge.
+
+Along the row, each diffusion row ends 0.34 µm past its last gate (Cnt.f + Cnt.a + Cnt.c). Gates
+sit 0.38 µm apart across a contacted diffusion, 0.25 µm (Gat.b1) across a plain one and 0.89 µm
+across a break. From the cell side to the outer diffusion end there is a margin of 0.78 µm for NMOS
+(TGO.a + ring + Act.b) and 1.13 µm for PMOS (NW.e1 + ring + Act.b).
+
+Vertical stack
+--------------
+
+``tests/test_template.py`` recomputes this stack from the rule table alone and checks that 18
+tracks hold it and that 17 tracks do not (the template then fails to load). The same figures come
+from ``Template.load()``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - from
+     - to (µm)
+     - rule
+   * - cell bottom to ptap ring
+     - 0.27
+     - TGO.a
+   * - ptap ring
+     - 0.57
+     - Cnt.a + 2 × Cnt.c
+   * - to NMOS diffusion
+     - 1.00
+     - pSD.c1 + pSD.j1 (the ring's pSD to the NMOS gate)
+   * - NMOS diffusion, 0.8 µm
+     - 1.80
+     - widest unfolded NMOS
+   * - to the ptap ring above
+     - 2.24
+     - gate contact: Cnt.e + Cnt.a + Cnt.d + Gat.d
+   * - ptap ring
+     - 2.54
+     -
+   * - to NWell
+     - 3.16
+     - NW.f1
+   * - to the ntap ring
+     - 3.78
+     - NW.e1
+   * - ntap ring
+     - 4.08
+     -
+   * - to PMOS diffusion
+     - 4.52
+     - gate contact, as above
+   * - PMOS diffusion, 1.6 µm
+     - 6.12
+     - widest unfolded PMOS
+   * - to the top ntap ring and the well edge
+     - 7.47
+     - pSD.i1 + pSD.d1 + ring + NW.e1
+
+The stack is 7.47 µm against 7.56 µm for 18 tracks (7.14 µm for 17 tracks is short), which leaves
+0.09 µm. The spare height is placed between the PMOS diffusion and the top ntap ring.
+
+Cells
+-----
+
+``python -m wardedrows build CELL`` orders the devices with OR-Tools CP-SAT (one worker, seed 1, at
+most 100 000 conflicts, anything but OPTIMAL fails), checks the width against a brute-force
+enumeration for six devices or fewer, assigns Metal1 stubs and Metal2 columns with z3 (seed 1,
+``rlimit`` 20 000 000, anything but sat fails), draws the GDS with klayout.db and measures the
+drawn polygons again against every rule the solvers assumed (``wardedrows/checks/recheck.py``).
+The figures below are from ``make`` at commit "Area rules M1.d and M2.d are claimed and rechecked
+like the others", read from ``build/reports/CELL.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - NMOS row
+     - PMOS row
+     - least width
+     - drawn
+     - area
+   * - inv_1
+     - 2.69 µm
+     - 3.34 µm
+     - 7 sites
+     - 7 sites, 3.36 µm
+     - 25.40 µm²
+   * - nand2_1
+     - 3.39 µm
+     - 4.12 µm
+     - 9 sites
+     - 9 sites, 4.32 µm
+     - 32.66 µm²
+
+The least width is the longer row, margins included, rounded up to whole sites. The PMOS row sets
+it in both cells, because NW.e1 keeps the ntap ring 0.62 µm from the side edges. The brute force
+tried 4 orderings for inv_1 and 64 for nand2_1 and found the same width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - CP-SAT
+     - z3
+     - mirrored rows tried
+   * - inv_1
+     - OPTIMAL, 0 branches, 0 conflicts
+     - sat, 5 conflicts, 55 decisions
+     - 1
+   * - nand2_1
+     - OPTIMAL, 22 branches, 0 conflicts
+     - sat, 5 conflicts, 77 decisions, ``rlimit`` count 21 629
+     - 2
+
+nand2_1 as first placed crosses A and B between the rows, so z3 proves it unsat and the build takes
+the next mirror of the rows.
+
+Sign-off and CI times
+---------------------
+
+The times below are from ``.ci/run`` on a clean clone with an empty HOME, at commit "Pending rows
+carry review cases 12 to 14 for sdffv_1, its benches and the block timing". The first column is
+the run on all eight cores of this machine, the second the same run held to two cores with
+``taskset -c 0,1``. Stage times are as ``.ci/run`` prints them. Check times on eight cores are
+from ``build/signoff/wardedrows/report.json``, and on two cores as ``signoff run`` prints them, in
+whole seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage or check
+     - eight cores (s)
+     - two cores (s)
+   * - install (Debian packages, venv, pip)
+     - 25.9
+     - 24.5
+   * - unit (pytest)
+     - 47.4
+     - 44.2
+   * - cells (build of both cells)
+     - 1.5
+     - 1.4
+   * - extract (``signoff extract``)
+     - 0.8
+     - 0.8
+   * - signoff (``signoff run``, whole)
+     - 6.2
+     - 11.7
+   * - of which ``drc``
+     - 5.7
+     - 11
+   * - of which ``abutment``
+     - 5.7
+     - 11
+   * - of which ``lvs``
+     - 0.5
+     - under 1
+   * - of which ``pex``
+     - 0.5
+     - under 1
+   * - total
+     - 82.0
+     - 82.8
+
+``signoff run`` runs its checks side by side. On eight cores ``drc`` and ``abutment`` overlap, so
+the stage takes about as long as the slower of the two. On two cores each takes about twice as
+long, and the stage about doubles, while the single-process stages (install, unit, cells) do not
+change. ``lock``, ``lef``, ``original`` and ``rebuilt`` take under a second each. ``pex`` gives
+2.14 fF of wiring capacitance for inv_1 and 2.70 fF for nand2_1. ``drc``, ``abutment``,
+``lvs``, ``pex``, ``lef`` and ``original`` pass for both cells. ``logic``, ``liberty``, ``arcs``,
+``routed`` and ``spec`` are open and stand on ``signoff/pending``, because Liberty, Verilog, the
+block and sdffv_1 are not built yet.

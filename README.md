@@ -4,6 +4,8 @@ wardedrows is an upset-hardened 3.3 V standard-cell library for IHP SG13G2, buil
 
 The cells are placed in rows of a separate site, WardedSite, which declares its Metal1 and Metal2 tracks. These rows do not abut sg13g2_stdcell rows.
 
+The row template (site, tracks, rails, tap rings and the vertical stack) and the figures of the first two cells, inv_1 and nand2_1, are in doc/template.rst. The review findings that the design must follow are in doc/design_review.rst.
+
 Each cell is generated from its CDL netlist and the rule table. OR-Tools CP-SAT orders the devices for diffusion sharing, z3 assigns the Metal1 and Metal2 tracks, and klayout.db draws the layout. GDS is generated in build/ and is never committed.
 
 ## Set-up

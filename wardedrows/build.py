@@ -10,7 +10,7 @@ from wardedrows.draw import write_gds
 from wardedrows.enumerate import compare, place_bruteforce
 from wardedrows.lef import cell_lef, site_lef, write
 from wardedrows.netlist import read_cdl
-from wardedrows.place import place_cpsat
+from wardedrows.place import place_cpsat, row_lengths
 from wardedrows.route import RoutingError, route
 from wardedrows.template import ROOT, Template
 
@@ -53,18 +53,6 @@ def mirror_choices(placement):
         yield replace(placement, groups=[mirror(g) if flip else g for g, flip in zip(groups, pattern)])
 
 
-def row_lengths(template, placement):
-    """Length in nm of each kind's rows as placed: margins, row ends, gates and the gaps between."""
-    gap = {"contacted": template.contacted, "plain": template.plain, "broken": template.broken}
-    lengths = {}
-    for group in placement.groups:
-        length = (2 * template.margin[group.kind] + 2 * template.end
-                  + sum(round(placed.device.l_um * 1000) for placed in group.devices)
-                  + sum(gap[kind] for kind in group.gaps))
-        lengths[group.kind] = lengths.get(group.kind, 0) + length
-    return lengths
-
-
 def build(name, root=ROOT, out=None):
     root = Path(root)
     out = Path(out) if out else root / "build"
@@ -80,10 +68,10 @@ def build(name, root=ROOT, out=None):
     # PLACE
     pitches, widths = template.pitches(), template.max_width_um()
     placement = place_cpsat(subckt, record["groups"], pitches, widths, seed=SEED, max_conflicts=MAX_CONFLICTS)
-    rows = row_lengths(template, placement)
+    rows = row_lengths(placement, pitches)
     report = {"cell": name, "placement": placement.stats, "width_sites": placement.width_sites,
               "breaks": placement.breaks, "rows_um": {kind: value / 1000 for kind, value in sorted(rows.items())},
-              "least_sites": -(-max(rows.values()) // template.site)}
+              "least_sites": -(-max(rows.values()) // pitches.site)}
     if report["least_sites"] != placement.width_sites:
         raise BuildError(f"{name}: CP-SAT gives {placement.width_sites} sites but its rows need "
                          f"{report['least_sites']} ({report['rows_um']} um)")

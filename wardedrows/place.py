@@ -235,5 +235,17 @@ def _plain_nets(subckt, rows):
     return plain
 
 
+def row_lengths(placement: Placement, pitches: Pitches):
+    """Length in nm of each kind's rows as placed, counted again from the read-back order."""
+    gap = {"contacted": pitches.contacted, "plain": pitches.plain, "broken": pitches.broken}
+    lengths = {}
+    for group in placement.groups:
+        length = (2 * pitches.margin[group.kind] + 2 * pitches.end
+                  + sum(_nm(placed.device.l_um) for placed in group.devices)
+                  + sum(gap[kind] for kind in group.gaps))
+        lengths[group.kind] = lengths.get(group.kind, 0) + length
+    return lengths
+
+
 def _nm(value_um):
     return round(value_um * 1000)

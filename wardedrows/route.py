@@ -45,7 +45,7 @@ def candidates(template, cell, columns):
             for column in columns:
                 left = min(reach[0], column - t.via_cap)
                 right = max(reach[1], column + t.via_cap)
-                shortfall = r_area(t) - (right - left) * t.wire
+                shortfall = t.area("M1.d") - (right - left) * t.wire
                 if shortfall > 0:
                     grow = -(-shortfall // t.wire)
                     grow = -(-grow // 10) * 5
@@ -54,11 +54,6 @@ def candidates(template, cell, columns):
                 via = (column - t.via_half, y - t.via_half, column + t.via_half, y + t.via_half)
                 result.append(Candidate(index, terminal.net, y, column, metal, via))
     return result
-
-
-def r_area(t):
-    # M1.d is an area in um2; the wire is in nm
-    return t.area("M1.d")
 
 
 def route(template, cell, width_sites, rlimit=20_000_000):

@@ -177,14 +177,64 @@ def loop_values(text, variable, end):
     return [row[position] for row in rows]
 
 
+ASSIGNMENT = r"\b{}\s*=\s*drc_rules\['(\w+)'\]\.to_([fi])(?:\s*([*/])\s*(\d+(?:\.\d+)?))?\s*$"
+REGROWN = re.compile(r"\.sized\(\s*-\s*1\s*\*\s*(\w+)\.um\s*\)\.sized\(\s*\1\.um\s*\)")
+RUN_LIMIT = re.compile(r"projection_limits\(\s*(\w+)\.um\s*(?:\+\s*(\d+(?:\.\d+)?)\.um\s*)?,\s*nil\s*\)")
+WIDE_TEXT = "at least one line is wider than"
+
+
+def json_number(tech, path, line, name, key, rule_values):
+    if key not in rule_values:
+        raise RuleImportError(f"{path}:{line}: rule {name} reads key {key}, absent from {RULE_VALUES}")
+    raw = rule_values[key]
+    if not is_number(raw):
+        raise RuleImportError(f"{tech / RULE_VALUES}: key {key} (rule {name}) is not a number: {raw!r}")
+    return raw
+
+
+def spacing_conditions(tech, path, text, block_start, start, line, name, template, rule_values):
+    """Width and parallel-run conditions of a wide-metal spacing rule, or [] for any other rule."""
+    block = text[block_start:start]
+    regrown = REGROWN.search(block)
+    if not regrown and WIDE_TEXT not in template:
+        return []
+    if not regrown:
+        raise RuleImportError(f"{path}:{line}: rule {name} has a width condition, but no shrink and regrow understood")
+    limit = RUN_LIMIT.search(block)
+    if not limit:
+        raise RuleImportError(f"{path}:{line}: rule {name} shrinks and regrows, but no parallel-run limit understood")
+
+    # keys bound inside the rule's own block
+    width_bound = last_match(ASSIGNMENT.format(regrown.group(1)), text, start)
+    if not width_bound or width_bound.start() < block_start or width_bound.group(3, 4) != ("/", "2"):
+        raise RuleImportError(
+            f"{path}:{line}: rule {name} sizes by {regrown.group(1)}, which is not a JSON key divided by 2")
+    run_bound = last_match(ASSIGNMENT.format(limit.group(1)), text, start)
+    if not run_bound or run_bound.start() < block_start or run_bound.group(3) is not None:
+        raise RuleImportError(f"{path}:{line}: rule {name} limits the run by {limit.group(1)}, which is not a JSON key")
+
+    width_key, run_key = width_bound.group(1), run_bound.group(1)
+    width = float(json_number(tech, path, line, name, width_key, rule_values))
+    run = float(json_number(tech, path, line, name, run_key, rule_values))
+    offset = float(limit.group(2) or 0.0)
+    least = round(run + offset, 6)
+    width_text = ("{rule} applies where at least one line is wider than " + ruby_text(width) + " µm. "
+                  "The deck keeps only the parts wider than that by shrinking the metal by half of it ("
+                  + ruby_text(width / 2) + " µm) and growing it back, and its message prints the half.")
+    run_text = ("{rule} applies where the parallel run is more than " + ruby_text(run) + " µm. "
+                "The deck checks the space only between edges whose projection onto each other is at least "
+                + ruby_text(least) + " µm.")
+    return [(".width", width_key, width, width_text), (".run", run_key, run, run_text)]
+
+
 def parse_main_deck(tech, path, rule_values):
     text = path.read_text(encoding="utf-8")
     source = path.relative_to(tech).as_posix()
-    assignment = r"\b{}\s*=\s*drc_rules\['(\w+)'\]\.to_([fi])(?:\s*([*/])\s*(\d+(?:\.\d+)?))?\s*$"
     rules = []
 
     starts = [match.start() for match in re.finditer(r"\.output\(", text)]
     calls = {match.start(): match for match in OUTPUT_CALL.finditer(text)}
+    block_start = 0
     for start in starts:
         call = calls.get(start)
         line = text.count("\n", 0, start) + 1
@@ -196,14 +246,10 @@ def parse_main_deck(tech, path, rule_values):
         # rule parameters from the JSON
         numbers, loops, unresolved = {}, {}, []
         for variable in dict.fromkeys(INTERPOLATION.findall(name + " " + template)):
-            bound = last_match(assignment.format(variable), text, start)
+            bound = last_match(ASSIGNMENT.format(variable), text, start)
             if bound:
                 key, conversion, operator, operand = bound.groups()
-                if key not in rule_values:
-                    raise RuleImportError(f"{path}:{line}: rule {name} reads key {key}, absent from {RULE_VALUES}")
-                raw = rule_values[key]
-                if not is_number(raw):
-                    raise RuleImportError(f"{tech / RULE_VALUES}: key {key} (rule {name}) is not a number: {raw!r}")
+                raw = json_number(tech, path, line, name, key, rule_values)
                 value = int(raw) if conversion == "i" else float(raw)
                 if operator == "/":
                     value = value / float(operand)
@@ -214,6 +260,7 @@ def parse_main_deck(tech, path, rule_values):
                 unresolved.append(variable)
 
         value_variables = [variable for variable in numbers if variable.endswith("_value") and numbers[variable][2]]
+        block_start, previous_start = call.end(), block_start
         if not numbers:
             continue
         if len(value_variables) != 1:
@@ -246,6 +293,7 @@ def parse_main_deck(tech, path, rule_values):
             description = description.replace(f"#{{{variable}}}", ruby_text(number))
 
         unit = unit_of(description, ruby_text(value))
+        conditions = spacing_conditions(tech, path, text, previous_start, start, line, name, template, rule_values)
         expansions = [{}]
         if loops:
             variable, values = next(iter(loops.items()))
@@ -257,6 +305,10 @@ def parse_main_deck(tech, path, rule_values):
                 rule_description = rule_description.replace(f"#{{{variable}}}", item)
             rules.append({"name": rule_name, "key": key, "value": value, "unit": unit,
                           "description": rule_description, "source": source, "line": line})
+            for suffix, condition_key, condition_value, condition_text in conditions:
+                rules.append({"name": rule_name + suffix, "key": condition_key, "value": condition_value,
+                              "unit": "um", "description": condition_text.format(rule=rule_name),
+                              "source": source, "line": line})
     return rules
 
 

@@ -41,6 +41,8 @@ def test_every_value_equals_the_deck():
     values = json.loads((DECKS / "sg13g2_tech_default.json").read_text())["drc_rules"]
     message_only = set()
     for name, entry in rules.items():
+        if name.endswith((".width", ".run")):
+            continue
         if name in maximal and "=" in maximal[name]:
             assert entry["value"] == float(maximal[name].rsplit("=", 1)[1]), name
             continue
@@ -52,6 +54,47 @@ def test_every_value_equals_the_deck():
         number = re.findall(r"\d+(?:\.\d+)?", entry["description"])[-1]
         assert entry["value"] == float(number), name
     assert message_only == MESSAGE_ONLY
+
+
+def wide_spacing_keys():
+    """Rule name to (width key, run key), from the keys the BEOL decks read halved."""
+    found = {}
+    for path in sorted((DECKS / "beol").glob("*.drc")):
+        text = path.read_text()
+        for base in re.findall(r"drc_rules\['(\w+)_w'\]\.to_f / 2", text):
+            assert f"drc_rules['{base}_cr'].to_f" in text, base
+            layer, rule = base.split("_", 1)
+            layers = [f"M{number}" for number in range(2, 6)] if layer == "Mn" else [layer]
+            for name in layers:
+                found[f"{name}.{rule}"] = (f"{base}_w", f"{base}_cr")
+    return found
+
+
+def test_wide_spacing_conditions_equal_the_deck():
+    rules = committed()["rules"]
+    values = json.loads((DECKS / "sg13g2_tech_default.json").read_text())["drc_rules"]
+    expected = wide_spacing_keys()
+    assert set(expected) == {"M1.e", "M1.f", "TM2.bR"} | {f"M{n}.{r}" for n in range(2, 6) for r in "ef"}
+    conditions = {name for name in rules if name.endswith((".width", ".run"))}
+    assert conditions == {name + suffix for name in expected for suffix in (".width", ".run")}
+    for name, (width_key, run_key) in expected.items():
+        assert rules[name + ".width"]["value"] == float(values[width_key]), name
+        assert rules[name + ".run"]["value"] == float(values[run_key]), name
+        assert rules[name + ".width"]["unit"] == rules[name + ".run"]["unit"] == "um"
+        assert rules[name + ".width"]["source"] == rules[name]["source"]
+
+        # the rule's own message prints half the width
+        half = repr(float(values[width_key]) / 2)
+        assert f"wider than {half} µm" in rules[name]["description"], name
+        assert f"half of it ({half} µm)" in rules[name + ".width"]["description"], name
+
+
+@pytest.mark.parametrize("name, value", [
+    ("M1.e.width", 0.3), ("M1.e.run", 1.0), ("M1.f.width", 10.0), ("M1.f.run", 10.0), ("M2.e.width", 0.39),
+    ("M2.e.run", 1.0), ("M5.e.width", 0.39), ("M5.f.run", 10.0), ("TM2.bR.width", 5.0), ("TM2.bR.run", 50.0)])
+def test_wide_spacing_conditions_have_the_values_of_the_deck_comments(name, value):
+    assert RuleTable.load().value(name) == pytest.approx(value, abs=1e-9)
+    assert RuleTable.load().unit(name) == "um"
 
 
 @pytest.mark.parametrize("name, value", [
@@ -152,6 +195,38 @@ def test_json_value_that_disagrees_with_the_maximal_deck_fails(tmp_path, capsys)
     root = kit_copy(tmp_path, replace={"drc/rule_decks/sg13g2_tech_default.json": json.dumps(values)})
     error = import_error(root, capsys, tmp_path)
     assert "M1.d" in error and "0.1" in error and "0.09" in error
+
+
+MISSING = object()
+
+
+@pytest.mark.parametrize("key, value", [
+    ("M1_e_w", MISSING), ("M1_e_w", "wide"), ("Mn_e_w", None), ("Mn_f_w", True), ("TM2_bR_w", MISSING),
+    ("Mn_e_cr", MISSING), ("M1_f_cr", "long")])
+def test_wide_spacing_key_missing_or_not_a_number_fails(tmp_path, capsys, key, value):
+    values = json.loads((DECKS / "sg13g2_tech_default.json").read_text())
+    if value is MISSING:
+        del values["drc_rules"][key]
+    else:
+        values["drc_rules"][key] = value
+    root = kit_copy(tmp_path, replace={"drc/rule_decks/sg13g2_tech_default.json": json.dumps(values)})
+    error = import_error(root, capsys, tmp_path)
+    assert "sg13g2_tech_default.json" in error and key in error
+    assert ("absent" if value is MISSING else "not a number") in error
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("metal1_drw.sized(-1 * m1_e_width.um).sized(m1_e_width.um)", "metal1_drw.sized(-m1_e_width.um)",
+     "no shrink and regrow understood"),
+    ("projection_limits(m1_e_length.um + 0.001.um, nil)", "euclidian", "no parallel-run limit understood"),
+    ("drc_rules['M1_e_w'].to_f / 2", "drc_rules['M1_e_w'].to_f", "not a JSON key divided by 2"),
+    ("m1_e_length = drc_rules['M1_e_cr'].to_f", "m1_e_length = 1.0", "not a JSON key")])
+def test_garbled_wide_spacing_rule_fails(tmp_path, capsys, old, new, message):
+    text = (DECKS / "beol" / "5_16_metal1.drc").read_text()
+    assert text.count(old) == 1
+    root = kit_copy(tmp_path, replace={"drc/rule_decks/beol/5_16_metal1.drc": text.replace(old, new)})
+    error = import_error(root, capsys, tmp_path)
+    assert "beol/5_16_metal1.drc" in error and "M1.e" in error and message in error
 
 
 def test_garbled_maximal_deck_line_fails(tmp_path, capsys):

@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-CELLS = inv_1 nand2_1
+CELLS = inv_1 nand2_1 maj3_1
 PY := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG = signoff/wardedrows.toml
 
@@ -13,7 +13,7 @@ views_steps = mkdir -p lef; cp build/lef/*.lef lef/
 
 # pytest exits 0 when every test is skipped, so the JUnit report is read as well.
 unit_steps = mkdir -p build; \
-	$(PY) -m pytest -q tests --junitxml=build/unit.xml; \
+	$(PY) -m pytest -q -n auto tests --junitxml=build/unit.xml; \
 	$(PY) -c 'import sys, xml.etree.ElementTree as tree; \
 	suite = tree.parse(sys.argv[1]).find("testsuite"); \
 	sys.exit(sys.argv[1] + ": no unit test ran" if suite.get("tests") == suite.get("skipped") else 0)' build/unit.xml

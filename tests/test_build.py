@@ -8,7 +8,7 @@ from wardedrows.build import BuildError, build, mirror
 from wardedrows.cell import layout_cell
 from wardedrows.netlist import read_cdl
 from wardedrows.place import place_cpsat
-from wardedrows.route import RoutingError, route
+from wardedrows.route import RoutingError, RoutingLimit, Settings, route
 from wardedrows.template import ROOT, Template
 
 
@@ -61,25 +61,93 @@ def test_committed_lef_matches_a_fresh_build(tmp_path):
 def test_z3_limit_is_a_failure(template):
     subckt, placement = placed(template, "nand2_1")
     cell = layout_cell(template, "nand2_1", mirror_all(placement), subckt.ports)
-    with pytest.raises(RoutingError, match="unknown"):
-        route(template, cell, placement.width_sites, rlimit=100)
+    with pytest.raises(RoutingLimit, match="unknown"):
+        route(template, cell, placement.width_sites, Settings(rlimit=100))
 
 
-def test_unroutable_rows_are_unsat(template):
-    # nand2_1 as placed crosses A and B between the rows; only a mirrored row routes
+def test_a_net_held_off_every_column_is_unsat(template):
+    # with no margin, A may only use the x range of its own gate contacts, where no Metal2
+    # column lies, so its pin cannot exist
     subckt, placement = placed(template, "nand2_1")
-    results = []
-    for pattern in ((False, False), (True, False), (False, True), (True, True)):
-        groups = [mirror(g) if flip else g for g, flip in zip(placement.groups, pattern)]
-        cell = layout_cell(template, "nand2_1", type(placement)(groups, placement.width_sites,
-                                                               placement.breaks, placement.stats), subckt.ports)
-        try:
-            route(template, cell, placement.width_sites)
-            results.append("sat")
-        except RoutingError as error:
-            assert "unsat" in str(error)
-            results.append("unsat")
-    assert "sat" in results and "unsat" in results
+    cell = layout_cell(template, "nand2_1", placement, subckt.ports)
+    gates = [terminal.box for terminal in cell.terminals if terminal.net == "A"]
+    columns = template.columns(placement.width_sites)
+    assert not any(min(b[0] for b in gates) <= x <= max(b[2] for b in gates) for x in columns)
+    with pytest.raises(RoutingError, match="unsat") as error:
+        route(template, cell, placement.width_sites, Settings(margin_sites=0))
+    assert not isinstance(error.value, RoutingLimit)
+    assert error.value.stats["result"] == "unsat"
+
+
+def test_round_limit_is_a_failure(template):
+    subckt, placement = placed(template, "nand2_1")
+    cell = layout_cell(template, "nand2_1", placement, subckt.ports)
+    with pytest.raises(RoutingLimit, match="round limit"):
+        route(template, cell, placement.width_sites, Settings(rounds=0))
+
+
+def test_attempts_run_mirrors_then_placements_then_wider_sites(template):
+    subckt, placement = placed(template, "nand2_1")
+    record = {"groups": [{"name": "n1", "kind": "nmos", "devices": ["MN1", "MN2"]},
+                         {"name": "p1", "kind": "pmos", "devices": ["MP1", "MP2"]}]}
+    order = [(a["placement"], tuple(a["mirrored"]), a["width_sites"])
+             for a, _ in build_module.attempts(subckt, record, template, placement)]
+    assert len(order) == len(set(order)) <= build_module.MAX_ATTEMPTS
+    mirrors = [(), ("p1",), ("n1",), ("n1", "p1")]
+    assert order[:4] == [(0, m, 9) for m in mirrors]
+    widths = [w for _, _, w in order]
+    assert widths == sorted(widths) and set(widths) == {9 + k for k in range(build_module.MAX_EXTRA_SITES + 1)}
+    per_width = [entry for entry in order if entry[2] == 9]
+    assert [p for p, _, _ in per_width] == sorted(p for p, _, _ in per_width)
+    assert len({p for p, _, _ in per_width}) > 1
+
+
+def test_unsat_attempts_move_on_and_are_reported(tmp_path, monkeypatch):
+    real = build_module.route
+    calls = []
+
+    def first_two_unsat(template, cell, width, settings):
+        calls.append(width)
+        if len(calls) <= 2:
+            raise RoutingError(f"{cell.name}: z3 returned unsat", {"result": "unsat", "conflicts": 7})
+        return real(template, cell, width, settings)
+
+    monkeypatch.setattr(build_module, "route", first_two_unsat)
+    report = build("inv_1", out=tmp_path)
+    assert [a["result"] for a in report["attempts"]] == ["unsat", "unsat", "sat"]
+    assert report["extra_sites"] == report["width_sites"] - report["least_sites"]
+    saved = json.loads((tmp_path / "reports" / "inv_1.json").read_text())
+    assert saved["attempts"][0]["conflicts"] == 7
+
+
+def test_no_routable_attempt_fails_with_the_list(tmp_path, monkeypatch):
+    def never(template, cell, width, settings):
+        raise RoutingError(f"{cell.name}: z3 returned unsat", {"result": "unsat"})
+
+    monkeypatch.setattr(build_module, "route", never)
+    with pytest.raises(BuildError, match="no attempt routes") as error:
+        build("inv_1", out=tmp_path)
+    template = Template.load()
+    subckt, placement = placed(template, "inv_1")
+    record = {"groups": [{"name": "n1", "kind": "nmos", "devices": ["MN1"]},
+                         {"name": "p1", "kind": "pmos", "devices": ["MP1"]}]}
+    expected = list(build_module.attempts(subckt, record, template, placement))
+    assert str(error.value).count(": unsat") == len(expected) > 4
+    assert f"on {placement.width_sites + build_module.MAX_EXTRA_SITES} sites" in str(error.value)
+    assert not (tmp_path / "gds" / "inv_1.gds").exists()
+
+
+def test_spent_limit_fails_the_build_at_once(tmp_path, monkeypatch):
+    calls = []
+
+    def spent(template, cell, width, settings):
+        calls.append(width)
+        raise RoutingLimit(f"{cell.name}: z3 returned unknown", {"result": "unknown"})
+
+    monkeypatch.setattr(build_module, "route", spent)
+    with pytest.raises(BuildError, match="unknown"):
+        build("inv_1", out=tmp_path)
+    assert len(calls) == 1
 
 
 def test_failed_recheck_leaves_no_layout(tmp_path, monkeypatch):

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -44,7 +45,27 @@ def order(placement, group_name):
 
 # BOTH SOLVERS AGREE
 
-@pytest.mark.parametrize("name", sorted(path.stem for path in CASES.glob("*.yaml")))
+def fingers(name):
+    subckt, groups = load(name)
+    widths = {"nmos": MAX_WIDTH["nmos"], "pmos": MAX_WIDTH["pmos"]}
+    by_name = {device.name: device for device in subckt.devices}
+    return sum(math.ceil(round(by_name[device].w_um / widths[group["kind"]], 9))
+               for group in groups for device in group["devices"])
+
+
+ALL_CASES = sorted(path.stem for path in CASES.glob("*.yaml"))
+SMALL_CASES = [name for name in ALL_CASES if fingers(name) <= 6]
+
+
+def test_large_cases_are_beyond_the_brute_force():
+    large = [name for name in ALL_CASES if name not in SMALL_CASES]
+    assert large == ["inv_4", "latch_1"]
+    for name in large:
+        with pytest.raises(PlacementError, match="brute-force placement stops at 6"):
+            place_bruteforce(*load(name), PITCHES, MAX_WIDTH)
+
+
+@pytest.mark.parametrize("name", SMALL_CASES)
 def test_solvers_agree(name):
     subckt, groups = load(name)
     cpsat = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH)
@@ -159,15 +180,24 @@ def test_folding(solver, width, fingers):
 # LIMITS
 
 def test_conflict_limit():
+    # CP-SAT checks its conflict limit between search phases, so the least limit that lets it
+    # finish is found by trying each one; every limit below it must stop the search
     subckt, groups = load("nand3_1")
     needed = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH).stats["conflicts"]
     assert needed >= 1
 
-    placement = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, max_conflicts=needed)
-    assert placement.stats["status"] == "OPTIMAL"
-    for limit in (0, needed - 1):
-        with pytest.raises(PlacementError, match=r"nand3_1: .*UNKNOWN"):
-            place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, max_conflicts=limit)
+    finished = []
+    for limit in range(needed + 1):
+        try:
+            placement = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, max_conflicts=limit)
+        except PlacementError as error:
+            assert re.search(r"nand3_1: CP-SAT placement ended (UNKNOWN|FEASIBLE) .*not OPTIMAL", str(error))
+            finished.append(False)
+        else:
+            assert placement.stats["status"] == "OPTIMAL"
+            finished.append(True)
+    first = finished.index(True)
+    assert first >= 1 and all(finished[first:])
 
 
 def test_same_seed_same_search():

@@ -4,10 +4,11 @@ import random
 import klayout.db as db
 import pytest
 
-from wardedrows.checks.recheck import RULES, RecheckError, main, measure, recheck
-from wardedrows.rules import RuleTable
+from wardedrows.checks.recheck import METAL_LAYERS, RULES, RecheckError, main, measure, recheck
+from wardedrows.rules import DEFAULT, RuleTable
 
 TABLE = RuleTable.load()
+WIDE = {"M1.e.width": 0.3, "M1.e.run": 1.0, "M2.e.width": 0.39, "M2.e.run": 1.0}
 CELL = "probe"
 SITE = 480
 STEP = 5                        # grid step in nm
@@ -24,17 +25,34 @@ def up(value):
     return -(-value // STEP) * STEP
 
 
-class Sketch:
-    """One cell drawn in nm, saved with its claims."""
+def rules_file(directory, entries=WIDE):
+    """A copy of the rule table with the wide-metal entries set to the given values."""
+    lines = [line for line in DEFAULT.read_text(encoding="utf-8").splitlines()
+             if line.split(":")[0].strip() not in WIDE]
+    at = lines.index("rules:") + 1
+    lines[at:at] = [f'  {name}: {{value: {value}, unit: um, description: "Test value", source: "tests"}}'
+                    for name, value in entries.items()]
+    path = directory / "rules.yaml"
+    path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+    return path
 
-    def __init__(self):
+
+class Sketch:
+    """One cell drawn in nm, saved with its claims. Every metal box is claimed under the net
+    given with it, or the sketch's own net."""
+
+    def __init__(self, net="A"):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(CELL)
+        self.net = net
+        self.metal = {layer: {} for layer in METAL_LAYERS}
 
-    def box(self, layer, x0, y0, x1, y1, purpose="drawing"):
+    def box(self, layer, x0, y0, x1, y1, purpose="drawing", net=None):
         index = self.layout.layer(*TABLE.layer(layer, purpose))
         self.cell.shapes(index).insert(db.Box(x0, y0, x1, y1))
+        if layer in METAL_LAYERS and purpose == "drawing":
+            self.metal[layer].setdefault(net or self.net, []).append(um(x0, y0, x1, y1))
 
     def save(self, directory, rules, outline=None, width_sites=None, height_um=None,
              shared=(), breaks=()):
@@ -54,6 +72,7 @@ class Sketch:
             "assumed_rules": list(rules),
             "shared_diffusions": [{"group": name, "gates": gates} for name, gates in shared],
             "breaks": [{"group": name, "gates": gates} for name, gates in breaks],
+            "metal": self.metal,
         }
         path = directory / f"{CELL}.json"
         path.write_text(json.dumps(claims))
@@ -244,6 +263,17 @@ def probe_nw_f1(s, x, delta, limit):
     return limit + delta
 
 
+def probe_wide_space(layer, rule, narrow):
+    def draw(s, x, delta, limit):
+        wide = round(WIDE[f"{rule}.width"] * 1000) + STEP
+        length = round(WIDE[f"{rule}.run"] * 1000) + 1000
+        gap = limit + delta
+        s.box(layer, x, 0, x + length, wide)
+        s.box(layer, x, wide + gap, x + length, wide + gap + nm(narrow))
+        return gap
+    return draw
+
+
 def probe_tgo_a(s, x, delta, limit):
     s.box("ThickGateOx", x - limit - delta, -1000, x + 2000, 2000)
     s.box("Activ", x, 0, x + 1000, 1000)
@@ -278,6 +308,7 @@ PROBES = {
     "M1.c": probe_cover_all("Metal1", "Cont", "Cnt.a"),
     "M1.c1": probe_cover_opposite("Metal1", "Cont", "Cnt.a"),
     "M1.d": probe_area("Metal1"),
+    "M1.e": probe_wide_space("Metal1", "M1.e", "M1.a"),
     "V1.a": probe_size("Via1"),
     "V1.b": probe_space("Via1", 190),
     "V1.c": probe_cover_all("Metal1", "Via1", "V1.a"),
@@ -287,6 +318,7 @@ PROBES = {
     "M2.c": probe_cover_all("Metal2", "Via1", "V1.a"),
     "M2.c1": probe_cover_opposite("Metal2", "Via1", "V1.a"),
     "M2.d": probe_area("Metal2"),
+    "M2.e": probe_wide_space("Metal2", "M2.e", "M2.a"),
     "pSD.c": probe_psd_c,
     "pSD.c1": probe_psd_c1,
     "pSD.d": probe_psd_d,
@@ -314,7 +346,7 @@ def run(tmp_path, rule, deltas):
     values = [PROBES[rule](sketch, index * OFFSET, delta, limit_of(rule))
               for index, delta in enumerate(deltas)]
     gds, claims = sketch.save(tmp_path, [rule])
-    results = {result.rule: result for result in measure(gds, claims)}
+    results = {result.rule: result for result in measure(gds, claims, rules_file(tmp_path))}
     return results[rule], [value / 1000 for value in values]
 
 
@@ -366,7 +398,7 @@ def test_worst_of_two_probes_is_found(tmp_path, rule, bad_first):
 
 def single(tmp_path, sketch, rules, **options):
     gds, claims = sketch.save(tmp_path, rules, **options)
-    return recheck(gds, claims)
+    return recheck(gds, claims, rules_file(tmp_path))
 
 
 def test_poly_flush_with_activ_is_an_end_cap_error(tmp_path):
@@ -536,11 +568,99 @@ def test_break_on_two_activ_passes(tmp_path, order):
     assert single(tmp_path, sketch, [], breaks=[("p1", gates)]) == []
 
 
+# CLAIMED METAL
+
+def result_of(tmp_path, sketch, name, rules=()):
+    gds, claims = sketch.save(tmp_path, rules)
+    return {result.rule: result for result in measure(gds, claims, rules_file(tmp_path))}[name]
+
+
+@pytest.mark.parametrize("layer, rule", [("Metal1", "M1.b"), ("Metal2", "M2.b")])
+@pytest.mark.parametrize("delta", [0, -STEP])
+def test_space_between_nets(tmp_path, layer, rule, delta):
+    gap = nm(rule) + delta
+    sketch = Sketch()
+    sketch.box(layer, 0, 0, 1000, 500, net="Y")
+    sketch.box(layer, 1000 + gap, 0, 2000 + gap, 500, net="A")
+    result = result_of(tmp_path, sketch, f"nets {layer}")
+    assert result.least_um == pytest.approx(gap / 1000)
+    expected = [(pytest.approx(gap / 1000), "A, Y")] if delta else []
+    assert [(f.measured_um, f.note) for f in result.findings] == expected
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
+@pytest.mark.parametrize("other", [(1000, 0, 2000, 500), (1000, 500, 2000, 1000), (800, 0, 2000, 500)],
+                         ids=["abutting", "corner", "overlapping"])
+def test_nets_that_touch_fail(tmp_path, layer, other):
+    sketch = Sketch()
+    sketch.box(layer, 0, 0, 1000, 500, net="A")
+    sketch.box(layer, *other, net="Y")
+    gds, claims = sketch.save(tmp_path, [])
+    findings = recheck(gds, claims, rules_file(tmp_path))
+    assert findings and {f.rule for f in findings} == {f"nets {layer}"}
+    assert all(f.measured_um <= 0 for f in findings)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_space_over_three_nets(tmp_path, order):
+    wide_gap, narrow_gap = nm("M1.b") + 70, nm("M1.b") - STEP
+    lines = [("A", 0), ("B", 1000 + wide_gap), ("C", 2000 + wide_gap + narrow_gap)]
+    sketch = Sketch()
+    for net, x in lines[::order]:
+        sketch.box("Metal1", x, 0, x + 1000, 500, net=net)
+    result = result_of(tmp_path, sketch, "nets Metal1")
+    assert result.least_um == pytest.approx(narrow_gap / 1000)
+    assert [(f.measured_um, f.note) for f in result.findings] == [(pytest.approx(narrow_gap / 1000), "B, C")]
+
+
+def via_sketch(metal2_net):
+    size = nm("V1.a")
+    sketch = Sketch()
+    sketch.box("Metal1", -500, -500, size + 500, size + 500, net="Y")
+    sketch.box("Via1", 0, 0, size, size, net="Y")
+    if metal2_net:
+        sketch.box("Metal2", -500, -500, size + 500, size + 500, net=metal2_net)
+    return sketch
+
+
+@pytest.mark.parametrize("metal2_net, notes", [
+    ("Y", []),
+    ("A", ["via of Y on Metal2 of A"]),
+    (None, ["via of Y outside its Metal2"]),
+])
+def test_via_on_its_own_net(tmp_path, metal2_net, notes):
+    result = result_of(tmp_path, via_sketch(metal2_net), "nets Via1")
+    assert [f.note for f in result.findings] == notes
+    assert all(f.measured_um == pytest.approx(-nm("V1.a") / 1000) for f in result.findings)
+    if not notes:
+        assert result.least_um == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("rule, layer, narrow", [("M1.e", "Metal1", "M1.a"), ("M2.e", "Metal2", "M2.a")])
+@pytest.mark.parametrize("extra_width, gap, run, fails", [
+    (STEP, -STEP, 1010, True),
+    (STEP, -STEP, 1000, False),
+    (STEP, -STEP, 990, False),
+    (STEP, 0, 1010, False),
+    (0, -20, 2000, False),
+], ids=["over_the_run", "at_the_run", "short_run", "at_the_space", "exactly_the_width"])
+def test_space_to_wide_metal(tmp_path, rule, layer, narrow, extra_width, gap, run, fails):
+    wide = round(WIDE[f"{rule}.width"] * 1000) + extra_width
+    space = nm(rule) + gap
+    sketch = Sketch()
+    sketch.box(layer, 0, 0, 3000, wide)
+    sketch.box(layer, 1000, wide + space, 1000 + run, wide + space + nm(narrow))
+    result = result_of(tmp_path, sketch, rule, [rule])
+    expected = [pytest.approx(space / 1000)] if fails else []
+    assert [f.measured_um for f in result.findings] == expected
+
+
 # CLEAN CELL
 
 def clean_cell(sketch):
     """An NMOS pair on a shared diffusion and a PMOS pair with a diffusion break, with taps,
-    gate contacts, Metal1, Via1 and Metal2, every rule met."""
+    gate contacts, Metal1, Via1 and Metal2 on several nets, and a wide and a narrow line on each
+    metal, every rule met."""
     cnt, via = nm("Cnt.a"), nm("V1.a")
     length = up(max(nm("Gat.a3"), nm("Gat.a4"), cnt + 2 * nm("Cnt.d")))
     extension = max(nm("Act.c"), nm("Cnt.c") + cnt + nm("Cnt.f"))
@@ -562,25 +682,26 @@ def clean_cell(sketch):
     def contact(x, y):
         sketch.box("Cont", x, y, x + cnt, y + cnt)
 
-    def strap(x, y, with_via=False):
+    def strap(x, y, net, with_via=False):
         contact(x, y)
-        sketch.box("Metal1", x - strap_side, y - cover - 200, x + cnt + strap_side, y + cnt + cover + 200)
+        sketch.box("Metal1", x - strap_side, y - cover - 200, x + cnt + strap_side, y + cnt + cover + 200,
+                   net=net)
         if with_via:
             vx, vy = up(x + (cnt - via) // 2), up(y + (cnt - via) // 2)
-            sketch.box("Via1", vx, vy, vx + via, vy + via)
+            sketch.box("Via1", vx, vy, vx + via, vy + via, net=net)
             sketch.box("Metal2", vx - metal2_side, vy - metal2_reach,
-                       vx + via + metal2_side, vy + via + metal2_reach)
+                       vx + via + metal2_side, vy + via + metal2_reach, net=net)
 
-    def rail(x0, x1, y):
+    def rail(x0, x1, y, net):
         contact(up(middle - cnt // 2), y + nm("Cnt.c"))
-        sketch.box("Metal1", x0, y + nm("Cnt.c") - cover, x1, y + nm("Cnt.c") + cnt + cover)
+        sketch.box("Metal1", x0, y + nm("Cnt.c") - cover, x1, y + nm("Cnt.c") + cnt + cover, net=net)
 
     # ptap along the bottom edge
     edge = nm("TGO.a")
     sketch.box("Activ", edge, edge, width - edge, edge + tap)
     sketch.box("pSD", edge - nm("pSD.c1"), edge - nm("pSD.c1"),
                width - edge + nm("pSD.c1"), edge + tap + nm("pSD.c1"))
-    rail(edge, width - edge, edge)
+    rail(edge, width - edge, edge, "VSS")
     psd_top = edge + tap + nm("pSD.c1")
 
     # NMOS pair on one diffusion
@@ -593,8 +714,8 @@ def clean_cell(sketch):
         sketch.box("GatPoly", gate, n0 - nm("Gat.c") - 100, gate + length, n1 + nm("Gat.c") + 100)
         nmos_gates.append(um(gate, n0, gate + length, n1))
     row = up(n0 + (800 - cnt) // 2)
-    strap(left + nm("Cnt.c"), row)
-    strap(left + nmos_span - nm("Cnt.c") - cnt, row, with_via=True)
+    strap(left + nm("Cnt.c"), row, "VSS")
+    strap(left + nmos_span - nm("Cnt.c") - cnt, row, "X", with_via=True)
 
     # PMOS pair with a diffusion break, gate contacts below it
     contact_y = n1 + nm("Gat.c") + 700
@@ -611,10 +732,11 @@ def clean_cell(sketch):
         contact(pad, contact_y)
         sketch.box("GatPoly", pad - nm("Cnt.d"), contact_y - nm("Cnt.d"),
                    pad + cnt + nm("Cnt.d"), contact_y + cnt + nm("Cnt.d"))
-        sketch.box("Metal1", pad - 300, contact_y - cover, pad + cnt + 300, contact_y + cnt + cover)
+        sketch.box("Metal1", pad - 300, contact_y - cover, pad + cnt + 300, contact_y + cnt + cover,
+                   net="AB"[index])
         row = up(p0 + (1200 - cnt) // 2)
-        strap(x + nm("Cnt.c"), row)
-        strap(x + device - nm("Cnt.c") - cnt, row, with_via=index == 1)
+        strap(x + nm("Cnt.c"), row, "VDD")
+        strap(x + device - nm("Cnt.c") - cnt, row, "XY"[index], with_via=index == 1)
         pmos_gates.append(um(gate, p0, gate + length, p1))
     psd_margin = max(nm("pSD.c"), nm("pSD.i1") - extension) + 100
     psd_top = p1 + nm("pSD.i1") + 100
@@ -624,8 +746,16 @@ def clean_cell(sketch):
     t0 = max(psd_top + nm("pSD.d1"), p1 + nm("Gat.c") + 100 + nm("Gat.d"), psd_top) + 200
     inset = nm("NW.e1")
     sketch.box("Activ", inset, t0, width - inset, t0 + tap)
-    rail(inset, width - inset, t0)
+    rail(inset, width - inset, t0, "VDD")
     height = t0 + tap + max(nm("NW.e1"), nm("TGO.a"))
+
+    # wide and narrow lines above the ntap
+    for layer, rule, narrow in (("Metal1", "M1.e", "M1.a"), ("Metal2", "M2.e", "M2.a")):
+        wide = round(WIDE[f"{rule}.width"] * 1000) + 100
+        sketch.box(layer, 0, height, width, height + wide, net="VDD")
+        top = height + wide + nm(rule)
+        sketch.box(layer, 0, top, width, top + nm(narrow), net="Z")
+    height += 2000
 
     sketch.box("NWell", 0, well, width, height)
     sketch.box("ThickGateOx", 0, 0, width, height)
@@ -641,9 +771,12 @@ def save_clean(tmp_path, rules=tuple(RULES)):
 
 def test_clean_cell_passes_every_rule(tmp_path):
     gds, claims = save_clean(tmp_path)
-    results = measure(gds, claims)
+    results = measure(gds, claims, rules_file(tmp_path))
     assert [finding for result in results for finding in result.findings] == []
     assert [result.rule for result in results if result.least_um is None] == []
+    least = {result.rule: result.least_um for result in results}
+    assert least["M1.e"] == pytest.approx(TABLE.value("M1.e"))
+    assert least["M2.e"] == pytest.approx(TABLE.value("M2.e"))
 
 
 # BAD INPUT
@@ -694,7 +827,7 @@ def test_garbled_claims(tmp_path):
         recheck(gds, claims)
 
 
-@pytest.mark.parametrize("key", ["cell", "width_sites", "assumed_rules", "breaks"])
+@pytest.mark.parametrize("key", ["cell", "width_sites", "assumed_rules", "breaks", "metal"])
 def test_claims_missing_a_field(tmp_path, key):
     gds, claims = save_clean(tmp_path)
     record = json.loads(claims.read_text())
@@ -713,6 +846,57 @@ def test_claims_with_a_bad_gate_box(tmp_path):
         recheck(gds, claims)
 
 
+def small_metal(tmp_path):
+    sketch = Sketch()
+    sketch.box("Metal1", 0, 0, 1000, 500)
+    sketch.box("Metal1", 2000, 0, 3000, 500)
+    return sketch.save(tmp_path, [])
+
+
+def change_metal(claims, change):
+    record = json.loads(claims.read_text())
+    change(record["metal"])
+    claims.write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda metal: metal.update(Metal3={}), "unknown layer 'Metal3'"),
+    (lambda metal: metal.pop("Via1"), "no layer Via1"),
+    (lambda metal: metal.update(Metal2=[[0, 0, 1, 1]]), "Metal2 is not a mapping"),
+    (lambda metal: metal["Metal1"].update(A={"x0": 0}), "net 'A' is not a list"),
+    (lambda metal: metal["Metal1"]["A"].append([0, 0, 1]), r"net 'A' box 2 \[0, 0, 1\]"),
+    (lambda metal: metal["Metal1"]["A"].append([1.0, 0, 1.0, 0.5]), r"net 'A' box 2 \[1.0, 0, 1.0, 0.5\]"),
+    (lambda metal: metal["Metal1"]["A"].append([0, 0, "1", 0.5]), "net 'A' box 2"),
+], ids=["unknown_layer", "missing_layer", "layer_not_a_mapping", "net_not_a_list", "three_numbers",
+        "x0_not_below_x1", "text"])
+def test_garbled_metal_claims(tmp_path, change, message):
+    gds, claims = small_metal(tmp_path)
+    change_metal(claims, change)
+    with pytest.raises(RecheckError, match=f"{claims.name}: 'metal' .*{message}"):
+        recheck(gds, claims)
+
+
+@pytest.mark.parametrize("change, expected", [
+    (lambda metal: metal["Metal1"]["A"].pop(), ("claims Metal1", (2.0, 0.0, 3.0, 0.5), "drawn, claimed by no net")),
+    (lambda metal: metal["Metal2"].update(Y=[[5, 5, 6, 6]]), ("claims Metal2", (5.0, 5.0, 6.0, 6.0), "claimed, not drawn")),
+], ids=["unclaimed", "not_drawn"])
+def test_claims_that_differ_from_the_drawing_fail(tmp_path, change, expected):
+    gds, claims = small_metal(tmp_path)
+    change_metal(claims, change)
+    assert [(f.rule, f.where, f.note) for f in recheck(gds, claims)] == [expected]
+
+
+@pytest.mark.parametrize("entry", sorted(WIDE))
+def test_missing_wide_metal_entry_is_an_error(tmp_path, entry):
+    rule = entry[:4]
+    sketch = Sketch()
+    PROBES[rule](sketch, 0, 0, nm(rule))
+    gds, claims = sketch.save(tmp_path, [rule])
+    table = rules_file(tmp_path, {name: value for name, value in WIDE.items() if name != entry})
+    with pytest.raises(RecheckError, match=f"{table.name}: no entry {entry}"):
+        recheck(gds, claims, table)
+
+
 def test_unknown_rule_is_an_error(tmp_path):
     gds, claims = save_clean(tmp_path, rules=["Act.a", "Gat.zz"])
     with pytest.raises(RecheckError, match=f"{claims.name}.*Gat.zz"):
@@ -723,9 +907,9 @@ def test_unknown_rule_is_an_error(tmp_path):
 
 def test_main_clean(tmp_path, capsys):
     gds, claims = save_clean(tmp_path)
-    assert main([str(gds), str(claims)]) == 0
+    assert main([str(gds), str(claims), "--rules", str(rules_file(tmp_path))]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == len(RULES) + 4
+    assert len(lines) == len(RULES) + 4 + 6
     assert all(line.endswith("OK") for line in lines)
 
 
@@ -736,6 +920,12 @@ def test_main_failure(tmp_path, capsys):
     assert main([str(gds), str(claims)]) == 1
     out = capsys.readouterr().out
     assert any(line.startswith("M1.b") and line.endswith("FAIL") for line in out.splitlines())
+
+
+def test_main_names_the_nets(tmp_path, capsys):
+    gds, claims = via_sketch("A").save(tmp_path, [])
+    assert main([str(gds), str(claims)]) == 1
+    assert "via of Y on Metal2 of A" in capsys.readouterr().out
 
 
 def test_main_bad_input(tmp_path, capsys):

@@ -1,5 +1,6 @@
 import itertools
 import json
+import time
 from dataclasses import replace
 from pathlib import Path
 
@@ -11,12 +12,16 @@ from wardedrows.enumerate import compare, place_bruteforce
 from wardedrows.lef import cell_lef, site_lef, write
 from wardedrows.netlist import read_cdl
 from wardedrows.place import place_cpsat, row_lengths
-from wardedrows.route import RoutingError, route
+from wardedrows.route import LAYERS, RoutingError, RoutingLimit, Settings, route
 from wardedrows.template import ROOT, Template
 
 SEED = 1
 MAX_CONFLICTS = 100_000
-Z3_RLIMIT = 20_000_000
+Z3_RLIMIT = 100_000_000         # z3 resource count for one routing attempt, over all its solver calls
+Z3_ROUNDS = 400                # solver calls of one attempt, each adding cuts
+MAX_PLACEMENTS = 3             # least-width placements from CP-SAT, each with its row mirrors
+MAX_EXTRA_SITES = 2            # the placements again on up to this many more sites
+MAX_ATTEMPTS = 40
 BRUTE_FORCE_DEVICES = 6
 
 
@@ -50,61 +55,112 @@ def mirror_choices(placement):
     """Every combination of rows mirrored end to end; a mirrored row keeps its width and breaks."""
     groups = placement.groups
     for pattern in itertools.product((False, True), repeat=len(groups)):
-        yield replace(placement, groups=[mirror(g) if flip else g for g, flip in zip(groups, pattern)])
+        yield pattern, replace(placement, groups=[mirror(g) if flip else g for g, flip in zip(groups, pattern)])
 
 
-def build(name, root=ROOT, out=None):
+def attempts(subckt, record, template, first):
+    """Placements to route, in order: each least-width placement with every row mirror, the
+    whole list again one site wider, up to the stated counts."""
+    pitches, widths = template.pitches(), template.max_width_um()
+    placements = [first]
+    while len(placements) < MAX_PLACEMENTS:
+        more = place_cpsat(subckt, record["groups"], pitches, widths, seed=SEED, max_conflicts=MAX_CONFLICTS,
+                           bound=first.stats["objective"], exclude=placements)
+        if more is None:
+            break
+        placements.append(more)
+    count = 0
+    for extra in range(MAX_EXTRA_SITES + 1):
+        for number, placement in enumerate(placements):
+            for pattern, mirrored in mirror_choices(placement):
+                if count == MAX_ATTEMPTS:
+                    return
+                count += 1
+                yield {"placement": number, "mirrored": [g.name for g, flip in zip(placement.groups, pattern) if flip],
+                       "width_sites": placement.width_sites + extra}, replace(mirrored, width_sites=placement.width_sites + extra)
+
+
+def read_cell(name, root, cdl=None, record=None):
+    cdl = Path(cdl) if cdl else root / "cells" / f"{name}.cdl"
+    record = Path(record) if record else cdl.with_suffix(".yaml")
+    return read_cdl(cdl, name), read_record(record), cdl
+
+
+def metal_claims(cell):
+    claims = {layer: {} for layer in LAYERS}
+    for shape in cell.shapes:
+        if shape.layer in claims and shape.purpose == "drawing":
+            if shape.net is None:
+                raise BuildError(f"{cell.name}: {shape.layer} shape {shape.box} ({shape.role}) has no net")
+            claims[shape.layer].setdefault(shape.net, []).append([v / 1000 for v in shape.box])
+    return {layer: dict(sorted(nets.items())) for layer, nets in claims.items()}
+
+
+def build(name, root=ROOT, out=None, cdl=None, record=None):
+    started = time.perf_counter()
     root = Path(root)
     out = Path(out) if out else root / "build"
     template = Template.load()
-    subckt = read_cdl(root / "cells" / f"{name}.cdl", name)
-    record = read_record(root / "cells" / f"{name}.yaml")
+    subckt, record, cdl = read_cell(name, root, cdl, record)
     for device in subckt.devices:
         if round(device.l_um * 1000) < template.min_length[device.kind]:
-            raise BuildError(f"cells/{name}.cdl: {device.name} is shorter than its gate length rule")
+            raise BuildError(f"{cdl}: {device.name} is shorter than its gate length rule")
         if device.model != template.model[device.kind]:
-            raise BuildError(f"cells/{name}.cdl: {device.name} uses {device.model}")
+            raise BuildError(f"{cdl}: {device.name} uses {device.model}")
 
     # PLACE
     pitches, widths = template.pitches(), template.max_width_um()
     placement = place_cpsat(subckt, record["groups"], pitches, widths, seed=SEED, max_conflicts=MAX_CONFLICTS)
     rows = row_lengths(placement, pitches)
-    report = {"cell": name, "placement": placement.stats, "width_sites": placement.width_sites,
-              "breaks": placement.breaks, "rows_um": {kind: value / 1000 for kind, value in sorted(rows.items())},
+    report = {"cell": name, "devices": len(subckt.devices), "placement": placement.stats,
+              "width_sites": placement.width_sites, "breaks": placement.breaks,
+              "rows_um": {kind: value / 1000 for kind, value in sorted(rows.items())},
               "least_sites": -(-max(rows.values()) // pitches.site)}
     if report["least_sites"] != placement.width_sites:
         raise BuildError(f"{name}: CP-SAT gives {placement.width_sites} sites but its rows need "
                          f"{report['least_sites']} ({report['rows_um']} um)")
     fingers = sum(len(group.devices) for group in placement.groups)
+    report["fingers"] = fingers
     if fingers <= BRUTE_FORCE_DEVICES:
         brute = place_bruteforce(subckt, record["groups"], pitches, widths, max_devices=BRUTE_FORCE_DEVICES)
         compare(placement, brute)
         report["brute_force"] = {"width_sites": brute.width_sites, "breaks": brute.breaks,
                                  "candidates": brute.stats.get("candidates")}
 
-    # ROUTE AND DRAW
-    cell, routing, tries = None, None, []
-    for mirrored in mirror_choices(placement):
-        candidate = layout_cell(template, name, mirrored, subckt.ports)
+    # ROUTE
+    cell, routing, tried = None, None, []
+    for attempt, candidate_placement in attempts(subckt, record, template, placement):
+        candidate = layout_cell(template, name, candidate_placement, subckt.ports)
         try:
-            routing = route(template, candidate, placement.width_sites, rlimit=Z3_RLIMIT)
+            routing = route(template, candidate, attempt["width_sites"], Settings(rlimit=Z3_RLIMIT, rounds=Z3_ROUNDS))
+        except RoutingLimit as error:
+            tried.append(dict(attempt, **error.stats))
+            report["attempts"] = tried
+            raise BuildError(f"{name}: {error}; attempts: {describe(tried)}")
         except RoutingError as error:
-            if "returned unsat" not in str(error):
-                raise
-            tries.append(str(error))
+            if not error.stats:
+                raise BuildError(f"{name}: {error}")
+            tried.append(dict(attempt, **error.stats))
             continue
+        tried.append(dict(attempt, **routing["stats"]))
         cell = candidate
         break
+    report["attempts"] = tried
     if cell is None:
-        raise BuildError(f"{name}: no mirror of the placed rows routes: {'; '.join(tries)}")
+        raise BuildError(f"{name}: no attempt routes: {describe(tried)}")
     cell.probes = list(record.get("probes") or [])
-    report["mirrors_tried"] = len(tries) + 1
+    report["width_sites"] = cell.width // template.site
+    report["extra_sites"] = report["width_sites"] - report["least_sites"]
     report["routing"] = routing["stats"]
-    report["columns"] = {net: x / 1000 for net, x in routing["columns"].items()}
+    report["pins"] = routing["pins"]
+    report["route_elements"] = routing["elements"]
+    report["z3_totals"] = {key: sum(a.get(key, 0) for a in tried) for key in ("conflicts", "decisions", "rlimit_count")}
 
     gds = out / "gds" / f"{name}.gds"
     claims_path = out / "claims" / f"{name}.json"
     cell.claims["assumed_rules"] = template.assumed_rules()
+    cell.claims["width_sites"] = report["width_sites"]
+    cell.claims["metal"] = metal_claims(cell)
     claims_path.parent.mkdir(parents=True, exist_ok=True)
     outputs = [gds, claims_path]
     try:
@@ -131,7 +187,13 @@ def build(name, root=ROOT, out=None):
     report["area_um2"] = round(cell.width * cell.height / 1e6, 4)
     report["height_tracks"] = template.height_tracks
     report["stack_um"] = template.stack / 1000
+    report["wall_time"] = round(time.perf_counter() - started, 3)
     reports = out / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / f"{name}.json").write_text(json.dumps(report, indent=1) + "\n")
     return report
+
+
+def describe(tried):
+    return "; ".join(f"placement {a['placement']} mirrored {a['mirrored'] or 'none'} on {a['width_sites']} sites: "
+                     f"{a.get('result')}" for a in tried)

@@ -34,6 +34,7 @@ class CellGeometry:
     terminals: list = field(default_factory=list)
     claims: dict = field(default_factory=dict)
     probes: list = field(default_factory=list)
+    ports: list = field(default_factory=list)
 
     def add(self, layer, box, net=None, role="", purpose="drawing"):
         x0, y0, x1, y1 = box
@@ -85,7 +86,7 @@ def layout_cell(template, name, placement, ports):
     t = template
     r = t.r
     width, edges = group_rows(t, placement)
-    cell = CellGeometry(name, width, t.height)
+    cell = CellGeometry(name, width, t.height, ports=list(ports))
     cell.claims = {"cell": name, "width_sites": placement.width_sites, "site_um": t.site / 1000,
                    "height_um": t.height / 1000, "shared_diffusions": [], "breaks": []}
 
@@ -218,6 +219,10 @@ def draw_row(t, cell, group, x, ports):
         cell.add("GatPoly", poly, placed.device.gate, f"gate {placed.name}")
         contact = (cx, cy, cx + size, cy + size)
         cell.add("Cont", contact, placed.device.gate, f"gate contact {placed.name}")
+        half = t.wire // 2
+        middle = cy + size // 2
+        cell.add("Metal1", (cx - r("M1.c1"), middle - half, cx + size + r("M1.c1"), middle + half),
+                 placed.device.gate, "gate pad")
         cell.terminals.append(Terminal(placed.device.gate, "gate", contact, group.name, placed.name))
 
     # DIFFUSION CONTACTS AND STRIPS

@@ -1,3 +1,4 @@
+import itertools
 import math
 import time
 from dataclasses import dataclass, replace
@@ -49,11 +50,15 @@ class PlacementError(Exception):
 
 
 def place_cpsat(subckt: Subckt, groups, pitches: Pitches, max_width_um,
-                seed=1, max_conflicts=100000) -> Placement:
+                seed=1, max_conflicts=100000, bound=None, exclude=()) -> Placement:
+    """Least width, then fewest breaks, then the fewest nets over any site edge, then the least
+    summed span of the nets. With bound, the placement of that width and those breaks that is
+    best on the rest, and none of the excluded ones nor a mirror of one of their rows."""
     rows = _rows(subckt, groups, max_width_um)
     plain_nets = _plain_nets(subckt, rows)
 
     model = cp_model.CpModel()
+    centres = {}
     half_lengths = {kind: [] for kind in KINDS}
     break_terms = []
     decoded = []
@@ -113,6 +118,16 @@ def place_cpsat(subckt: Subckt, groups, pitches: Pitches, max_width_um,
                                            + 2 * pitches.margin[group["kind"]])
         decoded.append((group, devices, at, flip, gap_kind))
 
+        # Device centres from the group's left edge, doubled to stay in whole nanometres
+        gate = [sum(at[d][p] * _nm(devices[d].l_um) for d in range(count)) for p in range(count)]
+        edge = pitches.end + pitches.margin[group["kind"]]
+        for p in range(count):
+            for d in range(count):
+                centres.setdefault(id(devices[d]), (group, devices[d], []))[2].append(
+                    (at[d][p], 2 * edge + gate[p]))
+            if p < count - 1:
+                edge = edge + gate[p] + gap_length[p]
+
     most_breaks = sum(max(len(devices) - 1, 0) for _, devices in rows)
     limit = sum(2 * pitches.end + 2 * max(pitches.margin.values())
                 + sum(_nm(device.l_um) + pitches.broken for device in devices)
@@ -122,7 +137,14 @@ def place_cpsat(subckt: Subckt, groups, pitches: Pitches, max_width_um,
         if half_lengths[kind]:
             model.add(pitches.site * sites >= sum(half_lengths[kind]))
     breaks = sum(break_terms)
-    model.minimize((most_breaks + 1) * sites + breaks)
+    primary = (most_breaks + 1) * sites + breaks
+    density, span, most_density, most_span = _spread(model, rows, centres, half_lengths, sites, pitches, limit)
+    objective = (primary * (most_density + 1) + density) * (most_span + 1) + span
+    model.minimize(objective)
+    if bound is not None:
+        model.add(primary == bound)
+        for placement in exclude:
+            _exclude(model, placement, decoded)
 
     # OR-Tools offers no branch limit. The conflict count is the only bound on the search.
     solver = cp_model.CpSolver()
@@ -139,6 +161,8 @@ def place_cpsat(subckt: Subckt, groups, pitches: Pitches, max_width_um,
         "conflicts": solver.num_conflicts,
         "wall_time": time.perf_counter() - started,
     }
+    if bound is not None and status == cp_model.INFEASIBLE:
+        return None
     if status != cp_model.OPTIMAL:
         raise PlacementError(f"{subckt.name}: CP-SAT placement ended {stats['status']} "
                              f"after {stats['conflicts']} conflicts, not OPTIMAL")
@@ -165,7 +189,78 @@ def place_cpsat(subckt: Subckt, groups, pitches: Pitches, max_width_um,
                 gaps.append("broken")
         placed_groups.append(GroupPlacement(group["name"], group["kind"], placed, gaps))
 
+    stats["objective"] = solver.value(primary)
+    stats["crossing_nets"] = solver.value(density)
+    stats["span_um"] = solver.value(span) / 2000
     return Placement(placed_groups, solver.value(sites), solver.value(breaks), stats)
+
+
+def _spread(model, rows, centres, half_lengths, sites, pitches, limit):
+    """The most nets that cross any site edge, and the summed span of all nets, from device centres."""
+    # absolute doubled centre: the half is centred in the cell, its groups side by side
+    starts = {}
+    for kind in KINDS:
+        total = sum(half_lengths[kind]) if half_lengths[kind] else 0
+        before = 0
+        for (group, _), size in zip([row for row in rows if row[0]["kind"] == kind], half_lengths[kind]):
+            starts[group["name"]] = pitches.site * sites - total + 2 * before
+            before = before + size
+    top = 2 * limit + 2 * pitches.site
+    position = {}
+    for key, (group, device, options) in sorted(centres.items(), key=lambda item: (item[1][0]["name"], item[1][1].name)):
+        centre = model.new_int_var(-top, 2 * top, f"centre_{group['name']}_{device.name}")
+        for literal, offset in options:
+            model.add(centre == starts[group["name"]] + offset).only_enforce_if(literal)
+        position[device.name] = centre
+
+    touching = {}
+    for _, devices in rows:
+        for device in devices:
+            for net in (device.gate, device.drain, device.source):
+                if net not in ("VDD", "VSS"):
+                    touching.setdefault(net, []).append(position[device.name])
+    lines = range(1, math.ceil(limit / pitches.site) + 1)
+    crossing = {line: [] for line in lines}
+    spans = []
+    for net, places in sorted(touching.items()):
+        low = model.new_int_var(-top, 2 * top, f"low_{net}")
+        high = model.new_int_var(-top, 2 * top, f"high_{net}")
+        model.add_min_equality(low, places)
+        model.add_max_equality(high, places)
+        spans.append(high - low)
+        for line in lines:
+            mark = 2 * line * pitches.site
+            left = model.new_bool_var("")
+            right = model.new_bool_var("")
+            model.add(low >= mark).only_enforce_if(~left)
+            model.add(high <= mark).only_enforce_if(~right)
+            over = model.new_bool_var("")
+            model.add(over >= left + right - 1)
+            crossing[line].append(over)
+    density = model.new_int_var(0, len(touching), "crossing_nets")
+    for line in lines:
+        model.add(density >= sum(crossing[line]))
+    return density, sum(spans), len(touching), len(touching) * 2 * top
+
+
+def _exclude(model, placement, decoded):
+    """Forbid every combination of the placement's rows, each as placed or mirrored."""
+    rows = []
+    for group, devices, at, flip, _ in decoded:
+        placed = next(g for g in placement.groups if g.name == group["name"])
+        index = {device.name: d for d, device in enumerate(devices)}
+        order = [(index[p.name], p.flipped) for p in placed.devices]
+        mirrored = [(d, not flipped) for d, flipped in reversed(order)]
+        choices = []
+        for sequence in (order, mirrored):
+            literals = []
+            for position, (d, flipped) in enumerate(sequence):
+                literals.append(at[d][position])
+                literals.append(flip[d] if flipped else ~flip[d])
+            choices.append(literals)
+        rows.append(choices)
+    for combination in itertools.product(*rows):
+        model.add_bool_or([~literal for literals in combination for literal in literals])
 
 
 # GROUPS AND FOLDING

@@ -1,4 +1,5 @@
 function: "Y = !(A | B)"
+outputs: [Y]
 groups:
   - {name: n1, kind: nmos, devices: [MN1, MN2]}
   - {name: p1, kind: pmos, devices: [MP1, MP2]}

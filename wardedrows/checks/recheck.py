@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import json
 import math
 import sys
@@ -10,7 +11,9 @@ import klayout.db as db
 from wardedrows.rules import RuleTable
 
 PROJECTION = db.Metrics.Projection
+TOUCHING = db.Region.IncludeZeroDistanceWhenTouching
 TOLERANCE_UM = 0.001            # cell width and height against the claims
+METAL_LAYERS = ("Metal1", "Via1", "Metal2")
 
 
 class RecheckError(Exception):
@@ -23,6 +26,7 @@ class Finding:
     measured_um: float
     limit_um: float
     where: tuple                # x0, y0, x1, y1 in um
+    note: str = ""              # nets involved, for the claims checks
 
 
 @dataclass
@@ -43,7 +47,37 @@ CLAIM_FIELDS = {
     "assumed_rules": list,
     "shared_diffusions": list,
     "breaks": list,
+    "metal": dict,
 }
+
+
+def is_box(value):
+    return (isinstance(value, list) and len(value) == 4
+            and all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+                    for v in value)
+            and value[0] < value[2] and value[1] < value[3])
+
+
+def check_metal_claims(path, metal):
+    for layer in metal:
+        if layer not in METAL_LAYERS:
+            raise RecheckError(f"{path}: 'metal' has unknown layer {layer!r} (only {', '.join(METAL_LAYERS)})")
+    for layer in METAL_LAYERS:
+        if layer not in metal:
+            raise RecheckError(f"{path}: 'metal' has no layer {layer}")
+        nets = metal[layer]
+        if not isinstance(nets, dict):
+            raise RecheckError(f"{path}: 'metal' {layer} is not a mapping of nets to boxes")
+        for net, boxes in nets.items():
+            label = f"'metal' {layer} net {net!r}"
+            if not net:
+                raise RecheckError(f"{path}: 'metal' {layer} has a net without a name")
+            if not isinstance(boxes, list):
+                raise RecheckError(f"{path}: {label} is not a list of boxes")
+            for index, box in enumerate(boxes):
+                if not is_box(box):
+                    raise RecheckError(f"{path}: {label} box {index} {box!r} is not x0, y0, x1, y1 "
+                                       f"with x0 < x1 and y0 < y1")
 
 
 def read_claims(path):
@@ -76,10 +110,10 @@ def read_claims(path):
             if not isinstance(gates, list) or len(gates) != 2:
                 raise RecheckError(f"{path}: {label} must give exactly two gates")
             for gate in gates:
-                if (not isinstance(gate, list) or len(gate) != 4
-                        or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in gate)
-                        or gate[0] >= gate[2] or gate[1] >= gate[3]):
+                if not is_box(gate):
                     raise RecheckError(f"{path}: {label} gate {gate!r} is not a box x0, y0, x1, y1")
+
+    check_metal_claims(path, claims["metal"])
     return claims
 
 
@@ -111,8 +145,9 @@ def load_rules(rules):
 # GEOMETRY
 
 class Geometry:
-    def __init__(self, layout, cell, table, gds_path):
+    def __init__(self, layout, cell, table, gds_path, metal):
         self.dbu = layout.dbu
+        self.table = table
 
         def drawn(name, purpose="drawing"):
             try:
@@ -147,16 +182,38 @@ class Geometry:
         self.ntap = self.nplus & self.nwell
         self.ptap = self.pplus - self.nwell
 
-        # Every check runs with a threshold larger than the cell, so the least value is found as
-        # well as the violations.
+        # claimed metal, boxes per net and merged per net
+        self.boxes = {layer: {net: [dbu_box(box, self.dbu) for box in boxes]
+                              for net, boxes in metal[layer].items()}
+                      for layer in METAL_LAYERS}
+        self.nets = {layer: {} for layer in METAL_LAYERS}
+        for layer, nets in self.boxes.items():
+            for net, boxes in nets.items():
+                region = db.Region()
+                for box in boxes:
+                    region.insert(box)
+                region.merge()
+                self.nets[layer][net] = region
+
+        # Every check runs with a threshold larger than the cell and the claims, so the least
+        # value is found as well as the violations.
         extent = cell.bbox() + self.outline
+        for nets in self.nets.values():
+            for region in nets.values():
+                extent += region.bbox()
         self.window = extent.width() + extent.height() + 1
 
         self.gate_edges = self.gate.edges()
         self.activ_edges = self.activ.edges()
         self.poly_edges = self.gatpoly.edges()
 
-    # primitive measurements, each a list of (value in dbu, box)
+    def rule_value(self, entry, user):
+        try:
+            return float(self.table.value(entry))
+        except Exception:
+            raise RecheckError(f"rule table {self.table.path}: no entry {entry}, which {user} needs") from None
+
+    # primitive measurements, each a list of (value in dbu, box), some with a note
 
     @staticmethod
     def pairs(edge_pairs):
@@ -267,6 +324,50 @@ class Geometry:
         samples = self.pairs(sides.enclosed_check(self.activ_edges, self.window, metrics=PROJECTION))
         return samples + self.flush_edges()[1]
 
+    # metal
+
+    def wide_space(self, metal, rule):
+        """Space to the parts of the metal wider than the rule's width, between edges that run
+        side by side for more than the rule's run, measured as the kit's deck does."""
+        half = round(self.rule_value(f"{rule}.width", rule) / 2 / self.dbu)
+        run = round(self.rule_value(f"{rule}.run", rule) / self.dbu)
+        wide = metal.sized(-half).sized(half)
+        # The deck's projection limit is the run plus one grid step, so a run of exactly the
+        # rule's run does not count.
+        return self.pairs(metal.separation_check(wide, self.window, min_projection=run + 1))
+
+    def net_space(self, layer):
+        """Separation between the merged metal of every two nets. Touching nets measure zero and
+        overlapping nets the negative depth of the overlap."""
+        nets = self.nets[layer]
+        samples = []
+        for first, second in itertools.combinations(sorted(nets), 2):
+            one, other = nets[first], nets[second]
+            pairs = one.separation_check(other, self.window, zero_distance_mode=TOUCHING)
+            note = f"{first}, {second}"
+            samples += [(value, box, note) for value, box in self.pairs(pairs) + self.depth(one & other)]
+        return samples
+
+    def via_nets(self):
+        """Cover of every claimed Via1 box by the Metal1 and Metal2 of its own net."""
+        samples = []
+        for net, boxes in sorted(self.boxes["Via1"].items()):
+            for layer in ("Metal1", "Metal2"):
+                own = self.nets[layer].get(net, db.Region())
+                for box in boxes:
+                    (value, _), = self.cover_all(own, db.Region(box))
+                    bare = db.Region(box) - own
+                    others = [other for other, region in sorted(self.nets[layer].items())
+                              if other != net and not (region & bare).is_empty()]
+                    if others:
+                        note = f"via of {net} on {layer} of {', '.join(others)}"
+                    elif not bare.is_empty():
+                        note = f"via of {net} outside its {layer}"
+                    else:
+                        note = f"via of {net} in {layer}"
+                    samples.append((value, box, note))
+        return samples
+
 
 # RULES
 
@@ -309,6 +410,7 @@ RULES = {
     "M1.c": ("min", 1, lambda g: g.cover_all(g.metal1, g.cont)),
     "M1.c1": ("min", 1, lambda g: g.cover_opposite(g.metal1, g.cont)),
     "M1.d": ("min", 2, area_of("metal1")),
+    "M1.e": ("min", 1, lambda g: g.wide_space(g.metal1, "M1.e")),
     "V1.a": ("exact", 1, size_of("via1")),
     "V1.b": ("min", 1, space_of("via1")),
     "V1.c": ("min", 1, lambda g: g.cover_all(g.metal1, g.via1)),
@@ -318,6 +420,7 @@ RULES = {
     "M2.c": ("min", 1, lambda g: g.cover_all(g.metal2, g.via1)),
     "M2.c1": ("min", 1, lambda g: g.cover_opposite(g.metal2, g.via1)),
     "M2.d": ("min", 2, area_of("metal2")),
+    "M2.e": ("min", 1, lambda g: g.wide_space(g.metal2, "M2.e")),
     # P+Activ in NWell: every Activ that pSD touches, so Activ that pSD only partly covers
     # shows as negative enclosure.
     "pSD.c": ("min", 1, lambda g: g.enclosure(g.psd, g.activ.overlapping(g.psd) & g.nwell)),
@@ -340,30 +443,33 @@ def um_box(box, dbu):
     return tuple(round(v * dbu, 6) for v in (box.left, box.bottom, box.right, box.top))
 
 
+def judge(name, kind, power, limit, samples, dbu):
+    scale = dbu ** power
+    limit_dbu = round(limit / scale)
+    findings = []
+    values = []
+    for value, box, *note in samples:
+        values.append(value)
+        failed = value < limit_dbu if kind == "min" else value != limit_dbu
+        if failed:
+            findings.append(Finding(name, round(value * scale, 6), limit, um_box(box, dbu), *note))
+    least = round(min(values) * scale, 6) if values else None
+    findings.sort(key=lambda f: (f.measured_um, f.where, f.note))
+    return Result(name, least, limit, findings)
+
+
 def check_rule(geometry, table, name):
     kind, power, measure = RULES[name]
     try:
         limit = float(table.value(name))
     except Exception as error:
         raise RecheckError(f"rule table: no value for {name} ({error})") from None
-    scale = geometry.dbu ** power
-    limit_dbu = round(limit / scale)
-
-    findings = []
-    values = []
-    for value, box in measure(geometry):
-        values.append(value)
-        failed = value < limit_dbu if kind == "min" else value != limit_dbu
-        if failed:
-            findings.append(Finding(name, round(value * scale, 6), limit, um_box(box, geometry.dbu)))
-    least = round(min(values) * scale, 6) if values else None
-    findings.sort(key=lambda f: (f.measured_um, f.where))
-    return Result(name, least, limit, findings)
+    return judge(name, kind, power, limit, measure(geometry), geometry.dbu)
 
 
 # CLAIMS
 
-def gate_box(values, dbu):
+def dbu_box(values, dbu):
     return db.Box(*(round(v / dbu) for v in values))
 
 
@@ -411,7 +517,7 @@ def check_claims(geometry, claims):
     for kind, shared in (("shared_diffusion", True), ("break", False)):
         for entry in claims["shared_diffusions" if shared else "breaks"]:
             name = f"{kind} {entry.get('group', '')}".strip()
-            boxes = [gate_box(gate, dbu) for gate in entry["gates"]]
+            boxes = [dbu_box(gate, dbu) for gate in entry["gates"]]
             where = um_box(boxes[0] + boxes[1], dbu)
             first, second = (activ_polygons(geometry, box) for box in boxes)
             gap = round(between(geometry, boxes) * dbu, 6)
@@ -425,6 +531,35 @@ def check_claims(geometry, claims):
     return results
 
 
+def check_metal(geometry):
+    dbu = geometry.dbu
+    results = []
+
+    # claims against the drawing, as mismatched area in um2
+    for layer in METAL_LAYERS:
+        drawn = getattr(geometry, layer.lower())
+        claimed = db.Region()
+        for region in geometry.nets[layer].values():
+            claimed += region
+        claimed.merge()
+        findings = []
+        for difference, note in ((drawn - claimed, "drawn, claimed by no net"),
+                                 (claimed - drawn, "claimed, not drawn")):
+            for polygon in difference.each_merged():
+                area = round(polygon.area() * dbu * dbu, 6)
+                findings.append(Finding(f"claims {layer}", area, 0.0, um_box(polygon.bbox(), dbu), note))
+        findings.sort(key=lambda f: (f.where, f.note))
+        mismatch = round(sum(finding.measured_um for finding in findings), 6)
+        results.append(Result(f"claims {layer}", mismatch, 0.0, findings))
+
+    # different nets, and vias on their own net
+    for layer, rule in (("Metal1", "M1.b"), ("Metal2", "M2.b")):
+        limit = geometry.rule_value(rule, f"nets {layer}")
+        results.append(judge(f"nets {layer}", "min", 1, limit, geometry.net_space(layer), dbu))
+    results.append(judge("nets Via1", "min", 1, 0.0, geometry.via_nets(), dbu))
+    return results
+
+
 # ENTRY POINTS
 
 def measure(gds_path, claims_path, rules=None):
@@ -434,9 +569,9 @@ def measure(gds_path, claims_path, rules=None):
     if unknown:
         raise RecheckError(f"{claims_path}: no measurement for assumed rule {', '.join(unknown)}")
     layout, cell = read_layout(gds_path, claims["cell"])
-    geometry = Geometry(layout, cell, table, gds_path)
+    geometry = Geometry(layout, cell, table, gds_path, claims["metal"])
     results = [check_rule(geometry, table, name) for name in dict.fromkeys(claims["assumed_rules"])]
-    return results + check_claims(geometry, claims)
+    return results + check_claims(geometry, claims) + check_metal(geometry)
 
 
 def recheck(gds_path, claims_path, rules=None):
@@ -462,7 +597,8 @@ def main(argv):
         print(f"{result.rule:<{width}}  {least:>8}  {result.limit_um:>8.3f}  {status}")
         for finding in result.findings:
             x0, y0, x1, y1 = finding.where
-            print(f"    {finding.measured_um:.3f} at ({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f})")
+            note = f"  {finding.note}" if finding.note else ""
+            print(f"    {finding.measured_um:.3f} at ({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f}){note}")
     return 1 if any(result.findings for result in results) else 0
 
 

@@ -1,0 +1,52 @@
+import re
+
+import pytest
+
+from wardedrows.build import BRUTE_FORCE_DEVICES, BuildError, build
+from wardedrows.template import ROOT
+
+CASES = ROOT / "tests" / "cases"
+NAMES = sorted(path.stem for path in CASES.glob("*.cdl"))
+
+# Cases that do not build yet. Each has a miss:NAME row in signoff/pending with the same reason,
+# and a case leaves this list only when it builds.
+MISSES = {}
+
+
+def pending_misses():
+    rows = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        match = re.match(r"miss:(\S+)\s+(.*)", line)
+        if match and match.group(1) != "*":
+            rows[match.group(1)] = match.group(2)
+    return rows
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_case_builds(tmp_path, name):
+    cdl = CASES / f"{name}.cdl"
+    if name in MISSES:
+        with pytest.raises(BuildError):
+            build(name, out=tmp_path, cdl=cdl)
+        pytest.xfail(MISSES[name])
+    report = build(name, out=tmp_path, cdl=cdl)
+    assert report["routing"]["result"] == "sat"
+    assert report["attempts"][-1]["result"] == "sat"
+    assert all(attempt["result"] == "unsat" for attempt in report["attempts"][:-1])
+    assert report["extra_sites"] == report["width_sites"] - report["least_sites"] >= 0
+    if report["fingers"] <= BRUTE_FORCE_DEVICES:
+        assert report["brute_force"]["width_sites"] == report["least_sites"]
+    assert (tmp_path / "gds" / f"{name}.gds").exists()
+
+
+def test_every_case_has_a_record():
+    assert NAMES
+    for name in NAMES:
+        assert (CASES / f"{name}.yaml").exists(), name
+
+
+def test_misses_are_listed_in_pending():
+    rows = pending_misses()
+    assert set(MISSES) == set(rows)
+    for name, reason in MISSES.items():
+        assert rows[name] == reason

@@ -82,7 +82,7 @@ def test_a_net_held_off_every_column_is_unsat(template):
 def test_round_limit_is_a_failure(template):
     subckt, placement = placed(template, "nand2_1")
     cell = layout_cell(template, "nand2_1", placement, subckt.ports)
-    with pytest.raises(RoutingLimit, match="round limit"):
+    with pytest.raises(RoutingLimit, match="the round limit"):
         route(template, cell, placement.width_sites, Settings(rounds=0))
 
 

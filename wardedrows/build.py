@@ -96,7 +96,7 @@ def metal_claims(cell):
     return {layer: dict(sorted(nets.items())) for layer, nets in claims.items()}
 
 
-def build(name, root=ROOT, out=None, cdl=None, record=None):
+def build(name, root=ROOT, out=None, cdl=None, record=None, guided=True):
     started = time.perf_counter()
     root = Path(root)
     out = Path(out) if out else root / "build"
@@ -132,7 +132,8 @@ def build(name, root=ROOT, out=None, cdl=None, record=None):
     for attempt, candidate_placement in attempts(subckt, record, template, placement):
         candidate = layout_cell(template, name, candidate_placement, subckt.ports)
         try:
-            routing = route(template, candidate, attempt["width_sites"], Settings(rlimit=Z3_RLIMIT, rounds=Z3_ROUNDS))
+            routing = route(template, candidate, attempt["width_sites"],
+                            Settings(rlimit=Z3_RLIMIT, rounds=Z3_ROUNDS, guided=guided))
         except RoutingLimit as error:
             tried.append(dict(attempt, **error.stats))
             report["attempts"] = tried

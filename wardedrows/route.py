@@ -51,6 +51,8 @@ def gap(a, b):
     joined = (dx < 0 and dy <= 0) or (dy < 0 and dx <= 0)
     if dx < 0 and dy < 0:
         return max(dx, dy), joined
+    if dx <= 0 and dy <= 0:
+        return 0, joined
     if dx <= 0:
         return dy, joined
     if dy <= 0:
@@ -220,11 +222,8 @@ class Model:
         return text
 
 
-def route(template, cell, width_sites, settings=None, rlimit=None):
+def route(template, cell, width_sites, settings=None):
     settings = settings or Settings()
-    if rlimit is not None:
-        settings = Settings(rlimit=rlimit, rounds=settings.rounds, margin_sites=settings.margin_sites,
-                            seed=settings.seed)
     started = time.perf_counter()
     t = template
     grid = Grid(t, cell, width_sites)
@@ -239,7 +238,7 @@ def route(template, cell, width_sites, settings=None, rlimit=None):
             continue
         groups.append((terminal.net, grid.terminal_nodes(terminal), terminal))
     nets = sorted({net for net, _, _ in groups})
-    ports = [port for port in cell.ports if port not in supplies] if getattr(cell, "ports", None) else []
+    ports = [port for port in cell.ports if port not in supplies]
     for port in ports:
         if port not in nets:
             raise RoutingError(f"{cell.name}: port {port} reaches no device terminal")
@@ -496,15 +495,18 @@ def route(template, cell, width_sites, settings=None, rlimit=None):
     rounds = 0
     solution = None
     verdict = None
+    reason = ""
     while rounds < settings.rounds:
         rounds += 1
         if spent >= settings.rlimit:
             verdict = z3.unknown
+            reason = "resource count spent"
             break
         solver.set("rlimit", settings.rlimit - spent)
         before = rlimit_count(solver)
         verdict = solver.check(*assumptions)
         spent += rlimit_count(solver) - before
+        reason = solver.reason_unknown() if verdict == z3.unknown else ""
         if verdict == z3.unsat and assumptions:
             core = {str(literal) for literal in solver.unsat_core()}
             relaxed += 1
@@ -520,7 +522,7 @@ def route(template, cell, width_sites, settings=None, rlimit=None):
         for (index, net), name in x.items():
             if z3.is_true(result.eval(z3.Bool(name, context), model_completion=True)):
                 chosen[index] = net
-        new = find_cuts(grid, chosen, groups, nets, ports, domain, x, model, t, fixed, group_of)
+        new = find_cuts(grid, chosen, groups, nets, ports, domain, x, model, t, fixed)
         if not new:
             solution = chosen
             break
@@ -543,9 +545,10 @@ def route(template, cell, width_sites, settings=None, rlimit=None):
             raise RoutingError(f"{cell.name}: z3 returned unsat after {rounds} rounds and {cuts} cuts: "
                                f"no routing on {width_sites} sites", stats)
         if verdict == z3.unknown:
-            raise RoutingLimit(f"{cell.name}: z3 returned unknown ({solver.reason_unknown()}) after {rounds} rounds, "
+            raise RoutingLimit(f"{cell.name}: z3 returned unknown ({reason}) after {rounds} rounds, "
                                f"rlimit count {stats['rlimit_count']} of {settings.rlimit}", stats)
-        raise RoutingLimit(f"{cell.name}: nets still disconnected after {rounds} rounds, the round limit", stats)
+        raise RoutingLimit(f"{cell.name}: after {rounds} solver calls, the round limit, a piece of metal still breaks "
+                           f"its area rule or a net is still in pieces", stats)
 
     # SHAPES
     kept = trim(grid, solution, groups, nets, ports, joins, close, bridging, fixed, fixed_node, t)
@@ -857,7 +860,10 @@ def merge_sets(sets):
     return sorted(merged, key=min)
 
 
-def find_cuts(grid, chosen, groups, nets, ports, domain, x, model, template, fixed, group_of):
+def find_cuts(grid, chosen, groups, nets, ports, domain, x, model, template, fixed):
+    """Clauses against the solution's flaws that the model itself does not rule out: a piece of
+    metal under its area rule, and (never expected, since paths join every terminal) a net in
+    several pieces. Each clause holds for every valid routing."""
     elements = grid.elements
     count = 0
     for net in nets:
@@ -1015,6 +1021,3 @@ def trim(grid, chosen, groups, nets, ports, joins, close, bridging, fixed, termi
         result.update({i: net for i in used})
     return prune(grid, result, groups, nets, joins)
 
-
-def supply_nets():
-    return set(SUPPLY.values())

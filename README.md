@@ -4,9 +4,9 @@ wardedrows is an upset-hardened 3.3 V standard-cell library for IHP SG13G2, buil
 
 The cells are placed in rows of a separate site, WardedSite, which declares its Metal1 and Metal2 tracks. These rows do not abut sg13g2_stdcell rows.
 
-The row template (site, tracks, rails, tap rings and the vertical stack) and the figures of the first two cells, inv_1 and nand2_1, are in doc/template.rst. The review findings that the design must follow are in doc/design_review.rst.
+The row template (site, tracks, rails, tap rings and the vertical stack) and the figures of the drawn cells (inv_1, nand2_1 and maj3_1) are in doc/template.rst. The review findings that the design must follow are in doc/design_review.rst.
 
-Each cell is generated from its CDL netlist and the rule table. OR-Tools CP-SAT orders the devices for diffusion sharing, z3 assigns the Metal1 and Metal2 tracks, and klayout.db draws the layout. GDS is generated in build/ and is never committed.
+Each cell is generated from its CDL netlist and the rule table. OR-Tools CP-SAT orders the devices for diffusion sharing and lines up the two halves, z3 routes Metal1 and Metal2 on a grid of our tracks and pin columns, and klayout.db draws the layout. The router is described in doc/router.rst, with the effort it takes on every cell and test case (`scripts/router_effort.py`). GDS is generated in build/ and is never committed.
 
 ## Set-up
 
@@ -31,7 +31,7 @@ The following must be on the machine:
 - Python 3.11 with the packages in requirements.txt
 - the IHP SG13G2 PDK under PDK_ROOT (as $PDK_ROOT/ihp-sg13g2)
 
-The specification names OR-Tools, z3 and klayout. On PyPI they are served as ortools, z3-solver (the Python bindings of z3) and klayout (which provides klayout.db), and those are the packages we install.
+The specification names OR-Tools, z3 and klayout. On PyPI they are served as ortools, z3-solver (the Python bindings of z3) and klayout (which provides klayout.db), and those are the packages we install. pytest-xdist runs the unit tests on every core.
 
 ## Repository layout
 

@@ -1,17 +1,18 @@
 Design review
 =============
 
-The plan for wardedrows was reviewed once against the specification before any
-design work began. That review gave eleven findings, and the plan now carries a
-fix for each. A second review of the plan, by reading only (issue 5), gave three
-more cases. Its cases 1, 2 and 3 are rows 12, 13 and 14 below. They apply to
-the plan as written and are carried as rules that sdffv_1 and its benches must
-follow.
+The table holds the findings of three reviews of the plan. The first, made
+against the specification before any design work began, gave rows 1 to 11. A
+second review, by reading only (issue 5), gave rows 12 to 14, which are carried
+as rules that sdffv_1 and its benches must follow. The third covered the router
+and the changes to sdffv_1 that followed rows 12 to 14, and gave rows 15 to 20.
+Row 21 was found while the router was built.
 
-Nothing in either review has been simulated by this project yet. The figures in
-the failing cases are the reviews' own, and each stands until the run named
-beside it confirms or replaces it. Severities 1 to 11 are the first review's.
-Rows 12 to 14 are rated here on the same scale.
+The figures in the failing cases are the reviews' own. Outside the router (rows
+20 and 21) none of them has been simulated by this project yet, and each stands
+until the run named beside it confirms or replaces it. Severities are the
+reviews' own, except rows 12 to 14 and 21, which are rated here on the same
+scale.
 
 Findings
 --------
@@ -45,7 +46,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Setup stated at the 2-of-3 failure point (about −1.2 ns) let STA accept data so late that Q moved about 1.2 ns after the stated clock-to-Q. A T_xpulse pulse could then win the vote.
      - Setup is stated at the first push-out of Q, where PH2 stops catching the value. STA with our Liberty alone then keeps all three samples equal.
      - ``arcs`` at the stated setup (and disturbed 30 % short of it), and the ``sampling`` late-data case.
-     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:arcs``, ``wardedrows:spec:*``).
+     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:arcs``, ``wardedrows:spec:*``). Superseded by row 19.
    * - 4
      - high
      - One-site gaps in two rows that share a rail, offset by one site, put ThickGateOx and NWell corners 0.48 µm apart (TGO.e 0.86 µm, NW.b 0.62 µm). Placement padding does not prevent this.
@@ -112,6 +113,48 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Liberty hold is stated where LB first takes the changed data. If sign-off accepts only the loss-of-Q hold, the difference is applied as hold uncertainty in the block's STA and in the datasheet's timing rules. The sampling bench changes D at several times before the edge, not only at 0 ns.
      - ``sampling`` with D changed before the edge, ``arcs`` on hold, and the block's own STA.
      - Open, sdffv_1 not drawn yet and the block's STA not written (``library:sdffv_1``, ``wardedrows:spec:*``, ``block:timing``).
+   * - 15
+     - high
+     - Tiles could not be joined. Metal2 ran only vertically and a tile's horizontal Metal1 is blocked by strip bars, straps and gate pads, so nets between tiles need the middle band. In each of the 40,320 orders of sdffv_1's eight tiles, some tile has three nets passing over it (CLK, Md and PH2's output over LA in the best order). A tile routed first with no track held back blocks the band, and a wider cell gains columns but no tracks.
+     - Horizontal Metal2 is allowed in the middle band only. Tiles are ordered for the fewest crossings, and each crossing is given a reserved track before any tile is routed. More crossings than the band holds is a placement failure.
+     - The tiled sdffv_1 build, and a tiled test case with more crossings than the band holds, which must fail in placement.
+     - Partly built. The grid router has horizontal Metal2 only on the middle-band rows, between the two gate-contact rows. After width and breaks, the placer minimises the most nets over any site edge and then their summed span. Tiles, reserved tracks, the tiled sdffv_1 and the over-full tiled test case are not built yet (``library:sdffv_1``).
+   * - 16
+     - high
+     - The bench failed a node more than 10 % from its rail before the strike. A node inside a series stack sits about one threshold from its rail (an sg13_hv_nmos passing a 1 charged 5 fF to 73 % of VDD at typical and 71 % at slow). Every common voter has such a node in the (new, old, old) state, so every voter would fail.
+     - The level before the strike is taken from a run without the strike. The bench fails on a missing net, or on a node that moves by less than VDD/2 at 2.0 pC. This replaces the rail check of row 5.
+     - Unit tests with a misspelled net and with a stack node.
+     - Open, the bench is not written yet (``wardedrows:spec:*``).
+   * - 17
+     - high
+     - With every net listed, the search took about 760 runs a corner. Of these, 160 were first runs and about 600 bisected some 15 single-point nets at ten runs each. A corner took 25 minutes on two cores, while all checks together have 18 minutes.
+     - The worst strike time is chosen once on the schematic and kept in the cell record. Each search starts at the node's target and stops at 5 %, which gives about 300 runs a corner. The 1 % sweep over every strike time is a study target and is not run in CI.
+     - Stage times in the closing notes and in the CI log.
+     - Open, the bench is not written yet (``wardedrows:spec:*``).
+   * - 18
+     - medium
+     - Strike times on the Sync stages followed D rather than Md. At slow, D changing at T0 + 1 ns reaches Md at T0 + 9 ns, so a strike at T0 + 6 ns reopened LA onto the old value and read as above 2.0 pC, even for a shared stage.
+     - Each Sync stage is struck between Md's change and CLK's fall, moved earlier by the stage's delay to its Sync net.
+     - A ``[[fault]]`` whose two Sync chains share their first stage, which must upset.
+     - Open, sdffv_1 and the bench are not built yet (``library:sdffv_1``, ``wardedrows:spec:*``).
+   * - 19
+     - medium
+     - Setup stated at PH2 (about 8.3 ns at slow) is not disturbed when D arrives 30 % short of it, because LA and LB still take D and Q is only late. ``arcs`` would therefore judge the setup pessimistic, and the LB hold of row 14 as well.
+     - Setup and hold carry ``differs`` with this reason, and the ``sampling`` bench checks both. PH2 must take D at the stated setup and miss it 30 % later, and LB must keep its value when D changes at the stated hold and take it 30 % earlier. The locked ``window_edges`` row holds this at 0 cases.
+     - ``sampling`` setup and hold cases at both corners.
+     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``).
+   * - 20
+     - high
+     - A first trial of a plain grid router in z3 routed cells of six to eight devices in 0.07 to 90 s. The mirror majority gate was unsat at up to two sites over its least width, and a transmission-gate latch was still undecided after 600 s.
+     - Each net is a set of path flows in z3, with one unit path from its first terminal to each other terminal and, for a port, to one Metal2 node for the pin. The model is pure Boolean (QF_FD). A negotiated-congestion maze route proposes the elements of every net, and z3 first searches with those as assumptions, dropping each unsat core, and then without them. The placer lines up the two halves by minimising the nets over any site edge, and horizontal Metal2 is allowed in the middle band.
+     - ``tests/test_cases.py`` builds fifteen cases, the first nine and oai21, and2, a four-finger inverter, a two-stage buffer, a transmission-gate latch with feedback and a cell with two groups in each half. Also ``tests/test_route.py``, and ``scripts/router_effort.py`` for the effort table of the router note.
+     - Covered. Every case and maj3_1 builds at its least width on the first attempt, and ``drc``, ``lvs`` and abutment pass on all sixteen cells through a scratch sign-off configuration.
+   * - 21
+     - low
+     - The rule table held M1.e and M2.e with the deck's printed messages, which give the width condition as 0.15 µm and 0.195 µm, and the router review assumed that long Metal2 runs in the band need every other track. The deck applies M1.e only next to a line wider than 0.30 µm and M2.e only above 0.39 µm, because it shrinks and regrows the metal by half the width and prints that half. Read as printed, every Metal1 and Metal2 wire of ours (0.21 and 0.20 µm) would be held to the wide-metal spacing, which costs half the band.
+     - The importer reads the width and run conditions from the deck into the rule table (``M1.e.width``, ``M1.e.run`` and the like). The router applies the wide spacing only next to a shape wider than the condition, which means the rails and ring metal. Our re-check measures M1.e and M2.e the way the deck does.
+     - ``tests/test_rules.py`` (conditions against the deck read a second way), ``tests/test_route.py`` (spacing just past the width), ``tests/test_recheck.py`` (M1.e and M2.e probes) and ``drc`` on every cell.
+     - Covered.
 
 Confirmed without change
 ------------------------

@@ -117,12 +117,12 @@ Cells
 -----
 
 ``python -m wardedrows build CELL`` orders the devices with OR-Tools CP-SAT (one worker, seed 1, at
-most 100 000 conflicts, anything but OPTIMAL fails), checks the width against a brute-force
-enumeration for six devices or fewer, assigns Metal1 stubs and Metal2 columns with z3 (seed 1,
-``rlimit`` 20 000 000, anything but sat fails), draws the GDS with klayout.db and measures the
-drawn polygons again against every rule the solvers assumed (``wardedrows/checks/recheck.py``).
-The figures below are from ``make`` at commit "Area rules M1.d and M2.d are claimed and rechecked
-like the others", read from ``build/reports/CELL.json``.
+most 100 000 conflicts, anything but OPTIMAL fails), checks the width and breaks against a
+brute-force enumeration for six devices or fewer, routes with z3 on a grid (``doc/router.rst``),
+draws the GDS with klayout.db and measures the drawn polygons again against every rule the solvers
+assumed and against the nets they claimed (``wardedrows/checks/recheck.py``). The figures below
+are from ``make`` at commit "Router tests: geometry, wide-metal spacing, hash-seed independence,
+crossing count against the drawn gates; effort script", read from ``build/reports/CELL.json``.
 
 .. list-table::
    :header-rows: 1
@@ -145,29 +145,44 @@ like the others", read from ``build/reports/CELL.json``.
      - 9 sites
      - 9 sites, 4.32 µm
      - 32.66 µm²
+   * - maj3_1
+     - 6.71 µm
+     - 7.11 µm
+     - 15 sites
+     - 15 sites, 7.20 µm
+     - 54.43 µm²
 
 The least width is the longer row, margins included, rounded up to whole sites. The PMOS row sets
-it in both cells, because NW.e1 keeps the ntap ring 0.62 µm from the side edges. The brute force
-tried 4 orderings for inv_1 and 64 for nand2_1 and found the same width.
+it in all three cells, because NW.e1 keeps the ntap ring 0.62 µm from the side edges. The brute
+force tried 4 orderings for inv_1 and 64 for nand2_1 and found the same width. maj3_1 has twelve
+devices, past the brute force's limit of six.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - CP-SAT
+     - nets over the busiest site edge
      - z3
-     - mirrored rows tried
+     - attempts
    * - inv_1
      - OPTIMAL, 0 branches, 0 conflicts
-     - sat, 5 conflicts, 55 decisions
+     - 0
+     - sat, 2 conflicts, 1 727 decisions, resource count 1 061 914
      - 1
    * - nand2_1
-     - OPTIMAL, 22 branches, 0 conflicts
-     - sat, 5 conflicts, 77 decisions, ``rlimit`` count 21 629
+     - OPTIMAL, 969 branches, 2 conflicts
      - 2
+     - sat, 5 conflicts, 2 497 decisions, resource count 1 374 267
+     - 1
+   * - maj3_1
+     - OPTIMAL, 24 404 branches, 769 conflicts
+     - 4
+     - sat, 1 conflict, 7 225 decisions, resource count 6 514 033
+     - 1
 
-nand2_1 as first placed crosses A and B between the rows, so z3 proves it unsat and the build takes
-the next mirror of the rows.
+maj3_1 is the mirror majority gate, (A & B) | (C & (A | B)) in each half, followed by an inverter,
+with all twelve devices in one group a half. Its record gives the reason for the mirror form.
 
 Sign-off and CI times
 ---------------------

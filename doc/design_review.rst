@@ -8,11 +8,10 @@ as rules that sdffv_1 and its benches must follow. The third covered the router
 and the changes to sdffv_1 that followed rows 12 to 14, and gave rows 15 to 20.
 Row 21 was found while the router was built.
 
-The figures in the failing cases are the reviews' own. Outside the router (rows
-20 and 21) none of them has been simulated by this project yet, and each stands
-until the run named beside it confirms or replaces it. Severities are the
-reviews' own, except rows 12 to 14 and 21, which are rated here on the same
-scale.
+The figures in the failing cases of rows 1 to 20 are the reviews' own, and none
+of them has been simulated by this project yet. Each stands until the run named
+beside it confirms or replaces it. Severities are the reviews' own, except rows
+12 to 14 and 21, which are rated here on the same scale.
 
 Findings
 --------
@@ -64,7 +63,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Bisecting from 0 to 2.0 pC down to a 5 fC step ended at [15.6, 19.5] fC for the 16.5 fC hand case, outside the plan's own 2 % check.
      - Log-scale bisection from 1 fC to 2.0 pC until the bracket is within 1 %. The lower end is reported.
      - Unit test on a bare 10 fF node, which must come within 2 % of 16.5 fC.
-     - Open, the bench is not written yet (``wardedrows:spec:*``).
+     - Open, the bench is not written yet (``wardedrows:spec:*``). Row 17 changes the stop: the CI search starts at the node's target and stops at 5 %, and the 1 % search over every strike time is a study target outside CI.
    * - 7
      - high
      - The critical-charge search needed about 800 runs a corner at about 2 s each (24 to 47 minutes on two cores), and the copies-tied fault ran it again. The stage table summed to exactly 60 minutes.

@@ -886,16 +886,8 @@ def find_cuts(grid, chosen, groups, nets, ports, domain, x, model, template, fix
     for layer, rule in (("Metal1", "M1.d"), ("Metal2", "M2.d")):
         least = template.area(rule)
         for net in nets:
-            region = db.Region()
-            for i, n in chosen.items():
-                if n == net:
-                    for shape_layer, box in elements[i].shapes:
-                        if shape_layer == layer:
-                            region.insert(db.Box(*box))
-            for shape in fixed:
-                if shape.layer == layer and shape.net == net:
-                    region.insert(db.Box(*shape.box))
-            for polygon in region.merged().each():
+            region = net_metal(elements, [i for i, n in chosen.items() if n == net], fixed, net, layer)
+            for polygon in region.each():
                 if polygon.area() >= least:
                     continue
                 piece = db.Region(polygon)
@@ -914,6 +906,19 @@ def find_cuts(grid, chosen, groups, nets, ports, domain, x, model, template, fix
                              + [x[e, net] for e in sorted(outside)])
                 count += 1
     return count
+
+
+def net_metal(elements, items, fixed, net, layer):
+    """Merged shapes of one net on one layer: its chosen elements and its fixed metal."""
+    region = db.Region()
+    for i in items:
+        for shape_layer, box in elements[i].shapes:
+            if shape_layer == layer:
+                region.insert(db.Box(*box))
+    for shape in fixed:
+        if shape.layer == layer and shape.net == net:
+            region.insert(db.Box(*shape.box))
+    return region.merged()
 
 
 def prune(grid, chosen, groups, nets, joins):
@@ -993,15 +998,8 @@ def trim(grid, chosen, groups, nets, ports, joins, close, bridging, fixed, termi
 
         def areas_hold(rest):
             for layer, rule in (("Metal1", "M1.d"), ("Metal2", "M2.d")):
-                region = db.Region()
-                for i in rest:
-                    for shape_layer, box in elements[i].shapes:
-                        if shape_layer == layer:
-                            region.insert(db.Box(*box))
-                for shape in fixed:
-                    if shape.layer == layer and shape.net == net:
-                        region.insert(db.Box(*shape.box))
-                if any(polygon.area() < template.area(rule) for polygon in region.merged().each()):
+                region = net_metal(elements, rest, fixed, net, layer)
+                if any(polygon.area() < template.area(rule) for polygon in region.each()):
                     return False
             return True
 

@@ -187,11 +187,14 @@ with all twelve devices in one group a half. Its record gives the reason for the
 Sign-off and CI times
 ---------------------
 
-The times below are from ``.ci/run`` on a clean clone with an empty HOME, at commit "Pending rows
-carry review cases 12 to 14 for sdffv_1, its benches and the block timing". The first column is
-the run on all eight cores of this machine, the second the same run held to two cores with
-``taskset -c 0,1``. Stage times are as ``.ci/run`` prints them. Check times on eight cores are
-from ``build/signoff/wardedrows/report.json``, and on two cores as ``signoff run`` prints them, in
+The times below are from ``.ci/run`` on a clean clone with an empty HOME. The first column is the
+run on all eight cores of this machine at commit "Design review rows 15 to 21 for the router and
+sdffv_1 review; one routine gives a net's merged metal". The second is a run held to two cores
+with ``taskset -c 0,1`` at commit "Router tests: geometry, wide-metal spacing, hash-seed
+independence, crossing count against the drawn gates; effort script", which differs from the first
+only in documents and in one routine of the router that was merged without a change of behaviour.
+Stage times are as ``.ci/run`` prints them. Check times on eight cores are from
+``build/signoff/wardedrows/report.json``, and on two cores as ``signoff run`` prints them, in
 whole seconds.
 
 .. list-table::
@@ -201,41 +204,41 @@ whole seconds.
      - eight cores (s)
      - two cores (s)
    * - install (Debian packages, venv, pip)
-     - 25.9
-     - 24.5
-   * - unit (pytest)
-     - 47.4
-     - 44.2
-   * - cells (build of both cells)
-     - 1.5
-     - 1.4
+     - 26.1
+     - 26.7
+   * - unit (pytest, one worker a core)
+     - 47.3
+     - 69.1
+   * - cells (build of inv_1, nand2_1 and maj3_1)
+     - 13.1
+     - 14.3
    * - extract (``signoff extract``)
      - 0.8
-     - 0.8
+     - 1.1
    * - signoff (``signoff run``, whole)
-     - 6.2
-     - 11.7
+     - 6.1
+     - 13.2
    * - of which ``drc``
-     - 5.7
-     - 11
+     - 5.6
+     - 12
    * - of which ``abutment``
-     - 5.7
-     - 11
+     - 5.6
+     - 13
    * - of which ``lvs``
      - 0.5
-     - under 1
+     - 1
    * - of which ``pex``
      - 0.5
-     - under 1
+     - 1
    * - total
-     - 82.0
-     - 82.8
+     - 93.5
+     - 124.7
 
-``signoff run`` runs its checks side by side. On eight cores ``drc`` and ``abutment`` overlap, so
-the stage takes about as long as the slower of the two. On two cores each takes about twice as
-long, and the stage about doubles, while the single-process stages (install, unit, cells) do not
+The unit tests run one pytest worker a core, and the slowest test files set the stage's length
+on eight cores, so two cores take about half as long again. ``signoff run`` runs its checks side by
+side, and its stage about doubles on two cores. The cells stage is one process and does not
 change. ``lock``, ``lef``, ``original`` and ``rebuilt`` take under a second each. ``pex`` gives
-2.14 fF of wiring capacitance for inv_1 and 2.70 fF for nand2_1. ``drc``, ``abutment``,
-``lvs``, ``pex``, ``lef`` and ``original`` pass for both cells. ``logic``, ``liberty``, ``arcs``,
-``routed`` and ``spec`` are open and stand on ``signoff/pending``, because Liberty, Verilog, the
-block and sdffv_1 are not built yet.
+1.95 fF of wiring capacitance for inv_1, 2.43 fF for nand2_1 and 7.83 fF for maj3_1. ``drc``,
+``abutment``, ``lvs``, ``pex``, ``lef``, ``original`` and ``rebuilt`` pass for all three cells.
+``logic``, ``liberty``, ``arcs``, ``routed`` and ``spec`` are open and stand on
+``signoff/pending``, because Liberty, Verilog, the block and sdffv_1 are not built yet.

@@ -60,24 +60,30 @@ def mirror_choices(placement):
 
 def attempts(subckt, record, template, first):
     """Placements to route, in order: each least-width placement with every row mirror, the
-    whole list again one site wider, up to the stated counts."""
+    whole list again one site wider, up to the stated counts. Further placements are asked of
+    CP-SAT only when the earlier ones have been tried."""
     pitches, widths = template.pitches(), template.max_width_um()
     placements = [first]
-    while len(placements) < MAX_PLACEMENTS:
-        more = place_cpsat(subckt, record["groups"], pitches, widths, seed=SEED, max_conflicts=MAX_CONFLICTS,
-                           bound=first.stats["objective"], exclude=placements)
-        if more is None:
-            break
-        placements.append(more)
+
+    def placement(number):
+        while len(placements) <= number and len(placements) < MAX_PLACEMENTS and placements[-1] is not None:
+            placements.append(place_cpsat(subckt, record["groups"], pitches, widths, seed=SEED,
+                                          max_conflicts=MAX_CONFLICTS, bound=first.stats["objective"],
+                                          exclude=[p for p in placements if p is not None]))
+        return placements[number] if number < len(placements) else None
+
     count = 0
     for extra in range(MAX_EXTRA_SITES + 1):
-        for number, placement in enumerate(placements):
-            for pattern, mirrored in mirror_choices(placement):
+        number = 0
+        while (current := placement(number)) is not None:
+            for pattern, mirrored in mirror_choices(current):
                 if count == MAX_ATTEMPTS:
                     return
                 count += 1
-                yield {"placement": number, "mirrored": [g.name for g, flip in zip(placement.groups, pattern) if flip],
-                       "width_sites": placement.width_sites + extra}, replace(mirrored, width_sites=placement.width_sites + extra)
+                width = current.width_sites + extra
+                yield ({"placement": number, "mirrored": [g.name for g, flip in zip(current.groups, pattern) if flip],
+                        "width_sites": width}, replace(mirrored, width_sites=width))
+            number += 1
 
 
 def read_cell(name, root, cdl=None, record=None):

@@ -452,6 +452,9 @@ def route(template, cell, width_sites, settings=None):
                 for v, element in enumerate(elements):
                     if element.kind == "m2" and net in domain[v]:
                         ending[v] = model.var(("end", name, v))
+                        # the pin is a vertical Metal2 segment through the path's last node
+                        model.clause([model.negate(ending[v])] + [x[e, net] for e in grid.incident[v]
+                                                                   if elements[e].kind == "m2v" and net in domain[e]])
                 model.clause(list(ending.values()))
                 model.at_most_one(list(ending.values()))
             places = {}
@@ -780,16 +783,6 @@ def at_least(model, literal, wires, count):
             model.clause([model.negate(literal), model.negate(wire)] + [w for w in wires if w != wire])
 
 
-def boundary(grid, nodes, net, domain):
-    """Wires and vias that leave a set of nodes and may carry the net."""
-    found = set()
-    for node in nodes:
-        for e in grid.incident[node]:
-            if net in domain[e] and any(end not in nodes for end in grid.elements[e].ends):
-                found.add(e)
-    return sorted(found)
-
-
 def components(grid, chosen, net, groups, joins=None):
     """Nodes of the net's metal in connected pieces: through its wires and vias, through the
     metal of its terminals and, with joins given, through shapes that touch."""
@@ -861,26 +854,20 @@ def merge_sets(sets):
 
 
 def find_cuts(grid, chosen, groups, nets, ports, domain, x, model, template, fixed):
-    """Clauses against the solution's flaws that the model itself does not rule out: a piece of
-    metal under its area rule, and (never expected, since paths join every terminal) a net in
-    several pieces. Each clause holds for every valid routing."""
+    """Clauses against a piece of metal under its area rule, which the model itself does not rule
+    out. Each clause holds for every valid routing."""
     elements = grid.elements
     count = 0
     for net in nets:
+        # The paths make this impossible, so a net in pieces or a pin with no vertical Metal2 is a
+        # fault in the model and stops the build.
         parts = components(grid, chosen, net, groups)
         holding = [part for part in parts if any(members[0] in part for name, members, _ in groups if name == net)]
-        if len(holding) > 1:
-            for part in holding:
-                model.clause([x[e, net] for e in boundary(grid, part, net, domain)])
-                count += 1
-            continue
-        if net in ports:
-            part = holding[0]
-            inside = [e for e, element in enumerate(elements)
-                      if element.kind == "m2v" and net in domain[e] and all(end in part for end in element.ends)]
-            if not any(chosen.get(e) == net for e in inside):
-                model.clause([x[e, net] for e in sorted(set(boundary(grid, part, net, domain)) | set(inside))])
-                count += 1
+        pinned = net not in ports or any(chosen.get(e) == net and elements[e].kind == "m2v"
+                                         and elements[e].ends[0] in holding[0] for e in range(len(elements)))
+        if len(holding) != 1 or not pinned:
+            raise RoutingError(f"z3's model leaves net {net} in {len(holding)} pieces"
+                               + ("" if pinned else " without a vertical Metal2 pin"))
 
     # AREA OF EVERY PIECE
     for layer, rule in (("Metal1", "M1.d"), ("Metal2", "M2.d")):

@@ -56,11 +56,13 @@ Connection
 
 A net is made one tree by path flows. For every terminal of the net after its first, and for the
 pin of a port, there is a path variable on every wire and via that the net may use. A path leaves
-the first terminal's metal once and enters the target's metal once (for a pin, any one Metal2
-node). Every other node, or terminal metal of the net, that it meets carries exactly two of its
+the first terminal's metal once and enters the target's metal once. For a pin the target is any
+one Metal2 node with a vertical Metal2 wire of the net, so the pin is a segment on its column.
+Every other node, or terminal metal of the net, that it meets carries exactly two of its
 wires. A path wire can only be used by its net. A closed loop of path wires can satisfy these
 rules, but it holds no terminal and is dropped after solving. The constraints are local, so no
-reachability levels and no cut rounds are needed for connection.
+reachability levels and no cut rounds are needed for connection. A solution with a net in pieces
+would be a fault in the model, and it stops the build.
 
 Two more rules keep the metal drawable. A Metal1 node that is not a terminal must have two wires
 or a wire and a via, so no Metal1 stub is left under M1.d. A Metal2 node must have a Metal2 wire.

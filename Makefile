@@ -9,14 +9,25 @@ CONFIG = signoff/wardedrows.toml
 cells_steps = $(PY) -m wardedrows build $(CELLS)
 
 # Committed views are refreshed only by make; make test compares them with the rebuilt ones.
-views_steps = mkdir -p lef; cp build/lef/*.lef lef/
+views_steps = mkdir -p lef lib verilog; \
+	cp build/lef/*.lef lef/; \
+	cp build/lib/*.lib lib/; \
+	cp build/verilog/*.v verilog/
 
 # pytest exits 0 when every test is skipped, so the JUnit report is read as well.
-unit_steps = mkdir -p build; \
-	$(PY) -m pytest -q -n auto tests --junitxml=build/unit.xml; \
+pytest_run = mkdir -p build; \
+	$(PY) -m pytest -q -n auto tests -m "$(2)" --junitxml=build/$(1).xml; \
 	$(PY) -c 'import sys, xml.etree.ElementTree as tree; \
 	suite = tree.parse(sys.argv[1]).find("testsuite"); \
-	sys.exit(sys.argv[1] + ": no unit test ran" if suite.get("tests") == suite.get("skipped") else 0)' build/unit.xml
+	sys.exit(sys.argv[1] + ": no test ran" if suite.get("tests") == suite.get("skipped") else 0)' build/$(1).xml
+
+unit_steps = $(call pytest_run,unit,not built)
+
+# Tests that read the extracted netlists, the Liberty and the routed block.
+built_steps = $(call pytest_run,built,built)
+
+characterise_steps = $(PY) -m wardedrows characterise $(CELLS); \
+	$(PY) -m wardedrows verilog $(CELLS)
 
 extract_steps = signoff extract $(CONFIG) $(CELLS)
 
@@ -30,9 +41,9 @@ signoff_steps = mkdir -p build; \
 stage = TIMEFORMAT='stage $(1): %1R s'; time ( $($(1)_steps) )
 
 # TARGETS
-.PHONY: all cells unit extract signoff test rules clean
+.PHONY: all cells unit extract characterise built signoff test rules clean
 
-all: cells
+all: characterise
 	$(views_steps)
 
 cells:
@@ -44,13 +55,21 @@ unit:
 extract: cells
 	$(extract_steps)
 
-signoff: extract
+characterise: extract
+	$(characterise_steps)
+
+built: characterise
+	$(built_steps)
+
+signoff: characterise
 	$(signoff_steps)
 
 test:
 	$(call stage,unit)
 	$(call stage,cells)
 	$(call stage,extract)
+	$(call stage,characterise)
+	$(call stage,built)
 	$(call stage,signoff)
 
 rules:

@@ -1,0 +1,442 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from wardedrows import measure
+from wardedrows.logic import Function, condition
+from wardedrows.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "wardedrows.limits.toml"
+
+# TABLE GRID
+SLEWS_NS = (0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56)      # 20 % to 80 % of the input ramp
+LOADS_PF = (0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1)
+CENTRE = 3                                                 # index of the stated point and the Verilog delays
+LOWER, UPPER = 0.2, 0.8                                    # slew thresholds, shares of VDD
+
+# TRANSIENT
+EDGE_START_NS = 1.0
+SETTLE_NS = 6.0           # after each ramp; every window is checked for a settled output
+STEP_MIN_PS, STEP_MAX_PS = 1.0, 5.0
+STEPS_PER_RAMP = 40
+SETTLE_SHARE = 0.02        # output within 2 % of VDD of its rail at the end of a window
+TAIL_NS = 0.5              # simulated past the last window
+QUIET_NS = 0.01            # before a ramp, where the circuit is at rest
+
+SUPPLIES = ("VDD", "VSS")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# CORNERS
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    def header(self, pdk_root):
+        models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+        return (f".lib {models / 'cornerMOShv.lib'} mos_{self.process}\n"
+                f".temp {self.temp:g}\n"
+                f".param vdd={self.vdd:g}\n")
+
+
+def read_corners(path=LIMITS):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{path}: cannot read the corners ({error})") from None
+    corners = []
+    for number, entry in enumerate(data.get("corner", []), 1):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharacteriseError(f"{path}: corner {number} lacks a name, process, vdd or temp ({error})") from None
+    if not corners:
+        raise CharacteriseError(f"{path}: no [[corner]] entry")
+    return corners
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
+        raise CharacteriseError(f"PDK_ROOT ('{root or ''}') does not hold ihp-sg13g2")
+    return Path(root)
+
+
+# CELLS
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    outputs: list
+    functions: dict
+    area_um2: float
+    netlist: Path
+
+
+def read_cell(name, root=ROOT, build=None):
+    build = Path(build) if build else root / "build"
+    netlist = build / "extracted" / f"{name}.spice"
+    record_path = root / "cells" / f"{name}.yaml"
+    lef_path = build / "lef" / f"{name}.lef"
+
+    ports = _subckt_ports(netlist, name)
+    try:
+        record = yaml.safe_load(record_path.read_text())
+    except (OSError, yaml.YAMLError) as error:
+        raise CharacteriseError(f"{record_path}: cannot read the cell record ({error})") from None
+    outputs = list(record.get("outputs") or [])
+    texts = record.get("function")
+    texts = [texts] if isinstance(texts, str) else list(texts or [])
+    if not outputs or not texts:
+        raise CharacteriseError(f"{record_path}: needs 'outputs' and 'function'")
+
+    missing = [pin for pin in outputs + list(SUPPLIES) if pin not in ports]
+    if missing:
+        raise CharacteriseError(f"{netlist}: {name} has no port {' '.join(missing)}")
+    inputs = [pin for pin in ports if pin not in outputs and pin not in SUPPLIES]
+
+    functions = {}
+    for text in texts:
+        function = Function(text, inputs, label=f"{record_path} function")
+        if function.output not in outputs:
+            raise CharacteriseError(f"{record_path}: function of {function.output}, which is not an output")
+        functions[function.output] = function
+    unset = [pin for pin in outputs if pin not in functions]
+    if unset:
+        raise CharacteriseError(f"{record_path}: no function for {' '.join(unset)}")
+
+    return Cell(name, ports, inputs, outputs, functions, _lef_area(lef_path, name), netlist)
+
+
+def _subckt_ports(path, name):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot read the extracted netlist ({error.strerror}); "
+                                f"run signoff extract first") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not match or not re.search(rf"^\.ends\b", text, re.IGNORECASE | re.MULTILINE):
+        raise CharacteriseError(f"{path}: no complete .subckt {name}")
+    return match.group(1).split()
+
+
+def _lef_area(path, name):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot read the LEF of {name} ({error.strerror})") from None
+    match = re.search(rf"MACRO\s+{re.escape(name)}\b.*?\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.DOTALL)
+    if not match:
+        raise CharacteriseError(f"{path}: no SIZE for MACRO {name}")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+# JOBS
+
+@dataclass
+class Job:
+    cell: Cell
+    corner: Corner
+    pin: str
+    output: str
+    side: dict
+    switching: bool
+    slew_index: int
+    load_indices: list
+    folder: Path = None
+    results: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        side = "_".join(f"{pin}{level}" for pin, level in self.side.items()) or "alone"
+        return f"{self.pin}_{self.output}_{side}_s{self.slew_index}"
+
+
+def jobs_for(cell, corner, out):
+    jobs = []
+    for output, function in cell.functions.items():
+        for pin in cell.inputs:
+            switching, quiet = function.side_states(pin)
+            for side in switching:
+                for slew in range(len(SLEWS_NS)):
+                    jobs.append(Job(cell, corner, pin, output, side, True, slew, list(range(len(LOADS_PF)))))
+            for side in quiet:
+                for slew in range(len(SLEWS_NS)):
+                    jobs.append(Job(cell, corner, pin, output, side, False, slew, [CENTRE]))
+    for job in jobs:
+        job.folder = Path(out) / corner.name / cell.name / job.name
+    return jobs
+
+
+def ramp_ns(slew_ns):
+    return slew_ns / (UPPER - LOWER)
+
+
+def edges(slew_ns):
+    ramp = ramp_ns(slew_ns)
+    first = EDGE_START_NS
+    second = first + ramp + SETTLE_NS
+    return first, second, second + ramp + SETTLE_NS
+
+
+def deck(job, pdk):
+    cell, corner = job.cell, job.corner
+    vdd = corner.vdd
+    ramp = ramp_ns(SLEWS_NS[job.slew_index])
+    first, second, stop = edges(SLEWS_NS[job.slew_index])
+    step_ps = min(max(ramp * 1000 / STEPS_PER_RAMP, STEP_MIN_PS), STEP_MAX_PS)
+
+    lines = [f"* {cell.name} {job.pin} to {job.output} at {corner.name}, input slew {SLEWS_NS[job.slew_index]} ns",
+             corner.header(pdk).rstrip(),
+             f".include {cell.netlist.resolve()}",
+             f"vdd VDD 0 {vdd:g}",
+             "vss VSS 0 0",
+             f"vin {job.pin} 0 pwl(0 0 {first:g}n 0 {first + ramp:.6g}n {vdd:g} "
+             f"{second:.6g}n {vdd:g} {second + ramp:.6g}n 0)"]
+    for pin, level in job.side.items():
+        lines.append(f"v{pin} {pin} 0 {vdd * level:g}")
+    lines.append(f"x1 {' '.join(cell.ports)} {cell.name}")
+    for output in cell.outputs:
+        lines.append(f"c{output} {output} 0 {LOADS_PF[CENTRE]:g}p")
+
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    for index in job.load_indices:
+        lines += [f"alter c{job.output} = {LOADS_PF[index]:g}p",
+                  f"tran 1p {stop + TAIL_NS:.6g}n 0 {step_ps:.3g}p",
+                  f"wrdata load{index}.txt v({job.pin}) v({job.output}) i(vdd) i(vin)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def spiceinit(pdk):
+    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    return "".join(["set num_threads=1\n", "set ng_nomodcheck\n"] + [f"osdi {osdi / name}\n" for name in OSDI])
+
+
+def run_ngspice(folder, text, pdk, label):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit(pdk))
+    (folder / "deck.sp").write_text(text)
+    if shutil.which("ngspice") is None:
+        raise CharacteriseError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise CharacteriseError(f"{folder / 'deck.sp'}: ngspice failed in {label}: {first}")
+    return result.stdout
+
+
+def read_waveform(path, label):
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise CharacteriseError(f"{path}: cannot read the waveform of {label} ({error})") from None
+    if data.shape[1] != 5 or data.shape[0] < 10:
+        raise CharacteriseError(f"{path}: expected five columns and many rows, got {data.shape}")
+    return data
+
+
+def measure_edge(time, source, target, supply, driver, vdd, load_pf, window, input_rising, output_rising,
+                 label):
+    """Delay, slew, internal energy and input charge of one input edge, in ns, pJ and pC."""
+    start, end = window
+    before, after = start - QUIET_NS * 1e-9, end - QUIET_NS * 1e-9
+    if output_rising is not None:
+        delay = measure.delay(time, source, target, vdd, input_rising, output_rising, start, label)
+        slew = measure.slew(time, target, vdd, output_rising, start, LOWER, UPPER, label)
+        final = vdd if output_rising else 0.0
+    else:
+        delay = slew = None
+        final = float(np.interp(before, time, target))
+    measure.settled(time, target, final, vdd, after, SETTLE_SHARE, label)
+
+    # ngspice gives a source's current into its positive node, so delivered power is -v * i.
+    # Leakage is read just before each ramp, since the sample at the ramp's start already carries its current.
+    leakage = 0.5 * (np.interp(before, time, supply) + np.interp(after, time, supply))
+    energy = -vdd * (measure.integral(time, supply, start, end, label) - leakage * (end - start))
+    if output_rising:
+        energy -= load_pf * 1e-12 * vdd * vdd
+    charge = -measure.integral(time, driver, start, end, label)
+    return {"delay": None if delay is None else delay * 1e9,
+            "slew": None if slew is None else slew * 1e9,
+            "energy": energy * 1e12,
+            "charge": charge * 1e12}
+
+
+def run_job(job, pdk):
+    label = f"{job.cell.name} {job.pin} {job.corner.name} {job.name}"
+    run_ngspice(job.folder, deck(job, pdk), pdk, label)
+    vdd = job.corner.vdd
+    first, second, stop = edges(SLEWS_NS[job.slew_index])
+    function = job.cell.functions[job.output]
+    rises_with_input = function({**job.side, job.pin: 1})
+    windows = {True: (first * 1e-9, second * 1e-9), False: (second * 1e-9, stop * 1e-9)}
+
+    results = []
+    for index in job.load_indices:
+        time, source, target, supply, driver = read_waveform(job.folder / f"load{index}.txt", label).T
+        entry = {"load": index}
+        for input_rising, window in windows.items():
+            output_rising = (rises_with_input == input_rising) if job.switching else None
+            edge = "rise" if input_rising else "fall"
+            entry[edge] = measure_edge(time, source, target, supply, driver, vdd, LOADS_PF[index], window,
+                                       input_rising, output_rising, f"{label} load {index} input {edge}")
+        results.append(entry)
+    job.results = results
+    return job
+
+
+def leakage(cell, corner, out, pdk):
+    folder = Path(out) / corner.name / cell.name / "leakage"
+    states = list(cell.functions[cell.outputs[0]].states())
+    lines = [f"* {cell.name} leakage at {corner.name}", corner.header(pdk).rstrip(),
+             f".include {cell.netlist.resolve()}", f"vdd VDD 0 {corner.vdd:g}", "vss VSS 0 0"]
+    lines += [f"v{pin} {pin} 0 0" for pin in cell.inputs]
+    lines.append(f"x1 {' '.join(cell.ports)} {cell.name}")
+    lines += [".control", "option numdgt=12"]
+    for number, state in enumerate(states):
+        lines += [f"alter v{pin} dc = {corner.vdd * level:g}" for pin, level in state.items()]
+        lines += ["op", f"echo state {number} $&i(vdd)"]
+    lines += [".endc", ".end", ""]
+    output = run_ngspice(folder, "\n".join(lines), pdk, f"{cell.name} leakage {corner.name}")
+
+    found = dict(re.findall(r"^state (\d+) (\S+)$", output, re.MULTILINE))
+    powers = []
+    for number, state in enumerate(states):
+        try:
+            current = float(found[str(number)])
+        except (KeyError, ValueError):
+            raise CharacteriseError(f"{folder / 'deck.sp'}: no supply current for state {condition(state)}") from None
+        powers.append({"when": condition(state), "nw": -current * corner.vdd * 1e9})
+    return powers
+
+
+# TABLES
+
+def tables(cell, corner, jobs, powers):
+    """The Liberty data of one cell at one corner from its finished jobs."""
+    pins = {}
+    for pin in cell.inputs:
+        charges = {"rise": [], "fall": []}
+        for job in jobs:
+            if job.pin != pin or job.slew_index != CENTRE:
+                continue
+            for entry in job.results:
+                if entry["load"] == CENTRE:
+                    for edge in charges:
+                        charges[edge].append(abs(entry[edge]["charge"]) / corner.vdd)
+        if not charges["rise"]:
+            raise CharacteriseError(f"{cell.name} {corner.name}: no run gives the capacitance of {pin}")
+        pins[pin] = {"rise_capacitance": max(charges["rise"]), "fall_capacitance": max(charges["fall"])}
+
+    arcs = []
+    for output, function in cell.functions.items():
+        for pin in cell.inputs:
+            arcs.append(_arc(cell, corner, jobs, function, pin, output))
+
+    hidden = []
+    for output, function in cell.functions.items():
+        for pin in cell.inputs:
+            for side in function.side_states(pin)[1]:
+                rise, fall = [], []
+                for slew in range(len(SLEWS_NS)):
+                    job = _find(jobs, pin, output, side, slew, cell, corner)
+                    rise.append(job.results[0]["rise"]["energy"])
+                    fall.append(job.results[0]["fall"]["energy"])
+                hidden.append({"pin": pin, "when": condition(side), "rise": rise, "fall": fall})
+
+    return {"cell": cell.name, "area": cell.area_um2, "inputs": cell.inputs, "outputs": cell.outputs,
+            "functions": {output: function.expression for output, function in cell.functions.items()},
+            "pins": pins, "arcs": arcs, "hidden_power": hidden, "leakage": powers}
+
+
+def _find(jobs, pin, output, side, slew, cell, corner):
+    for job in jobs:
+        if (job.pin, job.output, job.side, job.slew_index) == (pin, output, side, slew):
+            return job
+    raise CharacteriseError(f"{cell.name} {corner.name}: no run for {pin} to {output} "
+                            f"with {condition(side) or 'no side inputs'} at slew {SLEWS_NS[slew]} ns")
+
+
+def _arc(cell, corner, jobs, function, pin, output):
+    """Per table point, the side state with the longest delay gives the delay and slew; energy is
+    the mean over the side states, as power analysis takes it for an arc with no condition."""
+    sense = function.sense(pin)
+    switching = function.side_states(pin)[0]
+    size = (len(SLEWS_NS), len(LOADS_PF))
+    arc = {"pin": pin, "output": output, "sense": sense}
+    for output_edge in ("rise", "fall"):
+        delay, slew, energy = np.zeros(size), np.zeros(size), np.zeros(size)
+        worst = np.full(size, -np.inf)
+        for side in switching:
+            rises_with_input = function({**side, pin: 1})
+            input_edge = "rise" if rises_with_input == (output_edge == "rise") else "fall"
+            for slew_index in range(len(SLEWS_NS)):
+                job = _find(jobs, pin, output, side, slew_index, cell, corner)
+                for entry in job.results:
+                    point = (slew_index, entry["load"])
+                    edge = entry[input_edge]
+                    energy[point] += edge["energy"] / len(switching)
+                    if edge["delay"] > worst[point]:
+                        worst[point] = edge["delay"]
+                        delay[point], slew[point] = edge["delay"], edge["slew"]
+        if not np.all(np.isfinite(worst)):
+            raise CharacteriseError(f"{cell.name} {corner.name}: {pin} to {output} {output_edge} has empty points")
+        arc[f"cell_{output_edge}"] = delay.tolist()
+        arc[f"{output_edge}_transition"] = slew.tolist()
+        arc[f"{output_edge}_power"] = energy.tolist()
+    return arc
+
+
+# DRIVER
+
+def characterise(cells, root=ROOT, out=None, workers=None, corners=None, library_folder=None):
+    from wardedrows.liberty import write_library
+
+    pdk = pdk_root()
+    out = Path(out) if out else root / "build" / "characterise"
+    corners = corners or read_corners()
+    library_folder = Path(library_folder) if library_folder else root / "build" / "lib"
+    models = [read_cell(name, root) for name in cells]
+    workers = workers or os.cpu_count() or 1
+
+    written = []
+    for corner in corners:
+        jobs = [job for cell in models for job in jobs_for(cell, corner, out)]
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            finished = list(pool.map(lambda job: run_job(job, pdk), jobs))
+            powers = list(pool.map(lambda cell: leakage(cell, corner, out, pdk), models))
+
+        data = [tables(cell, corner, [job for job in finished if job.cell is cell], power)
+                for cell, power in zip(models, powers)]
+        (out / corner.name).mkdir(parents=True, exist_ok=True)
+        (out / corner.name / "tables.json").write_text(json.dumps(data, indent=1))
+        written.append(write_library(corner, data, library_folder))
+    return written

@@ -31,6 +31,22 @@ characterise_steps = $(PY) -m wardedrows characterise $(CELLS); \
 
 extract_steps = signoff extract $(CONFIG) $(CELLS)
 
+BLOCK_TYP_LIB = build/lib/wardedrows_typ_3p30V_25C.lib
+BLOCK_SLOW_LIB = build/lib/wardedrows_slow_3p00V_125C.lib
+
+# The block is synthesised, placed and routed, streamed and timed at both corners.
+block_steps = mkdir -p build/block; \
+	TYP_LIB=$(BLOCK_TYP_LIB) NETLIST=build/block/tmr_counter.v TMPDIR=/tmp \
+	yosys -q -l build/block/synth.log -c block/synth.tcl; \
+	TYP_LIB=$(BLOCK_TYP_LIB) NETLIST=build/block/tmr_counter.v SDC=block/tmr_counter.sdc \
+	CELL_LEF_DIR=build/lef BLOCK_DIR=build/block \
+	openroad -no_splash -exit block/flow.tcl > build/block/flow.log 2>&1 \
+	|| { tail -n 20 build/block/flow.log; echo "block/flow.tcl failed (build/block/flow.log)" >&2; exit 1; }; \
+	$(PY) block/stream.py; \
+	TYP_LIB=$(BLOCK_TYP_LIB) SLOW_LIB=$(BLOCK_SLOW_LIB) NETLIST=build/block/final.v \
+	SPEF=build/block/final.spef SDC=block/tmr_counter.sdc REPORT=build/block/timing.txt \
+	sta -no_splash -exit block/timing.tcl
+
 # signoff exits 0 on PARTIAL too, so the verdict line is checked.
 signoff_steps = mkdir -p build; \
 	signoff run $(CONFIG) | tee build/signoff.txt; \
@@ -41,7 +57,7 @@ signoff_steps = mkdir -p build; \
 stage = TIMEFORMAT='stage $(1): %1R s'; time ( $($(1)_steps) )
 
 # TARGETS
-.PHONY: all cells unit extract characterise built signoff test rules clean
+.PHONY: all cells unit extract characterise block built signoff test rules clean
 
 all: characterise
 	$(views_steps)
@@ -58,10 +74,13 @@ extract: cells
 characterise: extract
 	$(characterise_steps)
 
-built: characterise
+block: characterise
+	$(block_steps)
+
+built: block
 	$(built_steps)
 
-signoff: characterise
+signoff: block
 	$(signoff_steps)
 
 test:
@@ -69,6 +88,7 @@ test:
 	$(call stage,cells)
 	$(call stage,extract)
 	$(call stage,characterise)
+	$(call stage,block)
 	$(call stage,built)
 	$(call stage,signoff)
 

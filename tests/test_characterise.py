@@ -142,8 +142,10 @@ def test_one_edge_gives_delay_slew_energy_and_charge():
 
 
 def test_an_output_that_stops_short_of_its_rail_fails():
+    """The output must end within 2 % of VDD of its rail."""
     with pytest.raises(MeasureError, match="not settled"):
-        measure_edge(*edge_waveforms(output_reaches=0.9), 3.3, 0.01, (0.9e-9, 9e-9), True, False, "edge")
+        measure_edge(*edge_waveforms(output_reaches=0.975), 3.3, 0.01, (0.9e-9, 9e-9), True, False, "edge")
+    measure_edge(*edge_waveforms(output_reaches=0.985), 3.3, 0.01, (0.9e-9, 9e-9), True, False, "edge")
 
 
 def test_an_output_that_never_switches_fails():

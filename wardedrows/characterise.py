@@ -425,7 +425,7 @@ def characterise(cells, root=ROOT, out=None, workers=None, corners=None, library
     corners = corners or read_corners()
     library_folder = Path(library_folder) if library_folder else root / "build" / "lib"
     models = [read_cell(name, root) for name in cells]
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
 
     written = []
     for corner in corners:

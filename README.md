@@ -8,6 +8,8 @@ The row template (site, tracks, rails, tap rings and the vertical stack) and the
 
 Each cell is generated from its CDL netlist and the rule table. OR-Tools CP-SAT orders the devices for diffusion sharing and lines up the two halves, z3 routes Metal1 and Metal2 on a grid of our tracks and pin columns, and klayout.db draws the layout. The router is described in doc/router.rst, with the effort it takes on every cell and test case (`scripts/router_effort.py`). GDS is generated in build/ and is never committed.
 
+The Liberty files (lib/wardedrows_typ_3p30V_25C.lib and lib/wardedrows_slow_3p00V_125C.lib) are measured in ngspice on the extracted netlists by `python -m wardedrows characterise`, and the Verilog models are written from the typical Liberty by `python -m wardedrows verilog` (doc/characterisation.rst). The test block in block/ is synthesised by Yosys, placed and routed by OpenROAD on our rows, streamed by KLayout and timed by OpenSTA at both corners.
+
 ## Set-up
 
 We use two commands from the repository root:
@@ -17,7 +19,7 @@ make        # builds the library
 make test   # runs the tests and the sign-off
 ```
 
-`make test` runs the unit tests, rebuilds the cells, extracts them and runs the sign-off, in that order, and prints the wall time of each stage. The Makefile uses .venv/bin/python where that exists and python3 otherwise. CI runs .ci/run in a fresh clone, which installs the Debian packages and the pinned Python packages of requirements.txt into .venv before it calls `make test`.
+`make` builds the cells, extracts them with `signoff extract`, characterises them and writes the committed views in lef/, lib/ and verilog/. `make test` runs the unit tests, rebuilds the cells, extracts and characterises them, builds and times the test block, runs the tests that read those results and then the sign-off, in that order, and prints the wall time of each stage. It never writes the committed views, and the sign-off compares them with the rebuilt ones. The Makefile uses .venv/bin/python where that exists and python3 otherwise. CI runs .ci/run in a fresh clone, which installs the Debian packages and the pinned Python packages of requirements.txt into .venv before it calls `make test`.
 
 ## Sign-off
 
@@ -27,7 +29,7 @@ The library is judged by `signoff`, which is installed on the machine (see `sign
 
 The following must be on the machine:
 - signoff
-- KLayout, Magic, Netgen, ngspice and OpenROAD
+- KLayout, Magic, Netgen, ngspice, Yosys, OpenROAD and OpenSTA (sta)
 - Python 3.11 with the packages in requirements.txt
 - the IHP SG13G2 PDK under PDK_ROOT (as $PDK_ROOT/ihp-sg13g2)
 
@@ -42,7 +44,7 @@ The specification names OR-Tools, z3 and klayout. On PyPI they are served as ort
 | cells/ | transistor netlists in CDL, written from the circuit and never from layout |
 | wardedrows/ | the Python package that places, routes and draws the cells (`python -m wardedrows build CELL`) |
 | benches/ | ngspice testbenches |
-| block/ | the OpenROAD block that uses every row cell |
+| block/ | the test block that uses every row cell: RTL, SDC, Yosys script, OpenROAD flow, stream-out and timing script |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | sign-off configuration and the pending list |
 | doc/ | engineering notes and datasheets |

@@ -33,25 +33,25 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - sdffv_1 sampled D at T0, T1 and T2 after the edge, which gave a hold of T_s2 plus LA's hold (over 1 ns at typical, about 2 ns at slow). The path Q0 to maj3_1 to inv_1 to D0 in tmr_counter is about 0.95 ns, so LA and LB would take the new value and the counter would miscount.
      - A data delay line of Δ ≥ T_s2 + T_s3 + LB's hold follows the scan multiplexer, so every sample is taken before the edge and hold is negative. The block flow times the routed block in OpenSTA at both corners and fails on negative slack.
      - ``sampling`` edge-change case, Liberty hold re-simulated by ``arcs``, and the block's own STA at both corners.
-     - Open, sdffv_1 not drawn yet and the block's STA not written (``library:sdffv_1``, ``wardedrows:spec:*``, ``wardedrows:arcs``, ``block:timing``).
+     - Partly covered. ``block/timing.tcl`` times the routed block at both corners in ``make test`` and fails on negative setup or hold slack, and ``tests/test_block.py`` checks it 10 ps either side of each limit. The block has no flip-flop yet, so the case itself waits for sdffv_1 (``library:sdffv_1``, ``wardedrows:spec:*``).
    * - 2
      - high
      - A bypass multiplexer driven by SE gave SE a hold of T_s2. SE falling 0.5 ns after the last shift edge reopened LA and LB onto D, and the vote (1, 0, 0) stored 0.
      - The bypass is left out. The data delay line makes it unnecessary.
      - ``arcs`` on SE setup and hold for both stored levels.
-     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:arcs``).
+     - Open, sdffv_1 not drawn yet (``library:sdffv_1``). ``arcs`` passes for the drawn cells and will judge sdffv_1 once it is listed.
    * - 3
      - medium
      - Setup stated at the 2-of-3 failure point (about −1.2 ns) let STA accept data so late that Q moved about 1.2 ns after the stated clock-to-Q. A T_xpulse pulse could then win the vote.
      - Setup is stated at the first push-out of Q, where PH2 stops catching the value. STA with our Liberty alone then keeps all three samples equal.
      - ``arcs`` at the stated setup (and disturbed 30 % short of it), and the ``sampling`` late-data case.
-     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:arcs``, ``wardedrows:spec:*``). Superseded by row 19.
+     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``). Superseded by row 19.
    * - 4
      - high
      - One-site gaps in two rows that share a rail, offset by one site, put ThickGateOx and NWell corners 0.48 µm apart (TGO.e 0.86 µm, NW.b 0.62 µm). Placement padding does not prevent this.
      - No padding. Until the fill cell exists, the block's stream-out adds a ThickGateOx band over every row and an NWell band over the PMOS half of every row in the top cell.
      - ``routed`` DRC on the block.
-     - Open, the block is not routed yet (``wardedrows:routed``).
+     - Closed. ``block/stream.py`` adds both bands, and ``routed`` passes DRC and LVS on the block in ``make test``. A trial stream-out of the same routed block with the bands left out gave TGO.e and NW.b errors at (54.96, 45.36) µm in the kit's deck. ``tests/test_block.py`` checks that the bands follow the row flips.
    * - 5
      - high
      - ngspice accepted a strike current into a net that does not exist (``x1.gone``) without an error, so a renamed or flattened storage net read as "above 2.0 pC", the best class.
@@ -111,7 +111,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Hold stated at the loss of Q (about −1.2 ns) lets STA pass data that changes after LB has sampled. LB then takes the next bit, and the vote has no redundancy left for the rest of the cycle.
      - Liberty hold is stated where LB first takes the changed data. If sign-off accepts only the loss-of-Q hold, the difference is applied as hold uncertainty in the block's STA and in the datasheet's timing rules. The sampling bench changes D at several times before the edge, not only at 0 ns.
      - ``sampling`` with D changed before the edge, ``arcs`` on hold, and the block's own STA.
-     - Open, sdffv_1 not drawn yet and the block's STA not written (``library:sdffv_1``, ``wardedrows:spec:*``, ``block:timing``).
+     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``). The block's STA runs at both corners, and it gains a hold uncertainty only if sdffv_1's Liberty states the loss-of-Q hold.
    * - 15
      - high
      - Tiles could not be joined. Metal2 ran only vertically and a tile's horizontal Metal1 is blocked by strip bars, straps and gate pads, so nets between tiles need the middle band. In each of the 40,320 orders of sdffv_1's eight tiles, some tile has three nets passing over it (CLK, Md and PH2's output over LA in the best order). A tile routed first with no track held back blocks the band, and a wider cell gains columns but no tracks.

@@ -285,3 +285,24 @@ def test_verilog_of_a_cell_that_is_not_in_the_liberty_fails(tmp_path):
     path = liberty.write_library(TYPICAL, synthetic_data(), tmp_path)
     with pytest.raises(CharacteriseError, match="no cell nand2_1"):
         verilog.write_models(["nand2_1"], path, tmp_path / "verilog")
+
+
+def test_a_failed_run_removes_the_older_library(tmp_path, monkeypatch):
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    stale = folder / "wardedrows_typ_3p30V_25C.lib"
+    stale.write_text("library (older) { }\n")
+    monkeypatch.setattr(characterise_module, "read_cell", lambda name, root: (_ for _ in ()).throw(
+        CharacteriseError(f"{name}: no netlist")))
+    with pytest.raises(CharacteriseError):
+        characterise_module.characterise(["nokit_cell"], corners=[TYPICAL], library_folder=folder)
+    assert not stale.exists()
+
+
+def test_a_failed_verilog_run_removes_the_older_model(tmp_path):
+    out = tmp_path / "verilog"
+    out.mkdir()
+    (out / "inv_1.v").write_text("module inv_1; endmodule\n")
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        verilog.write_models(["inv_1"], tmp_path / "missing.lib", out)
+    assert not (out / "inv_1.v").exists()

@@ -420,10 +420,15 @@ def _arc(cell, corner, jobs, function, pin, output):
 def characterise(cells, root=ROOT, out=None, workers=None, corners=None, library_folder=None):
     from wardedrows.liberty import write_library
 
-    pdk = pdk_root()
     out = Path(out) if out else root / "build" / "characterise"
     corners = corners or read_corners()
     library_folder = Path(library_folder) if library_folder else root / "build" / "lib"
+
+    # A failed run must not leave an older library looking current.
+    for corner in corners:
+        (library_folder / f"wardedrows_{corner.name}.lib").unlink(missing_ok=True)
+
+    pdk = pdk_root()
     models = [read_cell(name, root) for name in cells]
     workers = workers or len(os.sched_getaffinity(0))
 

@@ -66,6 +66,9 @@ def model(library_path, cell_group):
 def write_models(cells, library_path=None, out=None):
     library_path = Path(library_path) if library_path else ROOT / "build" / "lib" / TYPICAL
     out = Path(out) if out else ROOT / "build" / "verilog"
+    for cell in cells:
+        (out / f"{cell}.v").unlink(missing_ok=True)
+
     library = read(library_path)
     written = []
     for cell in cells:

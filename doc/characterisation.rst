@@ -72,3 +72,229 @@ The Verilog models take the centre entry (0.32 ns, 10 fF) of each ``cell_rise`` 
 table as the rise and fall delay of their ``specify`` paths. ``tests/test_views.py`` checks which
 entry each delay is, and compares inv_1's centre delays at both corners with an independent deck
 measured by ngspice's own ``.meas``, within 2 %.
+
+Figures at the centre point
+---------------------------
+
+The entries below are the centre of every table (input transition 0.32 ns, load 10 fF) in the
+committed ``lib/`` files. They were written by ``make`` at commit "Characteriser, Liberty at both
+corners and Verilog models; logic, liberty and arcs pass", and the ``.ci/run`` at commit "Worst
+routed path of the block simulated in ngspice against OpenSTA at both corners" rebuilt them equal
+(``rebuilt``) and passed ``arcs`` on them. ``scripts/liberty_figures.py`` prints them. Energy a
+cycle is the internal energy of one rising and one falling output plus the load's C × VDD².
+
+.. list-table:: typ_3p30V_25C
+   :header-rows: 1
+
+   * - cell, arc
+     - rise delay (ps)
+     - fall delay (ps)
+     - rise transition (ps)
+     - fall transition (ps)
+     - input capacitance (fF)
+     - internal energy (fJ)
+     - energy a cycle (fJ)
+   * - inv_1, A to Y
+     - 155
+     - 120
+     - 125
+     - 121
+     - 5.33
+     - 76.7
+     - 185.6
+   * - nand2_1, A to Y
+     - 148
+     - 157
+     - 127
+     - 148
+     - 4.84
+     - 67.1
+     - 176.0
+   * - nand2_1, B to Y
+     - 160
+     - 136
+     - 135
+     - 141
+     - 4.52
+     - 80.8
+     - 189.7
+   * - maj3_1, A to Y
+     - 250
+     - 294
+     - 89
+     - 86
+     - 10.02
+     - 193.2
+     - 302.1
+
+.. list-table:: slow_3p00V_125C
+   :header-rows: 1
+
+   * - cell, arc
+     - rise delay (ps)
+     - fall delay (ps)
+     - rise transition (ps)
+     - fall transition (ps)
+     - input capacitance (fF)
+     - internal energy (fJ)
+     - energy a cycle (fJ)
+   * - inv_1, A to Y
+     - 195
+     - 170
+     - 164
+     - 145
+     - 5.14
+     - 42.7
+     - 132.7
+   * - nand2_1, A to Y
+     - 189
+     - 222
+     - 163
+     - 194
+     - 4.65
+     - 38.3
+     - 128.3
+   * - nand2_1, B to Y
+     - 203
+     - 201
+     - 173
+     - 189
+     - 4.33
+     - 47.7
+     - 137.7
+   * - maj3_1, A to Y
+     - 360
+     - 400
+     - 136
+     - 125
+     - 9.64
+     - 139.8
+     - 229.8
+
+Most of the internal energy at this point is crossover current. A 0.32 ns input edge keeps both
+HV devices on for a large share of the swing at 3.3 V, and the internal energy of inv_1 falls to
+32 fJ a cycle at a 40 ps edge and 1 fF. The slow corner draws less energy, because VDD is 3.0 V.
+
+In that ``.ci/run``, ``arcs`` re-simulated one point of every delay and transition table. Every
+delay was within 0.3 % of the slowest side state in ngspice, and every transition within 0.7 % of
+the range over the side states. Pin capacitance was within 0.2 % of the largest side state's, and the energy of every output arc
+within 2.5 %.
+
+The energy of an input edge that leaves the output still is small, 0.4 to 10 fJ for a rise and a
+fall, and it is the difference of two edges that each exchange 30 to 50 fJ of gate charge with
+VDD. After such an edge the supply current decays over hundreds of nanoseconds at a few
+nanoamperes, well above the cell's leakage, and our window ends 6 ns after the ramp. Those figures
+therefore depend on the window. ``arcs`` accepted all of them, but it measured 2.05 fJ where our
+table gives 1.36 fJ for B of maj3_1 with A and C high at the typical corner, and it measured 0.44 fJ
+where we give 0.55 fJ for B of nand2_1. A window of 60 ns gives 2.03 fJ for the maj3_1 case.
+
+Test block
+----------
+
+``block/tmr_counter.v`` holds the combinational part of the triplicated 4-bit counter until
+sdffv_1 exists. Each of the three copies votes the three register values bit by bit with its own
+maj3_1 voters and increments the result when ``enable`` is high. The registers are ports for now.
+Yosys maps the RTL to the typical Liberty (``block/synth.tcl``), keeping the copies apart until
+they are mapped. OpenROAD (``block/flow.tcl``) places the netlist on ``WardedSite`` rows with our
+own tracks, 0.48 µm in x on the pin columns and 0.42 µm in y, builds the VDD and VSS grid on the
+Metal1 rails with a ring in the margin, places the pins, places and routes on Metal2 to Metal5, and
+extracts parasitics with the platform's rules. ``block/stream.py`` streams the GDS with our cell
+layouts, the pins on the pin purpose and the ThickGateOx and NWell bands of every row, and
+``routed`` judges that GDS with the kit's DRC deck and LVS.
+
+``block/timing.tcl`` times the routed netlist with its SPEF in OpenSTA at both corners against a
+virtual clock of 25 ns, with no input or output delay, inputs driven by inv_1 and 5 fF on every
+output. It fails on negative setup or hold slack, on a warning while reading, on an unannotated
+net and on an unconstrained endpoint. The platform has one rules file, so the same typical RC
+extraction serves both corners. ``tests/test_block_path.py`` simulates the worst setup path in
+ngspice, with the extracted cells, the fan-out cells and each net's capacitance from the SPEF.
+
+.. list-table:: the block in the ``.ci/run`` at commit "Worst routed path of the block simulated in ngspice against OpenSTA at both corners"
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - core
+     - 71.52 × 83.16 µm, 11 rows
+   * - die
+     - 86.88 × 98.28 µm
+   * - utilisation
+     - 0.448
+   * - instances
+     - 81 (33 inv_1, 36 nand2_1, 12 maj3_1)
+   * - routed wire length
+     - 2546 µm
+   * - detailed-route violations
+     - 0
+   * - worst setup slack, typical and slow
+     - 23.58 ns and 22.83 ns
+   * - worst hold slack, typical and slow
+     - 0.328 ns and 0.500 ns
+   * - worst path (count_a[0] to next_a[3]) in OpenSTA and ngspice, typical
+     - 1.418 ns and 1.420 ns
+   * - the same path, slow
+     - 2.171 ns and 2.175 ns
+
+The hold slack is the shortest path from an input to an output, since the virtual clock launches
+and captures at the same edge. The path figures come from a run of ``tests/test_block_path.py``
+on the block that ``make test`` built from the same sources at commit "Test block: synthesis,
+OpenROAD flow, stream-out with row bands and timing at both corners; routed passes". Its STA
+arrival times equal the ones above to the last digit, and the test requires agreement within 10 %. The power grid has no via stacks
+over the rows, because a stack's Metal2 pad would sit 0.08 µm from a cell's Metal2 pin, and the
+pins sit on the top and bottom edges only, away from the ring's stacks. Both choices must be looked
+at again for a larger block.
+
+CI times
+--------
+
+The times below are from ``.ci/run`` on clean clones with an empty HOME. The first column is the
+run on all eight cores of this machine at commit "Worst routed path of the block simulated in
+ngspice against OpenSTA at both corners", in a clone beside the locked files. The second is a run
+held to two cores with ``taskset -c 0,1`` at the next commit, "A failed characterise or verilog run
+removes the older view; design review rows 1 to 4 and 14 after the block", which changes no figure.
+The last column is the line of the architecture's CI budget for a two-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - eight cores (s)
+     - two cores (s)
+     - two-core line (s)
+   * - install
+     - 33.3
+     - 29.0
+     - 240
+   * - unit
+     - 68.6
+     - 84.2
+     - 120
+   * - cells
+     - 13.0
+     - 14.1
+     - 120
+   * - extract and characterise
+     - 66.6
+     - 222.2
+     - 600
+   * - block, with its timing
+     - 15.7
+     - 15.2
+     - 240
+   * - built (tests of the extracted cells and the block)
+     - 6.7
+     - 7.0
+     -
+   * - signoff (checks, no faults yet)
+     - 12.3
+     - 30.4
+     - 1080
+   * - total
+     - 216.6
+     - 402.4
+     - 3600
+
+Characterisation is 122 ngspice runs a corner: 63 with seven transients each, 56 with one, and
+three of operating points for leakage. It makes up most of the two-core run's growth, and it
+scales with the cores. On the two-core run
+``routed`` took 26 s and ``arcs`` 30 s of the sign-off, side by side.

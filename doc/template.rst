@@ -240,5 +240,6 @@ side, and its stage about doubles on two cores. The cells stage is one process a
 change. ``lock``, ``lef``, ``original`` and ``rebuilt`` take under a second each. ``pex`` gives
 1.95 fF of wiring capacitance for inv_1, 2.43 fF for nand2_1 and 7.83 fF for maj3_1. ``drc``,
 ``abutment``, ``lvs``, ``pex``, ``lef``, ``original`` and ``rebuilt`` pass for all three cells.
-``logic``, ``liberty``, ``arcs``, ``routed`` and ``spec`` are open and stand on
-``signoff/pending``, because Liberty, Verilog, the block and sdffv_1 are not built yet.
+In those runs ``logic``, ``liberty``, ``arcs``, ``routed`` and ``spec`` were open, because Liberty,
+Verilog, the block and sdffv_1 were not built yet. The stage times of the current ``make test``,
+with characterisation and the block, are in doc/characterisation.rst.

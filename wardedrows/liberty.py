@@ -98,6 +98,13 @@ def render(corner, data):
     return "\n".join(lines)
 
 
+def _power(attribute, template, rise, fall):
+    return (["      internal_power () {", f"        {attribute};"]
+            + _table("rise_power", template, rise, 6, 8)
+            + _table("fall_power", template, fall, 6, 8)
+            + ["      }"])
+
+
 def _cell(cell):
     leakage = [entry["nw"] for entry in cell["leakage"]]
     lines = [f"  cell ({cell['cell']}) {{",
@@ -121,10 +128,7 @@ def _cell(cell):
         for hidden in cell["hidden_power"]:
             if hidden["pin"] != pin:
                 continue
-            lines += ["      internal_power () {", f'        when : "{hidden["when"]}";']
-            lines += _table("rise_power", HIDDEN_TEMPLATE, hidden["rise"], 6, 8)
-            lines += _table("fall_power", HIDDEN_TEMPLATE, hidden["fall"], 6, 8)
-            lines += ["      }"]
+            lines += _power(f'when : "{hidden["when"]}"', HIDDEN_TEMPLATE, hidden["rise"], hidden["fall"])
         lines += ["    }"]
 
     for output in cell["outputs"]:
@@ -146,10 +150,7 @@ def _cell(cell):
         for arc in cell["arcs"]:
             if arc["output"] != output:
                 continue
-            lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
-            lines += _table("rise_power", ENERGY_TEMPLATE, arc["rise_power"], 6, 8)
-            lines += _table("fall_power", ENERGY_TEMPLATE, arc["fall_power"], 6, 8)
-            lines += ["      }"]
+            lines += _power(f'related_pin : "{arc["pin"]}"', ENERGY_TEMPLATE, arc["rise_power"], arc["fall_power"])
         lines += ["    }"]
     lines += ["  }"]
     return lines

@@ -79,3 +79,31 @@ def test_area_rules_are_claimed_and_length_rules_are_not_areas():
     assert "M1.d" in template.assumed_rules()
     with pytest.raises(TemplateError, match="M1.a is not an area"):
         template.area("M1.a")
+
+
+# PIN COLUMNS
+
+def edited(tmp_path, section, key, value):
+    record = yaml.safe_load((ROOT / "rules" / "template.yaml").read_text())
+    record[section][key] = value
+    path = tmp_path / "template.yaml"
+    path.write_text(yaml.safe_dump(record))
+    return path
+
+
+@pytest.mark.parametrize("pitch", [0.475, 0.485])
+def test_metal2_pitch_off_the_site_fails(tmp_path, pitch):
+    with pytest.raises(TemplateError, match="metal2_pitch_um is .* not the site width of 0.48 um"):
+        Template.load(edited(tmp_path, "tracks", "metal2_pitch_um", pitch))
+
+
+@pytest.mark.parametrize("offset", [0.235, 0.245])
+def test_metal2_offset_off_half_a_site_fails(tmp_path, offset):
+    with pytest.raises(TemplateError, match="metal2_offset_um is .* not half the site width"):
+        Template.load(edited(tmp_path, "tracks", "metal2_offset_um", offset))
+
+
+def test_columns_follow_the_site():
+    template = Template.load()
+    assert template.column_pitch == template.site == 480
+    assert template.column_offset == 240

@@ -63,3 +63,52 @@ def write(path, text):
     partial = path.with_suffix(path.suffix + ".part")
     partial.write_text(text)
     os.replace(partial, path)
+
+
+# READING PINS BACK
+
+class LefError(Exception):
+    pass
+
+
+def read_pins(path):
+    """Every PIN of one MACRO as {name: {"use": USE, "rects": [(layer, x0, y0, x1, y1) in um]}}."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LefError(f"{path}: cannot read ({error})") from None
+    pins, pin, layer = {}, None, None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        if words[0] == "PIN":
+            if pin is not None or len(words) != 2:
+                raise LefError(f"{where}: PIN {' '.join(words[1:])} opens inside PIN {pin}")
+            pin, layer = words[1], None
+            pins[pin] = {"use": None, "rects": []}
+        elif pin is None:
+            continue
+        elif words[0] == "END" and words[1:] == [pin]:
+            if not pins[pin]["rects"]:
+                raise LefError(f"{where}: PIN {pin} has no RECT")
+            pin = None
+        elif words[0] == "USE":
+            pins[pin]["use"] = words[1]
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            try:
+                x0, y0, x1, y1 = (float(word) for word in words[1:5])
+            except ValueError:
+                raise LefError(f"{where}: PIN {pin} has a garbled RECT ({line.strip()})") from None
+            if words[5:] != [";"] or layer is None or x1 <= x0 or y1 <= y0:
+                raise LefError(f"{where}: PIN {pin} has a garbled RECT ({line.strip()})")
+            pins[pin]["rects"].append((layer, x0, y0, x1, y1))
+    if pin is not None:
+        raise LefError(f"{path}: PIN {pin} is never closed")
+    if not pins:
+        raise LefError(f"{path}: no PIN")
+    return pins

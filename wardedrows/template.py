@@ -75,6 +75,12 @@ class Template:
         self.track = nm(self.item("tracks", "metal1_pitch_um"))
         self.column_pitch = nm(self.item("tracks", "metal2_pitch_um"))
         self.column_offset = nm(self.item("tracks", "metal2_offset_um"))
+        if self.column_pitch != self.site:
+            raise TemplateError(f"{self.path}: tracks.metal2_pitch_um is {self.column_pitch / 1000} um, "
+                                f"not the site width of {self.site / 1000} um")
+        if 2 * self.column_offset != self.site:
+            raise TemplateError(f"{self.path}: tracks.metal2_offset_um is {self.column_offset / 1000} um, "
+                                f"not half the site width ({self.site / 2000} um)")
         self.height_tracks = int(self.item("row", "height_tracks"))
         self.height = self.height_tracks * self.track
         self.rail_width = nm(self.item("rails", "width_um"))

@@ -2,11 +2,32 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 CELLS = inv_1 nand2_1 maj3_1
-PY := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+PYTHON3 ?= python3
+VENV = .venv
+PY := $(VENV)/bin/python
+VENV_STAMP = $(VENV)/requirements.stamp
 CONFIG = signoff/wardedrows.toml
 
+# PYTHON SET-UP
+# A failed or interrupted step removes .venv, so a half-made one is never taken for finished.
+venv_steps = command -v $(PYTHON3) > /dev/null \
+	|| { echo "make: $(PYTHON3) is not on PATH; install Python 3.11" >&2; exit 1; }; \
+	$(PYTHON3) -c 'import ensurepip, venv' 2> /dev/null \
+	|| { echo "make: $(PYTHON3) has no venv module; install the Debian package python3-venv (apt-get install python3-venv)" >&2; exit 1; }; \
+	trap 'rm -rf $(VENV); exit 1' INT TERM; \
+	rm -rf $(VENV); \
+	{ $(PYTHON3) -m venv $(VENV) \
+	&& $(PY) -m pip install --no-cache-dir -r requirements.txt \
+	&& touch $(VENV_STAMP); } \
+	|| { rm -rf $(VENV); echo "make: the Python set-up failed, so $(VENV) was removed" >&2; exit 1; }
+
 # STAGE STEPS
+setup_steps = $(MAKE) -s --no-print-directory $(VENV_STAMP)
+
 cells_steps = $(PY) -m wardedrows build $(CELLS)
+
+# One line per tap ring of every cell; fails on an open ring, a foreign device or a wrong tie.
+rings_steps = $(PY) -m wardedrows.checks.rings $(CELLS)
 
 # Committed views are refreshed only by make; make test compares them with the rebuilt ones.
 views_steps = mkdir -p lef lib verilog; \
@@ -57,43 +78,51 @@ signoff_steps = mkdir -p build; \
 stage = TIMEFORMAT='stage $(1): %1R s'; time ( $($(1)_steps) )
 
 # TARGETS
-.PHONY: all cells unit extract characterise block built signoff test rules clean
+.PHONY: all cells rings unit extract characterise block built signoff test rules clean
 
 all: characterise
 	$(views_steps)
 
-cells:
+cells: $(VENV_STAMP)
 	$(cells_steps)
 
-unit:
+rings: $(VENV_STAMP) cells
+	$(rings_steps)
+
+unit: $(VENV_STAMP)
 	$(unit_steps)
 
-extract: cells
+extract: $(VENV_STAMP) cells
 	$(extract_steps)
 
-characterise: extract
+characterise: $(VENV_STAMP) extract
 	$(characterise_steps)
 
-block: characterise
+block: $(VENV_STAMP) characterise
 	$(block_steps)
 
-built: block
+built: $(VENV_STAMP) block
 	$(built_steps)
 
-signoff: block
+signoff: $(VENV_STAMP) block
 	$(signoff_steps)
 
 test:
+	$(call stage,setup)
 	$(call stage,unit)
 	$(call stage,cells)
+	$(call stage,rings)
 	$(call stage,extract)
 	$(call stage,characterise)
 	$(call stage,block)
 	$(call stage,built)
 	$(call stage,signoff)
 
-rules:
+rules: $(VENV_STAMP)
 	$(PY) scripts/import_rules.py
+
+$(VENV_STAMP): requirements.txt
+	$(venv_steps)
 
 clean:
 	rm -rf build

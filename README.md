@@ -12,6 +12,13 @@ The Liberty files (lib/wardedrows_typ_3p30V_25C.lib and lib/wardedrows_slow_3p00
 
 ## Set-up
 
+A fresh machine needs the following before the first build:
+- signoff, KLayout, Magic, Netgen, ngspice, Yosys, OpenROAD and OpenSTA (as `sta`) on PATH
+- PDK_ROOT set to a folder that holds ihp-sg13g2
+- Python 3.11 with its venv module (the Debian package python3-venv)
+- make
+- network access to PyPI for the pinned packages of requirements.txt on the first run
+
 We use two commands from the repository root:
 
 ```
@@ -19,7 +26,9 @@ make        # builds the library
 make test   # runs the tests and the sign-off
 ```
 
-`make` builds the cells, extracts them with `signoff extract`, characterises them and writes the committed views in lef/, lib/ and verilog/. `make test` runs the unit tests, rebuilds the cells, extracts and characterises them, builds and times the test block, runs the tests that read those results and then the sign-off, in that order, and prints the wall time of each stage. It never writes the committed views, and the sign-off compares them with the rebuilt ones. The Makefile uses .venv/bin/python where that exists and python3 otherwise. CI runs .ci/run in a fresh clone, which installs the Debian packages and the pinned Python packages of requirements.txt into .venv before it calls `make test`.
+`make` builds the cells, extracts them with `signoff extract`, characterises them and writes the committed views in lef/, lib/ and verilog/. `make test` runs the unit tests, rebuilds the cells, checks their tap rings (`make rings`, doc/template.rst), extracts and characterises them, builds and times the test block, runs the tests that read those results and then the sign-off, in that order, and prints the wall time of each stage. It never writes the committed views, and the sign-off compares them with the rebuilt ones.
+
+On its first run, `make` (or `make test`, in its setup stage) creates .venv with python3 and installs the pinned packages of requirements.txt into it. It does so again whenever requirements.txt is newer than .venv/requirements.stamp. Every Python step runs .venv/bin/python. If the set-up fails, .venv is removed and make stops with an error. CI runs .ci/run in a fresh clone, which installs the Debian packages (make, git, time and python3-venv where python3 lacks venv) and then calls `make test`.
 
 ## Sign-off
 
@@ -30,7 +39,7 @@ The library is judged by `signoff`, which is installed on the machine (see `sign
 The following must be on the machine:
 - signoff
 - KLayout, Magic, Netgen, ngspice, Yosys, OpenROAD and OpenSTA (sta)
-- Python 3.11 with the packages in requirements.txt
+- Python 3.11 with venv (make installs the packages of requirements.txt into .venv)
 - the IHP SG13G2 PDK under PDK_ROOT (as $PDK_ROOT/ihp-sg13g2)
 
 The specification names OR-Tools, z3 and klayout. On PyPI they are served as ortools, z3-solver (the Python bindings of z3) and klayout (which provides klayout.db), and those are the packages we install. pytest-xdist runs the unit tests on every core.

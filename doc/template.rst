@@ -27,7 +27,7 @@ Site, tracks, rails and pins
      - a 0.21 µm wire (V1.a + 2 × V1.c) and M1.b (0.18 µm) fit in one pitch
    * - Metal2 columns
      - vertical, pitch 0.48 µm, offset 0.24 µm
-     - one column in the middle of every site
+     - one column in the middle of every site, so the loader refuses any other pitch or offset
    * - row height
      - 18 tracks, 7.56 µm
      - the least whole number of tracks above the stack below
@@ -59,6 +59,68 @@ Along the row, each diffusion row ends 0.34 µm past its last gate (Cnt.f + Cnt.
 sit 0.38 µm apart across a contacted diffusion, 0.25 µm (Gat.b1) across a plain one and 0.89 µm
 across a break. From the cell side to the outer diffusion end there is a margin of 0.78 µm for NMOS
 (TGO.a + ring + Act.b) and 1.13 µm for PMOS (NW.e1 + ring + Act.b).
+
+Ring check
+----------
+
+``wardedrows/checks/rings.py`` measures the rings from the GDS, with the layers of the rule table.
+The cell's CDL and record only name the devices and their groups. ``make rings`` runs it on every cell of the library, and ``make test`` runs it after the
+cells are built. It works in these steps:
+
+- A ptap1 ring is Activ under pSD outside NWell, and an ntap1 ring is Activ outside pSD inside
+  NWell. The kit's nSD layer is not drawn, so N+ is every Activ outside pSD. Each merged piece of
+  tap Activ is a ring, and each hole in it is the ring's opening. A piece with no hole is an open
+  ring.
+- Devices are extracted with KLayout (gate over Activ under ThickGateOx, NMOS outside pSD and
+  NWell, PMOS inside both), and any other gate is an error. The devices are matched to the
+  cell's CDL with KLayout's netlist comparer, with parallel fingers combined, so that each finger
+  carries the name of its CDL device and the group that the cell record gives it.
+- A device belongs to the smallest opening that holds its whole gate, or else to an open ring
+  whose extent holds it.
+- The net of a ring is the one that its contacts reach through Metal1, Via1 and Metal2, named by
+  the labels on those metals.
+
+A ring fails when it is open, when it holds a device of the other kind or of more than one group,
+when it has no contact or when its net is not the supply of its kind (VSS for ptap1 and VDD for
+ntap1, from ``rules/template.yaml``). A group fails when one of its devices lies outside every
+ring, when its devices lie in more than one ring, or when none of them is in the layout. Each
+failure is printed on its own line, naming the cell and the ring or the group, and the command
+exits with 1. A ring that holds exactly one group takes that group's name, and any other ring
+is named by its tap kind and lower left corner. Rings are reported in the order of the groups in
+the cell record, and then by position.
+
+The report below was printed by ``make rings`` on the cells built from the sources of the commit
+that adds this section.
+
+.. code-block:: text
+
+   cell   ring  tap    closed  opening_um     contacts  net  devices  result
+   inv_1  n1    ptap1  yes     1.550 x 1.670  6         VSS  MN1      pass
+   inv_1  p1    ntap1  yes     1.500 x 2.560  6         VDD  MP1      pass
+   cell     ring  tap    closed  opening_um     contacts  net  devices  result
+   nand2_1  n1    ptap1  yes     2.250 x 1.670  8         VSS  MN1 MN2  pass
+   nand2_1  p1    ntap1  yes     2.280 x 2.560  8         VDD  MP1 MP2  pass
+   cell    ring  tap    closed  opening_um     contacts  net  devices                  result
+   maj3_1  n1    ptap1  yes     5.570 x 1.670  18        VSS  MN1 MN2 MN3 MN4 MN5 MN6  pass
+   maj3_1  p1    ntap1  yes     5.270 x 2.560  17        VDD  MP1 MP2 MP3 MP4 MP5 MP6  pass
+   rings: 0 failing groups or rings in 3 cells
+
+The opening is the size of the hole inside the ring's Activ, and the contacts are those that
+touch the ring's Activ.
+
+The tests draw small layouts from ``tests/cases/rings/``, most of them edits of a hand-drawn
+inverter whose rings each have an opening of 2.8 × 2.4 µm and seven contacts. They include a gap
+of one 5 nm grid step, a ring that holds the devices of two groups, a ring tied to VDD, a device
+with no ring, an NMOS in an ntap1 ring, two open rings in both drawing orders and both record
+orders, nested rings, and a missing or garbled GDS.
+
+As a sign-off bench (``rings`` in ``signoff/wardedrows.toml``), the check prints
+``unclosed = N``, the number of groups that fail plus the failing rings that hold no group. It
+reads the extracted netlist in ``$SIGNOFF_NETLIST`` and fails when a supply net of the rings is not
+a net of that netlist. The bench names sdffv_1, so its row stays pending until that cell is drawn.
+The fault ``ring_segment_removed`` (``tests/faults/ring_segment_removed.patch``) drops the top side
+of the first ring drawn in each cell, and ``signoff run`` shows ``make rings`` failing on it with
+"is open".
 
 Vertical stack
 --------------

@@ -186,20 +186,20 @@ def test_two_open_rings_in_both_orders(tmp_path, reverse, order):
 
 def test_missing_gds(tmp_path):
     gds, cell, cdl, record = draw("pair.yaml", tmp_path)
-    with pytest.raises(RingError, match=r"absent.gds: GDS not found for cell pair"):
+    with pytest.raises(RingError, match=r"absent.gds: no such GDS file, so the rings of pair cannot be checked"):
         check(tmp_path / "absent.gds", cell, cdl, record)
 
 
 def test_garbled_gds(tmp_path):
     gds, cell, cdl, record = draw("pair.yaml", tmp_path)
     gds.write_bytes(b"\x00\x06\x00\x02garbled" * 8)
-    with pytest.raises(RingError, match=r"pair.gds: cannot read the GDS of pair"):
+    with pytest.raises(RingError, match=r"pair.gds: cannot read GDS .*, so the rings of pair cannot be checked"):
         check(gds, cell, cdl, record)
 
 
 def test_gds_without_the_cell(tmp_path):
     gds, cell, cdl, record = draw("pair.yaml", tmp_path)
-    with pytest.raises(RingError, match=r"pair.gds: no cell other"):
+    with pytest.raises(RingError, match=r"pair.gds: no cell 'other'"):
         check(gds, "other", cdl, record)
 
 

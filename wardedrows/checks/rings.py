@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import yaml
 
+from wardedrows.checks.recheck import RecheckError
+from wardedrows.checks.recheck import read_layout as read_gds
 from wardedrows.netlist import NetlistError, read_cdl
 from wardedrows.rules import RuleError, RuleTable
 
@@ -134,18 +136,10 @@ def read_groups(path, subckt):
 
 
 def read_layout(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise RingError(f"{path}: GDS not found for cell {cell_name}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path}: cannot read the GDS of {cell_name} ({error})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise RingError(f"{path}: no cell {cell_name}")
-    return layout, cell
+        return read_gds(path, cell_name)
+    except RecheckError as error:
+        raise RingError(f"{error}, so the rings of {cell_name} cannot be checked") from None
 
 
 # EXTRACTION

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from wardedrows.netlist import NetlistError, read_cdl
+from wardedrows.netlist import NetlistError, read_cdl, spice_ports
 
 CASES = Path(__file__).parent / "cases"
 GARBLED = CASES / "garbled"
@@ -85,3 +85,15 @@ def test_garbled(name, line, item):
 def test_empty(name):
     with pytest.raises(NetlistError, match=rf"{name}\.cdl: empty netlist"):
         read_cdl(GARBLED / f"{name}.cdl")
+
+
+def test_spice_ports_of_one_subcircuit(tmp_path):
+    netlist = tmp_path / "two.spice"
+    netlist.write_text(".subckt other P Q\nX0 P Q R sub\n.ends\n.SUBCKT pair A Y VDD VSS\nM0 Y A VSS VSS nmos w=1u\n"
+                       "X1 Y A VDD\n+ VDD sg13_hv_pmos w=1u\nC0 A n9 1f\n.ENDS\n")
+    assert spice_ports(netlist, "pair") == (["A", "Y", "VDD", "VSS"], {"A", "Y", "VDD", "VSS", "N9"})
+    with pytest.raises(NetlistError, match="no subcircuit absent"):
+        spice_ports(netlist, "absent")
+    netlist.write_text(".subckt pair A Y VDD VSS\nL0 A Y 1n\n.ends\n")
+    with pytest.raises(NetlistError, match="two.spice: cannot read element 'L0 A Y 1n' of pair"):
+        spice_ports(netlist, "pair")

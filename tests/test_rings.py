@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 import yaml
 
-from wardedrows.checks.rings import RingError, check, main, netlist_nets
+from wardedrows.checks.rings import RingError, check
 from wardedrows.rules import RuleTable
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -279,19 +279,7 @@ def test_bench_without_its_netlist(tmp_path):
     assert result.returncode == 2 and "SIGNOFF_NETLIST is not set" in result.stderr
     env["SIGNOFF_NETLIST"] = str(tmp_path / "absent.spice")
     result = command(tmp_path, "pair.yaml", "--bench", env=env)
-    assert result.returncode == 2 and "absent.spice: cannot read the extracted netlist" in result.stderr
-
-
-def test_netlist_nets_of_one_subcircuit(tmp_path):
-    netlist = tmp_path / "two.spice"
-    netlist.write_text(".subckt other P Q\nX0 P Q R sub\n.ends\n.SUBCKT pair A Y VDD VSS\nM0 Y A VSS VSS nmos w=1u\n"
-                       "X1 Y A VDD\n+ VDD sg13_hv_pmos w=1u\nC0 A n9 1f\n.ENDS\n")
-    assert netlist_nets(netlist, "pair") == {"A", "Y", "VDD", "VSS", "N9"}
-    with pytest.raises(RingError, match="no subcircuit absent"):
-        netlist_nets(netlist, "absent")
-    netlist.write_text(".subckt pair A Y VDD VSS\nL0 A Y 1n\n.ends\n")
-    with pytest.raises(RingError, match="two.spice: cannot read element 'L0 A Y 1n' of pair"):
-        netlist_nets(netlist, "pair")
+    assert result.returncode == 2 and "absent.spice: cannot read the netlist" in result.stderr
 
 
 def test_labels_on_the_label_purpose_name_the_nets(tmp_path):

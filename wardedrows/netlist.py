@@ -214,3 +214,47 @@ def _length_um(where, key, text):
     if value <= 0:
         raise NetlistError(f"{where}: {key.upper()}={text} must be positive")
     return value
+
+
+def spice_ports(path, cell):
+    """Ports in order, and every port and terminal net in upper case, of one subcircuit of a SPICE
+    netlist (extracted, or a schematic with M or X devices)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path}: cannot read the netlist ({error})") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    nets, ports, inside, found = set(), [], False, False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        plain = [word for word in words if "=" not in word]
+        if head == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == cell.lower()
+            if inside:
+                found = True
+                ports = plain[2:]
+                nets.update(word.upper() for word in ports)
+        elif head == ".ends":
+            inside = False
+        elif not inside:
+            continue
+        elif head[0] == "x" and len(plain) >= 3:
+            nets.update(word.upper() for word in plain[1:-1])
+        elif head[0] == "m" and len(plain) >= 6:
+            nets.update(word.upper() for word in plain[1:5])
+        elif head[0] in "crd" and len(plain) >= 4:
+            nets.update(word.upper() for word in plain[1:3])
+        else:
+            raise NetlistError(f"{path}: cannot read element '{line.strip()}' of {cell}")
+    if not found:
+        raise NetlistError(f"{path}: no subcircuit {cell}")
+    return ports, nets

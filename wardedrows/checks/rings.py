@@ -9,7 +9,7 @@ import yaml
 
 from wardedrows.checks.recheck import RecheckError
 from wardedrows.checks.recheck import read_layout as read_gds
-from wardedrows.netlist import NetlistError, read_cdl
+from wardedrows.netlist import NetlistError, read_cdl, spice_ports
 from wardedrows.rules import RuleError, RuleTable
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -428,48 +428,6 @@ def check(gds, cell, cdl, record, rules=None, template=TEMPLATE):
 
 # COMMAND LINE
 
-def netlist_nets(path, cell):
-    """Port and terminal nets of one subcircuit of an extracted SPICE netlist, upper case."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RingError(f"{path}: cannot read the extracted netlist ({error})") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    nets, inside, found = set(), False, False
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        plain = [word for word in words if "=" not in word]
-        if head == ".subckt" and len(words) > 1:
-            inside = words[1].lower() == cell.lower()
-            if inside:
-                found = True
-                nets.update(word.upper() for word in plain[2:])
-        elif head == ".ends":
-            inside = False
-        elif not inside:
-            continue
-        elif head[0] == "x" and len(plain) >= 3:
-            nets.update(word.upper() for word in plain[1:-1])
-        elif head[0] == "m" and len(plain) >= 6:
-            nets.update(word.upper() for word in plain[1:5])
-        elif head[0] in "crd" and len(plain) >= 4:
-            nets.update(word.upper() for word in plain[1:3])
-        else:
-            raise RingError(f"{path}: cannot read element '{line.strip()}' of {cell}")
-    if not found:
-        raise RingError(f"{path}: no subcircuit {cell}")
-    return nets
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wardedrows.checks.rings")
     parser.add_argument("cells", nargs="+")
@@ -506,7 +464,10 @@ def bench(options):
     report = check(options.gds.format(cell=cell), cell, options.cdl.format(cell=cell),
                    options.record.format(cell=cell), options.rules)
     print("\n".join(report.lines()))
-    nets = netlist_nets(netlist, cell)
+    try:
+        _, nets = spice_ports(netlist, cell)
+    except NetlistError as error:
+        raise RingError(str(error)) from None
     reached = sorted({ring.net for ring in report.rings if ring.net} | set(report.supplies.values()))
     absent = [net for net in reached if net.upper() not in nets]
     if absent:

@@ -68,6 +68,16 @@ block_steps = mkdir -p build/block; \
 	SPEF=build/block/final.spef SDC=block/tmr_counter.sdc REPORT=build/block/timing.txt \
 	sta -no_splash -exit block/timing.tcl
 
+# sdffv_1's sampling rows on its schematic at both corners. A row that is not met fails the stage
+# unless signoff/pending lists it as miss:sampling_ROW.
+sampling_steps = mkdir -p build; \
+	signoff sim signoff/sdffv_1.toml sampling --schematic | tee build/sampling.txt; \
+	grep -q '^row ' build/sampling.txt || { echo "signoff sim printed no row (build/sampling.txt)" >&2; exit 1; }; \
+	for row in $$(sed -n '/^row [a-z0-9_]*, met on the schematic/d; s/^row \([a-z0-9_]*\),.*/\1/p' build/sampling.txt); do \
+	grep -q "^miss:sampling_$$row " signoff/pending \
+	|| { echo "row $$row is not met on the schematic and signoff/pending has no miss:sampling_$$row" >&2; exit 1; }; \
+	done
+
 # signoff exits 0 on PARTIAL too, so the verdict line is checked.
 signoff_steps = mkdir -p build; \
 	signoff run $(CONFIG) | tee build/signoff.txt; \
@@ -78,7 +88,7 @@ signoff_steps = mkdir -p build; \
 stage = TIMEFORMAT='stage $(1): %1R s'; time ( $($(1)_steps) )
 
 # TARGETS
-.PHONY: all cells rings unit extract characterise block built signoff test rules clean
+.PHONY: all cells rings unit sampling extract characterise block built signoff test rules clean
 
 all: characterise
 	$(views_steps)
@@ -88,6 +98,9 @@ cells: $(VENV_STAMP)
 
 rings: $(VENV_STAMP) cells
 	$(rings_steps)
+
+sampling: $(VENV_STAMP)
+	$(sampling_steps)
 
 unit: $(VENV_STAMP)
 	$(unit_steps)
@@ -116,6 +129,7 @@ test:
 	$(call stage,characterise)
 	$(call stage,block)
 	$(call stage,built)
+	$(call stage,sampling)
 	$(call stage,signoff)
 
 rules: $(VENV_STAMP)

@@ -1,0 +1,251 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wardedrows import sampling
+from wardedrows.characterise import read_corners, spiceinit
+from wardedrows.sampling import (Bench, Case, SamplingError, boundary, check_nets, energy_figures, glitches, level,
+                                 pwl, read_record, rounds, setup_and_hold)
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "cells" / "sdffv_1.yaml"
+NETS = {"mux": "mx", "data": "md", "sync1": "sync1", "sync2": "sync2", "slave": "p1m",
+        "PH2": "p2m", "LA": "lam", "LB": "lbm"}
+VDD = 3.3
+
+
+def bench(tmp_path, netlist=None, nets=None):
+    return Bench("sdffv_1", [], netlist or tmp_path / "absent.spice", "", VDD, "typ_3p30V_25C", tmp_path, tmp_path,
+                 NETS if nets is None else nets, {"setup_ns": 3.2, "hold_ns": -0.65})
+
+
+def case_with(waves, data=((0.0, 0),), name="case"):
+    time = np.linspace(0, 60, 6001)
+    case = Case(name, list(data))
+    case.waves = {"time": time}
+    for net, shape in waves.items():
+        case.waves[net] = shape(time)
+    case.label = name
+    return case
+
+
+# STIMULUS
+
+def test_pwl_puts_the_50_percent_point_at_the_given_time():
+    assert pwl([(0.0, 0), (10.0, 1), (12.0, 0)], VDD) == "pwl(0 0 9.95n 0 10.05n 3.3 11.95n 3.3 12.05n 0)"
+
+
+def test_pwl_refuses_a_change_inside_its_first_ramp():
+    assert pwl([(0.0, 1), (0.051, 0)], VDD).startswith("pwl(0 3.3 0.001n")
+    with pytest.raises(SamplingError, match="too early"):
+        pwl([(0.0, 1), (0.05, 0)], VDD)
+
+
+# SEARCH
+
+def test_boundary_of_a_monotonic_grid():
+    assert boundary([0, 1, 2, 3], [False, False, True, True], "grid") == (1, 2)
+    assert boundary([0, 1, 2, 3], [False, False, True, True], "grid", "below") == (1, 2)
+
+
+def test_boundary_takes_the_safe_side_of_a_grid_that_changes_twice():
+    outcomes = [False, True, False, True]
+    assert boundary([0, 1, 2, 3], outcomes, "grid") == (2, 3)
+    assert boundary([0, 1, 2, 3], outcomes, "grid", "below") == (0, 1)
+
+
+def test_boundary_needs_a_bracket():
+    with pytest.raises(SamplingError, match="grid: the search range does not bracket"):
+        boundary([0, 1, 2], [False, False, False], "grid")
+    with pytest.raises(SamplingError, match="does not bracket"):
+        boundary([0, 1, 2], [True, True, True], "grid")
+    with pytest.raises(SamplingError, match="two or more points"):
+        boundary([0], [False], "grid")
+
+
+def test_rounds_stop_at_the_resolution():
+    assert rounds(0.0, 0.09, 2) == 2
+    assert rounds(0.0, 0.0901, 2) == 3
+    assert rounds(0.0, 0.01, 2) == 0
+
+
+def test_stated_setup_and_hold_are_the_worse_sense_in_either_order():
+    first = {"setup_0": (3.0, 3.1), "setup_1": (3.2, 3.3), "hold_0": (0.6, 0.7), "hold_1": (0.8, 0.9)}
+    second = {"setup_0": (3.2, 3.3), "setup_1": (3.0, 3.1), "hold_0": (0.8, 0.9), "hold_1": (0.6, 0.7)}
+    assert setup_and_hold(first) == setup_and_hold(second) == (3.3, -0.6)
+
+
+# READING WAVEFORMS
+
+def test_level_just_inside_and_just_past_the_rail_share():
+    case = case_with({"n": lambda time: np.full_like(time, 0.33)})
+    assert level(case, "n", 10.0, VDD) == 0
+    case = case_with({"n": lambda time: np.full_like(time, 0.331)})
+    with pytest.raises(SamplingError, match="n is at 0.331 V at 10 ns, between the rails"):
+        level(case, "n", 10.0, VDD)
+    case = case_with({"n": lambda time: np.full_like(time, 2.97)})
+    assert level(case, "n", 10.0, VDD) == 1
+
+
+def test_a_waveform_that_never_crosses_fails():
+    case = case_with({"n": lambda time: np.zeros_like(time)})
+    with pytest.raises(SamplingError, match="case n: never crosses"):
+        sampling.cross(case, "n", True, 0.0, VDD)
+
+
+def test_glitches_are_counted_and_the_widest_taken_in_either_order():
+    def pulses(first, second):
+        return lambda time: np.where(((time > 10) & (time < 10 + first)) | ((time > 20) & (time < 20 + second)), VDD, 0.0)
+    assert glitches(case_with({"q": pulses(0.3, 0.5)}), "q", 0, 50, VDD) == pytest.approx((2, 0.5), abs=0.02)
+    assert glitches(case_with({"q": pulses(0.5, 0.3)}), "q", 0, 50, VDD) == pytest.approx((2, 0.5), abs=0.02)
+    settled = case_with({"q": lambda time: np.where(time > 30, VDD, 0.0)})
+    assert glitches(settled, "q", 0, 50, VDD) == (0, 0.0)
+
+
+def test_window_cases_are_judged_at_their_latch(tmp_path):
+    setup = bench(tmp_path)
+    at = sampling.JUDGE_NS
+    high, low = (lambda time: np.full_like(time, VDD)), (lambda time: np.zeros_like(time))
+    for old in (0, 1):
+        new = high if old == 0 else low
+        kept = low if old == 0 else high
+        assert sampling.judge_window(setup, case_with({"p2m": new}, [(0.0, old)], f"setup_at_{old}")) == 0
+        assert sampling.judge_window(setup, case_with({"p2m": kept}, [(0.0, old)], f"setup_at_{old}")) == 1
+        assert sampling.judge_window(setup, case_with({"p2m": kept}, [(0.0, old)], f"setup_late_{old}")) == 0
+        assert sampling.judge_window(setup, case_with({"lbm": kept}, [(0.0, old)], f"hold_at_{old}")) == 0
+        assert sampling.judge_window(setup, case_with({"lbm": new}, [(0.0, old)], f"hold_early_{old}")) == 0
+        assert sampling.judge_window(setup, case_with({"lbm": kept}, [(0.0, old)], f"hold_early_{old}")) == 1
+    assert at < sampling.T0_NS + sampling.CLOCK_NS / 2
+
+
+def test_decision_delay_is_the_worse_sense_in_either_order(tmp_path):
+    setup = bench(tmp_path)
+    figures = {"t_s2_ns": 1.0}
+    t0 = sampling.T0_NS
+
+    def decided(old, delay):
+        step = (lambda at: (lambda time: np.where(time > at, VDD, 0.0))) if old == 1 else \
+            (lambda at: (lambda time: np.where(time > at, 0.0, VDD)))
+        held = (lambda time: np.full_like(time, VDD * old))
+        other = (lambda time: np.full_like(time, VDD * (1 - old)))
+        return case_with({"p2m": held, "lam": other, "lbm": step(t0 + 2.0), "p1m": step(t0 + 2.0 + delay)},
+                         [(0.0, old)], f"xedcu_{old}")
+
+    assert sampling.xedcu(setup, [decided(0, 0.3), decided(1, 0.5)], figures) == pytest.approx(0.5, abs=0.02)
+    assert sampling.xedcu(setup, [decided(0, 0.5), decided(1, 0.3)], figures) == pytest.approx(0.5, abs=0.02)
+
+
+def test_decision_delay_needs_la_against_ph2(tmp_path):
+    setup = bench(tmp_path)
+    held = lambda time: np.zeros_like(time)
+    case = case_with({"p2m": held, "lam": held, "lbm": held, "p1m": held}, [(0.0, 0)], "xedcu_0")
+    with pytest.raises(SamplingError, match="LA does not hold 1, so the decision is not LB's"):
+        sampling.xedcu(setup, [case], {"t_s2_ns": 1.0})
+
+
+def test_energy_of_a_constant_current_by_hand(tmp_path):
+    # 1 mA from a 3.3 V supply for one 25 ns cycle is 82.5 pJ.
+    case = case_with({"supply": lambda time: np.full_like(time, -1e-3)}, name="energy_constant")
+    case.waves["time"] = np.linspace(0, 100, 10001)
+    case.waves["supply"] = np.full_like(case.waves["time"], -1e-3)
+    assert energy_figures(bench(tmp_path), [case]) == {"energy_constant_pj": pytest.approx(82.5, rel=1e-6)}
+
+
+# INPUTS
+
+def test_record_of_sdffv_1():
+    nets, stated = read_record(RECORD, "sdffv_1", "typ_3p30V_25C")
+    assert nets == NETS
+    assert set(stated) == {"setup_ns", "hold_ns"}
+
+
+def test_bad_records(tmp_path):
+    with pytest.raises(SamplingError, match="absent.yaml: cell record of sdffv_1 not found"):
+        read_record(tmp_path / "absent.yaml", "sdffv_1", "typ_3p30V_25C")
+    path = tmp_path / "record.yaml"
+    path.write_text("sampling: {mux: mx\n")
+    with pytest.raises(SamplingError, match="record.yaml: not valid YAML"):
+        read_record(path, "sdffv_1", "typ_3p30V_25C")
+    path.write_text("groups: []\n")
+    with pytest.raises(SamplingError, match="record.yaml: no sampling section"):
+        read_record(path, "sdffv_1", "typ_3p30V_25C")
+    path.write_text("sampling: {mux: mx, data: md, sync1: s1, sync2: s2, slave: p1m, latches: {PH2: a, LA: b}}\n")
+    with pytest.raises(SamplingError, match="record.yaml: sampling section lacks LB"):
+        read_record(path, "sdffv_1", "typ_3p30V_25C")
+    path.write_text("sampling: {stated: {typ_3p30V_25C: {setup_ns: soon}}}\n")
+    with pytest.raises(SamplingError, match="record.yaml: stated setup_ns at typ_3p30V_25C is not a number"):
+        read_record(path, "sdffv_1", "typ_3p30V_25C")
+
+
+def test_plain_record_has_no_nets(tmp_path):
+    path = tmp_path / "plain.yaml"
+    path.write_text("sampling: {stated: {typ_3p30V_25C: {setup_ns: 0.3, hold_ns: 0.1}}}\n")
+    assert read_record(path, "plain", "typ_3p30V_25C") == ({}, {"setup_ns": 0.3, "hold_ns": 0.1})
+
+
+def schematic(tmp_path):
+    netlist = tmp_path / "sdffv_1.spice"
+    netlist.write_text("".join("X" + line if line.startswith("M") else line
+                               for line in (ROOT / "cells" / "sdffv_1.cdl").read_text().splitlines(True)))
+    return netlist
+
+
+def test_misspelled_net_fails(tmp_path):
+    nets = dict(NETS, LB="lbmm")
+    with pytest.raises(SamplingError, match="net lbmm \\(LB\\) is not a net of sdffv_1"):
+        check_nets(bench(tmp_path, schematic(tmp_path), nets))
+    assert check_nets(bench(tmp_path, schematic(tmp_path))) == ["CLK", "D", "SI", "SE", "Q", "VDD", "VSS"]
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(SamplingError, match="absent.spice: cannot read the netlist"):
+        check_nets(bench(tmp_path))
+
+
+def test_command_outside_signoff_prints_no_figure(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "wardedrows.sampling", "sdffv_1"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR not set" in result.stderr
+
+
+# SECOND MEASUREMENT
+
+def test_sync_delays_against_ngspice_meas(tmp_path):
+    """T_s2 and T_s3 from the bench's timing run against a deck of its own that ngspice measures."""
+    corner = {corner.name: corner for corner in read_corners()}["typ_3p30V_25C"]
+    pdk = Path(os.environ["PDK_ROOT"])
+    netlist = schematic(tmp_path)
+    setup = Bench("sdffv_1", [], netlist, corner.header(pdk), corner.vdd, corner.name, tmp_path / "bench", pdk,
+                  NETS, {}, 1)
+    figures = sampling.timing(setup, check_nets(setup))
+
+    folder = tmp_path / "meas"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(spiceinit(pdk))
+    (folder / "deck.sp").write_text("\n".join([
+        "* sync delays of sdffv_1 by .meas",
+        corner.header(pdk).rstrip(),
+        f".include {netlist}",
+        "vdd VDD 0 3.3", "vss VSS 0 0", "vd D 0 0", "vsi SI 0 0", "vse SE 0 0",
+        "vclk CLK 0 pulse(0 3.3 20n 0.1n 0.1n 12.4n 25n)",
+        "x1 CLK D SI SE Q VDD VSS sdffv_1",
+        ".tran 1p 40n 0 5p",
+        ".meas tran s2 trig v(CLK) val=1.65 rise=1 targ v(x1.sync1) val=1.65 rise=1",
+        ".meas tran s12 trig v(CLK) val=1.65 rise=1 targ v(x1.sync2) val=1.65 rise=1",
+        ".end", ""]))
+    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True).stdout
+    measured = {}
+    for line in output.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[0] in ("s2", "s12") and words[1] == "=":
+            measured[words[0]] = float(words[2]) * 1e9
+    assert set(measured) == {"s2", "s12"}, output[-2000:]
+    assert figures["t_s2_ns"] == pytest.approx(measured["s2"], rel=0.01)
+    assert figures["t_s3_ns"] == pytest.approx(measured["s12"] - measured["s2"], rel=0.01)

@@ -1,0 +1,590 @@
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from wardedrows import measure
+from wardedrows.characterise import CharacteriseError, pdk_root, read_corners, run_ngspice
+from wardedrows.measure import MeasureError
+from wardedrows.netlist import NetlistError, spice_ports
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# TIME BASE, in ns
+# A case starts with CLK low, judges the capture at its edge T0 and reads Q at the next edge.
+# The timing and energy runs have an earlier edge, so that Q has a known value before T0.
+CLOCK_NS = 25.0
+EDGE_NS = 0.1                   # 0 to 100 % ramp of every input
+T0_NS = 16.0
+E2_NS = T0_NS + CLOCK_NS
+FIRST_EDGE_NS = 10.0            # of the timing and energy runs
+TIMING_T0_NS = FIRST_EDGE_NS + CLOCK_NS
+JUDGE_NS = T0_NS + CLOCK_NS / 2 - EDGE_NS   # every sample latch closed, none reopened
+TAIL_NS = 3.0                   # after the timing run's last edge, for the falling clock-to-Q
+STEP_PS = {"timing": 10, "other": 50}   # largest time step; 50 ps moved T_s2 by 2 ps against 10 ps
+LOAD_FF = 10.0                  # on Q, the centre load of the Liberty tables
+
+# RATED TOLERANCES AND CASES
+XPULSE_NS = 1.0
+MAXDELAY_NS = 0.5
+WINDOW_SHARE = 0.3              # the window cases sit 30 % off the stated setup and hold
+PULSE_STEP_NS = 0.2             # offsets of the T_xpulse pulse across the window
+PULSE_MARGIN_NS = (1.5, 0.5)    # the offsets start this far before the first sample and end after the last
+WIDE_OFFSETS = (-0.5, -0.25, 0.0)   # starts of the 2 x T_s2 pulse before the first sample, in T_s2
+SEARCH_RESOLUTION_NS = 0.01
+SEARCH_POINTS = 2               # runs of each search a round, fixed so that no figure depends on the core count
+XEDCU_SHARES = (0.25, 0.5)      # Md leaves its value this share of T_s2 after T0 and returns this share of T_s3 after T1
+ENERGY_CYCLES = 2               # measured after one cycle that settles the chains
+RAIL_SHARE = 0.1                # a judged level must lie this close to a rail
+
+
+class SamplingError(Exception):
+    pass
+
+
+# INPUTS
+
+@dataclass
+class Bench:
+    """One corner of one cell: where its netlist is, how it is simulated and which nets it probes."""
+    cell: str
+    ports: list
+    netlist: Path
+    header: str
+    vdd: float
+    corner: str
+    out: Path
+    pdk: Path
+    nets: dict                  # role to net, from the record's sampling section
+    stated: dict                # setup_ns and hold_ns at this corner, or empty
+    workers: int = 1
+
+    @property
+    def sampled(self):
+        """True for a cell with Sync chains and sample latches, False for a plain flip-flop."""
+        return "sync1" in self.nets
+
+
+def read_record(path, cell, corner):
+    path = Path(path)
+    try:
+        record = yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise SamplingError(f"{path}: cell record of {cell} not found") from None
+    except yaml.YAMLError as error:
+        raise SamplingError(f"{path}: not valid YAML ({error})") from None
+    section = record.get("sampling") if isinstance(record, dict) else None
+    if not isinstance(section, dict):
+        raise SamplingError(f"{path}: no sampling section")
+    nets = {}
+    for role in ("mux", "data", "sync1", "sync2", "slave"):
+        if role in section:
+            nets[role] = str(section[role])
+    for name, net in (section.get("latches") or {}).items():
+        nets[name] = str(net)
+    sampled = {"mux", "data", "sync1", "sync2", "slave", "PH2", "LA", "LB"}
+    if nets and set(nets) != sampled:
+        missing = sorted(sampled - set(nets))
+        raise SamplingError(f"{path}: sampling section lacks {' '.join(missing)}")
+    stated = (section.get("stated") or {}).get(corner) or {}
+    for key in stated:
+        if key not in ("setup_ns", "hold_ns") or not isinstance(stated[key], (int, float)):
+            raise SamplingError(f"{path}: stated {key} at {corner} is not a number of ns")
+    return nets, dict(stated)
+
+
+def check_nets(bench):
+    """Every probed net must be a net of the cell, since ngspice reads an absent one as an error too late."""
+    try:
+        ports, nets = spice_ports(bench.netlist, bench.cell)
+    except NetlistError as error:
+        raise SamplingError(str(error)) from None
+    for role, net in bench.nets.items():
+        if net.upper() not in nets:
+            raise SamplingError(f"{bench.netlist}: net {net} ({role}) is not a net of {bench.cell}")
+    for port in ("CLK", "D", "SI", "SE", "Q", "VDD", "VSS"):
+        if port not in ports:
+            raise SamplingError(f"{bench.netlist}: {bench.cell} has no port {port}")
+    return ports
+
+
+# CASES
+
+@dataclass
+class Case:
+    """One transient: D starts at data[0][1] and takes each later level at its time (50 % point, ns).
+
+    CLK rises at first_edge and every clock period after it."""
+    name: str
+    data: list
+    first_edge: float = T0_NS
+    stop_ns: float = E2_NS + EDGE_NS
+    step: str = "other"
+    waves: dict = field(default_factory=dict)
+    label: str = ""
+
+
+def pulse(level, start_ns, width_ns):
+    """D at level, with a pulse to the other level between two 50 % points."""
+    return [(0.0, level), (start_ns, 1 - level), (start_ns + width_ns, level)]
+
+
+def step(level, at_ns):
+    return [(0.0, level), (at_ns, 1 - level)]
+
+
+def pwl(points, vdd):
+    """PWL text of a waveform given by its levels and the 50 % times of its changes."""
+    text = [f"0 {points[0][1] * vdd:g}"]
+    for time, level in points[1:]:
+        start = time - EDGE_NS / 2
+        if start <= 0:
+            raise SamplingError(f"an input change at {time:g} ns is too early for its {EDGE_NS:g} ns ramp")
+        text.append(f"{start:.6g}n {(1 - level) * vdd:g} {start + EDGE_NS:.6g}n {level * vdd:g}")
+    return "pwl(" + " ".join(text) + ")"
+
+
+def clock_pwl(first_edge, stop_ns, vdd):
+    points = [(0.0, 0)]
+    edge = first_edge
+    while edge < stop_ns:
+        points.append((edge, 1))
+        if edge + CLOCK_NS / 2 < stop_ns:
+            points.append((edge + CLOCK_NS / 2, 0))
+        edge += CLOCK_NS
+    return pwl(points, vdd)
+
+
+def deck(bench, case, ports):
+    probes = ["CLK", "D", "Q"] + [f"xdut.{net}" for net in bench.nets.values()]
+    lines = [f"* sampling {bench.cell} {case.name} at {bench.corner}",
+             bench.header.rstrip(),
+             f".include {Path(bench.netlist).resolve()}",
+             f"vdd VDD 0 {bench.vdd:g}",
+             "vss VSS 0 0",
+             f"vclk CLK 0 {clock_pwl(case.first_edge, case.stop_ns, bench.vdd)}",
+             f"vd D 0 {pwl(case.data, bench.vdd)}",
+             "vsi SI 0 0",
+             "vse SE 0 0",
+             f"xdut {' '.join(ports)} {bench.cell}",
+             f"cq Q 0 {LOAD_FF:g}f",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             f"tran 1p {case.stop_ns:.6g}n 0 {STEP_PS[case.step]}p",
+             "wrdata waves.txt " + " ".join(f"v({probe})" for probe in probes) + " i(vdd)",
+             ".endc", ".end", ""]
+    return "\n".join(lines), probes
+
+
+def run_case(bench, case, ports):
+    folder = bench.out / case.name
+    text, probes = deck(bench, case, ports)
+    label = f"{bench.cell} {case.name} at {bench.corner}"
+    try:
+        run_ngspice(folder, text, bench.pdk, label)
+    except CharacteriseError as error:
+        raise SamplingError(str(error)) from None
+    try:
+        data = np.loadtxt(folder / "waves.txt", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SamplingError(f"{folder / 'waves.txt'}: cannot read the waveforms of {label} ({error})") from None
+    if data.shape[1] != len(probes) + 2 or data.shape[0] < 100:
+        raise SamplingError(f"{folder / 'waves.txt'}: expected {len(probes) + 2} columns and many rows, "
+                            f"got {data.shape}")
+    case.waves = {"time": data[:, 0] * 1e9, "supply": data[:, -1]}
+    for index, probe in enumerate(probes):
+        case.waves[probe.split(".")[-1]] = data[:, index + 1]
+    case.label = label
+    return case
+
+
+def run_all(bench, cases, ports):
+    names = [case.name for case in cases]
+    if len(set(names)) != len(names):
+        raise SamplingError(f"{bench.cell}: two cases share a name")
+    with ThreadPoolExecutor(max_workers=max(1, bench.workers)) as pool:
+        return list(pool.map(lambda case: run_case(bench, case, ports), cases))
+
+
+# READING A CASE
+
+def level(case, net, at_ns, vdd):
+    """0 or 1 for a net at a time; a net between the rails there is an error, not a guess."""
+    value = float(np.interp(at_ns, case.waves["time"], case.waves[net]))
+    if value <= RAIL_SHARE * vdd:
+        return 0
+    if value >= (1 - RAIL_SHARE) * vdd:
+        return 1
+    raise SamplingError(f"{case.label}: {net} is at {value:.3g} V at {at_ns:g} ns, between the rails")
+
+
+def cross(case, net, rising, after_ns, vdd):
+    try:
+        return measure.crossing(case.waves["time"], case.waves[net], vdd / 2, rising, after_ns,
+                                f"{case.label} {net}")
+    except MeasureError as error:
+        raise SamplingError(str(error)) from None
+
+
+def glitches(case, net, start_ns, end_ns, vdd):
+    """Excursions of a net past half of VDD that come back before end_ns, and the widest, in ns."""
+    time, wave = case.waves["time"], case.waves[net]
+    inside = (time > start_ns) & (time < end_ns)
+    high = wave[inside] > vdd / 2
+    moments = time[inside]
+    changes = np.nonzero(high[1:] != high[:-1])[0]
+    widths = [moments[changes[k + 1]] - moments[changes[k]] for k in range(0, len(changes) - 1, 2)]
+    return len(widths), max(widths, default=0.0)
+
+
+# SEARCH
+
+def boundary(values, outcomes, name, safe="above"):
+    """The pair of grid points around the change of outcome, from a grid in rising order.
+
+    The outcome must be False at the low end and True at the high end. Where the grid changes
+    more than once, the pair is taken on the safe side: with safe = "above" every point above the
+    pair is True (a setup), with safe = "below" every point below it is False (a hold).
+    """
+    if len(values) != len(outcomes) or len(values) < 2:
+        raise SamplingError(f"{name}: needs a grid of two or more points")
+    if outcomes[0] or not outcomes[-1]:
+        raise SamplingError(f"{name}: the search range does not bracket the boundary "
+                            f"({outcomes[0]} at {values[0]:.4g}, {outcomes[-1]} at {values[-1]:.4g})")
+    if safe == "above":
+        index = max(i for i in range(len(outcomes)) if not outcomes[i])
+    else:
+        index = min(i for i in range(len(outcomes)) if outcomes[i]) - 1
+    return values[index], values[index + 1]
+
+
+@dataclass
+class Search:
+    """A boundary in one value, True above it: the case for a value, its outcome, and the safe side."""
+    name: str
+    low: float
+    high: float
+    make_case: object
+    outcome: object
+    safe: str = "above"
+
+
+def rounds(low, high, points):
+    """Rounds of a grid search with this many points a round until the bracket is SEARCH_RESOLUTION_NS."""
+    count = 0
+    while (high - low) / (points + 1) ** count > SEARCH_RESOLUTION_NS:
+        count += 1
+    return count
+
+
+def search_all(bench, ports, searches, extra=()):
+    """Runs the searches side by side, SEARCH_POINTS runs each a round, and the extra cases with the
+    first round. Returns each search's bracket and the extra cases, run."""
+    points = SEARCH_POINTS
+    brackets = {search.name: (search.low, search.high) for search in searches}
+    total = max(rounds(search.low, search.high, points) for search in searches)
+    done_extra = []
+    for number in range(total):
+        grids, cases = {}, list(extra) if number == 0 else []
+        for search in searches:
+            low, high = brackets[search.name]
+            grids[search.name] = list(np.linspace(low, high, points + 2))
+            cases += [search.make_case(f"{search.name}_{number}_{index}", value)
+                      for index, value in enumerate(grids[search.name][1:-1], 1)]
+        results = {case.name: case for case in run_all(bench, cases, ports)}
+        if number == 0:
+            done_extra = [results[case.name] for case in extra]
+        for search in searches:
+            found = [False] + [search.outcome(results[f"{search.name}_{number}_{index}"])
+                               for index in range(1, points + 1)] + [True]
+            brackets[search.name] = boundary(grids[search.name], found,
+                                             f"{bench.cell} {search.name} at {bench.corner}", search.safe)
+    if not total:
+        done_extra = run_all(bench, list(extra), ports)
+    return brackets, done_extra
+
+
+# FIGURES
+
+def timing(bench, ports):
+    """T_s2, T_s3, the line's delay each way and clock-to-Q, from one run."""
+    t0 = TIMING_T0_NS
+    rise_at, fall_at = t0 - CLOCK_NS / 2, t0 + 5.0
+    case = Case("timing", [(0.0, 0), (rise_at, 1), (fall_at, 0)], FIRST_EDGE_NS, t0 + CLOCK_NS + TAIL_NS, "timing")
+    case = run_all(bench, [case], ports)[0]
+    vdd = bench.vdd
+    figures = {}
+    clock = cross(case, "CLK", True, t0 - 1, vdd)
+    figures["clock_to_q_rise_ns"] = cross(case, "Q", True, clock, vdd) - clock
+    second = cross(case, "CLK", True, t0 + CLOCK_NS - 1, vdd)
+    figures["clock_to_q_fall_ns"] = cross(case, "Q", False, second, vdd) - second
+    if bench.sampled:
+        nets = bench.nets
+        sync1 = cross(case, nets["sync1"], True, clock, vdd)
+        sync2 = cross(case, nets["sync2"], True, clock, vdd)
+        figures["t_s2_ns"] = sync1 - clock
+        figures["t_s3_ns"] = sync2 - sync1
+        for sense, start in (("rise", rise_at), ("fall", fall_at)):
+            mux = cross(case, nets["mux"], sense == "fall", start - 1, vdd)
+            figures[f"delta_{sense}_ns"] = cross(case, nets["data"], sense == "rise", mux, vdd) - mux
+    return figures
+
+
+def xedcu_cases(figures):
+    """PH2 keeps the old value, Md leaves it for LA's sample and returns before LB's, so LB decides."""
+    t_s2, t_s3 = figures["t_s2_ns"], figures["t_s3_ns"]
+    cases = []
+    for old in (0, 1):
+        into = figures["delta_rise_ns" if old == 0 else "delta_fall_ns"]
+        back = figures["delta_fall_ns" if old == 0 else "delta_rise_ns"]
+        first = T0_NS + XEDCU_SHARES[0] * t_s2 - into
+        second = T0_NS + t_s2 + XEDCU_SHARES[1] * t_s3 - back
+        cases.append(Case(f"xedcu_{old}", [(0.0, old), (first, 1 - old), (second, old)]))
+    return cases
+
+
+def xedcu(bench, cases, figures):
+    """Decision delay, LB's storage node to PH1's, the worse of the two senses."""
+    worst = 0.0
+    for case in cases:
+        old = case.data[0][1]
+        for name in ("PH2", "LA", "LB"):
+            expected = 1 - old if name == "LA" else old
+            if not stored(bench, case, name, expected):
+                raise SamplingError(f"{case.label}: {name} does not hold {expected}, so the decision is not LB's")
+        latch = cross(case, bench.nets["LB"], old == 1, T0_NS + figures["t_s2_ns"], bench.vdd)
+        slave = cross(case, bench.nets["slave"], old == 1, latch - 1.0, bench.vdd)
+        worst = max(worst, slave - latch)
+    return worst
+
+
+def stored(bench, case, net_role, value):
+    return level(case, bench.nets[net_role], JUDGE_NS, bench.vdd) == value
+
+
+def q_at_edge(bench, case):
+    return level(case, "Q", E2_NS, bench.vdd)
+
+
+def searches(bench, figures):
+    """Setup (the new value is still caught) and hold (a change is first taken), each sense.
+
+    A sampled cell is judged at PH2 for setup and at LB for hold; a plain flip-flop at Q. The hold
+    search runs on the negated hold, so that its outcome is True at the high end too.
+    """
+    if bench.sampled:
+        low_delta = min(figures["delta_rise_ns"], figures["delta_fall_ns"])
+        high_delta = max(figures["delta_rise_ns"], figures["delta_fall_ns"])
+        setup_range = (low_delta - 2.0, high_delta + 2.5)
+        hold_range = (low_delta - figures["t_s2_ns"] - figures["t_s3_ns"] - 2.0, high_delta + 0.5)
+    else:
+        setup_range, hold_range = (-1.5, 3.0), (-3.0, 1.5)
+    found = []
+    for old in (0, 1):
+        if bench.sampled:
+            caught = lambda case, old=old: stored(bench, case, "PH2", 1 - old)
+            taken = lambda case, old=old: stored(bench, case, "LB", 1 - old)
+        else:
+            caught = taken = lambda case, old=old: q_at_edge(bench, case) == 1 - old
+        found.append(Search(f"setup_{old}", *setup_range,
+                            lambda name, value, old=old: Case(name, step(old, T0_NS - value)), caught))
+        found.append(Search(f"hold_{old}", *hold_range,
+                            lambda name, value, old=old: Case(name, step(old, T0_NS - value)), taken, "below"))
+    return found
+
+
+def setup_and_hold(brackets):
+    """The stated sides of the brackets, worst of both senses: setup at the upper end, hold at the
+    lower end of the negated hold."""
+    setup = max(brackets[f"setup_{old}"][1] for old in (0, 1))
+    hold = max(-brackets[f"hold_{old}"][0] for old in (0, 1))
+    return setup, hold
+
+
+def window_cases(bench, figures):
+    """Every case of the pulse, late data, edge, wide pulse and window lists, each in both senses."""
+    stated = bench.stated
+    for key in ("setup_ns", "hold_ns"):
+        if key not in stated:
+            raise SamplingError(f"{bench.cell}: the record states no {key} at {bench.corner}")
+    setup, hold = stated["setup_ns"], stated["hold_ns"]
+    t_s2, t_s3 = figures["t_s2_ns"], figures["t_s3_ns"]
+    delta_low = min(figures["delta_rise_ns"], figures["delta_fall_ns"])
+    delta_high = max(figures["delta_rise_ns"], figures["delta_fall_ns"])
+    first = -delta_high - XPULSE_NS - PULSE_MARGIN_NS[0]
+    last = -delta_low + t_s2 + t_s3 + PULSE_MARGIN_NS[1]
+    offsets = np.arange(first, last + PULSE_STEP_NS / 2, PULSE_STEP_NS)
+
+    cases = {"set": [], "late": [], "edge": [], "wide": [], "window": []}
+    for old in (0, 1):
+        for index, offset in enumerate(offsets):
+            cases["set"].append(Case(f"set_{old}_{index}", pulse(old, T0_NS + offset, XPULSE_NS)))
+        cases["late"].append(Case(f"late_{old}", step(old, T0_NS - setup + MAXDELAY_NS)))
+        cases["edge"].append(Case(f"edge_{old}", step(old, T0_NS)))
+        for index, share in enumerate(WIDE_OFFSETS):
+            start = T0_NS - delta_high + share * t_s2
+            cases["wide"].append(Case(f"wide_{old}_{index}", pulse(old, start, 2 * t_s2)))
+        window = {"setup_at": T0_NS - setup, "setup_late": T0_NS - (1 - WINDOW_SHARE) * setup,
+                  "hold_at": T0_NS + hold, "hold_early": T0_NS + hold - WINDOW_SHARE * abs(hold)}
+        for name, at in window.items():
+            cases["window"].append(Case(f"{name}_{old}", step(old, at)))
+    return cases
+
+
+def judge_window(bench, case):
+    """1 where a window case goes the wrong way: PH2 catches at setup and misses 30 % later,
+    LB keeps its value at hold and takes the change 30 % earlier."""
+    old = case.data[0][1]
+    kind = case.name.rsplit("_", 1)[0]
+    expect = {"setup_at": ("PH2", 1 - old), "setup_late": ("PH2", old),
+              "hold_at": ("LB", old), "hold_early": ("LB", 1 - old)}[kind]
+    return 0 if stored(bench, case, *expect) else 1
+
+
+def sampling(bench):
+    """Every figure of the sampling bench at one corner, or SamplingError with nothing printed."""
+    ports = check_nets(bench)
+    figures = timing(bench, ports)
+    if not bench.sampled:
+        brackets, done = search_all(bench, ports, searches(bench, figures), energy_cases())
+        figures["setup_ns"], figures["hold_ns"] = setup_and_hold(brackets)
+        figures.update(energy_figures(bench, done))
+        return figures
+
+    t_s2, t_s3 = figures["t_s2_ns"], figures["t_s3_ns"]
+    figures["s2_minus_s3_ns"] = t_s2 - t_s3
+    figures["delta_ns"] = min(figures["delta_rise_ns"], figures["delta_fall_ns"])
+    cases = window_cases(bench, figures)
+    extra = xedcu_cases(figures) + [case for group in cases.values() for case in group] + energy_cases()
+    brackets, done = search_all(bench, ports, searches(bench, figures), extra)
+    by_name = {case.name: case for case in done}
+
+    figures["t_xedcu_ns"] = xedcu(bench, [by_name["xedcu_0"], by_name["xedcu_1"]], figures)
+    figures["decision_ns"] = t_s2 + t_s3 + figures["t_xedcu_ns"]
+    figures["s2_minus_xedcu_ns"] = t_s2 - figures["t_xedcu_ns"]
+    figures["setup_ns"], figures["hold_ns"] = setup_and_hold(brackets)
+    figures["delta_margin_ns"] = -figures["hold_ns"]
+
+    def wrong(group, expected):
+        return sum(q_at_edge(bench, by_name[case.name]) != expected(case) for case in cases[group])
+
+    figures["set_upsets"] = wrong("set", lambda case: case.data[0][1])
+    figures["late_upsets"] = wrong("late", lambda case: 1 - case.data[0][1])
+    figures["wide_upsets"] = wrong("wide", lambda case: case.data[0][1])
+    figures["edge_corruptions"] = sum(not stored(bench, by_name[case.name], latch, case.data[0][1])
+                                      for case in cases["edge"] for latch in ("PH2", "LA", "LB"))
+    figures["edge_upsets"] = wrong("edge", lambda case: case.data[0][1])
+    figures["window_errors"] = sum(judge_window(bench, by_name[case.name]) for case in cases["window"])
+    counted = [glitches(by_name[case.name], "Q", T0_NS, E2_NS - EDGE_NS, bench.vdd) for case in cases["set"]]
+    figures["glitches"] = sum(count for count, _ in counted)
+    figures["glitch_max_ns"] = max(width for _, width in counted)
+    figures.update(energy_figures(bench, [by_name["energy_constant"], by_name["energy_toggle"]]))
+    return figures
+
+
+def energy_cases():
+    """D constant and D changing once a cycle, over whole cycles after one that settles the chains."""
+    start = FIRST_EDGE_NS + CLOCK_NS
+    stop = start + ENERGY_CYCLES * CLOCK_NS
+    toggles = [(0.0, 0)] + [(start + (k - 0.5) * CLOCK_NS, (k + 1) % 2) for k in range(ENERGY_CYCLES + 1)]
+    return [Case("energy_constant", [(0.0, 1)], FIRST_EDGE_NS, stop + 1.0),
+            Case("energy_toggle", toggles, FIRST_EDGE_NS, stop + 1.0)]
+
+
+def energy_figures(bench, cases):
+    """Supply energy a cycle at 40 MHz with D constant and with D changing every cycle, in pJ."""
+    start = FIRST_EDGE_NS + CLOCK_NS
+    stop = start + ENERGY_CYCLES * CLOCK_NS
+    figures = {}
+    for case in cases:
+        try:
+            charge = measure.integral(case.waves["time"], case.waves["supply"], start, stop, case.label)
+        except MeasureError as error:
+            raise SamplingError(str(error)) from None
+        # ngspice gives the source's current into its positive node, so delivered energy is -v * q.
+        # The time axis is in ns, so the charge is in nC and the energy in nJ.
+        figures[f"energy_{case.name.split('_')[1]}_pj"] = -bench.vdd * charge / ENERGY_CYCLES * 1e3
+    return figures
+
+
+# COMMAND LINE
+
+def bench_from_signoff(cell, record, out=None, workers=None):
+    """The corner, header and netlist that signoff hands a command bench."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR")
+               if not os.environ.get(name)]
+    if missing:
+        raise SamplingError(f"{' '.join(missing)} not set; the bench runs under signoff")
+    header_path = Path(os.environ["SIGNOFF_HEADER"])
+    try:
+        header = header_path.read_text()
+    except OSError as error:
+        raise SamplingError(f"{header_path}: cannot read the header ({error})") from None
+    corner = os.environ["SIGNOFF_CORNER"]
+    nets, stated = read_record(record, cell, corner)
+    try:
+        root = pdk_root()
+    except CharacteriseError as error:
+        raise SamplingError(str(error)) from None
+    return Bench(cell, [], Path(os.environ["SIGNOFF_NETLIST"]), header, float(os.environ["SIGNOFF_VDD"]),
+                 corner, Path(out or os.environ["SIGNOFF_DIR"]) / "runs", root, nets, stated,
+                 workers or len(os.sched_getaffinity(0)))
+
+
+def bench_from_corner(cell, netlist, record, corner_name, out, workers=None):
+    """The same bench outside signoff, with the corners of the limits file."""
+    try:
+        corners = {corner.name: corner for corner in read_corners()}
+        root = pdk_root()
+    except CharacteriseError as error:
+        raise SamplingError(str(error)) from None
+    if corner_name not in corners:
+        raise SamplingError(f"no corner {corner_name} in the limits file")
+    corner = corners[corner_name]
+    nets, stated = read_record(record, cell, corner_name)
+    return Bench(cell, [], Path(netlist), corner.header(root), corner.vdd, corner_name, Path(out) / corner_name,
+                 root, nets, stated, workers or len(os.sched_getaffinity(0)))
+
+
+def printed(figures):
+    lines = []
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            lines.append(f"{name} = {int(value)}")
+        else:
+            lines.append(f"{name} = {value:.4f}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wardedrows.sampling")
+    parser.add_argument("cell")
+    parser.add_argument("--record", help="cell record (default cells/CELL.yaml)")
+    parser.add_argument("--netlist", help="run outside signoff on this netlist, at --corner")
+    parser.add_argument("--corner")
+    parser.add_argument("--out", default="build/sampling")
+    parser.add_argument("--workers", type=int)
+    options = parser.parse_args(argv)
+    record = options.record or ROOT / "cells" / f"{options.cell}.yaml"
+    try:
+        if options.netlist:
+            if not options.corner:
+                raise SamplingError("--netlist needs --corner")
+            bench = bench_from_corner(options.cell, options.netlist, record, options.corner,
+                                      Path(options.out) / options.cell, options.workers)
+        else:
+            bench = bench_from_signoff(options.cell, record, workers=options.workers)
+        figures = sampling(bench)
+    except SamplingError as error:
+        print(f"sampling: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(printed(figures)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -98,8 +98,8 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - high
      - Sync2 is Sync1 delayed by T_s3. A strike on the Sync1 chain while CLK is high therefore reaches Sync2 as well, LA and LB both reopen and store the new D, and one strike corrupts two of the three copies.
      - Sync2 is taken from the CLK pin through its own chain of T_s2 + T_s3 delay and shares no stage with Sync1. The critical-charge bench strikes every generator node during the high phase.
-     - ``qcrit`` rows at both corners, with every generator node struck while CLK is high.
-     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - ``qcrit`` rows at both corners, with every generator node struck while CLK is high; the structure test of ``tests/test_sampling.py``.
+     - In part. ``cells/sdffv_1.cdl`` takes Sync1 and Sync2 from CLK through two chains. ``test_sync_chains_start_at_clk_and_share_no_net`` traces both back to CLK and finds no shared net, and it finds the shared net in a copy with one shared first stage. The strikes and the shared-stage fault come with the critical-charge bench (``wardedrows:spec:*``).
    * - 13
      - high
      - Critical charge is measured only on storage nodes. A 0.15 pC strike on an internal voter node just before CLK falls gives a wrong voter output that PH1 captures, so Q is wrong for a whole cycle although all three copies are right.
@@ -111,7 +111,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Hold stated at the loss of Q (about −1.2 ns) lets STA pass data that changes after LB has sampled. LB then takes the next bit, and the vote has no redundancy left for the rest of the cycle.
      - Liberty hold is stated where LB first takes the changed data. If sign-off accepts only the loss-of-Q hold, the difference is applied as hold uncertainty in the block's STA and in the datasheet's timing rules. The sampling bench changes D at several times before the edge, not only at 0 ns.
      - ``sampling`` with D changed before the edge, ``arcs`` on hold, and the block's own STA.
-     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``). The block's STA runs at both corners, and it gains a hold uncertainty only if sdffv_1's Liberty states the loss-of-Q hold.
+     - On the schematic (doc/sdffv_1.rst). The sampling bench finds the hold at LB, −0.698 ns at typical and −1.127 ns at slow. The cell record states −0.65 and −1.10 ns, and at both corners LB keeps its value at the stated hold and takes the change 30 % earlier. The edge case changes D at the edge itself and no sample takes it. Still open on the extracted netlist, in ``arcs`` and in the block's STA, because sdffv_1 is not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``).
    * - 15
      - high
      - Tiles could not be joined. Metal2 ran only vertically and a tile's horizontal Metal1 is blocked by strip bars, straps and gate pads, so nets between tiles need the middle band. In each of the 40,320 orders of sdffv_1's eight tiles, some tile has three nets passing over it (CLK, Md and PH2's output over LA in the best order). A tile routed first with no track held back blocks the band, and a wider cell gains columns but no tracks.
@@ -141,7 +141,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Setup stated at PH2 (about 8.3 ns at slow) is not disturbed when D arrives 30 % short of it, because LA and LB still take D and Q is only late. ``arcs`` would therefore judge the setup pessimistic, and the LB hold of row 14 as well.
      - Setup and hold carry ``differs`` with this reason, and the ``sampling`` bench checks both. PH2 must take D at the stated setup and miss it 30 % later, and LB must keep its value when D changes at the stated hold and take it 30 % earlier. The locked ``window_edges`` row holds this at 0 cases.
      - ``sampling`` setup and hold cases at both corners.
-     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - On the schematic (doc/sdffv_1.rst). ``window_edges`` reads 0 of 8 cases at both corners, with setup stated at 3.20 and 5.20 ns. Judged by sign-off once sdffv_1 is drawn (``library:sdffv_1``, ``wardedrows:spec:*``).
    * - 20
      - high
      - A first trial of a plain grid router in z3 routed cells of six to eight devices in 0.07 to 90 s. The mirror majority gate was unsat at up to two sites over its least width, and a transmission-gate latch was still undecided after 600 s.

@@ -249,3 +249,40 @@ def test_sync_delays_against_ngspice_meas(tmp_path):
     assert set(measured) == {"s2", "s12"}, output[-2000:]
     assert figures["t_s2_ns"] == pytest.approx(measured["s2"], rel=0.01)
     assert figures["t_s3_ns"] == pytest.approx(measured["s12"] - measured["s2"], rel=0.01)
+
+
+# STRUCTURE
+
+def driving_cone(subckt, net, stop):
+    """Nets whose change can reach net through the gates of the devices that drive it."""
+    cone, todo = set(), [net]
+    while todo:
+        current = todo.pop()
+        if current in cone or current in stop:
+            continue
+        cone.add(current)
+        for device in subckt.devices:
+            if current in (device.drain, device.source):
+                todo += [device.gate] + [end for end in (device.drain, device.source) if end != current]
+    return cone
+
+
+def test_sync_chains_start_at_clk_and_share_no_net():
+    from wardedrows.netlist import read_cdl
+    subckt = read_cdl(ROOT / "cells" / "sdffv_1.cdl", "sdffv_1")
+    stop = {"CLK", "VDD", "VSS"}
+    first, second = driving_cone(subckt, "sync1", stop), driving_cone(subckt, "sync2", stop)
+    assert first & second == set()
+    assert {"s1a", "s1b", "sync1n"} <= first and {"s2a", "s2b", "s2c", "s2d", "sync2n"} <= second
+    gates = {device.gate for device in subckt.devices if device.drain in ("s1a", "s2a")}
+    assert gates == {"CLK"}
+
+
+def test_a_shared_first_stage_is_found():
+    from wardedrows.netlist import read_cdl
+    subckt = read_cdl(ROOT / "cells" / "sdffv_1.cdl", "sdffv_1")
+    for device in subckt.devices:
+        if device.name in ("MNB2", "MPB2"):
+            device.gate = "s1a"
+    stop = {"CLK", "VDD", "VSS"}
+    assert driving_cone(subckt, "sync1", stop) & driving_cone(subckt, "sync2", stop) == {"s1a"}

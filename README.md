@@ -8,7 +8,7 @@ The row template (site, tracks, rails, tap rings and the vertical stack) and the
 
 Each cell is generated from its CDL netlist and the rule table. OR-Tools CP-SAT orders the devices for diffusion sharing and lines up the two halves, z3 routes Metal1 and Metal2 on a grid of our tracks and pin columns, and klayout.db draws the layout. The router is described in doc/router.rst, with the effort it takes on every cell and test case (`scripts/router_effort.py`). GDS is generated in build/ and is never committed.
 
-The Liberty files (lib/wardedrows_typ_3p30V_25C.lib and lib/wardedrows_slow_3p00V_125C.lib) are measured in ngspice on the extracted netlists by `python -m wardedrows characterise`, and the Verilog models are written from the typical Liberty by `python -m wardedrows verilog` (doc/characterisation.rst). The test block in block/ is synthesised by Yosys, placed and routed by OpenROAD on our rows, streamed by KLayout and timed by OpenSTA at both corners.
+The Liberty files (lib/wardedrows_typ_3p30V_25C.lib and lib/wardedrows_slow_3p00V_125C.lib) are measured in ngspice on the extracted netlists by `python -m wardedrows characterise`, and the Verilog models are written from the typical Liberty by `python -m wardedrows verilog` (doc/characterisation.rst). The test block in block/ is synthesised by Yosys, placed and routed by OpenROAD on our rows, streamed by KLayout and timed by OpenSTA at both corners. sdffv_1, the voter-based scan flip-flop, exists so far as a schematic (cells/sdffv_1.cdl), whose sampling window is measured by benches/sampling at both corners (doc/sdffv_1.rst).
 
 ## Set-up
 
@@ -26,13 +26,13 @@ make        # builds the library
 make test   # runs the tests and the sign-off
 ```
 
-`make` builds the cells, extracts them with `signoff extract`, characterises them and writes the committed views in lef/, lib/ and verilog/. `make test` runs the unit tests, rebuilds the cells, checks their tap rings (`make rings`, doc/template.rst), extracts and characterises them, builds and times the test block, runs the tests that read those results and then the sign-off, in that order, and prints the wall time of each stage. It never writes the committed views, and the sign-off compares them with the rebuilt ones.
+`make` builds the cells, extracts them with `signoff extract`, characterises them and writes the committed views in lef/, lib/ and verilog/. `make test` runs the unit tests, rebuilds the cells, checks their tap rings (`make rings`, doc/template.rst), extracts and characterises them, builds and times the test block, runs the tests that read those results, runs the sampling bench on sdffv_1's schematic (`make sampling`) and then the sign-off, in that order, and prints the wall time of each stage. It never writes the committed views, and the sign-off compares them with the rebuilt ones.
 
 On its first run, `make` (or `make test`, in its setup stage) creates .venv with python3 and installs the pinned packages of requirements.txt into it. It does so again whenever requirements.txt is newer than .venv/requirements.stamp. Every Python step runs .venv/bin/python. If the set-up fails, .venv is removed and make stops with an error. CI runs .ci/run in a fresh clone, which installs the Debian packages (make, git, time and python3-venv where python3 lacks venv) and then calls `make test`.
 
 ## Sign-off
 
-The library is judged by `signoff`, which is installed on the machine (see `signoff help`). It is configured in signoff/wardedrows.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, and `make test` accepts it while the first release is being drawn. Any other verdict fails `make test`.
+The library is judged by `signoff`, which is installed on the machine (see `signoff help`). It is configured in signoff/wardedrows.toml. Until sdffv_1 is drawn, signoff/sdffv_1.toml holds its schematic entry for `signoff sim`, because an entry in signoff/wardedrows.toml would put the undrawn cell into the layout checks. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, and `make test` accepts it while the first release is being drawn. Any other verdict fails `make test`.
 
 ## Tools
 

@@ -88,7 +88,7 @@ signoff_steps = mkdir -p build; \
 stage = TIMEFORMAT='stage $(1): %1R s'; time ( $($(1)_steps) )
 
 # TARGETS
-.PHONY: all cells rings unit sampling extract characterise block built signoff test rules clean
+.PHONY: all cells rings unit sampling plain-ff extract characterise block built signoff test rules clean
 
 all: characterise
 	$(views_steps)
@@ -134,6 +134,17 @@ test:
 
 rules: $(VENV_STAMP)
 	$(PY) scripts/import_rules.py
+
+# The plain scan flip-flop of tests/cases, measured by the sampling bench's code at both corners
+# for the comparison in doc/sdffv_1.rst. Not part of make test.
+plain-ff: $(VENV_STAMP)
+	mkdir -p build/plain-ff
+	sed 's/^M/XM/' tests/cases/sdff_plain.cdl > build/plain-ff/sdff_plain.spice
+	for corner in typ_3p30V_25C slow_3p00V_125C; do \
+	$(PY) -m wardedrows.sampling sdff_plain --netlist build/plain-ff/sdff_plain.spice \
+	--record tests/cases/sdff_plain.yaml --corner $$corner --out build/plain-ff > build/plain-ff/$$corner.txt || exit 1; \
+	echo "corner $$corner"; cat build/plain-ff/$$corner.txt; \
+	done
 
 $(VENV_STAMP): requirements.txt
 	$(venv_steps)

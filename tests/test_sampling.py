@@ -286,3 +286,22 @@ def test_a_shared_first_stage_is_found():
             device.gate = "s1a"
     stop = {"CLK", "VDD", "VSS"}
     assert driving_cone(subckt, "sync1", stop) & driving_cone(subckt, "sync2", stop) == {"s1a"}
+
+
+def test_plain_reference_case_reads_as_a_plain_flip_flop(tmp_path):
+    """The comparison's reference: its record names no nets, and its schematic has the cell's ports
+    and sdffv_1's multiplexer, clock and latch devices in fewer numbers."""
+    import yaml
+    from wardedrows.netlist import read_cdl
+    cases = ROOT / "tests" / "cases"
+    nets, stated = read_record(cases / "sdff_plain.yaml", "sdff_plain", "slow_3p00V_125C")
+    assert nets == {} and set(stated) == {"setup_ns", "hold_ns"}
+    plain = read_cdl(cases / "sdff_plain.cdl", "sdff_plain")
+    voted = read_cdl(ROOT / "cells" / "sdffv_1.cdl", "sdffv_1")
+    assert plain.ports == voted.ports
+    assert len(plain.devices) == 32 < len(voted.devices)
+    sizes = {(device.model, device.w_um, device.l_um) for device in plain.devices}
+    assert sizes <= {(device.model, device.w_um, device.l_um) for device in voted.devices}
+    grouped = [name for group in yaml.safe_load((cases / "sdff_plain.yaml").read_text())["groups"]
+               for name in group["devices"]]
+    assert sorted(grouped) == sorted(device.name for device in plain.devices)

@@ -1,0 +1,466 @@
+sdffv_1
+=======
+
+sdffv_1 is the time-sampled, voter-based scan flip-flop of the library, after XTFF2 (Novel
+Flip-Flop Designs Tolerant to Soft-Errors and Crosstalk Effects, section 3.2). It takes three
+samples of its data, all before the rising edge of CLK, and votes them into the slave latch. A
+transient on D that is shorter than the spacing of the samples spoils at most one of them. This
+note covers the schematic, ``cells/sdffv_1.cdl``, and its sampling figures. The layout, Liberty,
+Verilog and critical charge come later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - CLK
+     - input
+     - clock, rising edge
+   * - D
+     - input
+     - data
+   * - SI
+     - input
+     - scan data
+   * - SE
+     - input
+     - scan enable, 1 selects SI
+   * - Q
+     - output
+     - data out
+   * - VDD, VSS
+     - supply
+     - 3.3 V, ground
+
+Circuit
+-------
+
+- The scan multiplexer is two tristate inverters and an SE inverter, so its output ``mx`` is the
+  inverse of the selected input.
+- The data delay line is five delay stages and two plain inverters from ``mx`` to ``md`` (Md), so
+  Md follows D, delayed by Δ.
+- PH2 is a transmission-gate latch with a clocked feedback inverter. It is transparent while CLK is
+  low, clocked by the inverter pair ``ckn`` and ``ck``.
+- LA and LB are the same latch, transparent while Sync1 and Sync2 are low. Each of the two Sync chains
+  starts at the CLK pin and shares no stage with the other. Sync1 is two delay stages and two
+  inverters, and Sync2 four delay stages and two inverters. The inverters give each latch both clock
+  phases with sharp edges.
+- The voter is the mirror majority gate of maj3_1, at twice its width. It takes the inverted outputs
+  of PH2, LA and LB, so its output ``vo`` is the voted Md.
+- PH1 is transparent while CLK is high and is three times the width of a sample latch, ahead of the
+  critical-charge sizing. Q is buffered from PH1 by one inverter.
+
+The cell has 92 transistors and 61.6 µm² of gate area (the sum of W × L). No resistor or capacitor
+device is used, and every device is sg13_hv_nmos or sg13_hv_pmos.
+
+The cell record ``cells/sdffv_1.yaml`` plans eighteen groups as nine tiles, each with an NMOS row and
+a PMOS row in rings of their own. The tiles are the multiplexer, the delay line, the Sync1 chain,
+the Sync2 chain, PH2, LA, LB, the voter, and PH1 with its clock inverters and the Q buffer. The
+record lists the three storage nets of the copies (``p2m``, ``lam``, ``lbm``). It also lists every
+internal net with its node class (storage copy, storage single, generator, voter, clock,
+multiplexer, delay line). Q is driven from PH1's node ``p1o`` by one inverter, so no internal net
+is of the output class.
+
+Timing
+------
+
+With T0 the rising edge of CLK, PH2 closes at T0, LA at T1 = T0 + T_s2 and LB at T2 = T1 + T_s3.
+Through the line, these latches sample D at T0 − Δ, T1 − Δ and T2 − Δ. Δ is longer than T_s2 + T_s3
+plus LB's own hold, so every sample is taken before the edge and the hold at the pin is negative.
+
+- Setup is stated where PH2 stops catching a new value. Before that point all three latches take D,
+  and after it the vote still stores D through LA and LB, with Q late. The sampling bench checks
+  this setup: PH2 must take D at the stated setup and miss it 30 % later.
+- Hold is stated where LB first takes a changed value. A change before it spends one of the three
+  copies although Q stays right. The bench checks that LB keeps its value when D changes at the
+  stated hold and takes the new one 30 % earlier.
+- Between the two limits D must be stable, so STA with these figures keeps all three samples equal.
+
+Delay stages
+------------
+
+Both Sync chains switch every cycle, so their energy is the cell's idle energy. A first trial
+used an inverter of N 0.6/2.0 µm and P 1.6/2.0 µm as the stage. We compared eighteen other
+stages with ``scripts/delay_stages.py``, each timed as a middle stage of an eight-stage chain with
+2 fF of wiring on every output. The run at commit "sdffv_1 schematic, cell record and sampling
+bench; make test runs it on the schematic at both corners; delay-stage study script" gave the
+figures below. Energy is per 40 MHz cycle at typical, and sites follow the template's diffusion
+rules for one stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage (W/L in µm)
+     - delay typ / slow (ns)
+     - slew at slow, rise / fall (ns)
+     - energy (fJ)
+     - sites
+   * - trial inverter, N 0.6/2, P 1.6/2
+     - 0.871 / 1.397
+     - 1.28 / 0.99
+     - 282
+     - 6
+   * - narrow inverter, N 0.3/2, P 0.6/2
+     - 0.910 / 1.455
+     - 1.47 / 0.97
+     - 133
+     - 6
+   * - narrow inverter, N 0.3/3, P 0.6/3
+     - 1.872 / 2.977
+     - 3.02 / 1.94
+     - 182
+     - 8
+   * - current starved, starvers 0.3/4 and 0.9/4
+     - 0.406 / 0.667
+     - 1.09 / 0.91
+     - 69
+     - 11.5
+   * - two in series, N 2 × 0.3/1, P 2 × 0.6/1
+     - 0.906 / 1.453
+     - 1.48 / 0.99
+     - 139
+     - 6.5
+   * - thin inverter, N 0.3/2.5, P 0.3/1
+     - 0.619 / 1.032
+     - 0.90 / 0.85
+     - 90
+     - 7
+   * - thin inverter, N 0.3/3, P 0.3/1 (chosen)
+     - 0.737 / 1.230
+     - 0.99 / 1.07
+     - 98
+     - 8
+   * - thin inverter, N 0.3/3.5, P 0.3/1.2 (first stage of each chain)
+     - 0.976 / 1.629
+     - 1.32 / 1.40
+     - 110
+     - 9
+
+Long channels cost area linearly but give delay roughly with the square of the length, because the
+stage loads itself. A channel of 3 µm or more slowed the edges past 1.5 ns at the slow corner, and
+there the delay began to depend on the previous cycle. A stage of two devices in series behaved
+like one device of the summed length. A current-starved stage spent the least energy, but its
+always-on starvers took the most area, 180 to 295 sites for the three chains. We chose the thin
+inverter with the narrowest devices and a short PMOS. Its rise and fall are balanced, its slew
+stays near 1 ns at slow, and it costs a third of the trial stage's energy.
+
+Placed in the cell, two stages were shorter than in the study, because the stage that drives the
+Sync inverters carries a lighter load than a middle stage. The schematic also has no wiring. We
+therefore sized the chains in the cell with the sampling bench's timing run, at typical unless
+noted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - chains (stages, then inverters)
+     - T_s2 / T_s3 (ns)
+     - energy, D constant / toggling (pJ)
+     - result
+   * - trial stage, Sync1 2 + 2, Sync2 4 + 2, line 5 + 2
+     - 1.147 / 1.605
+     - 2.212 / 4.174
+     - T_s2 under T_s3
+   * - N 0.3/2.5 stage, Sync1 2 + 2, Sync2 4 + 2
+     - 1.045 / 0.926
+     - not run
+     - T_s3 under 1.1 ns
+   * - N 0.3/2.5 stage, Sync1 3 + 1, Sync2 5 + 1
+     - 1.529 / 0.927
+     - not run
+     - T_s3 under 1.1 ns
+   * - N 0.3/3 stage, Sync1 2 + 2, Sync2 4 + 2
+     - 1.209 / 1.134
+     - not run
+     - T_s2 − T_s3 = 0.075 ns, under 0.15 ns
+   * - as above, first stages N 0.3/3.25, P 0.3/1.1
+     - 1.267 / 1.134
+     - not run
+     - T_s2 − T_s3 = 0.133 ns, under 0.15 ns
+   * - as above, first stages N 0.3/3.5, P 0.3/1.2 (chosen)
+     - 1.327 / 1.134
+     - 1.491 / 3.020
+     - all met
+   * - as above, first stages N 0.3/4, P 0.3/1.3
+     - 1.445 / 1.134
+     - not run
+     - met, T_s2 longer than needed
+
+The chosen chains give T_s3 = 1.134 ns (3 % over the 1.1 ns aim, which is 10 % over T_xpulse) and
+T_s2 − T_s3 = 0.194 ns. The slower first stage of each chain lengthens T_s2 and leaves T_s3, which is
+the difference of the two chains, as it was. The data line uses the same stage, five of them, and
+keeps Δ 0.39 ns over T_s2 + T_s3 at typical and 0.65 ns at slow. With D constant the cell spends
+1.49 pJ a cycle at typical, against 2.21 pJ with the trial stage in the same arrangement.
+
+Area
+----
+
+The CP-SAT placer of the build, run on each group alone, gives the tile widths in sites below. PH1's
+rows did not reach a proven optimum within 200 000 conflicts, so PH1 is estimated from its fifteen
+fingers a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tile
+     - NMOS / PMOS row (sites)
+   * - multiplexer
+     - 12 / 13
+   * - delay line
+     - 46 / 27
+   * - Sync1 chain
+     - 24 / 16
+   * - Sync2 chain
+     - 39 / 23
+   * - PH2, LA, LB
+     - 11 / 12 each
+   * - voter
+     - 22 / 22
+   * - PH1, clock inverters, Q buffer
+     - about 30 / 32 (estimate)
+
+That is about 212 sites, or 770 µm², against our target of 440 µm² (121 sites). The cell is 1.75
+times the target. The delay line and the two chains take 109 sites, half of the cell. Their NMOS
+rows are long because of the 3 µm channels, and every tile pays about 4.7 sites for its rings and
+insets. The tiled router will have to recover area by sharing rings between the delay line and the
+chains, by balancing the long NMOS against the short PMOS, and by sizing PH1 to its critical-charge
+target rather than to the planned three times.
+
+Sampling figures
+----------------
+
+The figures below are from ``make sampling`` at commit "sdffv_1 schematic, cell record and
+sampling bench; make test runs it on the schematic at both corners; delay-stage study script", on
+the schematic through ``signoff sim signoff/sdffv_1.toml sampling --schematic``. They are not
+judged by sign-off until the layout exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - typical
+     - slow
+   * - T_s2 (``t_s2_ns``)
+     -
+     - 1.327 ns
+     - 2.164 ns
+   * - T_s3 (``t_s3_ns``)
+     - at least 1.0 ns
+     - 1.134 ns
+     - 1.880 ns
+   * - T_s2 − T_s3
+     - at least 0.05 ns
+     - 0.194 ns
+     - 0.284 ns
+   * - Δ, rise / fall
+     -
+     - 3.001 / 2.854 ns
+     - 4.932 / 4.697 ns
+   * - T_xedcu
+     -
+     - 0.341 ns
+     - 0.519 ns
+   * - T_s2 + T_s3 + T_xedcu (``decision_ns``)
+     - at most 12.5 ns
+     - 2.802 ns
+     - 4.563 ns
+   * - T_s2 − T_xedcu
+     - at least 0.5 ns
+     - 0.987 ns
+     - 1.644 ns
+   * - Δ margin, −hold (``delta_margin_ns``)
+     - at least 0
+     - 0.698 ns
+     - 1.127 ns
+   * - setup where PH2 stops catching D
+     -
+     - 3.168 ns
+     - 5.191 ns
+   * - hold where LB first takes a change
+     -
+     - −0.698 ns
+     - −1.127 ns
+   * - stated setup / hold (cell record)
+     -
+     - 3.20 / −0.65 ns
+     - 5.20 / −1.10 ns
+   * - T_xpulse pulses that upset Q (``set_upsets``)
+     - 0
+     - 0 of 58
+     - 0 of 74
+   * - late data that is lost (``late_upsets``)
+     - 0
+     - 0 of 2
+     - 0 of 2
+   * - samples that take data changing at the edge (``edge_corruptions``)
+     - 0
+     - 0 of 6
+     - 0 of 6
+   * - 2 × T_s2 pulses that upset Q (``wide_upsets``)
+     - at least 1
+     - 6 of 6
+     - 6 of 6
+   * - window cases that go the wrong way (``window_errors``)
+     - 0
+     - 0 of 8
+     - 0 of 8
+   * - clock to Q, rise / fall
+     -
+     - 0.377 / 0.429 ns
+     - 0.549 / 0.632 ns
+   * - energy a cycle at 40 MHz, D constant / toggling
+     -
+     - 1.491 / 3.020 pJ
+     - 1.174 / 2.388 pJ
+   * - glitches of Q inside the cycle
+     -
+     - 0
+     - 0
+
+Every row is met on the schematic at both corners. Note that the delay line swallows a 1.0 ns
+pulse on D. In a separate run of the bench's code, a pulse on D reached Md from 1.25 ns at
+typical and from 1.75 ns at slow. The T_xpulse cases therefore show the line's filtering more
+than the vote. That is also why Q never glitched inside the cycle. The vote against a pulse that
+starts on Md or inside the line is tested by the critical-charge bench's strikes on the delay line.
+
+Comparison with a plain scan flip-flop
+--------------------------------------
+
+The reference is ``tests/cases/sdff_plain.cdl``: the same scan multiplexer and clock inverters
+as sdffv_1, one master and one slave latch of sdffv_1's sample-latch size and a 1× Q inverter,
+with no delay line, no Sync chains and no voter. ``make plain-ff`` measures it with the sampling
+bench's code at both corners. Its record names no sampling nets, so the bench runs only the timing,
+setup, hold and energy cases, and judges setup and hold at Q. The sdffv_1 figures are those of the
+table above. The thesis's figures are for XTFF2 against the basic scan flip-flop BSFF (Novel
+Flip-Flop Designs Tolerant to Soft-Errors and Crosstalk Effects, tables 4.1 and 4.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - plain, typical / slow
+     - sdffv_1, typical / slow
+     - sdffv_1 / plain
+     - XTFF2 / BSFF, thesis
+   * - transistors
+     - 32
+     - 92
+     - 2.88×
+     - 1.30×
+   * - gate area, the sum of W × L
+     - 16.0 µm²
+     - 61.6 µm²
+     - 3.85×
+     -
+   * - clock to Q, rise
+     - 0.341 / 0.502 ns
+     - 0.377 / 0.549 ns
+     - 1.11× / 1.09×
+     - 1.21×
+   * - clock to Q, fall
+     - 0.375 / 0.553 ns
+     - 0.429 / 0.632 ns
+     - 1.14× / 1.14×
+     - 1.21×
+   * - setup
+     - 0.167 / 0.290 ns
+     - 3.168 / 5.191 ns
+     -
+     -
+   * - hold
+     - −0.136 / −0.265 ns
+     - −0.698 / −1.127 ns
+     -
+     -
+   * - energy a cycle at 40 MHz, D constant
+     - 0.263 / 0.211 pJ
+     - 1.491 / 1.174 pJ
+     - 5.67× / 5.56×
+     - 1.75× (power)
+   * - energy a cycle at 40 MHz, D toggling
+     - 0.652 / 0.524 pJ
+     - 3.020 / 2.388 pJ
+     - 4.63× / 4.56×
+     - 1.75× (power)
+
+The plain figures are from ``make plain-ff`` at commit "sdffv_1 against a plain scan flip-flop:
+reference schematic, make plain-ff and the comparison in the design note".
+
+- Transistors: the thesis builds XTFF2's sampling signals from a few small gates. sdffv_1 spends
+  34 of its 92 transistors on the delay line and the two Sync chains, which the specification
+  requires to start at CLK separately and to track each other over corners, 16 on the two extra
+  sample latches LA and LB, and 10 on the voter. The other 32 are the plain flip-flop's.
+  Gate area grows more than the count, because the delay stages are long-channel devices.
+- Clock to Q grows by 9 to 14 %, less than the thesis's 21 %. The voter sits ahead of PH1, not
+  in the path from CLK to Q, and PH1 at three times the width drives its Q inverter harder.
+- Setup and hold are not comparable as a ratio. sdffv_1's setup is stated where PH2 stops
+  catching D, about Δ plus PH2's own setup, and its hold where LB first takes a change. The plain
+  flip-flop's are read at Q. The price of the delay line is about 3 ns of setup at typical and
+  5 ns at slow, which a 25 ns clock pays once per path.
+- Energy is 4.6 to 5.7 times the plain flip-flop's, against the thesis's 1.75 times. The plain
+  flip-flop's idle energy is its two clock inverters and four clocked gates. In sdffv_1 every
+  stage of both Sync chains switches twice a cycle, whatever D does, and the stages are
+  long-channel devices with a large gate capacitance. "Delay stages" above gives the energy of each
+  arrangement tried; fewer or narrower stages would break T_s3 ≥ 1.1 ns or Δ's margin at slow.
+- Table 4.3 of the thesis gives XTFF2's overhead in whole ISCAS '89 blocks (16 % on average).
+  Our block figures come when sdffv_1 is drawn and placed in the OpenROAD block.
+
+Sampling bench
+--------------
+
+``benches/sampling CELL`` runs ``python -m wardedrows.sampling``, the command bench ``sampling`` of signoff. It reads
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and runs ngspice once per case, one thread and one
+folder a run, with as many runs at once as the process may use cores. Outside signoff it runs on a
+given netlist and corner (``--netlist``, ``--corner``).
+
+- Every input has a 0.1 ns ramp and Q carries 10 fF. A case starts with CLK low, judges the edge at
+  16 ns and reads Q at the next edge. The latches are read 12.4 ns after the edge, when all three are
+  closed and none has reopened.
+- A level is read as 0 or 1 only within 10 % of a rail. Anything in between is an error.
+- The timing run has an earlier edge, so that Q has a known value before the judged one, and a
+  largest time step of 10 ps. The other runs use 50 ps, which moved T_s2 by 2 ps.
+- T_s2 and T_s3 are measured between the 50 % points of CLK, Sync1 and Sync2 on the rising edge, and
+  Δ between ``mx`` and ``md``. ``delta_ns`` is the shorter of the two senses.
+- T_xedcu is measured as follows. PH2 keeps the old value. Md leaves it 0.25 × T_s2 after T0 and
+  returns 0.5 × T_s3 after T1, so LA holds the other value and LB decides. The figure is the time
+  from LB's storage node to PH1's, the worse of both senses. The bench fails unless PH2, LA and LB
+  end as planned.
+- Setup and hold are found by four searches (each limit, each sense). They run side by side, with
+  two runs a round each, until the bracket is 10 ps. The stated side of a bracket is the one beyond
+  which every grid point agrees. Setup is judged at PH2 and hold at LB, and the worse sense is
+  printed. ``delta_margin_ns`` is the negated hold: how far before the edge the last sample is taken.
+- The T_xpulse pulses start every 0.2 ns, from a pulse width and 1.5 ns before the first sample to
+  0.5 ns after the last sample, in both senses. The 2 × T_s2 pulses start 0.5, 0.25 and 0 T_s2 before
+  the first sample.
+- A missing net, a waveform that never crosses half of VDD, a failed run or a level between the
+  rails stops the bench with an error naming the case, and no figure is printed.
+
+``tests/test_sampling.py`` tests the code without ngspice:
+
+- the stimulus;
+- each search limit just past its edge, and a grid that changes twice;
+- the rail share just past 10 %;
+- glitches, the decision delay and the stated setup and hold, each with unequal values in both
+  orders;
+- the energy of a constant 1 mA, against the hand figure of 82.5 pJ a cycle;
+- bad records, a misspelled net and a missing netlist;
+- the two Sync chains, traced back to CLK, which must share no net, and a copy of the circuit with a
+  shared first stage, which the same trace finds.
+
+One test runs the timing case on the schematic at typical. T_s2 and T_s3 must agree within 1 % with
+a separate ngspice deck that measures the same edges with ``.meas``.
+
+``make sampling`` (both corners) took 71.7 s on eight cores and 7.0 minutes of processor time,
+which puts it at about 3.5 minutes on two cores.
+
+Design review rows
+------------------
+
+- Row 12: each Sync chain starts at the CLK pin and they share no stage. The structure test traces
+  both chains back to CLK. The critical-charge strikes on every stage and the shared-stage fault
+  come with the critical-charge bench.
+- Row 14: hold is stated where LB first takes a change. The sampling bench finds that point at LB,
+  and at both corners LB keeps its value at the stated hold and takes the change 30 % earlier.
+- Row 19: setup and hold are held to the window cases of the sampling bench, with no case wrong at
+  either corner on the schematic.

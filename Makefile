@@ -78,6 +78,35 @@ sampling_steps = mkdir -p build; \
 	|| { echo "row $$row is not met on the schematic and signoff/pending has no miss:sampling_$$row" >&2; exit 1; }; \
 	done
 
+# sdffv_1's critical charge on its schematic, at both corners or at CORNER. A row that is not met
+# fails the stage unless signoff/pending lists miss:qcrit_ROW, and a node that misses its target
+# fails it unless signoff/pending lists miss:qcrit_NODE.
+QCRIT_LOGS = build/signoff/sdffv_1.sim.qcrit/spec/qcrit
+qcrit_steps = mkdir -p build; rm -rf $(QCRIT_LOGS); \
+	signoff sim signoff/sdffv_1.toml qcrit --schematic $(if $(CORNER),--corner $(CORNER)) | tee build/qcrit.txt; \
+	grep -q '^row ' build/qcrit.txt || { echo "signoff sim printed no row (build/qcrit.txt)" >&2; exit 1; }; \
+	for log in $(QCRIT_LOGS)/*/command.log; do echo "$$log"; sed -n '/^node /,$$p' "$$log"; done; \
+	grep -q '^misses: ' $(QCRIT_LOGS)/*/command.log || { echo "no node table in $(QCRIT_LOGS)" >&2; exit 1; }; \
+	for row in $$(sed -n '/^row [a-z0-9_]*, met on the schematic/d; s/^row \([a-z0-9_]*\),.*/\1/p' build/qcrit.txt); do \
+	grep -q "^miss:qcrit_$$row " signoff/pending \
+	|| { echo "row $$row is not met on the schematic and signoff/pending has no miss:qcrit_$$row" >&2; exit 1; }; \
+	done; \
+	for node in $$(sed -n 's/^misses: //p' $(QCRIT_LOGS)/*/command.log | grep -v '^none$$' | tr ' ' '\n' | sort -u); do \
+	grep -q "^miss:qcrit_$$node " signoff/pending \
+	|| { echo "node $$node misses its target and signoff/pending has no miss:qcrit_$$node" >&2; exit 1; }; \
+	done
+
+# The 1 % search over every share of each class's window, outside make test.
+QCRIT_STUDY_CORNERS = typ_3p30V_25C slow_3p00V_125C
+qcrit-study: $(VENV_STAMP)
+	mkdir -p build/qcrit-study
+	sed 's/^M/XM/' cells/sdffv_1.cdl > build/qcrit-study/sdffv_1.spice
+	for corner in $(QCRIT_STUDY_CORNERS); do \
+	$(PY) -m wardedrows.qcrit sdffv_1 --sweep --resolution 0.01 --netlist build/qcrit-study/sdffv_1.spice \
+	--corner $$corner --out build/qcrit-study > build/qcrit-study/$$corner.txt || exit 1; \
+	cat build/qcrit-study/$$corner.txt; \
+	done
+
 # signoff exits 0 on PARTIAL too, so the verdict line is checked.
 signoff_steps = mkdir -p build; \
 	signoff run $(CONFIG) | tee build/signoff.txt; \
@@ -88,7 +117,7 @@ signoff_steps = mkdir -p build; \
 stage = TIMEFORMAT='stage $(1): %1R s'; time ( $($(1)_steps) )
 
 # TARGETS
-.PHONY: all cells rings unit sampling plain-ff extract characterise block built signoff test rules clean
+.PHONY: all cells rings unit sampling qcrit qcrit-study plain-ff extract characterise block built signoff test rules clean
 
 all: characterise
 	$(views_steps)
@@ -101,6 +130,9 @@ rings: $(VENV_STAMP) cells
 
 sampling: $(VENV_STAMP)
 	$(sampling_steps)
+
+qcrit: $(VENV_STAMP)
+	$(qcrit_steps)
 
 unit: $(VENV_STAMP)
 	$(unit_steps)
@@ -130,6 +162,7 @@ test:
 	$(call stage,block)
 	$(call stage,built)
 	$(call stage,sampling)
+	$(call stage,qcrit)
 	$(call stage,signoff)
 
 rules: $(VENV_STAMP)

@@ -14,27 +14,28 @@ MPM2 mx SE mpd VDD sg13_hv_pmos W=1.6u L=0.4u
 MPM3 mps SI VDD VDD sg13_hv_pmos W=1.6u L=0.4u
 MPM4 mx seb mps VDD sg13_hv_pmos W=1.6u L=0.4u
 
-* DATA DELAY LINE, md = D delayed by the line
-MND1 d1 mx VSS VSS sg13_hv_nmos W=0.3u L=3u
-MPD1 d1 mx VDD VDD sg13_hv_pmos W=0.3u L=1u
-MND2 d2 d1 VSS VSS sg13_hv_nmos W=0.3u L=3u
-MPD2 d2 d1 VDD VDD sg13_hv_pmos W=0.3u L=1u
-MND3 d3 d2 VSS VSS sg13_hv_nmos W=0.3u L=3u
-MPD3 d3 d2 VDD VDD sg13_hv_pmos W=0.3u L=1u
-MND4 d4 d3 VSS VSS sg13_hv_nmos W=0.3u L=3u
-MPD4 d4 d3 VDD VDD sg13_hv_pmos W=0.3u L=1u
-MND5 d5 d4 VSS VSS sg13_hv_nmos W=0.3u L=3u
-MPD5 d5 d4 VDD VDD sg13_hv_pmos W=0.3u L=1u
+* DATA DELAY LINE, md = D delayed by the line; its stages are four times as wide as a Sync stage,
+* so that a strike holds a stage for less than T_s3
+MND1 d1 mx VSS VSS sg13_hv_nmos W=1.2u L=3u
+MPD1 d1 mx VDD VDD sg13_hv_pmos W=1.2u L=1u
+MND2 d2 d1 VSS VSS sg13_hv_nmos W=1.2u L=3u
+MPD2 d2 d1 VDD VDD sg13_hv_pmos W=1.2u L=1u
+MND3 d3 d2 VSS VSS sg13_hv_nmos W=1.2u L=3u
+MPD3 d3 d2 VDD VDD sg13_hv_pmos W=1.2u L=1u
+MND4 d4 d3 VSS VSS sg13_hv_nmos W=1.2u L=3u
+MPD4 d4 d3 VDD VDD sg13_hv_pmos W=1.2u L=1u
+MND5 d5 d4 VSS VSS sg13_hv_nmos W=1.2u L=3u
+MPD5 d5 d4 VDD VDD sg13_hv_pmos W=1.2u L=1u
 MND6 mdn d5 VSS VSS sg13_hv_nmos W=0.8u L=0.45u
 MPD6 mdn d5 VDD VDD sg13_hv_pmos W=1.6u L=0.4u
 MND7 md mdn VSS VSS sg13_hv_nmos W=0.8u L=0.45u
 MPD7 md mdn VDD VDD sg13_hv_pmos W=1.6u L=0.4u
 
-* MASTER AND SLAVE CLOCK, shared by PH2 and PH1
-MNC1 ckn CLK VSS VSS sg13_hv_nmos W=0.8u L=0.45u
-MPC1 ckn CLK VDD VDD sg13_hv_pmos W=1.6u L=0.4u
-MNC2 ck ckn VSS VSS sg13_hv_nmos W=0.8u L=0.45u
-MPC2 ck ckn VDD VDD sg13_hv_pmos W=1.6u L=0.4u
+* MASTER AND SLAVE CLOCK, shared by PH2 and PH1, twice the width of a plain inverter
+MNC1 ckn CLK VSS VSS sg13_hv_nmos W=1.6u L=0.45u
+MPC1 ckn CLK VDD VDD sg13_hv_pmos W=3.2u L=0.4u
+MNC2 ck ckn VSS VSS sg13_hv_nmos W=1.6u L=0.45u
+MPC2 ck ckn VDD VDD sg13_hv_pmos W=3.2u L=0.4u
 
 * SYNC1 CHAIN, CLK delayed by T_s2; the first stage is the slowest, so T_s2 exceeds T_s3
 MNA1 s1a CLK VSS VSS sg13_hv_nmos W=0.3u L=3.5u
@@ -102,15 +103,15 @@ MPV3 vo lbo vp2 VDD sg13_hv_pmos W=3.2u L=0.4u
 MPV4 vp2 p2o VDD VDD sg13_hv_pmos W=3.2u L=0.4u
 MPV5 vp2 lao VDD VDD sg13_hv_pmos W=3.2u L=0.4u
 
-* PH1, transparent while CLK is high, three times the width of a sample latch
-MNQ1 p1m ck vo VSS sg13_hv_nmos W=2.4u L=0.45u
-MPQ1 p1m ckn vo VDD sg13_hv_pmos W=4.8u L=0.4u
-MNQ2 p1o p1m VSS VSS sg13_hv_nmos W=2.4u L=0.45u
-MPQ2 p1o p1m VDD VDD sg13_hv_pmos W=4.8u L=0.4u
-MNQ3 p1fn p1o VSS VSS sg13_hv_nmos W=2.4u L=0.45u
-MNQ4 p1m ckn p1fn VSS sg13_hv_nmos W=2.4u L=0.45u
-MPQ3 p1fp p1o VDD VDD sg13_hv_pmos W=4.8u L=0.4u
-MPQ4 p1m ck p1fp VDD sg13_hv_pmos W=4.8u L=0.4u
+* PH1, transparent while CLK is high, five times the width of a sample latch
+MNQ1 p1m ck vo VSS sg13_hv_nmos W=4.0u L=0.45u
+MPQ1 p1m ckn vo VDD sg13_hv_pmos W=8.0u L=0.4u
+MNQ2 p1o p1m VSS VSS sg13_hv_nmos W=4.0u L=0.45u
+MPQ2 p1o p1m VDD VDD sg13_hv_pmos W=8.0u L=0.4u
+MNQ3 p1fn p1o VSS VSS sg13_hv_nmos W=4.0u L=0.45u
+MNQ4 p1m ckn p1fn VSS sg13_hv_nmos W=4.0u L=0.45u
+MPQ3 p1fp p1o VDD VDD sg13_hv_pmos W=8.0u L=0.4u
+MPQ4 p1m ck p1fp VDD sg13_hv_pmos W=8.0u L=0.4u
 
 * OUTPUT BUFFER
 MNO1 Q p1o VSS VSS sg13_hv_nmos W=0.8u L=0.45u

@@ -57,25 +57,25 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - ngspice accepted a strike current into a net that does not exist (``x1.gone``) without an error, so a renamed or flattened storage net read as "above 2.0 pC", the best class.
      - The critical-charge bench fails when a listed net is missing from the extracted netlist, when the node is off its rail before the strike, or when the struck node does not cross VDD/2 at 2.0 pC.
      - Unit test with a misspelled net, which must fail.
-     - Open, the bench is not written yet (``wardedrows:spec:*``).
+     - Covered on the schematic. ``check_nets`` fails the bench on a net of the record that the netlist lacks, and ``test_misspelled_net_fails`` strikes p1mm. A node that moves less than VDD/2 at 2.0 pC fails the bench, tested just either side of the limit. Row 16 replaces the rail check. Sign-off judges the bench once sdffv_1 is drawn (``wardedrows:spec:*``).
    * - 6
      - medium
      - Bisecting from 0 to 2.0 pC down to a 5 fC step ended at [15.6, 19.5] fC for the 16.5 fC hand case, outside the plan's own 2 % check.
      - Log-scale bisection from 1 fC to 2.0 pC until the bracket is within 1 %. The lower end is reported.
      - Unit test on a bare 10 fF node, which must come within 2 % of 16.5 fC.
-     - Open, the bench is not written yet (``wardedrows:spec:*``). Row 17 changes the stop: the CI search starts at the node's target and stops at 5 %, and the 1 % search over every strike time is a study target outside CI.
+     - Covered. ``test_critical_charge_of_a_bare_capacitor_by_hand`` searches a bare 10 fF node to 1 % from 1 fC and gets 16.43 fC, 0.4 % under 16.5 fC, in 11 runs. As row 17 says, the bench itself starts at the node's target and stops at 5 %, and ``make qcrit-study`` runs the 1 % search outside CI.
    * - 7
      - high
      - The critical-charge search needed about 800 runs a corner at about 2 s each (24 to 47 minutes on two cores), and the copies-tied fault ran it again. The stage table summed to exactly 60 minutes.
      - 2.0 pC is tried first (one run for a hardened node), strike times follow each node's class, and a corner takes about 300 runs. The copies-tied fault uses a one-strike probe, constraint tables are 2 × 2, and the budget keeps 12 minutes of margin.
      - Stage times in every issue's closing note and in the CI log.
-     - Running for the stages that exist, since ``.ci/run`` prints each stage's time. The run count waits for the bench (``wardedrows:spec:*``, ``fault:copies_tied``).
+     - Running. The bench prints its run count, and doc/qcrit.rst gives the runs and the wall time of each corner with a two-core estimate. The copies-tied fault waits for the layout (``fault:copies_tied``).
    * - 8
      - high
      - PH1 built as a plain latch at 0.8/1.6 µm reaches about 88 fC at typical and 63 fC at slow, and about 116 fC at slow at twice the width. All are below the 0.15 pC target.
      - PH1's devices are folded to about three times a plain latch, and PH1 is sized on the schematic at the slow corner before it is drawn.
      - ``qcrit_single`` row at both corners.
-     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - Met on the schematic. The critical charge at CLK's fall was the weakest point of PH1, and PH1 at three and four times missed 0.15 pC at slow. At five times, with clock inverters twice as wide, ``make qcrit`` meets ``qcrit_single`` at both corners (doc/qcrit.rst). Sign-off judges it once sdffv_1 is drawn (``library:sdffv_1``, ``wardedrows:spec:*``).
    * - 9
      - medium
      - The row stack left out TGO.a (0.27 µm) at the bottom and sides and NW.e1 at the sides, so every cell would fail its own DRC.
@@ -99,13 +99,13 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Sync2 is Sync1 delayed by T_s3. A strike on the Sync1 chain while CLK is high therefore reaches Sync2 as well, LA and LB both reopen and store the new D, and one strike corrupts two of the three copies.
      - Sync2 is taken from the CLK pin through its own chain of T_s2 + T_s3 delay and shares no stage with Sync1. The critical-charge bench strikes every generator node during the high phase.
      - ``qcrit`` rows at both corners, with every generator node struck while CLK is high; the structure test of ``tests/test_sampling.py``.
-     - In part. ``cells/sdffv_1.cdl`` takes Sync1 and Sync2 from CLK through two chains. ``test_sync_chains_start_at_clk_and_share_no_net`` traces both back to CLK and finds no shared net, and it finds the shared net in a copy with one shared first stage. The strikes and the shared-stage fault come with the critical-charge bench (``wardedrows:spec:*``).
+     - Covered on the schematic. ``cells/sdffv_1.cdl`` takes Sync1 and Sync2 from CLK through two chains, and ``test_sync_chains_start_at_clk_and_share_no_net`` finds no shared net. ``make qcrit`` strikes every generator node while CLK is high, and none upsets Q up to 2.0 pC at either corner. The ``shared_sync_stage`` fault feeds both chains from Sync1's first stage in a copy, and the bench then finds s1a upsetting Q below 0.15 pC, which ``signoff run`` shows caught. Sign-off judges the rows once sdffv_1 is drawn (``wardedrows:spec:*``).
    * - 13
      - high
      - Critical charge is measured only on storage nodes. A 0.15 pC strike on an internal voter node just before CLK falls gives a wrong voter output that PH1 captures, so Q is wrong for a whole cycle although all three copies are right.
      - The bench strikes every internal node (voter, clock drivers, scan multiplexer, delay line) at its sensitive time, which for the voter is CLK's fall. Every non-storage node must reach 0.15 pC and is counted in ``qcrit.single_min_pc``. The voter is sized for this.
      - ``qcrit_single`` row at both corners, with the non-storage nodes listed.
-     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - Met on the schematic. Every net of the record is a node with its class's strike time, and the voter and clock nodes are in the table of doc/qcrit.rst. The voter at twice maj3_1's width needed no change, and the clock inverters were doubled with PH1. Sign-off judges it once sdffv_1 is drawn (``library:sdffv_1``, ``wardedrows:spec:*``).
    * - 14
      - medium
      - Hold stated at the loss of Q (about −1.2 ns) lets STA pass data that changes after LB has sampled. LB then takes the next bit, and the vote has no redundancy left for the rest of the cycle.
@@ -123,19 +123,19 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - The bench failed a node more than 10 % from its rail before the strike. A node inside a series stack sits about one threshold from its rail (an sg13_hv_nmos passing a 1 charged 5 fF to 73 % of VDD at typical and 71 % at slow). Every common voter has such a node in the (new, old, old) state, so every voter would fail.
      - The level before the strike is taken from a run without the strike. The bench fails on a missing net, or on a node that moves by less than VDD/2 at 2.0 pC. This replaces the rail check of row 5.
      - Unit tests with a misspelled net and with a stack node.
-     - Open, the bench is not written yet (``wardedrows:spec:*``).
+     - Covered. The level before the strike comes from a run without a strike, and ``test_stack_node_levels_come_from_the_unstruck_run`` finds PH1's NMOS stack node at about 0.74 of VDD, struck toward VSS, and PH2's floating PMOS stack node below VSS, struck toward VDD. The misspelled-net test is that of row 5.
    * - 17
      - high
      - With every net listed, the search took about 760 runs a corner. Of these, 160 were first runs and about 600 bisected some 15 single-point nets at ten runs each. A corner took 25 minutes on two cores, while all checks together have 18 minutes.
      - The worst strike time is chosen once on the schematic and kept in the cell record. Each search starts at the node's target and stops at 5 %, which gives about 300 runs a corner. The 1 % sweep over every strike time is a study target and is not run in CI.
      - Stage times in the closing notes and in the CI log.
-     - Open, the bench is not written yet (``wardedrows:spec:*``).
+     - Running. Each class's worst share of its window comes from a sweep at typical and is kept in ``cells/sdffv_1.yaml``. doc/qcrit.rst gives the runs and wall time of each corner.
    * - 18
      - medium
      - Strike times on the Sync stages followed D rather than Md. At slow, D changing at T0 + 1 ns reaches Md at T0 + 9 ns, so a strike at T0 + 6 ns reopened LA onto the old value and read as above 2.0 pC, even for a shared stage.
      - Each Sync stage is struck between Md's change and CLK's fall, moved earlier by the stage's delay to its Sync net.
      - A ``[[fault]]`` whose two Sync chains share their first stage, which must upset.
-     - Open, sdffv_1 and the bench are not built yet (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - Covered on the schematic. Generator windows run from Md's change, read in the run without a strike, to CLK's fall, less the node's delay to the first Sync net it reaches. The ``shared_sync_stage`` fault is caught (row 12).
    * - 19
      - medium
      - Setup stated at PH2 (about 8.3 ns at slow) is not disturbed when D arrives 30 % short of it, because LA and LB still take D and Q is only late. ``arcs`` would therefore judge the setup pessimistic, and the LB hold of row 14 as well.

@@ -39,19 +39,22 @@ Circuit
 - The scan multiplexer is two tristate inverters and an SE inverter, so its output ``mx`` is the
   inverse of the selected input.
 - The data delay line is five delay stages and two plain inverters from ``mx`` to ``md`` (Md), so
-  Md follows D, delayed by Δ.
+  Md follows D, delayed by Δ. Its stages have the Sync stage's channel lengths at four times the
+  width, so that a strike on the line cannot hold a stage long enough to spoil two samples
+  (doc/qcrit.rst).
 - PH2 is a transmission-gate latch with a clocked feedback inverter. It is transparent while CLK is
-  low, clocked by the inverter pair ``ckn`` and ``ck``.
+  low, clocked by the inverter pair ``ckn`` and ``ck``, which are twice the width of a plain
+  inverter because they also clock PH1.
 - LA and LB are the same latch, transparent while Sync1 and Sync2 are low. Each of the two Sync chains
   starts at the CLK pin and shares no stage with the other. Sync1 is two delay stages and two
   inverters, and Sync2 four delay stages and two inverters. The inverters give each latch both clock
   phases with sharp edges.
 - The voter is the mirror majority gate of maj3_1, at twice its width. It takes the inverted outputs
   of PH2, LA and LB, so its output ``vo`` is the voted Md.
-- PH1 is transparent while CLK is high and is three times the width of a sample latch, ahead of the
-  critical-charge sizing. Q is buffered from PH1 by one inverter.
+- PH1 is transparent while CLK is high and is five times the width of a sample latch, the least
+  that reaches 0.15 pC at the slow corner (doc/qcrit.rst). Q is buffered from PH1 by one inverter.
 
-The cell has 92 transistors and 61.6 µm² of gate area (the sum of W × L). No resistor or capacitor
+The cell has 92 transistors and 89.6 µm² of gate area (the sum of W × L). No resistor or capacitor
 device is used, and every device is sg13_hv_nmos or sg13_hv_pmos.
 
 The cell record ``cells/sdffv_1.yaml`` plans eighteen groups as nine tiles, each with an NMOS row and
@@ -192,45 +195,64 @@ the difference of the two chains, as it was. The data line uses the same stage, 
 keeps Δ 0.39 ns over T_s2 + T_s3 at typical and 0.65 ns at slow. With D constant the cell spends
 1.49 pJ a cycle at typical, against 2.21 pJ with the trial stage in the same arrangement.
 
+The critical-charge sizing of doc/qcrit.rst then widened the line's five stages four times, the
+clock inverters twice and PH1 from three to five times a sample latch. The Sync chains are as
+above. The wider line shortened Δ by about 0.1 ns at typical and 0.2 ns at slow, because its last
+stage now drives the first inverter harder, and it spends its extra energy only when D changes.
+The figures below are from that circuit.
+
 Area
 ----
 
-The CP-SAT placer of the build, run on each group alone, gives the tile widths in sites below. PH1's
-rows did not reach a proven optimum within 200 000 conflicts, so PH1 is estimated from its fifteen
-fingers a row.
+The CP-SAT placer of the build, run on each group alone (seed 1, at most 100 000 conflicts, one
+worker), gives the tile widths in sites below. PH1's rows reached no proven optimum at either
+size, so PH1 is counted by hand from its fingers: the fewest diffusion breaks are half the nets
+that touch an odd number of fingers, less one, and the same count gives the four proven rows of the
+delay line exactly. The first column is the circuit of the sampling issue, the second the circuit
+after the critical-charge sizing.
 
 .. list-table::
    :header-rows: 1
 
    * - tile
-     - NMOS / PMOS row (sites)
+     - NMOS / PMOS row, before (sites)
+     - NMOS / PMOS row, sized (sites)
    * - multiplexer
+     - 12 / 13
      - 12 / 13
    * - delay line
      - 46 / 27
+     - 78 / 27
    * - Sync1 chain
+     - 24 / 16
      - 24 / 16
    * - Sync2 chain
      - 39 / 23
+     - 39 / 23
    * - PH2, LA, LB
+     - 11 / 12 each
      - 11 / 12 each
    * - voter
      - 22 / 22
+     - 22 / 22
    * - PH1, clock inverters, Q buffer
-     - about 30 / 32 (estimate)
+     - 32 / 32 (by hand)
+     - 49 / 48 (by hand)
 
-That is about 212 sites, or 770 µm², against our target of 440 µm² (121 sites). The cell is 1.75
-times the target. The delay line and the two chains take 109 sites, half of the cell. Their NMOS
-rows are long because of the 3 µm channels, and every tile pays about 4.7 sites for its rings and
-insets. The tiled router will have to recover area by sharing rings between the delay line and the
-chains, by balancing the long NMOS against the short PMOS, and by sizing PH1 to its critical-charge
-target rather than to the planned three times.
+Taking the wider row of each tile, the sized cell is about 261 sites, or 950 µm², against our
+target of 440 µm² (121 sites). That is 2.15 times the target, where the circuit before the sizing
+was 212 sites and 1.75 times. The delay line's 1.2 µm NMOS devices are folded into two fingers
+each, which adds 32 sites, and PH1 at five times adds 17. Each tile also pays 3.25 sites for the
+rings and insets of its NMOS row, 4.71 for its PMOS row, and 1.42 for the contacted ends of a row.
+The tiled router will have to recover area by sharing rings between the delay line and the chains,
+by balancing the long NMOS rows against the short PMOS rows, and by trying a line of unfolded
+stages with longer channels, which must then be checked again against its critical charge.
 
 Sampling figures
 ----------------
 
-The figures below are from ``make sampling`` at commit "sdffv_1 schematic, cell record and
-sampling bench; make test runs it on the schematic at both corners; delay-stage study script", on
+The figures below are from ``make sampling`` at commit
+"sdffv_1 sized for critical charge: the qcrit bench, its tests, make qcrit and the shared-stage fault", on
 the schematic through ``signoff sim signoff/sdffv_1.toml sampling --schematic``. They are not
 judged by sign-off until the layout exists.
 
@@ -255,36 +277,36 @@ judged by sign-off until the layout exists.
      - 0.284 ns
    * - Δ, rise / fall
      -
-     - 3.001 / 2.854 ns
-     - 4.932 / 4.697 ns
+     - 2.915 / 2.778 ns
+     - 4.657 / 4.504 ns
    * - T_xedcu
      -
-     - 0.341 ns
-     - 0.519 ns
+     - 0.436 ns
+     - 0.664 ns
    * - T_s2 + T_s3 + T_xedcu (``decision_ns``)
      - at most 12.5 ns
-     - 2.802 ns
-     - 4.563 ns
+     - 2.896 ns
+     - 4.708 ns
    * - T_s2 − T_xedcu
      - at least 0.5 ns
-     - 0.987 ns
-     - 1.644 ns
+     - 0.892 ns
+     - 1.499 ns
    * - Δ margin, −hold (``delta_margin_ns``)
      - at least 0
-     - 0.698 ns
-     - 1.127 ns
+     - 0.694 ns
+     - 0.978 ns
    * - setup where PH2 stops catching D
      -
-     - 3.168 ns
-     - 5.191 ns
+     - 3.201 ns
+     - 5.134 ns
    * - hold where LB first takes a change
      -
-     - −0.698 ns
-     - −1.127 ns
+     - −0.694 ns
+     - −0.978 ns
    * - stated setup / hold (cell record)
      -
-     - 3.20 / −0.65 ns
-     - 5.20 / −1.10 ns
+     - 3.25 / −0.65 ns
+     - 5.15 / −0.95 ns
    * - T_xpulse pulses that upset Q (``set_upsets``)
      - 0
      - 0 of 58
@@ -307,28 +329,28 @@ judged by sign-off until the layout exists.
      - 0 of 8
    * - clock to Q, rise / fall
      -
-     - 0.377 / 0.429 ns
-     - 0.549 / 0.632 ns
+     - 0.371 / 0.411 ns
+     - 0.550 / 0.602 ns
    * - energy a cycle at 40 MHz, D constant / toggling
      -
-     - 1.491 / 3.020 pJ
-     - 1.174 / 2.388 pJ
+     - 1.755 / 3.981 pJ
+     - 1.385 / 3.158 pJ
    * - glitches of Q inside the cycle
      -
      - 0
      - 0
 
 Every row is met on the schematic at both corners. Note that the delay line swallows a 1.0 ns
-pulse on D. In a separate run of the bench's code, a pulse on D reached Md from 1.25 ns at
-typical and from 1.75 ns at slow. The T_xpulse cases therefore show the line's filtering more
+pulse on D. In a separate run of the bench's code on the circuit of the sampling issue, before the
+line was widened, a pulse on D reached Md from 1.25 ns at typical and from 1.75 ns at slow. The T_xpulse cases therefore show the line's filtering more
 than the vote. That is also why Q never glitched inside the cycle. The vote against a pulse that
 starts on Md or inside the line is tested by the critical-charge bench's strikes on the delay line.
 
 Comparison with a plain scan flip-flop
 --------------------------------------
 
-The reference is ``tests/cases/sdff_plain.cdl``: the same scan multiplexer and clock inverters
-as sdffv_1, one master and one slave latch of sdffv_1's sample-latch size and a 1× Q inverter,
+The reference is ``tests/cases/sdff_plain.cdl``: the same scan multiplexer as sdffv_1, clock
+inverters of the plain width, one master and one slave latch of sdffv_1's sample-latch size and a 1× Q inverter,
 with no delay line, no Sync chains and no voter. ``make plain-ff`` measures it with the sampling
 bench's code at both corners. Its record names no sampling nets, so the bench runs only the timing,
 setup, hold and energy cases, and judges setup and hold at Q. The sdffv_1 figures are those of the
@@ -350,38 +372,38 @@ Flip-Flop Designs Tolerant to Soft-Errors and Crosstalk Effects, tables 4.1 and 
      - 1.30×
    * - gate area, the sum of W × L
      - 16.0 µm²
-     - 61.6 µm²
-     - 3.85×
+     - 89.6 µm²
+     - 5.60×
      -
    * - clock to Q, rise
      - 0.341 / 0.502 ns
-     - 0.377 / 0.549 ns
-     - 1.11× / 1.09×
+     - 0.371 / 0.550 ns
+     - 1.09× / 1.09×
      - 1.21×
    * - clock to Q, fall
      - 0.375 / 0.553 ns
-     - 0.429 / 0.632 ns
-     - 1.14× / 1.14×
+     - 0.411 / 0.602 ns
+     - 1.10× / 1.09×
      - 1.21×
    * - setup
      - 0.167 / 0.290 ns
-     - 3.168 / 5.191 ns
+     - 3.201 / 5.134 ns
      -
      -
    * - hold
      - −0.136 / −0.265 ns
-     - −0.698 / −1.127 ns
+     - −0.694 / −0.978 ns
      -
      -
    * - energy a cycle at 40 MHz, D constant
      - 0.263 / 0.211 pJ
-     - 1.491 / 1.174 pJ
-     - 5.67× / 5.56×
+     - 1.755 / 1.385 pJ
+     - 6.67× / 6.57×
      - 1.75× (power)
    * - energy a cycle at 40 MHz, D toggling
      - 0.652 / 0.524 pJ
-     - 3.020 / 2.388 pJ
-     - 4.63× / 4.56×
+     - 3.981 / 3.158 pJ
+     - 6.11× / 6.02×
      - 1.75× (power)
 
 The plain figures are from ``make plain-ff`` at commit "sdffv_1 against a plain scan flip-flop:
@@ -391,18 +413,21 @@ reference schematic, make plain-ff and the comparison in the design note".
   34 of its 92 transistors on the delay line and the two Sync chains, which the specification
   requires to start at CLK separately and to track each other over corners, 16 on the two extra
   sample latches LA and LB, and 10 on the voter. The other 32 are the plain flip-flop's.
-  Gate area grows more than the count, because the delay stages are long-channel devices.
-- Clock to Q grows by 9 to 14 %, less than the thesis's 21 %. The voter sits ahead of PH1, not
-  in the path from CLK to Q, and PH1 at three times the width drives its Q inverter harder.
+  Gate area grows more than the count, because the delay stages are long-channel devices and PH1,
+  its clock inverters and the line were widened for critical charge.
+- Clock to Q grows by 9 to 10 %, less than the thesis's 21 %. The voter sits ahead of PH1, not
+  in the path from CLK to Q, and PH1 at five times the width drives its Q inverter harder.
 - Setup and hold are not comparable as a ratio. sdffv_1's setup is stated where PH2 stops
   catching D, about Δ plus PH2's own setup, and its hold where LB first takes a change. The plain
   flip-flop's are read at Q. The price of the delay line is about 3 ns of setup at typical and
   5 ns at slow, which a 25 ns clock pays once per path.
-- Energy is 4.6 to 5.7 times the plain flip-flop's, against the thesis's 1.75 times. The plain
+- Energy is 6.0 to 6.7 times the plain flip-flop's, against the thesis's 1.75 times. The plain
   flip-flop's idle energy is its two clock inverters and four clocked gates. In sdffv_1 every
   stage of both Sync chains switches twice a cycle, whatever D does, and the stages are
   long-channel devices with a large gate capacitance. "Delay stages" above gives the energy of each
-  arrangement tried; fewer or narrower stages would break T_s3 ≥ 1.1 ns or Δ's margin at slow.
+  arrangement tried. Fewer or narrower stages would break T_s3 ≥ 1.1 ns or Δ's margin at slow. The
+  critical-charge sizing added 0.26 pJ a cycle at typical with D constant (PH1 and its clock
+  inverters) and 0.96 pJ with D toggling, most of it the wider line.
 - Table 4.3 of the thesis gives XTFF2's overhead in whole ISCAS '89 blocks (16 % on average).
   Our block figures come when sdffv_1 is drawn and placed in the OpenROAD block.
 

@@ -258,3 +258,29 @@ def spice_ports(path, cell):
     if not found:
         raise NetlistError(f"{path}: no subcircuit {cell}")
     return ports, nets
+
+
+def spice_transistors(path, cell):
+    """(drain, gate, source) of every MOS device of one subcircuit of a SPICE netlist, in upper case,
+    with the devices given as M lines or as X lines of the kit's MOS subcircuits."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path}: cannot read the netlist ({error})") from None
+    transistors, inside, found = [], False, False
+    for line in text.replace("\n+", " ").splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == cell.lower()
+            found = found or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] in "mx" and len(words) == 6 and words[5].lower() in MODELS:
+            transistors.append(tuple(word.upper() for word in words[1:4]))
+    if not found:
+        raise NetlistError(f"{path}: no subcircuit {cell}")
+    return transistors

@@ -1,0 +1,543 @@
+Critical charge
+===============
+
+The critical-charge bench strikes every internal net of sdffv_1 with a double-exponential current
+and finds the least charge that leaves Q wrong at the next clock edge. ``benches/qcrit sdffv_1``
+runs ``python -m wardedrows.qcrit``, the command bench ``qcrit`` of signoff. Until sdffv_1 is
+drawn, ``make qcrit`` runs it on the schematic through ``signoff sim signoff/sdffv_1.toml qcrit
+--schematic`` at both corners, and sign-off keeps its rows under the locked pending row.
+
+Strike
+------
+
+The strike is I(t) = Q / (τf − τr) × (exp(−t/τf) − exp(−t/τr)) with τr = 20 ps and τf = 200 ps.
+It leaves a node at 1 toward VSS, as through an n-diffusion, and enters a node at 0 from VDD, as
+through a p-diffusion. The source is a PWL of 41 corners over 1.6 ns (eight fall constants), scaled
+so that it carries exactly Q. ngspice puts a breakpoint at every corner, so the pulse is resolved
+under the run's own 50 ps time step. An EXP source with the same constants delivered 2.4 % too much
+charge into a bare 10 fF node at that step, and the PWL delivers it within 0.02 %.
+
+Every run uses Gear integration and a 1 TΩ shunt on every node (``rshunt``). A node struck far past
+its critical charge swings to about 10 V past a rail, because the kit's junctions do not clamp it.
+With trapezoidal integration two runs at 2.0 pC on voter stack nodes stopped with "timestep too
+small" on a neighbouring net, the second even with the shunt, and both ran through with Gear. The
+shunt draws 3.3 pA at VDD. The hand check below uses the same options.
+
+LET follows from Q_coll = 0.01036 × LET × t, in pC with LET in MeV·cm²/mg and the collection depth
+t = 2 µm (Novel Flip-Flop Designs Tolerant to Soft-Errors and Crosstalk Effects, section 1.2.2,
+equation 1.1). ``tests/test_qcrit.py`` derives 0.01036 pC/µm again from the electron charge, the
+density of silicon (2.33 g/cm³) and 3.6 eV a pair, and gets 0.010369, within 0.1 %.
+
+Vectors and upsets
+------------------
+
+Each node is struck in both states of the stored bit. D holds the state from the start, CLK rises
+at T0 = 16 ns, and D takes the other value 0.5 ns after T0, past every hold, so that latches which
+reopen find the next cycle's value. An upset is a Q more than 10 % of VDD from the stored state's
+rail at the next rising edge, T0 + 25 ns.
+
+A run without a strike comes first for each state. It gives each node's level at its strike time,
+which sets the strike's sense. A node inside a series stack sits about one threshold from its rail,
+and a floating node keeps the level that coupling left it at, so no rail is assumed. The same run
+gives the clock, Sync and Md events that bound the windows below.
+
+Strike windows
+--------------
+
+Every net of the record's ``probes`` is a node, with its class. Each class is struck at one share
+of its window, the worst share of a sweep at typical that is kept in the record's ``qcrit``
+section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - window at the node
+   * - storage copy (PH2, LA, LB)
+     - Sync2's rise to CLK's fall, while all three copies hold
+   * - storage single (PH1)
+     - CLK's fall to 1 ns before the next rising edge
+   * - voter
+     - the last 1 ns before CLK's fall
+   * - clock (PH2 and PH1's clock inverters)
+     - Sync2's fall, when LA and LB have reopened, to 1 ns before the next rising edge
+   * - generator (both Sync chains)
+     - Md's change to CLK's fall, both less the node's delay to the first Sync net it reaches
+   * - multiplexer, delay line
+     - 2 ns before T0 to Sync2's rise at Md, less the node's delay to Md
+
+A generator node's Sync net is found by tracing the netlist forward from the node through generator
+nets, and its delay is read on CLK's rise in the run without a strike. A multiplexer or line node's
+delay to Md is read on D's change in the same run. A node that does not change there (the SE
+inverter output, and the stack nodes on the SI side) takes the multiplexer output's delay.
+
+Search
+------
+
+Each node and state is searched on its own. The first round runs the node's target and 2.0 pC.
+With no upset at either, the node is reported as above 2.0 pC. Otherwise a log-scale bisection
+runs between the highest charge with no upset and the lowest with one, from 1 fC where the target
+upsets, until the two are within 5 %, and the lower end is reported. The node's critical charge is
+the least over its states. Targets are 0.77 pC for a node of a storage copy (LET 37.2 MeV·cm²/mg)
+and 0.15 pC for every other node (LET 7.2). ``qcrit.redundant_min_pc`` is the least over the
+storage copies and ``qcrit.single_min_pc`` the least over the rest. Where no node of a group upsets,
+the figure is printed as 2.0.
+
+The bench fails and prints no figure when a net of the record is not in the netlist, when a node
+struck with 2.0 pC moves less than half of VDD toward the other rail, when Q fails to hold the
+state in a run without a strike, when an event of a window is missing, or when a run fails. ngspice
+accepts a current source into a net that does not exist, so a renamed net would otherwise read as
+above 2.0 pC.
+
+The tests of ``tests/test_qcrit.py`` check the search against thresholds just past the target,
+the ceiling and the 1 fC floor, the least and the table with values in both orders, bad records, a
+misspelled net, a missing netlist, the movement and upset limits on both sides, and the stack
+nodes of PH1 and PH2 at their own levels. The hand check strikes a bare 10 fF node at 3.3 V with
+no restoring device, searched to 1 %, and the search must return C × VDD / 2 = 16.5 fC within 2 %.
+It returns 16.43 fC, 0.4 % under, in 11 runs.
+
+Strike times
+------------
+
+The shares in ``cells/sdffv_1.yaml`` come from ``python -m wardedrows.qcrit sdffv_1 --sweep`` at
+typical, on the sized schematic, searched to 5 % at eleven shares from 0 to 1. Each class's share
+is the one with its least critical charge, the first share on a tie. The record keeps the whole
+sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - share
+     - where
+     - least over the sweep (pC)
+   * - storage copy
+     - 0
+     - Sync2's rise (no share upsets)
+     - above 2.0
+   * - storage single
+     - 0
+     - CLK's fall
+     - 0.244, against 0.396 at every later share
+   * - voter
+     - 0.7
+     - 0.3 ns before CLK's fall
+     - 0.485, the same at 0.8 and 0.9
+   * - clock
+     - 0
+     - Sync2's fall
+     - 0.324 at every share
+   * - generator
+     - 0
+     - Md's change (no share upsets)
+     - above 2.0
+   * - multiplexer
+     - 0.5
+     - Md 0.23 ns after T0
+     - 0.644, and above 2.0 at every share but 0.5 and 0.8
+   * - delay line
+     - 0.5
+     - Md 0.23 ns after T0
+     - 0.225, with 0.244 at 0.4 and 0.234 at 0.7
+
+The line and the multiplexer are sensitive only where the pulse that reaches Md spans two samples,
+so their sweep is uneven. A finer study of those classes is the first use of ``make qcrit-study``.
+
+Sizing
+------
+
+The circuit of the sampling issue missed on its delay line and came close on PH1 and its clock
+inverters. We sized it on the schematic at the slow corner, in the steps below. Each step ran the
+bench's own code on the classes shown, at the shares given, to 5 %. These runs were made outside
+``make`` with the working tree of this issue, with trapezoidal integration before the bench moved
+to Gear, and the final circuit's figures are those of the next section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - corner, shares
+     - least critical charge (pC)
+     - result
+   * - sampling issue: line stages N 0.3/3, P 0.3/1; clock inverters 1×; PH1 3×
+     - typical, every class at 0.5
+     - line d2 0.059, d4 0.063, d1 and d3 0.087; clock ckn 0.176; PH1 p1m 0.244; voter vo 0.618
+     - four line nodes miss
+   * - the same
+     - typical, six shares from 0 to 1 (the sweep of ``--sweep``)
+     - line 0.074 at 0.4; PH1 0.139 at 0 (CLK's fall); clock 0.176; voter 0.413 at 0.8 and 1
+     - line and PH1 miss
+   * - line stages 4× (N 1.2/3, P 1.2/1); clock inverters 2×; PH1 3×
+     - slow; PH1 and clock at 0, voter at 0.8, line and multiplexer at 0.5
+     - PH1 p1m 0.114, p1fn 0.133; clock ckn 0.199; voter vo 0.287; line md 0.890, others above 2.0
+     - PH1 misses
+   * - the same
+     - typical, same shares
+     - PH1 p1m 0.150; clock ckn 0.287; voter vo 0.413; line d2 0.244; multiplexer mx 0.644
+     - met, PH1 on its target
+   * - as above, PH1 4× (N 3.2/0.45, P 6.4/0.4)
+     - slow; PH1, clock and voter as above
+     - PH1 p1m 0.139; clock ckn 0.216; voter vo 0.311
+     - PH1 misses
+   * - as above, PH1 5× (N 4.0/0.45, P 8.0/0.4), chosen
+     - slow; PH1, clock and voter as above
+     - PH1 p1m 0.163; clock ckn 0.225; voter vo 0.337
+     - met
+
+The line is the weakest part of the circuit of the sampling issue. Its stages hold their nodes
+with about 10 µA, so a strike of 60 fC keeps a stage switched for longer than T_s3, and the pulse
+that reaches Md then spans two of the three samples. Widening a stage raises both the current that
+restores the node and the gate load that sets the delay, so the delay stays and the critical
+charge grows. The line's stages keep the Sync stage's channel lengths and so still track the
+chains over the corners.
+
+PH1 is most sensitive at CLK's fall, while its transmission gate closes and its keeper has not yet
+taken over. p1m at 1, struck toward VSS, is the weakest node there. Twice-wide clock inverters
+shorten that handover, and PH1 at five times a sample latch reaches 0.15 pC at slow with 8 % to
+spare. The voter at twice maj3_1's width stays above 0.28 pC at every step, so it was left as it
+is.
+
+Figures
+-------
+
+``make qcrit`` at commit "sdffv_1 sized for critical charge: the qcrit bench, its tests, make
+qcrit and the shared-stage fault" gave the figures below on the schematic. Every node reaches its
+target at both corners, and the bench listed no miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - typical
+     - slow
+   * - ``redundant_min_pc``
+     - at least 0.77 pC
+     - no upset up to 2.0 pC (printed as 2.0)
+     - no upset up to 2.0 pC (printed as 2.0)
+   * - ``single_min_pc``
+     - at least 0.15 pC
+     - 0.225 pC (d2), LET 10.9
+     - 0.163 pC (p1m), LET 7.8
+   * - runs
+     -
+     - 288
+     - 258
+
+The table below holds every node. A node with no upset shows the strike time of its state 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - class
+     - target (pC)
+     - typical: pC, state, strike (ns after T0)
+     - slow: pC, state, strike (ns after T0)
+     - least LET (MeV·cm²/mg)
+   * - p2m
+     - storage copy
+     - 0.77
+     - above 2.0, 2.449
+     - above 2.0, 4.027
+     - above 96.5
+   * - p2o
+     - storage copy
+     - 0.77
+     - above 2.0, 2.449
+     - above 2.0, 4.027
+     - above 96.5
+   * - p2fn
+     - storage copy
+     - 0.77
+     - above 2.0, 2.449
+     - above 2.0, 4.027
+     - above 96.5
+   * - p2fp
+     - storage copy
+     - 0.77
+     - above 2.0, 2.449
+     - above 2.0, 4.027
+     - above 96.5
+   * - lam
+     - storage copy
+     - 0.77
+     - above 2.0, 2.449
+     - above 2.0, 4.027
+     - above 96.5
+   * - lao
+     - storage copy
+     - 0.77
+     - above 2.0, 2.449
+     - above 2.0, 4.027
+     - above 96.5
+   * - lafn
+     - storage copy
+     - 0.77
+     - above 2.0, 2.449
+     - above 2.0, 4.027
+     - above 96.5
+   * - lafp
+     - storage copy
+     - 0.77
+     - above 2.0, 2.449
+     - above 2.0, 4.027
+     - above 96.5
+   * - lbm
+     - storage copy
+     - 0.77
+     - above 2.0, 2.449
+     - above 2.0, 4.027
+     - above 96.5
+   * - lbo
+     - storage copy
+     - 0.77
+     - above 2.0, 2.449
+     - above 2.0, 4.027
+     - above 96.5
+   * - lbfn
+     - storage copy
+     - 0.77
+     - above 2.0, 2.449
+     - above 2.0, 4.027
+     - above 96.5
+   * - lbfp
+     - storage copy
+     - 0.77
+     - above 2.0, 2.449
+     - above 2.0, 4.027
+     - above 96.5
+   * - p1m
+     - storage single
+     - 0.15
+     - 0.2438, 1, 12.500
+     - 0.1626, 1, 12.500
+     - 7.8
+   * - p1o
+     - storage single
+     - 0.15
+     - 0.6706, 0, 12.500
+     - 0.5260, 0, 12.500
+     - 25.4
+   * - p1fn
+     - storage single
+     - 0.15
+     - 1.1349, 0, 12.500
+     - 1.1818, 0, 12.500
+     - 54.8
+   * - p1fp
+     - storage single
+     - 0.15
+     - above 2.0, 12.500
+     - above 2.0, 12.500
+     - above 96.5
+   * - s1a
+     - generator
+     - 0.15
+     - above 2.0, 2.677
+     - above 2.0, 3.941
+     - above 96.5
+   * - s1b
+     - generator
+     - 0.15
+     - above 2.0, 3.337
+     - above 2.0, 5.014
+     - above 96.5
+   * - sync1n
+     - generator
+     - 0.15
+     - above 2.0, 3.445
+     - above 2.0, 5.207
+     - above 96.5
+   * - sync1
+     - generator
+     - 0.15
+     - above 2.0, 3.503
+     - above 2.0, 5.292
+     - above 96.5
+   * - s2a
+     - generator
+     - 0.15
+     - above 2.0, 1.541
+     - above 2.0, 2.057
+     - above 96.5
+   * - s2b
+     - generator
+     - 0.15
+     - above 2.0, 2.147
+     - above 2.0, 3.061
+     - above 96.5
+   * - s2c
+     - generator
+     - 0.15
+     - above 2.0, 2.708
+     - above 2.0, 3.991
+     - above 96.5
+   * - s2d
+     - generator
+     - 0.15
+     - above 2.0, 3.337
+     - above 2.0, 5.014
+     - above 96.5
+   * - sync2n
+     - generator
+     - 0.15
+     - above 2.0, 3.445
+     - above 2.0, 5.206
+     - above 96.5
+   * - sync2
+     - generator
+     - 0.15
+     - above 2.0, 3.503
+     - above 2.0, 5.292
+     - above 96.5
+   * - vo
+     - voter
+     - 0.15
+     - 0.4851, 1, 12.200
+     - 0.3509, 1, 12.200
+     - 16.9
+   * - vn1
+     - voter
+     - 0.15
+     - above 2.0, 12.200
+     - above 2.0, 12.200
+     - above 96.5
+   * - vn2
+     - voter
+     - 0.15
+     - above 2.0, 12.200
+     - above 2.0, 12.200
+     - above 96.5
+   * - vp1
+     - voter
+     - 0.15
+     - above 2.0, 12.200
+     - above 2.0, 12.200
+     - above 96.5
+   * - vp2
+     - voter
+     - 0.15
+     - above 2.0, 12.200
+     - above 2.0, 12.200
+     - above 96.5
+   * - ckn
+     - clock
+     - 0.15
+     - 0.3236, 1, 14.924
+     - 0.2248, 1, 16.465
+     - 10.9
+   * - ck
+     - clock
+     - 0.15
+     - 0.3654, 1, 14.924
+     - 0.2753, 1, 16.465
+     - 13.3
+   * - seb
+     - multiplexer
+     - 0.15
+     - above 2.0, -2.589
+     - above 2.0, -3.495
+     - above 96.5
+   * - mx
+     - multiplexer
+     - 0.15
+     - 0.6440, 0, -2.589
+     - above 2.0, -3.495
+     - 31.1
+   * - mnd
+     - multiplexer
+     - 0.15
+     - 1.3894, 0, -2.769
+     - above 2.0, -3.763
+     - 67.1
+   * - mns
+     - multiplexer
+     - 0.15
+     - above 2.0, -2.589
+     - above 2.0, -3.495
+     - above 96.5
+   * - mpd
+     - multiplexer
+     - 0.15
+     - above 2.0, -2.549
+     - above 2.0, -3.433
+     - above 96.5
+   * - mps
+     - multiplexer
+     - 0.15
+     - above 2.0, -2.589
+     - above 2.0, -3.495
+     - above 96.5
+   * - d1
+     - delay line
+     - 0.15
+     - 0.2866, 1, -2.039
+     - above 2.0, -2.710
+     - 13.8
+   * - d2
+     - delay line
+     - 0.15
+     - 0.2248, 0, -1.503
+     - above 2.0, -1.764
+     - 10.9
+   * - d3
+     - delay line
+     - 0.15
+     - 0.3370, 1, -0.846
+     - above 2.0, -0.785
+     - 16.3
+   * - d4
+     - delay line
+     - 0.15
+     - above 2.0, -0.309
+     - above 2.0, 0.165
+     - above 96.5
+   * - d5
+     - delay line
+     - 0.15
+     - above 2.0, 0.111
+     - above 2.0, 0.828
+     - above 96.5
+   * - mdn
+     - delay line
+     - 0.15
+     - above 2.0, 0.174
+     - above 2.0, 0.934
+     - above 96.5
+   * - md
+     - delay line
+     - 0.15
+     - 1.5066, 1, 0.230
+     - 0.8902, 1, 1.021
+     - 43.0
+
+No node of PH2, LA or LB and no Sync chain node upset Q up to 2.0 pC at either corner, so a single
+strike on a copy or on one chain is voted out. The weakest nodes are PH1's storage node at CLK's
+fall at slow (0.163 pC) and the delay line at typical (0.225 pC).
+
+Shared-stage fault
+------------------
+
+``tests/faults/shared_sync_stage.patch`` is a deliberate test bug. In a copy it removes the first
+stage of the Sync2 chain and feeds the chain from Sync1's first stage ``s1a``, and it drops
+``s2a`` from the record. The ``[[fault]]`` entry ``shared_sync_stage`` runs ``make qcrit
+CORNER=typ_3p30V_25C`` on that copy, which must fail with "node s1a misses its target". A strike on
+``s1a`` then opens LA and LB together onto the next cycle's value, and they outvote PH2. In a run
+of the bench's code on the generator nodes of the patched schematic at typical (share 0.5, before
+the sizing and with trapezoidal integration), ``s1a`` upset Q at 0.048 pC, and every other generator node stayed above 2.0 pC.
+
+Run count and time
+------------------
+
+``make qcrit`` ran both corners side by side on the 8 cores of this machine in 3 min 55 s of wall
+time and 29.9 min of CPU time, 546 runs in all (288 at typical, 258 at slow). Each node takes two
+runs when neither its target nor 2.0 pC upsets it, and about six more when it must be bisected.
+From the CPU time, the stage takes about 15 minutes on two cores, or 7.5 minutes a corner. The
+fault runs the typical corner once more in its copy.
+
+Study
+-----
+
+``make qcrit-study`` searches every node to 1 % at each of the eleven shares of its class's window,
+at both corners, outside ``make test``. It has not been run yet, so no figure of it is given here.

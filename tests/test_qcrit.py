@@ -1,0 +1,380 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+
+from wardedrows import qcrit, sampling
+from wardedrows.netlist import NetlistError, spice_transistors
+from wardedrows.qcrit import Node, QcritError, Search
+from wardedrows.sampling import STEP_PS
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "cells" / "sdffv_1.yaml"
+VDD = 3.3
+
+
+def searched(threshold, target=qcrit.SINGLE_TARGET_PC, **options):
+    """A search run to its end against a node that upsets at and above the threshold, and its run count."""
+    search = Search(target, **options)
+    runs = 0
+    while search.next_charges():
+        for charge in search.next_charges():
+            search.record(charge, charge >= threshold)
+            runs += 1
+    return search, runs
+
+
+def node(net, node_class, state, threshold):
+    return Node(net, node_class, state, search=searched(threshold, qcrit.target_of(node_class))[0])
+
+
+def schematic(tmp_path):
+    netlist = tmp_path / "sdffv_1.spice"
+    netlist.write_text("".join("X" + line if line.startswith("M") else line
+                               for line in (ROOT / "cells" / "sdffv_1.cdl").read_text().splitlines(True)))
+    return netlist
+
+
+def waves_of(net, shape):
+    time = np.linspace(0, qcrit.STOP_NS, 4112)
+    return {"time": time, net: shape(time)}
+
+
+# CHARGE AND LET
+
+def test_collection_constant_from_silicon():
+    electron_c = 1.602176634e-19
+    density_mg_per_cm3 = 2330.0
+    pair_ev = 3.6
+    let_mev_cm2_per_mg = 1.0
+    deposited_ev_per_um = let_mev_cm2_per_mg * density_mg_per_cm3 * 1e6 / 1e4
+    charge_pc_per_um = deposited_ev_per_um / pair_ev * electron_c * 1e12
+    assert qcrit.QCOLL_PC_PER_UM == pytest.approx(charge_pc_per_um, rel=0.005)
+
+
+def test_let_and_charge_invert_each_other():
+    assert qcrit.collected_pc(qcrit.let_of(0.3, 2.0), 2.0) == pytest.approx(0.3, rel=1e-12)
+    assert qcrit.let_of(qcrit.collected_pc(20.0, 2.0), 2.0) == pytest.approx(20.0, rel=1e-12)
+    assert qcrit.let_of(0.15) == pytest.approx(7.24, abs=0.005)
+    assert qcrit.let_of(0.77) == pytest.approx(37.2, abs=0.05)
+
+
+# STRIKE SOURCE
+
+def analytic_current(charge_pc, time_ns):
+    tau_rise, tau_fall = 0.020, 0.200
+    return charge_pc * 1e-12 / ((tau_fall - tau_rise) * 1e-9) * (np.exp(-time_ns / tau_fall)
+                                                                 - np.exp(-time_ns / tau_rise))
+
+
+def test_strike_carries_its_charge_from_zero_to_zero():
+    points = np.array(qcrit.strike_points(0.15, 10.0))
+    times, current = points[:, 0], points[:, 1]
+    charge_pc = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times)) * 1e-9 * 1e12
+    assert charge_pc == pytest.approx(0.15, rel=0.001)
+    assert times[0] == 10.0 and current[0] == 0.0
+    assert current[-1] == 0.0
+    assert np.all(np.diff(times) > 0)
+
+
+def test_strike_peak_by_hand():
+    tau_rise, tau_fall = 0.020, 0.200
+    peak_ns = math.log(tau_fall / tau_rise) * tau_rise * tau_fall / (tau_fall - tau_rise)
+    assert peak_ns == pytest.approx(0.0512, abs=0.0001)
+    points = np.array(qcrit.strike_points(0.15, 0.0))
+    times, current = points[:, 0], points[:, 1]
+    assert current.max() == pytest.approx(analytic_current(0.15, peak_ns), rel=0.03)
+
+    # The corners lie 20 ps apart around the peak, so the peak time comes from a parabola through three.
+    index = int(np.argmax(current))
+    before, at, after = current[index - 1:index + 2]
+    step = times[index + 1] - times[index]
+    vertex = times[index] - step * (after - before) / (2 * (after - 2 * at + before))
+    assert vertex == pytest.approx(peak_ns, rel=0.1)
+
+
+def test_strike_follows_both_time_constants():
+    points = np.array(qcrit.strike_points(0.15, 0.0))
+    for time in (0.012, 0.2, 1.0):
+        assert np.interp(time, points[:, 0], points[:, 1]) == pytest.approx(analytic_current(0.15, time), rel=0.03)
+
+
+def test_strike_sense():
+    assert qcrit.strike_source("xdut.p1m", True, 0.15, 20.0).startswith("istrike xdut.p1m VSS pwl(0 0 20.000000n 0")
+    assert qcrit.strike_source("xdut.p1m", False, 0.15, 20.0).startswith("istrike VDD xdut.p1m pwl(0 0 20.000000n 0")
+
+
+# SEARCH
+
+def test_search_brackets_a_threshold_within_its_resolution():
+    for threshold in (0.5, 0.003):
+        search, runs = searched(threshold)
+        assert search.result <= threshold < search.result * (1 + qcrit.RESOLUTION)
+        assert runs <= 2 + 7
+
+
+def test_search_just_past_and_under_the_ceiling():
+    assert searched(2.01)[0].result is None
+    assert searched(1.99)[0].result == pytest.approx(1.99, rel=qcrit.RESOLUTION)
+
+
+def test_search_just_under_and_over_the_target():
+    assert searched(0.149)[0].result < 0.15
+    assert searched(0.151)[0].result >= 0.15
+
+
+def test_search_upset_at_the_floor_fails():
+    with pytest.raises(QcritError, match="upsets at the floor of 0.001 pC"):
+        searched(0.0009)
+    assert searched(0.00101)[0].result == 0.001
+
+
+def test_search_target_outside_floor_and_ceiling_fails():
+    for target in (0.001, 2.01):
+        with pytest.raises(QcritError, match=f"target {target:g} pC is not above 0.001 pC and at most 2 pC"):
+            Search(target)
+    assert Search(qcrit.CEILING_PC).target == qcrit.CEILING_PC
+
+
+def test_search_with_its_target_at_the_ceiling_asks_each_charge_once():
+    charges = Search(qcrit.CEILING_PC).next_charges()
+    assert len(set(charges)) == len(charges)
+
+
+def test_search_result_before_the_end_fails():
+    search, _ = searched(0.5)
+    assert search.result
+    with pytest.raises(QcritError, match="the search is not finished"):
+        Search(0.15).result
+
+
+def test_search_with_only_its_target_run_is_not_finished():
+    search = Search(0.15)
+    search.record(0.15, False)
+    assert search.next_charges() == [qcrit.CEILING_PC]
+    with pytest.raises(QcritError, match="the search is not finished"):
+        search.result
+
+
+def test_searches_side_by_side():
+    thresholds = {"p1m_0": 0.5, "p1m_1": 2.5}
+    searches = {key: Search(0.15) for key in thresholds}
+    tried = []
+
+    def trial(key, charge, number):
+        tried.append((key, charge))
+        return charge >= thresholds[key]
+
+    assert qcrit.run_searches(searches, trial, 2) == len(tried) == len(set(tried))
+    assert searches["p1m_0"].result == searched(0.5)[0].result
+    assert searches["p1m_1"].result is None
+    with pytest.raises(QcritError, match="p1m_0: upsets at the floor"):
+        qcrit.run_searches({"p1m_0": Search(0.15)}, lambda key, charge, number: True, 1)
+
+
+# FIGURES
+
+def test_least_in_both_orders():
+    assert qcrit.least(0.3, 0.2) == qcrit.least(0.2, 0.3) == 0.2
+    assert qcrit.least(None, 0.2) == qcrit.least(0.2, None) == 0.2
+    assert qcrit.least(None, None) is None
+
+
+def test_node_table_takes_the_lower_state_in_both_orders():
+    lower, higher = node("p1m", "storage single", 1, 0.2), node("p1m", "storage single", 0, 0.3)
+    above = node("p1m", "storage single", 0, 2.5)
+    for nodes in ([lower, higher], [higher, lower], [lower, above], [above, lower]):
+        assert qcrit.node_table(nodes) == [lower]
+    first, second = node("p1o", "storage single", 0, 0.4), node("p1o", "storage single", 1, 0.4)
+    assert qcrit.node_table([first, second]) == [first]
+
+
+def test_figures_keep_redundant_and_single_apart_in_both_orders():
+    nodes = [node("p2m", "storage copy", 0, 0.5), node("p2m", "storage copy", 1, 0.9),
+             node("p1m", "storage single", 0, 0.3), node("vo", "voter", 1, 0.2)]
+    for order in (nodes, nodes[::-1]):
+        found = qcrit.figures(order)
+        assert found["redundant_min_pc"] == nodes[0].search.result
+        assert found["single_min_pc"] == nodes[3].search.result
+    nodes = [node("lam", "storage copy", 0, 0.1), node("ck", "clock", 0, 0.3), node("ckn", "clock", 1, 2.5)]
+    for order in (nodes, nodes[::-1]):
+        assert qcrit.figures(order) == {"redundant_min_pc": nodes[0].search.result,
+                                        "single_min_pc": nodes[1].search.result}
+    assert qcrit.figures([node("lam", "storage copy", 0, 2.5)]) == {"redundant_min_pc": 2.0, "single_min_pc": 2.0}
+
+
+def test_misses_just_under_and_over_the_target():
+    under = [node("p1m", "storage single", 0, 0.149), node("lam", "storage copy", 1, 0.76)]
+    over = [node("p1o", "storage single", 0, 0.151), node("lbm", "storage copy", 1, 0.78)]
+    assert qcrit.misses(under + over) == under
+    assert qcrit.misses(over[::-1] + under[::-1]) == under[::-1]
+
+
+# INPUTS
+
+def test_committed_record_reads():
+    classes, _ = qcrit.read_qcrit_record(RECORD, "sdffv_1")
+    assert len(classes) == len(yaml.safe_load(RECORD.read_text())["probes"])
+    assert classes["p1fn"] == "storage single" and classes["p2fp"] == "storage copy"
+
+
+def test_bad_records(tmp_path):
+    with pytest.raises(QcritError, match="absent.yaml: cell record of sdffv_1 not found"):
+        qcrit.read_qcrit_record(tmp_path / "absent.yaml", "sdffv_1")
+    path = tmp_path / "record.yaml"
+    for text, message in (("probes: {p1m: storage single\n", "not valid YAML"),
+                          ("sampling: {mux: mx}\n", "no probes"),
+                          ("probes: {}\n", "no probes"),
+                          ("probes: {p1m: storage}\n", "probe p1m has class 'storage', which has no strike window"),
+                          ("probes: {p1m: voter}\nqcrit: {shares: {voter: 1.01}}\n", "qcrit share of 'voter' must be"),
+                          ("probes: {p1m: voter}\nqcrit: {shares: {voter: -0.01}}\n", "qcrit share of 'voter' must be"),
+                          ("probes: {p1m: voter}\nqcrit: {shares: {vote: 0.5}}\n", "qcrit share of 'vote' must be")):
+        path.write_text(text)
+        with pytest.raises(QcritError, match=f"record.yaml: {message}"):
+            qcrit.read_qcrit_record(path, "sdffv_1")
+    path.write_text("probes: {p1m: voter}\nqcrit: {shares: {voter: 1.0, clock: 0}}\n")
+    assert qcrit.read_qcrit_record(path, "sdffv_1") == ({"p1m": "voter"}, {"voter": 1.0, "clock": 0})
+
+
+def test_a_qcrit_section_that_is_not_a_mapping_fails(tmp_path):
+    path = tmp_path / "record.yaml"
+    for text in ("probes: {p1m: voter}\nqcrit: [0.5]\n", "probes: {p1m: voter}\nqcrit: {shares: [0.5]}\n"):
+        path.write_text(text)
+        with pytest.raises(QcritError, match="record.yaml"):
+            qcrit.read_qcrit_record(path, "sdffv_1")
+
+
+def test_misspelled_net_fails(tmp_path):
+    record = yaml.safe_load(RECORD.read_text())
+    record["probes"]["p1mm"] = record["probes"].pop("p1m")
+    path = tmp_path / "sdffv_1.yaml"
+    path.write_text(yaml.safe_dump(record))
+    bench = qcrit.make_bench("sdffv_1", path, schematic(tmp_path), "typ_3p30V_25C", tmp_path, 1,
+                             shares={node_class: 0.5 for node_class in qcrit.WINDOWS})
+    with pytest.raises(QcritError, match="net p1mm \\(storage single\\) of the record is not a net of sdffv_1"):
+        qcrit.check_nets(bench)
+
+
+def test_missing_netlist_fails(tmp_path):
+    bench = qcrit.make_bench("sdffv_1", RECORD, tmp_path / "absent.spice", "typ_3p30V_25C", tmp_path, 1,
+                             shares={node_class: 0.5 for node_class in qcrit.WINDOWS})
+    with pytest.raises(QcritError, match="absent.spice: cannot read the netlist"):
+        qcrit.check_nets(bench)
+
+
+# JUDGING A RUN
+
+def test_a_struck_node_that_does_not_move_enough():
+    limit = qcrit.MOVE_SHARE * VDD
+    for level, sense in ((VDD, -1), (0.0, 1)):
+        struck = Node("p1m", "storage single", int(level > 0), strike_ns=20.0, level=level)
+        for swing in (1.6, 1.7):
+            waves = waves_of("p1m", lambda time: np.where((time > 20.5) & (time < 21.5), level + sense * swing, level))
+            assert qcrit.moved(struck, waves, VDD) == pytest.approx(swing)
+        late = waves_of("p1m", lambda time: np.where((time > 23.0) & (time < 24.0), level + sense * VDD, level))
+        assert qcrit.moved(struck, late, VDD) == 0.0
+    assert 1.6 < limit < 1.7
+
+
+def test_q_judged_at_the_next_edge_in_both_states(tmp_path):
+    base = sampling.Bench("sdffv_1", [], tmp_path / "absent.spice", "", VDD, "typ_3p30V_25C", tmp_path, tmp_path,
+                          {}, {})
+    for state in (0, 1):
+        rail = state * VDD
+        away = 1 - 2 * state
+        kept = waves_of("Q", lambda time: np.full_like(time, rail + away * 0.329))
+        lost = waves_of("Q", lambda time: np.full_like(time, rail + away * 0.331))
+        assert not qcrit.judge(base, kept, state)
+        assert qcrit.judge(base, lost, state)
+
+
+# NGSPICE
+
+def test_critical_charge_of_a_bare_capacitor_by_hand(tmp_path):
+    capacitance_ff = 10.0
+
+    def trial(key, charge, number):
+        folder = tmp_path / f"{key}_{charge:.6f}"
+        folder.mkdir()
+        (folder / "deck.sp").write_text("\n".join([
+            "* bare capacitor struck from 3.3 V", "vss VSS 0 0", f"cn n 0 {capacitance_ff:g}f",
+            qcrit.strike_source("n", True, charge, 1.0), f".ic v(n)={VDD:g}",
+            ".control", "set wr_singlescale", f"option {qcrit.SOLVER}",
+            f"tran 1p 4n 0 {STEP_PS['other']}p uic", "wrdata waves.txt v(n)",
+            ".endc", ".end", ""]))
+        subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, check=True,
+                       env={**os.environ, "OMP_NUM_THREADS": "1"})
+        data = np.loadtxt(folder / "waves.txt", ndmin=2)
+        return data[-1, 1] < VDD / 2
+
+    search = Search(0.15, resolution=0.01)
+    qcrit.run_searches({"cap": search}, trial, 1)
+    assert search.result == pytest.approx(capacitance_ff * 1e-3 * VDD / 2, rel=0.02)
+
+
+def test_stack_node_levels_come_from_the_unstruck_run(tmp_path):
+    bench = qcrit.make_bench("sdffv_1", RECORD, schematic(tmp_path), "typ_3p30V_25C", tmp_path / "bench", 1,
+                             shares={node_class: 0.5 for node_class in qcrit.WINDOWS})
+    nodes = {item.key: item for item in qcrit.prepare(bench, qcrit.check_nets(bench))}
+    vdd = bench.base.vdd
+    assert bench.runs == 2
+
+    # PH1's NMOS stack node sits a threshold below VDD and is struck toward VSS.
+    assert 0.55 * vdd < nodes["p1fn_1"].level < 0.85 * vdd
+    assert nodes["p1fn_1"].level > vdd / 2
+
+    # PH1's PMOS stack node sits a threshold above VSS. PH2's floats in the hold phase, where the
+    # falling ckn has coupled it below VSS; both are struck toward VDD.
+    assert 0.1 * vdd < nodes["p1fp_0"].level < 0.45 * vdd
+    assert -0.2 * vdd < nodes["p2fp_0"].level < -0.05 * vdd
+
+
+# COMMAND LINE
+
+def test_command_outside_signoff_prints_no_figure():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    unset = "SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR not set"
+    for arguments, message in ((["sdffv_1"], unset),
+                               (["sdffv_1", "--netlist", "cells/sdffv_1.cdl"], "--netlist needs --corner")):
+        result = subprocess.run([sys.executable, "-m", "wardedrows.qcrit", *arguments], cwd=ROOT, env=environment,
+                                capture_output=True, text=True)
+        assert result.returncode != 0
+        assert "_min_pc =" not in result.stdout
+        assert message in result.stderr
+
+
+# NETLIST TRACING
+
+def test_transistors_of_x_and_m_lines(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt other A Y VDD VSS\nM1 Y A VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n"
+                    ".subckt cell A Y VDD VSS\nX0 Y A VDD VDD sg13_hv_pmos ad=0.5p w=1.6u l=0.4u\n"
+                    "M1 Y A VSS VSS sg13_hv_nmos\n+ w=0.8u l=0.45u\nCw0 A Y 1e-16\n.ends cell\n")
+    assert spice_transistors(path, "cell") == [("Y", "A", "VDD"), ("Y", "A", "VSS")]
+    with pytest.raises(NetlistError, match="no subcircuit absent"):
+        spice_transistors(path, "absent")
+
+
+def test_each_generator_net_reaches_its_own_sync_net(tmp_path):
+    bench = qcrit.make_bench("sdffv_1", RECORD, schematic(tmp_path), "typ_3p30V_25C", tmp_path, 1,
+                             shares={node_class: 0.5 for node_class in qcrit.WINDOWS})
+    reached = qcrit.sync_targets(bench)
+    for net, found in reached.items():
+        assert found == ({"SYNC1"} if net.startswith("S1") or net.startswith("SYNC1") else {"SYNC2"}), net
+
+
+def test_a_shared_first_stage_reaches_both_sync_nets(tmp_path):
+    netlist = schematic(tmp_path)
+    netlist.write_text(netlist.read_text().replace("XMNB2 s2b s2a", "XMNB2 s2b s1a")
+                       .replace("XMPB2 s2b s2a", "XMPB2 s2b s1a"))
+    bench = qcrit.make_bench("sdffv_1", RECORD, netlist, "typ_3p30V_25C", tmp_path, 1,
+                             shares={node_class: 0.5 for node_class in qcrit.WINDOWS})
+    with pytest.raises(QcritError, match="generator net s2a reaches neither Sync net"):
+        qcrit.sync_targets(bench)
+    del bench.classes["s2a"]
+    assert qcrit.sync_targets(bench)["S1A"] == {"SYNC1", "SYNC2"}

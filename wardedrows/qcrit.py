@@ -1,0 +1,594 @@
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from wardedrows import measure, sampling
+from wardedrows.characterise import CharacteriseError, run_ngspice
+from wardedrows.measure import MeasureError
+from wardedrows.netlist import NetlistError, spice_ports, spice_transistors
+from wardedrows.sampling import EDGE_NS, LOAD_FF, RAIL_SHARE, STEP_PS, SamplingError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# COLLECTION, Novel Flip-Flop Designs Tolerant to Soft-Errors and Crosstalk Effects, equation 1.1
+QCOLL_PC_PER_UM = 0.01036       # per MeV cm2/mg of LET
+DEPTH_UM = 2.0
+
+# STRIKE
+TAU_RISE_PS = 20.0
+TAU_FALL_PS = 200.0
+STRIKE_NS = 1.6                 # eight fall constants; the tail past it holds 0.03 % of the charge
+CEILING_PC = 2.0
+FLOOR_PC = 0.001
+RESOLUTION = 0.05               # the search stops when its bracket is this share wide
+MOVE_SHARE = 0.5                # a node struck at the ceiling must move this share of VDD
+
+# A node struck far past its critical charge swings to about 10 V past a rail, where trapezoidal
+# integration stalled on a neighbouring net ("timestep too small"). Gear integration and a 1 TOhm
+# shunt on every node, 3 pA at VDD, let those runs through.
+SOLVER = "method=gear rshunt=1e12"
+
+# TARGETS
+REDUNDANT = ("storage copy",)
+TARGET_PC = {"storage copy": 0.77}
+SINGLE_TARGET_PC = 0.15
+
+# TIME BASE, in ns, on the sampling bench's clock
+T0_NS = sampling.T0_NS
+E2_NS = sampling.E2_NS
+STOP_NS = E2_NS + EDGE_NS
+NEXT_DATA_NS = 0.5              # D takes the next cycle's value this long after T0, past every hold
+SETTLE_NS = 1.0                 # windows that end at the next edge stop this early
+VOTER_NS = 1.0                  # the voter is struck over the last part of the high phase
+LINE_LEAD_NS = 2.0              # multiplexer and line strikes reach Md from this long before T0
+
+# Each class's window at the node: two events of the unstruck run, and the net whose delay from
+# the node is taken off both ends.
+WINDOWS = {
+    "storage copy": ("sync2_rise", "clk_fall", None),
+    "storage single": ("clk_fall", "settled", None),
+    "voter": ("voter_start", "clk_fall", None),
+    "clock": ("sync2_fall", "settled", None),
+    "generator": ("md_change", "clk_fall", "sync"),
+    "multiplexer": ("line_start", "sync2_rise", "data"),
+    "delay line": ("line_start", "sync2_rise", "data"),
+}
+
+
+class QcritError(Exception):
+    pass
+
+
+# CHARGE AND LET
+
+def collected_pc(let, depth_um=DEPTH_UM):
+    """Charge in pC that a track of this LET (MeV cm2/mg) leaves along depth_um of silicon."""
+    return QCOLL_PC_PER_UM * let * depth_um
+
+
+def let_of(charge_pc, depth_um=DEPTH_UM):
+    return charge_pc / (QCOLL_PC_PER_UM * depth_um)
+
+
+def target_of(node_class):
+    return TARGET_PC.get(node_class, SINGLE_TARGET_PC)
+
+
+# STRIKE SOURCE
+
+def strike_points(charge_pc, start_ns):
+    """PWL corners of I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)), in ns and A.
+
+    ngspice puts a breakpoint at every corner, so the pulse is resolved under the run's own time step.
+    The corners are scaled so that the PWL carries exactly the charge."""
+    tau_rise, tau_fall = TAU_RISE_PS * 1e-3, TAU_FALL_PS * 1e-3
+    times = np.concatenate([np.arange(0.0, 0.04, 0.004), np.arange(0.04, 0.4, 0.02),
+                            np.arange(0.4, STRIKE_NS + 1e-9, 0.1)])
+    shape = (np.exp(-times / tau_fall) - np.exp(-times / tau_rise)) / (tau_fall - tau_rise)
+    shape[-1] = 0.0
+    area = float(np.sum(0.5 * (shape[1:] + shape[:-1]) * np.diff(times)))
+    current = charge_pc * 1e-12 / (area * 1e-9) * shape
+    return list(zip(start_ns + times, current))
+
+
+def strike_source(node, high, charge_pc, start_ns, low_rail="VSS", high_rail="VDD"):
+    """Charge leaves a node at 1 through an n-diffusion and enters a node at 0 through a p-diffusion."""
+    points = " ".join(f"{time:.6f}n {current:.6e}" for time, current in strike_points(charge_pc, start_ns))
+    ends = f"{node} {low_rail}" if high else f"{high_rail} {node}"
+    return f"istrike {ends} pwl(0 0 {points})"
+
+
+# SEARCH
+
+class Search:
+    """Critical charge of one strike: the target, then the ceiling, then a log-scale bisection
+    between the highest charge with no upset and the lowest with one."""
+
+    def __init__(self, target, ceiling=CEILING_PC, floor=FLOOR_PC, resolution=RESOLUTION):
+        if not floor < target <= ceiling:
+            raise QcritError(f"target {target:g} pC is not above {floor:g} pC and at most {ceiling:g} pC")
+        self.target, self.ceiling, self.floor, self.resolution = target, ceiling, floor, resolution
+        self.tried = {}
+        self.low = self.high = None
+        self.floor_tried = False
+
+    def next_charges(self):
+        """The charges to run next; empty when the search is done."""
+        first = [charge for charge in dict.fromkeys((self.target, self.ceiling)) if charge not in self.tried]
+        if first:
+            return first
+        if self.high is None:
+            return []
+        low = self.low if self.low is not None else self.floor
+        if self.high / low > 1 + self.resolution:
+            return [math.sqrt(low * self.high)]
+        if self.low is None and not self.floor_tried:
+            return [self.floor]
+        return []
+
+    def record(self, charge, upset):
+        self.tried[charge] = upset
+        if charge == self.floor:
+            self.floor_tried = True
+            if upset:
+                raise QcritError(f"upsets at the floor of {self.floor:g} pC")
+        self.high = min((value for value, flag in self.tried.items() if flag), default=None)
+        self.low = max((value for value, flag in self.tried.items()
+                        if not flag and (self.high is None or value < self.high)), default=None)
+
+    @property
+    def result(self):
+        """The critical charge in pC (the lower end of the bracket), or None above the ceiling."""
+        if self.next_charges():
+            raise QcritError("the search is not finished")
+        if self.high is None:
+            return None
+        return self.low if self.low is not None else self.floor
+
+
+def run_searches(searches, trial, workers):
+    """Runs every search to its end, each round's charges side by side. trial(key, charge, number)
+    returns True for an upset."""
+    number = 0
+    while True:
+        jobs = [(key, charge) for key, search in searches.items() for charge in search.next_charges()]
+        if not jobs:
+            return number
+        with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+            found = list(pool.map(lambda job: trial(job[0], job[1], number), jobs))
+        for (key, charge), upset in zip(jobs, found):
+            try:
+                searches[key].record(charge, upset)
+            except QcritError as error:
+                raise QcritError(f"{key}: {error}") from None
+        number += len(jobs)
+
+
+# INPUTS
+
+@dataclass
+class Node:
+    net: str
+    node_class: str
+    state: int
+    strike_ns: float = 0.0
+    level: float = 0.0
+    search: Search = None
+
+    @property
+    def key(self):
+        return f"{self.net}_{self.state}"
+
+
+@dataclass
+class Bench:
+    base: sampling.Bench        # corner, header, netlist and the sampling roles
+    classes: dict               # net to node class, from the record's probes
+    shares: dict                # class to strike time as a share of its window
+    resolution: float = RESOLUTION
+    runs: int = 0
+    lock: object = field(default=None, repr=False)
+
+
+def read_qcrit_record(path, cell):
+    path = Path(path)
+    try:
+        record = yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise QcritError(f"{path}: cell record of {cell} not found") from None
+    except yaml.YAMLError as error:
+        raise QcritError(f"{path}: not valid YAML ({error})") from None
+    probes = record.get("probes") if isinstance(record, dict) else None
+    if not isinstance(probes, dict) or not probes:
+        raise QcritError(f"{path}: no probes")
+    for net, node_class in probes.items():
+        if node_class not in WINDOWS:
+            raise QcritError(f"{path}: probe {net} has class '{node_class}', which has no strike window "
+                             f"(known: {', '.join(WINDOWS)})")
+    section = record.get("qcrit") or {}
+    shares = section.get("shares") or {} if isinstance(section, dict) else None
+    if not isinstance(shares, dict):
+        raise QcritError(f"{path}: the qcrit section must be a mapping with a mapping of shares")
+    for node_class, share in shares.items():
+        if node_class not in WINDOWS or not isinstance(share, (int, float)) or not 0 <= share <= 1:
+            raise QcritError(f"{path}: qcrit share of '{node_class}' must be a known class and a number from 0 to 1")
+    return {str(net): str(node_class) for net, node_class in probes.items()}, dict(shares)
+
+
+def check_nets(bench):
+    """Every probe must be a net of the netlist; ngspice would strike an absent one without a word."""
+    base = bench.base
+    try:
+        ports, nets = spice_ports(base.netlist, base.cell)
+    except NetlistError as error:
+        raise QcritError(str(error)) from None
+    for net, node_class in bench.classes.items():
+        if net.upper() not in nets:
+            raise QcritError(f"{base.netlist}: net {net} ({node_class}) of the record is not a net of {base.cell}")
+    for role in ("data", "sync1", "sync2", "mux"):
+        if role not in base.nets:
+            raise QcritError(f"{base.cell}: the record's sampling section names no {role} net")
+    return ports
+
+
+# RUNS
+
+def stimulus(base, state):
+    data = [(0.0, state), (T0_NS + NEXT_DATA_NS, 1 - state)]
+    return [f"vclk CLK 0 {sampling.clock_pwl(T0_NS, STOP_NS, base.vdd)}",
+            f"vd D 0 {sampling.pwl(data, base.vdd)}", "vsi SI 0 0", "vse SE 0 0"]
+
+
+def run(bench, ports, name, state, probes, strike=None):
+    base = bench.base
+    folder = base.out / name
+    lines = [f"* qcrit {base.cell} {name} at {base.corner}", base.header.rstrip(),
+             f".include {Path(base.netlist).resolve()}",
+             f"vdd VDD 0 {base.vdd:g}", "vss VSS 0 0", *stimulus(base, state),
+             f"xdut {' '.join(ports)} {base.cell}", f"cq Q 0 {LOAD_FF:g}f"]
+    if strike:
+        lines.append(strike)
+    columns = ["CLK", "Q"] + [f"xdut.{net}" for net in probes]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"option numdgt=12 {SOLVER}",
+              f"tran 1p {STOP_NS:.6g}n 0 {STEP_PS['other']}p",
+              "wrdata waves.txt " + " ".join(f"v({column})" for column in columns),
+              ".endc", ".end", ""]
+    label = f"{base.cell} {name} at {base.corner}"
+    try:
+        run_ngspice(folder, "\n".join(lines), base.pdk, label)
+        data = np.loadtxt(folder / "waves.txt", skiprows=1, ndmin=2)
+    except CharacteriseError as error:
+        raise QcritError(str(error)) from None
+    except (OSError, ValueError) as error:
+        raise QcritError(f"{folder / 'waves.txt'}: cannot read the waveforms of {label} ({error})") from None
+    if data.shape[1] != len(columns) + 1 or data.shape[0] < 100:
+        raise QcritError(f"{folder / 'waves.txt'}: expected {len(columns) + 1} columns and many rows, got {data.shape}")
+    waves = {"time": data[:, 0] * 1e9}
+    for index, column in enumerate(columns):
+        waves[column.split(".")[-1]] = data[:, index + 1]
+    return waves, label
+
+
+def first_change(waves, net, after_ns, vdd, label):
+    """First crossing of half of VDD either way after a time, or None."""
+    found = []
+    for rising in (True, False):
+        try:
+            found.append(measure.crossing(waves["time"], waves[net], vdd / 2, rising, after_ns, label))
+        except MeasureError:
+            pass
+    return min(found, default=None)
+
+
+def events(bench, waves, label):
+    """The unstruck run's clock, Sync and Md events that bound the strike windows, in ns."""
+    base, vdd = bench.base, bench.base.vdd
+    nets = base.nets
+
+    def cross(net, rising, after):
+        try:
+            return measure.crossing(waves["time"], waves[net], vdd / 2, rising, after, f"{label} {net}")
+        except MeasureError as error:
+            raise QcritError(str(error)) from None
+
+    found = {"clk_rise": cross("CLK", True, T0_NS - 1)}
+    found["clk_fall"] = cross("CLK", False, found["clk_rise"])
+    found["sync2_rise"] = cross(nets["sync2"], True, found["clk_rise"])
+    found["sync2_fall"] = cross(nets["sync2"], False, found["clk_fall"])
+    found["next_edge"] = cross("CLK", True, found["clk_fall"])
+    change = first_change(waves, nets["data"], T0_NS + NEXT_DATA_NS, vdd, label)
+    if change is None:
+        raise QcritError(f"{label}: {nets['data']} never takes the next cycle's value")
+    found["md_change"] = change
+    found["settled"] = found["next_edge"] - SETTLE_NS
+    found["voter_start"] = found["clk_fall"] - VOTER_NS
+    found["line_start"] = found["clk_rise"] - LINE_LEAD_NS
+    return found
+
+
+def sync_targets(bench):
+    """For each generator net, the Sync nets that it reaches through generator stages."""
+    base = bench.base
+    try:
+        transistors = spice_transistors(base.netlist, base.cell)
+    except NetlistError as error:
+        raise QcritError(str(error)) from None
+    sync = {base.nets["sync1"].upper(), base.nets["sync2"].upper()}
+    generators = {net.upper() for net, node_class in bench.classes.items() if node_class == "generator"}
+    reached = {}
+    for net in generators:
+        seen, frontier, found = {net}, [net], set()
+        if net in sync:
+            found.add(net)
+        while frontier:
+            gate = frontier.pop()
+            for drain, gate_net, source in transistors:
+                if gate_net != gate:
+                    continue
+                for output in (drain, source):
+                    if output in sync:
+                        found.add(output)
+                    if output in generators and output not in seen:
+                        seen.add(output)
+                        frontier.append(output)
+        if not found:
+            raise QcritError(f"{base.netlist}: generator net {net.lower()} reaches neither Sync net")
+        reached[net] = found
+    return reached
+
+
+def delay_to(waves, net, targets, after_ns, vdd, label):
+    """From the node's first change after a time to the earliest following change of a target net."""
+    start = first_change(waves, net, after_ns, vdd, label)
+    if start is None:
+        return None
+    ends = [first_change(waves, target, start, vdd, label) for target in targets]
+    ends = [end for end in ends if end is not None]
+    if not ends:
+        raise QcritError(f"{label}: {', '.join(targets)} never follows {net}")
+    return min(ends) - start
+
+
+def strike_times(bench, state, waves, label):
+    """Each node's strike time in this state: its class's share of the window, less its own delay."""
+    base, vdd = bench.base, bench.base.vdd
+    found = events(bench, waves, label)
+    reached = sync_targets(bench)
+    mux_delay = delay_to(waves, base.nets["mux"], [base.nets["data"]], T0_NS, vdd, label)
+    if mux_delay is None:
+        raise QcritError(f"{label}: {base.nets['mux']} never takes the next cycle's value")
+    times = {}
+    for net, node_class in bench.classes.items():
+        if node_class not in bench.shares:
+            raise QcritError(f"{base.cell}: the record's qcrit section gives no strike share for '{node_class}'")
+        start, end, towards = WINDOWS[node_class]
+        delay = 0.0
+        if towards == "sync":
+            targets = sorted(target.lower() for target in reached[net.upper()])
+            delay = 0.0 if net.upper() in reached[net.upper()] else \
+                delay_to(waves, net, targets, found["clk_rise"] - EDGE_NS, vdd, label)
+            if delay is None:
+                raise QcritError(f"{label}: generator net {net} does not switch with CLK")
+        elif towards == "data":
+            delay = 0.0 if net == base.nets["data"] else \
+                delay_to(waves, net, [base.nets["data"]], T0_NS, vdd, label)
+            if delay is None:
+                delay = mux_delay
+        share = bench.shares[node_class]
+        times[net] = found[start] + share * (found[end] - found[start]) - delay
+    return times, found
+
+
+def judge(base, waves, state):
+    """True for an upset: Q at the next edge is not at the rail of the stored value."""
+    value = float(np.interp(E2_NS, waves["time"], waves["Q"]))
+    return abs(value - state * base.vdd) > RAIL_SHARE * base.vdd
+
+
+def moved(node, waves, vdd):
+    """How far the struck node went toward the other rail after the strike, in V."""
+    time = waves["time"]
+    inside = (time >= node.strike_ns) & (time <= node.strike_ns + STRIKE_NS + 1.0)
+    wave = waves[node.net][inside]
+    if not wave.size:
+        return 0.0
+    return node.level - float(wave.min()) if node.level > vdd / 2 else float(wave.max()) - node.level
+
+
+# BENCH
+
+def prepare(bench, ports):
+    """The unstruck run of each state, and every node's strike time, level and search."""
+    base = bench.base
+    nodes = []
+    for state in (0, 1):
+        probes = sorted(set(bench.classes) | {base.nets[role] for role in ("data", "sync1", "sync2", "mux")})
+        waves, label = run(bench, ports, f"unstruck_{state}", state, probes)
+        bench.runs += 1
+        if judge(base, waves, state):
+            raise QcritError(f"{label}: Q does not hold {state} at the next edge with no strike")
+        times, _ = strike_times(bench, state, waves, label)
+        for net, node_class in bench.classes.items():
+            level = float(np.interp(times[net], waves["time"], waves[net]))
+            nodes.append(Node(net, node_class, state, times[net], level,
+                              Search(target_of(node_class), resolution=bench.resolution)))
+    return nodes
+
+
+def qcrit(bench):
+    """Every node's critical charge at one corner, or QcritError with nothing printed."""
+    ports = check_nets(bench)
+    nodes = prepare(bench, ports)
+    by_key = {node.key: node for node in nodes}
+    vdd = bench.base.vdd
+
+    def trial(key, charge, number):
+        node = by_key[key]
+        high = node.level > vdd / 2
+        source = strike_source(f"xdut.{node.net}", high, charge, node.strike_ns)
+        waves, label = run(bench, ports, f"{key}_{charge:.5f}", node.state, [node.net], source)
+        if charge == CEILING_PC and moved(node, waves, vdd) < MOVE_SHARE * vdd:
+            raise QcritError(f"{label}: {node.net} moved {moved(node, waves, vdd):.3g} V at {CEILING_PC:g} pC, "
+                             f"less than half of VDD, so the strike does not reach it")
+        return judge(bench.base, waves, node.state)
+
+    bench.runs += run_searches({node.key: node.search for node in nodes}, trial, bench.base.workers)
+    return nodes
+
+
+def least(first, second):
+    """The lower of two critical charges, where None stands above the ceiling."""
+    if first is None:
+        return second
+    if second is None:
+        return first
+    return min(first, second)
+
+
+def node_table(nodes):
+    """One row a net: the state with the lower critical charge, the first state on a tie."""
+    rows = {}
+    for node in nodes:
+        current = rows.get(node.net)
+        if current is None or (least(node.search.result, current.search.result) == node.search.result
+                                and node.search.result != current.search.result):
+            rows[node.net] = node
+    return list(rows.values())
+
+
+def figures(nodes):
+    redundant, single = None, None
+    for node in nodes:
+        if node.node_class in REDUNDANT:
+            redundant = least(redundant, node.search.result)
+        else:
+            single = least(single, node.search.result)
+    return {"redundant_min_pc": CEILING_PC if redundant is None else redundant,
+            "single_min_pc": CEILING_PC if single is None else single}
+
+
+def misses(nodes):
+    return [node for node in node_table(nodes)
+            if node.search.result is not None and node.search.result < target_of(node.node_class)]
+
+
+def report(nodes, bench):
+    lines = [f"{name} = {value:.4f}" for name, value in figures(nodes).items()]
+    lines.append(f"runs = {bench.runs}")
+    lines.append(f"LET from Qcrit / ({QCOLL_PC_PER_UM} pC/um per MeV cm2/mg x {DEPTH_UM:g} um); "
+                 f"strike tau rise {TAU_RISE_PS:g} ps, fall {TAU_FALL_PS:g} ps; search to {bench.resolution:.0%}")
+    lines.append(f"{'node':<8} {'class':<15} {'state':>5} {'strike_ns':>9} {'qcrit_pc':>12} "
+                 f"{'let':>7} {'target_pc':>9}  result")
+    for node in node_table(nodes):
+        value = node.search.result
+        charge = f"above {CEILING_PC:.1f}" if value is None else f"{value:.4f}"
+        let = f"> {let_of(CEILING_PC):.1f}" if value is None else f"{let_of(value):.1f}"
+        target = target_of(node.node_class)
+        result = "miss" if value is not None and value < target else "met"
+        lines.append(f"{node.net:<8} {node.node_class:<15} {node.state:>5} {node.strike_ns - T0_NS:>9.3f} "
+                     f"{charge:>12} {let:>7} {target:>9.2f}  {result}")
+    missed = misses(nodes)
+    lines.append("misses: " + (" ".join(f"{node.net}" for node in missed) if missed else "none"))
+    return lines
+
+
+# SWEEP OF STRIKE TIMES
+
+SWEEP_SHARES = tuple(round(0.1 * step, 1) for step in range(11))
+
+
+def sweep(make, grid=SWEEP_SHARES):
+    """Each class's least critical charge at each share of its window, and the worst share: the least
+    charge, where None (no upset up to the ceiling) counts above every charge, the first share on a tie."""
+    found = {}
+    for share in grid:
+        bench = make(share)
+        nodes = qcrit(bench)
+        for node_class in sorted(set(bench.classes.values())):
+            value = None
+            for node in nodes:
+                if node.node_class == node_class:
+                    value = least(value, node.search.result)
+            found.setdefault(node_class, []).append((share, value))
+    worst = {}
+    for node_class, values in found.items():
+        ranked = sorted(values, key=lambda item: math.inf if item[1] is None else item[1])
+        worst[node_class] = ranked[0][0]
+    return found, worst
+
+
+def sweep_report(found, worst, corner, resolution):
+    lines = [f"# Written by python -m wardedrows.qcrit --sweep at {corner}, search to {resolution:.0%}. The sweep",
+             "# gives each class's least critical charge in pC at each share of its window, and the shares",
+             "# are the worst of each class, the first on a tie.",
+             "qcrit:", "  shares:"]
+    lines += [f"    {node_class}: {share:g}" for node_class, share in sorted(worst.items())]
+    lines.append("  sweep:")
+    for node_class, values in sorted(found.items()):
+        text = ", ".join(f"{share:g}: {'above' if value is None else f'{value:.4f}'}" for share, value in values)
+        lines.append(f"    {node_class}: {{{text}}}")
+    return lines
+
+
+# COMMAND LINE
+
+def make_bench(cell, record, netlist, corner, out, workers, resolution=RESOLUTION, shares=None):
+    try:
+        if netlist:
+            base = sampling.bench_from_corner(cell, netlist, record, corner, out, workers)
+        else:
+            base = sampling.bench_from_signoff(cell, record, out, workers)
+    except SamplingError as error:
+        raise QcritError(str(error)) from None
+    classes, recorded = read_qcrit_record(record, cell)
+    return Bench(base, classes, recorded if shares is None else shares, resolution)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wardedrows.qcrit")
+    parser.add_argument("cell")
+    parser.add_argument("--record", help="cell record (default cells/CELL.yaml)")
+    parser.add_argument("--netlist", help="run outside signoff on this netlist, at --corner")
+    parser.add_argument("--corner")
+    parser.add_argument("--out", default="build/qcrit")
+    parser.add_argument("--workers", type=int)
+    parser.add_argument("--resolution", type=float, default=RESOLUTION)
+    parser.add_argument("--sweep", action="store_true", help="strike every class at each share of its window")
+    options = parser.parse_args(argv)
+    record = options.record or ROOT / "cells" / f"{options.cell}.yaml"
+    try:
+        if options.netlist and not options.corner:
+            raise QcritError("--netlist needs --corner")
+        if not 0 < options.resolution <= 1:
+            raise QcritError(f"--resolution {options.resolution:g} is not a share between 0 and 1")
+        if options.sweep:
+            if not options.netlist:
+                raise QcritError("--sweep runs outside signoff, with --netlist and --corner")
+
+            def make(share):
+                out = Path(options.out) / options.cell / f"share_{share:g}"
+                return make_bench(options.cell, record, options.netlist, options.corner, out, options.workers,
+                                  options.resolution, {node_class: share for node_class in WINDOWS})
+
+            found, worst = sweep(make)
+            print("\n".join(sweep_report(found, worst, options.corner, options.resolution)))
+            return 0
+        out = Path(options.out) / options.cell if options.netlist else None
+        bench = make_bench(options.cell, record, options.netlist, options.corner, out, options.workers,
+                           options.resolution)
+        nodes = qcrit(bench)
+    except QcritError as error:
+        print(f"qcrit: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report(nodes, bench)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

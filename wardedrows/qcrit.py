@@ -2,11 +2,10 @@ import argparse
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-import yaml
 
 from wardedrows import measure, sampling
 from wardedrows.characterise import CharacteriseError, run_ngspice
@@ -193,17 +192,14 @@ class Bench:
     shares: dict                # class to strike time as a share of its window
     resolution: float = RESOLUTION
     runs: int = 0
-    lock: object = field(default=None, repr=False)
 
 
 def read_qcrit_record(path, cell):
     path = Path(path)
     try:
-        record = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise QcritError(f"{path}: cell record of {cell} not found") from None
-    except yaml.YAMLError as error:
-        raise QcritError(f"{path}: not valid YAML ({error})") from None
+        record = sampling.load_record(path, cell)
+    except SamplingError as error:
+        raise QcritError(str(error)) from None
     probes = record.get("probes") if isinstance(record, dict) else None
     if not isinstance(probes, dict) or not probes:
         raise QcritError(f"{path}: no probes")

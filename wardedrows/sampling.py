@@ -70,14 +70,18 @@ class Bench:
         return "sync1" in self.nets
 
 
-def read_record(path, cell, corner):
-    path = Path(path)
+def load_record(path, cell):
     try:
-        record = yaml.safe_load(path.read_text())
+        return yaml.safe_load(Path(path).read_text())
     except FileNotFoundError:
         raise SamplingError(f"{path}: cell record of {cell} not found") from None
     except yaml.YAMLError as error:
         raise SamplingError(f"{path}: not valid YAML ({error})") from None
+
+
+def read_record(path, cell, corner):
+    path = Path(path)
+    record = load_record(path, cell)
     section = record.get("sampling") if isinstance(record, dict) else None
     if not isinstance(section, dict):
         raise SamplingError(f"{path}: no sampling section")

@@ -172,10 +172,10 @@ rules: $(VENV_STAMP)
 # for the comparison in doc/sdffv_1.rst. Not part of make test.
 plain-ff: $(VENV_STAMP)
 	mkdir -p build/plain-ff
-	sed 's/^M/XM/' tests/cases/sdff_plain.cdl > build/plain-ff/sdff_plain.spice
+	sed 's/^M/XM/' tests/cases/sampling/sdff_plain.cdl > build/plain-ff/sdff_plain.spice
 	for corner in typ_3p30V_25C slow_3p00V_125C; do \
 	$(PY) -m wardedrows.sampling sdff_plain --netlist build/plain-ff/sdff_plain.spice \
-	--record tests/cases/sdff_plain.yaml --corner $$corner --out build/plain-ff > build/plain-ff/$$corner.txt || exit 1; \
+	--record tests/cases/sampling/sdff_plain.yaml --corner $$corner --out build/plain-ff > build/plain-ff/$$corner.txt || exit 1; \
 	echo "corner $$corner"; cat build/plain-ff/$$corner.txt; \
 	done
 

@@ -349,7 +349,7 @@ starts on Md or inside the line is tested by the critical-charge bench's strikes
 Comparison with a plain scan flip-flop
 --------------------------------------
 
-The reference is ``tests/cases/sdff_plain.cdl``: the same scan multiplexer as sdffv_1, clock
+The reference is ``tests/cases/sampling/sdff_plain.cdl``: the same scan multiplexer as sdffv_1, clock
 inverters of the plain width, one master and one slave latch of sdffv_1's sample-latch size and a 1× Q inverter,
 with no delay line, no Sync chains and no voter. ``make plain-ff`` measures it with the sampling
 bench's code at both corners. Its record names no sampling nets, so the bench runs only the timing,

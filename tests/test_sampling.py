@@ -293,7 +293,7 @@ def test_plain_reference_case_reads_as_a_plain_flip_flop(tmp_path):
     and sdffv_1's multiplexer, clock and latch devices in fewer numbers."""
     import yaml
     from wardedrows.netlist import read_cdl
-    cases = ROOT / "tests" / "cases"
+    cases = ROOT / "tests" / "cases" / "sampling"
     nets, stated = read_record(cases / "sdff_plain.yaml", "sdff_plain", "slow_3p00V_125C")
     assert nets == {} and set(stated) == {"setup_ns", "hold_ns"}
     plain = read_cdl(cases / "sdff_plain.cdl", "sdff_plain")

@@ -85,15 +85,15 @@ QCRIT_LOGS = build/signoff/sdffv_1.sim.qcrit/spec/qcrit
 qcrit_steps = mkdir -p build; rm -rf $(QCRIT_LOGS); \
 	signoff sim signoff/sdffv_1.toml qcrit --schematic $(if $(CORNER),--corner $(CORNER)) | tee build/qcrit.txt; \
 	grep -q '^row ' build/qcrit.txt || { echo "signoff sim printed no row (build/qcrit.txt)" >&2; exit 1; }; \
-	for log in $(QCRIT_LOGS)/*/command.log; do echo "$$log"; sed -n '/^node /,$$p' "$$log"; done; \
-	grep -q '^misses: ' $(QCRIT_LOGS)/*/command.log || { echo "no node table in $(QCRIT_LOGS)" >&2; exit 1; }; \
-	for row in $$(sed -n '/^row [a-z0-9_]*, met on the schematic/d; s/^row \([a-z0-9_]*\),.*/\1/p' build/qcrit.txt); do \
-	grep -q "^miss:qcrit_$$row " signoff/pending \
-	|| { echo "row $$row is not met on the schematic and signoff/pending has no miss:qcrit_$$row" >&2; exit 1; }; \
-	done; \
+	for log in $(QCRIT_LOGS)/*/command.log; do echo "$$log"; sed -n '/^node /,$$p' "$$log"; \
+	grep -q '^misses: ' "$$log" || { echo "no node table in $$log" >&2; exit 1; }; done; \
 	for node in $$(sed -n 's/^misses: //p' $(QCRIT_LOGS)/*/command.log | grep -v '^none$$' | tr ' ' '\n' | sort -u); do \
 	grep -q "^miss:qcrit_$$node " signoff/pending \
 	|| { echo "node $$node misses its target and signoff/pending has no miss:qcrit_$$node" >&2; exit 1; }; \
+	done; \
+	for row in $$(sed -n '/^row [a-z0-9_]*, met on the schematic/d; s/^row \([a-z0-9_]*\),.*/\1/p' build/qcrit.txt); do \
+	grep -q "^miss:qcrit_$$row " signoff/pending \
+	|| { echo "row $$row is not met on the schematic and signoff/pending has no miss:qcrit_$$row" >&2; exit 1; }; \
 	done
 
 # The 1 % search over every share of each class's window, outside make test.

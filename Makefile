@@ -69,9 +69,12 @@ block_steps = mkdir -p build/block; \
 	sta -no_splash -exit block/timing.tcl
 
 # sdffv_1's sampling rows on its schematic at both corners. A row that is not met fails the stage
-# unless signoff/pending lists it as miss:sampling_ROW.
+# unless signoff/pending lists it as miss:sampling_ROW. signoff sim exits non-zero on a missed row,
+# so its status is kept and every row it prints is judged here instead.
 sampling_steps = mkdir -p build; \
-	signoff sim signoff/sdffv_1.toml sampling --schematic | tee build/sampling.txt; \
+	status=0; signoff sim signoff/sdffv_1.toml sampling --schematic > build/sampling.txt || status=$$?; \
+	cat build/sampling.txt; \
+	[ $$status = 0 ] || echo "signoff sim exited with status $$status, so each row is judged below"; \
 	grep -q '^row ' build/sampling.txt || { echo "signoff sim printed no row (build/sampling.txt)" >&2; exit 1; }; \
 	for row in $$(sed -n '/^row [a-z0-9_]*, met on the schematic/d; s/^row \([a-z0-9_]*\),.*/\1/p' build/sampling.txt); do \
 	grep -q "^miss:sampling_$$row " signoff/pending \
@@ -83,7 +86,9 @@ sampling_steps = mkdir -p build; \
 # fails it unless signoff/pending lists miss:qcrit_NODE.
 QCRIT_LOGS = build/signoff/sdffv_1.sim.qcrit/spec/qcrit
 qcrit_steps = mkdir -p build; rm -rf $(QCRIT_LOGS); \
-	signoff sim signoff/sdffv_1.toml qcrit --schematic $(if $(CORNER),--corner $(CORNER)) | tee build/qcrit.txt; \
+	status=0; signoff sim signoff/sdffv_1.toml qcrit --schematic $(if $(CORNER),--corner $(CORNER)) > build/qcrit.txt || status=$$?; \
+	cat build/qcrit.txt; \
+	[ $$status = 0 ] || echo "signoff sim exited with status $$status, so each row is judged below"; \
 	grep -q '^row ' build/qcrit.txt || { echo "signoff sim printed no row (build/qcrit.txt)" >&2; exit 1; }; \
 	for log in $(QCRIT_LOGS)/*/command.log; do echo "$$log"; sed -n '/^node /,$$p' "$$log"; \
 	grep -q '^misses: ' "$$log" || { echo "no node table in $$log" >&2; exit 1; }; done; \

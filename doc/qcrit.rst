@@ -533,11 +533,111 @@ Run count and time
 ``make qcrit`` ran both corners side by side on the 8 cores of this machine in 3 min 55 s of wall
 time and 29.9 min of CPU time, 546 runs in all (288 at typical, 258 at slow). Each node takes two
 runs when neither its target nor 2.0 pC upsets it, and about six more when it must be bisected.
-From the CPU time, the stage takes about 15 minutes on two cores, or 7.5 minutes a corner. The
-fault runs the typical corner once more in its copy.
+From the CPU time, the stage takes about 15 minutes on two cores, or 7.5 minutes a corner.
+
+The clean-clone CI run at commit "The plain scan flip-flop moves to tests/cases/sampling, out of
+the build cases" gave the stage times below on eight cores. The two-core figures are estimates from
+processor time, given only where it was measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - eight cores (s)
+     - two cores, estimate
+   * - install, setup
+     - 5.0, 37.2
+     -
+   * - unit
+     - 89.8
+     -
+   * - cells, rings, extract
+     - 21.8, 1.3, 1.4
+     -
+   * - characterise
+     - 99.4
+     -
+   * - block, built
+     - 25.0, 9.5
+     -
+   * - sampling
+     - 104.0
+     - about 6 min
+   * - qcrit
+     - 230.4
+     - about 15 min
+   * - signoff, of which the faults took 278 s
+     - 295.6
+     - about 17 min, the fault's two bench runs from the bench's processor time and the rest at its eight-core time
+   * - total
+     - 921.0
+     -
+
+Sign-off runs the shared-stage fault's command twice, on a clean copy and on the patched one, and
+each run is the typical corner of the bench, so the faults now cost more than the bench itself.
+That run failed the fault, because ``make qcrit`` stopped on signoff sim's own exit status for the
+missed row and so never printed the fault's message. ``make qcrit`` and ``make sampling`` now keep
+that status and judge every printed row themselves, nodes first. On a patched copy, ``make qcrit
+CORNER=typ_3p30V_25C`` then printed "node s1a misses its target" (s1a at 0.0464 pC) and failed, in
+3 min 17 s on eight cores.
 
 Study
 -----
 
 ``make qcrit-study`` searches every node to 1 % at each of the eleven shares of its class's window,
-at both corners, outside ``make test``. It has not been run yet, so no figure of it is given here.
+at both corners, outside ``make test``. The run at commit "make sampling and make qcrit judge every
+row themselves when signoff sim exits non-zero on a missed row" gave the least critical charge of
+each class at typical below, in pC. At slow the same run stopped at share 0.8: ngspice gave
+"timestep too small" for the voter node vp2 struck with 2.0 pC, even with Gear integration and
+the shunt, so no figure of the slow study is given. That failure is the pending row
+``miss:qcrit_study_slow``. In a trial on its deck alone, ``reltol=1e-4`` or a 10 GΩ shunt let the
+run through, which has not been tried on the other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - worst share, 1 %
+     - least, 1 %
+     - share of the record, 5 %
+     - at the record's share, 1 %
+   * - storage copy
+     - none upsets
+     - above 2.0
+     - 0
+     - above 2.0
+   * - storage single
+     - 0
+     - 0.245
+     - 0
+     - 0.245
+   * - voter
+     - 0.8
+     - 0.490
+     - 0.7
+     - 0.503
+   * - clock
+     - 0.1 to 1
+     - 0.325
+     - 0
+     - 0.327
+   * - generator
+     - none upsets
+     - above 2.0
+     - 0
+     - above 2.0
+   * - multiplexer
+     - 0.5
+     - 0.654
+     - 0.5
+     - 0.654
+   * - delay line
+     - 0.5
+     - 0.229
+     - 0.5
+     - 0.229
+
+The shares in the record are within 3 % of the worst share found at 1 %, for the voter, and within
+0.5 % for the clock nodes, whose charge hardly changes over the low phase. The bench's 5 % search
+reports the lower end of its bracket, and its figures lay at or below the 1 % ones: d2 gave 0.225 pC
+in ``make qcrit`` against 0.229 pC here, and p1m 0.244 against 0.245.

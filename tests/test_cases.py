@@ -46,7 +46,9 @@ def test_every_case_has_a_record():
 
 
 def test_misses_are_listed_in_pending():
-    rows = pending_misses()
+    # miss:sampling_* and miss:qcrit_* rows belong to the stages of those benches
+    rows = {name: reason for name, reason in pending_misses().items()
+            if not name.startswith(("sampling_", "qcrit_"))}
     assert set(MISSES) == set(rows)
     for name, reason in MISSES.items():
         assert rows[name] == reason

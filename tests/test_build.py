@@ -5,7 +5,7 @@ import pytest
 import wardedrows.checks.recheck as recheck_module
 from wardedrows import build as build_module
 from wardedrows.build import BuildError, build, mirror
-from wardedrows.cell import layout_cell
+from wardedrows.layout import layout_cell
 from wardedrows.netlist import read_cdl
 from wardedrows.place import place_cpsat
 from wardedrows.route import RoutingError, RoutingLimit, Settings, route

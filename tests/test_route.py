@@ -7,7 +7,7 @@ import sys
 import pytest
 import yaml
 
-from wardedrows.cell import layout_cell
+from wardedrows.layout import layout_cell
 from wardedrows.netlist import read_cdl
 from wardedrows.place import place_cpsat
 from wardedrows.route import Grid, Settings, Spacing, between, gap, route

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import yaml
 
-from wardedrows.cell import layout_cell
+from wardedrows.layout import layout_cell
 from wardedrows.draw import write_gds
 from wardedrows.enumerate import compare, place_bruteforce
 from wardedrows.lef import cell_lef, site_lef, write

@@ -1,5 +1,7 @@
 import math
 import re
+import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -8,7 +10,8 @@ import yaml
 
 from wardedrows.enumerate import compare, place_bruteforce
 from wardedrows.netlist import read_cdl
-from wardedrows.place import Pitches, Placement, PlacementError, place_cpsat
+from wardedrows.place import place_cpsat
+from wardedrows.placement import Pitches, Placement, PlacementError
 
 CASES = Path(__file__).parent / "cases"
 PITCHES = Pitches(end=340, contacted=380, plain=250, broken=890,
@@ -240,3 +243,29 @@ def test_group_errors(solver, groups, device):
     subckt, _ = load("nand2_1")
     with pytest.raises(PlacementError, match=rf"nand2_1: .*device {device}"):
         solver(subckt, groups, PITCHES, MAX_WIDTH)
+
+
+@pytest.mark.parametrize("solver", SOLVERS)
+@pytest.mark.parametrize("groups, message", [
+    ([{"name": "n1", "kind": "nwell", "devices": ["MN1", "MN2"]},
+      {"name": "p1", "kind": "pmos", "devices": ["MP1", "MP2"]}], "group n1 has kind nwell, expected nmos or pmos"),
+    ([{"name": "n1", "kind": "nmos", "devices": ["MN1", "MN2"]},
+      {"name": "p1", "kind": "pmos", "devices": []},
+      {"name": "p2", "kind": "pmos", "devices": ["MP1", "MP2"]}], "group p1 has no devices"),
+    ([{"name": "n1", "kind": "nmos", "devices": ["MN1"]},
+      {"name": "n1", "kind": "nmos", "devices": ["MN2"]},
+      {"name": "p1", "kind": "pmos", "devices": ["MP1", "MP2"]}], "group n1 listed twice"),
+])
+def test_group_record_errors(solver, groups, message):
+    subckt, _ = load("nand2_1")
+    with pytest.raises(PlacementError, match=rf"^nand2_1: {message}$"):
+        solver(subckt, groups, PITCHES, MAX_WIDTH)
+
+
+def test_brute_force_leaves_cp_sat_out():
+    # The brute force is the independent check of CP-SAT, so it must load none of its code.
+    code = ("import sys, wardedrows.enumerate; "
+            "print(*sorted(name for name in sys.modules if name.startswith(('ortools', 'wardedrows.place'))))")
+    loaded = subprocess.run([sys.executable, "-c", code], cwd=Path(__file__).parent.parent,
+                            capture_output=True, text=True, check=True)
+    assert loaded.stdout.split() == ["wardedrows.placement"]

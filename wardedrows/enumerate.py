@@ -2,20 +2,20 @@ import itertools
 import math
 from collections import defaultdict
 
-from wardedrows.netlist import Device, Subckt
-from wardedrows.place import GroupPlacement, PlacedDevice, Placement, PlacementError, Pitches
+from wardedrows.netlist import Subckt
+from wardedrows.placement import GroupPlacement, PlacedDevice, Placement, PlacementError, Pitches, folded_groups
 
 
 def place_bruteforce(subckt: Subckt, groups, pitches: Pitches, max_width_um,
                      max_devices=6) -> Placement:
-    rows = _split_rows(subckt, groups, max_width_um)
-    total = sum(len(devices) for _, _, devices in rows)
+    rows = folded_groups(subckt, groups, max_width_um)
+    total = sum(len(devices) for _, devices in rows)
     if total > max_devices:
         raise PlacementError(f"{subckt.name}: {total} devices after folding, the brute-force "
                              f"placement stops at {max_devices}")
 
     terminals = defaultdict(list)
-    for _, _, devices in rows:
+    for _, devices in rows:
         for device in devices:
             terminals[device.drain].append((device.name, "d"))
             terminals[device.gate].append((device.name, "g"))
@@ -25,7 +25,7 @@ def place_bruteforce(subckt: Subckt, groups, pitches: Pitches, max_width_um,
 
     # ALL ARRANGEMENTS PER ROW
     choices = []
-    for name, kind, devices in rows:
+    for group, devices in rows:
         arrangements = []
         for order in itertools.permutations(devices):
             for flips in itertools.product((False, True), repeat=len(order)):
@@ -36,7 +36,7 @@ def place_bruteforce(subckt: Subckt, groups, pitches: Pitches, max_width_um,
                 length = (2 * pitches.end
                           + sum(round(device.l_um * 1000) for device in order)
                           + sum(getattr(pitches, gap) for gap in gaps)
-                          + 2 * pitches.margin[kind])
+                          + 2 * pitches.margin[group["kind"]])
                 arrangements.append((length, gaps.count("broken"), order, flips, gaps))
         choices.append(arrangements)
 
@@ -46,8 +46,8 @@ def place_bruteforce(subckt: Subckt, groups, pitches: Pitches, max_width_um,
     for combination in itertools.product(*choices):
         tried += 1
         halves = {"nmos": 0, "pmos": 0}
-        for (_, kind, _), arrangement in zip(rows, combination):
-            halves[kind] += arrangement[0]
+        for (group, _), arrangement in zip(rows, combination):
+            halves[group["kind"]] += arrangement[0]
         sites = math.ceil(max(halves.values()) / pitches.site)
         breaks = sum(arrangement[1] for arrangement in combination)
         if best is None or (sites, breaks) < best[:2]:
@@ -55,12 +55,12 @@ def place_bruteforce(subckt: Subckt, groups, pitches: Pitches, max_width_um,
 
     sites, breaks, combination = best
     placed_groups = []
-    for (name, kind, _), (_, _, order, flips, gaps) in zip(rows, combination):
+    for (group, _), (_, _, order, flips, gaps) in zip(rows, combination):
         placed = []
         for device, flipped in zip(order, flips):
             left, right = _ends(device, flipped)
             placed.append(PlacedDevice(device.name, device, flipped, left, right))
-        placed_groups.append(GroupPlacement(name, kind, placed, list(gaps)))
+        placed_groups.append(GroupPlacement(group["name"], group["kind"], placed, list(gaps)))
     stats = {"cell": subckt.name, "status": "EXHAUSTIVE", "candidates": tried}
     return Placement(placed_groups, sites, breaks, stats)
 
@@ -90,51 +90,3 @@ def _gap(one, one_flipped, two, two_flipped, terminals, ports):
     if net not in ports and sorted(terminals[net]) == facing:
         return "plain"
     return "contacted"
-
-
-# ROWS AND FINGERS
-
-def _split_rows(subckt, groups, max_width_um):
-    devices = {device.name: device for device in subckt.devices}
-    seen = {}
-    rows = []
-    for group in groups:
-        name, kind = group.get("name"), group.get("kind")
-        if kind not in ("nmos", "pmos"):
-            raise PlacementError(f"{subckt.name}: group {name} has kind {kind}")
-        if not group.get("devices"):
-            raise PlacementError(f"{subckt.name}: group {name} has no devices")
-        if any(row[0] == name for row in rows):
-            raise PlacementError(f"{subckt.name}: group {name} listed twice")
-        row = []
-        for device_name in group["devices"]:
-            if device_name not in devices:
-                raise PlacementError(f"{subckt.name}: device {device_name} of group {name} "
-                                     f"is not in the netlist")
-            if device_name in seen:
-                raise PlacementError(f"{subckt.name}: device {device_name} is in groups "
-                                     f"{seen[device_name]} and {name}")
-            device = devices[device_name]
-            if device.kind != kind:
-                raise PlacementError(f"{subckt.name}: device {device_name} ({device.kind}) "
-                                     f"sits in {kind} group {name}")
-            seen[device_name] = name
-            row.extend(_fingers(device, max_width_um[kind]))
-        rows.append((name, kind, row))
-
-    missing = [device.name for device in subckt.devices if device.name not in seen]
-    if missing:
-        raise PlacementError(f"{subckt.name}: device {missing[0]} is in no group")
-    return rows
-
-
-def _fingers(device: Device, max_width):
-    count = 1
-    while device.w_um > count * max_width + 1e-9:
-        count += 1
-    if count == 1:
-        return [device]
-    return [Device(f"{device.name}_f{index}", device.kind, device.drain, device.gate,
-                   device.source, device.bulk, round(device.w_um / count, 9), device.l_um,
-                   device.model)
-            for index in range(count)]

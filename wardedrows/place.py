@@ -1,52 +1,12 @@
 import itertools
 import math
 import time
-from dataclasses import dataclass, replace
 
 from ortools.sat.python import cp_model
 
-from wardedrows.netlist import Device, Subckt
-
-KINDS = ("nmos", "pmos")
-
-
-@dataclass(frozen=True)
-class Pitches:              # nanometres
-    end: int                # gate edge to the end of a contacted diffusion at a row end
-    contacted: int          # gate to gate across a shared, contacted diffusion
-    plain: int              # gate to gate across a shared diffusion without contact
-    broken: int             # gate to gate across a diffusion break
-    margin: dict            # kind -> cell side edge to the outer diffusion end, each side
-    site: int
-
-
-@dataclass
-class PlacedDevice:
-    name: str
-    device: Device
-    flipped: bool           # False puts the source on the left
-    left: str
-    right: str
-
-
-@dataclass
-class GroupPlacement:
-    name: str
-    kind: str
-    devices: list[PlacedDevice]
-    gaps: list[str]         # 'contacted', 'plain' or 'broken' between neighbours
-
-
-@dataclass
-class Placement:
-    groups: list[GroupPlacement]
-    width_sites: int
-    breaks: int
-    stats: dict
-
-
-class PlacementError(Exception):
-    pass
+from wardedrows.netlist import Subckt
+from wardedrows.placement import (KINDS, GroupPlacement, PlacedDevice, Placement, PlacementError, Pitches,
+                                  folded_groups)
 
 
 def place_cpsat(subckt: Subckt, groups, pitches: Pitches, max_width_um,
@@ -54,7 +14,7 @@ def place_cpsat(subckt: Subckt, groups, pitches: Pitches, max_width_um,
     """Least width, then fewest breaks, then the fewest nets over any site edge, then the least
     summed span of the nets. With bound, the placement of that width and those breaks that is
     best on the rest, and none of the excluded ones nor a mirror of one of their rows."""
-    rows = _rows(subckt, groups, max_width_um)
+    rows = folded_groups(subckt, groups, max_width_um)
     plain_nets = _plain_nets(subckt, rows)
 
     model = cp_model.CpModel()
@@ -261,55 +221,6 @@ def _exclude(model, placement, decoded):
         rows.append(choices)
     for combination in itertools.product(*rows):
         model.add_bool_or([~literal for literals in combination for literal in literals])
-
-
-# GROUPS AND FOLDING
-
-def _rows(subckt, groups, max_width_um):
-    by_name = {device.name: device for device in subckt.devices}
-    owner = {}
-    names = set()
-    rows = []
-    for group in groups:
-        name = group.get("name")
-        kind = group.get("kind")
-        if name in names:
-            raise PlacementError(f"{subckt.name}: group {name} listed twice")
-        names.add(name)
-        if kind not in KINDS:
-            raise PlacementError(f"{subckt.name}: group {name} has kind {kind}, "
-                                 f"expected nmos or pmos")
-        if not group.get("devices"):
-            raise PlacementError(f"{subckt.name}: group {name} has no devices")
-        devices = []
-        for device_name in group["devices"]:
-            device = by_name.get(device_name)
-            if device is None:
-                raise PlacementError(f"{subckt.name}: group {name} lists device {device_name}, "
-                                     f"which is not in the netlist")
-            if device_name in owner:
-                raise PlacementError(f"{subckt.name}: device {device_name} is in groups "
-                                     f"{owner[device_name]} and {name}")
-            if device.kind != kind:
-                raise PlacementError(f"{subckt.name}: device {device_name} is {device.kind} "
-                                     f"but group {name} is {kind}")
-            owner[device_name] = name
-            devices.extend(_fold(device, max_width_um[kind]))
-        rows.append((group, devices))
-
-    for device in subckt.devices:
-        if device.name not in owner:
-            raise PlacementError(f"{subckt.name}: device {device.name} is in no group")
-    return rows
-
-
-def _fold(device, max_width):
-    fingers = math.ceil(round(device.w_um / max_width, 9))
-    if fingers <= 1:
-        return [device]
-    width = round(device.w_um / fingers, 9)
-    return [replace(device, name=f"{device.name}_f{index}", w_um=width)
-            for index in range(fingers)]
 
 
 def _plain_nets(subckt, rows):

@@ -136,7 +136,7 @@ class Template:
         self.gate_stub = (self.nmos_gate_y - self.wire // 2, self.pmos_gate_y + self.wire // 2)
 
     def pitches(self):
-        from wardedrows.place import Pitches
+        from wardedrows.placement import Pitches
         return Pitches(end=self.end, contacted=self.contacted, plain=self.plain, broken=self.broken,
                        margin=dict(self.margin), site=self.site)
 

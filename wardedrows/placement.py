@@ -1,0 +1,96 @@
+import math
+from dataclasses import dataclass, replace
+
+from wardedrows.netlist import Device, Subckt
+
+KINDS = ("nmos", "pmos")
+
+
+class PlacementError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Pitches:              # nanometres
+    end: int                # gate edge to the end of a contacted diffusion at a row end
+    contacted: int          # gate to gate across a shared, contacted diffusion
+    plain: int              # gate to gate across a shared diffusion without contact
+    broken: int             # gate to gate across a diffusion break
+    margin: dict            # kind -> cell side edge to the outer diffusion end, each side
+    site: int
+
+
+@dataclass
+class PlacedDevice:
+    name: str
+    device: Device
+    flipped: bool           # False puts the source on the left
+    left: str
+    right: str
+
+
+@dataclass
+class GroupPlacement:
+    name: str
+    kind: str
+    devices: list[PlacedDevice]
+    gaps: list[str]         # 'contacted', 'plain' or 'broken' between neighbours
+
+
+@dataclass
+class Placement:
+    groups: list[GroupPlacement]
+    width_sites: int
+    breaks: int
+    stats: dict
+
+
+# GROUPS AND FOLDING
+
+def folded_groups(subckt: Subckt, groups, max_width_um):
+    """Each group of the cell record with its devices folded to fingers, after checking that
+    every device of the netlist is in exactly one group of its own kind."""
+    by_name = {device.name: device for device in subckt.devices}
+    owner = {}
+    names = set()
+    rows = []
+    for group in groups:
+        name = group.get("name")
+        kind = group.get("kind")
+        if name in names:
+            raise PlacementError(f"{subckt.name}: group {name} listed twice")
+        names.add(name)
+        if kind not in KINDS:
+            raise PlacementError(f"{subckt.name}: group {name} has kind {kind}, "
+                                 f"expected nmos or pmos")
+        if not group.get("devices"):
+            raise PlacementError(f"{subckt.name}: group {name} has no devices")
+        devices = []
+        for device_name in group["devices"]:
+            device = by_name.get(device_name)
+            if device is None:
+                raise PlacementError(f"{subckt.name}: group {name} lists device {device_name}, "
+                                     f"which is not in the netlist")
+            if device_name in owner:
+                raise PlacementError(f"{subckt.name}: device {device_name} is in groups "
+                                     f"{owner[device_name]} and {name}")
+            if device.kind != kind:
+                raise PlacementError(f"{subckt.name}: device {device_name} is {device.kind} "
+                                     f"but group {name} is {kind}")
+            owner[device_name] = name
+            devices.extend(fold(device, max_width_um[kind]))
+        rows.append((group, devices))
+
+    for device in subckt.devices:
+        if device.name not in owner:
+            raise PlacementError(f"{subckt.name}: device {device.name} is in no group")
+    return rows
+
+
+def fold(device, max_width):
+    fingers = math.ceil(round(device.w_um / max_width, 9))
+    if fingers <= 1:
+        return [device]
+    width = round(device.w_um / fingers, 9)
+    return [replace(device, name=f"{device.name}_f{index}", w_um=width)
+            for index in range(fingers)]

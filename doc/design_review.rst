@@ -1,17 +1,21 @@
 Design review
 =============
 
-The table holds the findings of three reviews of the plan. The first, made
+The table holds the findings of four reviews of the plan. The first, made
 against the specification before any design work began, gave rows 1 to 11. A
-second review, by reading only (issue 5), gave rows 12 to 14, which are carried
-as rules that sdffv_1 and its benches must follow. The third covered the router
-and the changes to sdffv_1 that followed rows 12 to 14, and gave rows 15 to 20.
-Row 21 was found while the router was built.
+second review, made by reading the plan only, gave rows 12 to 14, which sdffv_1
+and its benches must follow as rules. The third covered the router and the
+changes to sdffv_1 that followed rows 12 to 14, and gave rows 15 to 20. Row 21
+was found while the router was built. The fourth covered the tiles, the
+extracted benches and the budgets and gave rows 22 to 28. Rows 22 to 26 were
+worked by reading, and rows 27 and 28 come from ngspice decks of the review's
+own on the sdffv_1 schematic, run outside the project.
 
-The figures in the failing cases of rows 1 to 20 are the reviews' own, and none
-of them has been simulated by this project yet. Each stands until the run named
-beside it confirms or replaces it. Severities are the reviews' own, except rows
-12 to 14 and 21, which are rated here on the same scale.
+The failing cases of every row but 21 hold the reviews' figures, worked on the
+plan as it stood at each review, and they are not updated here. Where the project has measured a
+quantity of the same case since, the last column points at the note that gives
+the figure with the run that made it. Severities are the reviews' own, except
+rows 12 to 14 and 21, which are rated here on the same scale.
 
 Findings
 --------
@@ -51,7 +55,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - One-site gaps in two rows that share a rail, offset by one site, put ThickGateOx and NWell corners 0.48 µm apart (TGO.e 0.86 µm, NW.b 0.62 µm). Placement padding does not prevent this.
      - No padding. Until the fill cell exists, the block's stream-out adds a ThickGateOx band over every row and an NWell band over the PMOS half of every row in the top cell.
      - ``routed`` DRC on the block.
-     - Closed. ``block/stream.py`` adds both bands, and ``routed`` passes DRC and LVS on the block in ``make test``. A trial stream-out of the same routed block with the bands left out gave TGO.e and NW.b errors at (54.96, 45.36) µm in the kit's deck. ``tests/test_block.py`` checks that the bands follow the row flips.
+     - Closed. ``block/stream.py`` adds both bands, and ``routed`` passes DRC and LVS on the block in ``make test``. A stream-out of the same routed block with the bands left out, tried once outside ``make test``, gave TGO.e and NW.b errors at (54.96, 45.36) µm in the kit's deck. ``tests/test_block.py`` checks that the bands follow the row flips.
    * - 5
      - high
      - ngspice accepted a strike current into a net that does not exist (``x1.gone``) without an error, so a renamed or flattened storage net read as "above 2.0 pC", the best class.
@@ -63,31 +67,31 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Bisecting from 0 to 2.0 pC down to a 5 fC step ended at [15.6, 19.5] fC for the 16.5 fC hand case, outside the plan's own 2 % check.
      - Log-scale bisection from 1 fC to 2.0 pC until the bracket is within 1 %. The lower end is reported.
      - Unit test on a bare 10 fF node, which must come within 2 % of 16.5 fC.
-     - Covered. ``test_critical_charge_of_a_bare_capacitor_by_hand`` searches a bare 10 fF node to 1 % from 1 fC and gets 16.43 fC, 0.4 % under 16.5 fC, in 11 runs. As row 17 says, the bench itself starts at the node's target and stops at 5 %, and ``make qcrit-study`` runs the 1 % search outside CI.
+     - Covered. ``test_critical_charge_of_a_bare_capacitor_by_hand`` searches a bare 10 fF node to 1 % from 1 fC and must come within 2 % of 16.5 fC. Its result is in doc/qcrit.rst (Search). As row 17 says, the bench itself starts at the node's target and stops at 5 %, and ``make qcrit-study`` runs the 1 % search outside CI.
    * - 7
      - high
      - The critical-charge search needed about 800 runs a corner at about 2 s each (24 to 47 minutes on two cores), and the copies-tied fault ran it again. The stage table summed to exactly 60 minutes.
      - 2.0 pC is tried first (one run for a hardened node), strike times follow each node's class, and a corner takes about 300 runs. The copies-tied fault uses a one-strike probe, constraint tables are 2 × 2, and the budget keeps 12 minutes of margin.
-     - Stage times in every issue's closing note and in the CI log.
-     - Running. The bench prints its run count, and doc/qcrit.rst gives the runs and the wall time of each corner with a two-core estimate. The copies-tied fault waits for the layout (``fault:copies_tied``).
+     - Stage times printed by ``.ci/run``, kept in the stage table of doc/characterisation.rst.
+     - Partly met. The bench prints its run count, and doc/qcrit.rst (Figures) gives the runs of each corner on the schematic. The two-core time of every stage and the plan's budget, whose margin line is now 10 minutes, are in doc/characterisation.rst (CI stages and their two-core budget). The copies-tied fault and its probe wait for the layout (``fault:copies_tied``).
    * - 8
      - high
      - PH1 built as a plain latch at 0.8/1.6 µm reaches about 88 fC at typical and 63 fC at slow, and about 116 fC at slow at twice the width. All are below the 0.15 pC target.
      - PH1's devices are folded to about three times a plain latch, and PH1 is sized on the schematic at the slow corner before it is drawn.
      - ``qcrit_single`` row at both corners.
-     - Met on the schematic. The critical charge at CLK's fall was the weakest point of PH1, and PH1 at three and four times missed 0.15 pC at slow. At five times, with clock inverters twice as wide, ``make qcrit`` meets ``qcrit_single`` at both corners (doc/qcrit.rst). Sign-off judges it once sdffv_1 is drawn (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - Met on the schematic. PH1 is five times a sample latch, with clock inverters twice as wide, because three and four times missed 0.15 pC at slow (doc/qcrit.rst, Sizing). ``make qcrit`` meets ``qcrit_single`` at both corners (doc/qcrit.rst, Figures). Sign-off judges it once sdffv_1 is drawn (``library:sdffv_1``, ``wardedrows:spec:*``).
    * - 9
      - medium
      - The row stack left out TGO.a (0.27 µm) at the bottom and sides and NW.e1 at the sides, so every cell would fail its own DRC.
      - The stack is 7.47 µm, which fits 18 tracks of 0.42 µm with 0.09 µm to spare. The side insets are 0.27 µm to the ptap ring and 0.62 µm to the ntap ring. Devices are upsized by folding only.
      - ``tests/test_template.py`` recomputes the stack from the rule table, and 17 tracks must fail. ``drc`` on every cell.
-     - Covered. The test gives 7.47 µm and rejects 17 tracks, and ``drc`` in ``signoff run`` passes on inv_1 and nand2_1.
+     - Covered. The test rebuilds the stack of doc/template.rst (Vertical stack) and rejects 17 tracks, and ``drc`` in ``signoff run`` passes on every drawn cell.
    * - 10
      - medium
      - Sign-off's default vector spacing of 2 ns fell inside sdffv_1's sampling window at the slow corner. ``logic`` would fail, and the D/SI-swap fault could then catch nothing.
      - sdffv_1's ``[[cell]]`` entry sets ``step_ns = 10`` with its reason.
      - ``logic`` on sdffv_1 at both corners, and the D/SI-swap ``[[fault]]``.
-     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:logic``, ``fault:d_si_swapped``).
+     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``fault:d_si_swapped``). ``logic`` will judge it at both corners once it is listed.
    * - 11
      - medium
      - Sign-off counts a fault whose build fails as no catch. A generator that judged copy spacing itself would stop the copies-too-close build before the ``separation`` row ran.
@@ -99,7 +103,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Sync2 is Sync1 delayed by T_s3. A strike on the Sync1 chain while CLK is high therefore reaches Sync2 as well, LA and LB both reopen and store the new D, and one strike corrupts two of the three copies.
      - Sync2 is taken from the CLK pin through its own chain of T_s2 + T_s3 delay and shares no stage with Sync1. The critical-charge bench strikes every generator node during the high phase.
      - ``qcrit`` rows at both corners, with every generator node struck while CLK is high; the structure test of ``tests/test_sampling.py``.
-     - Covered on the schematic. ``cells/sdffv_1.cdl`` takes Sync1 and Sync2 from CLK through two chains, and ``test_sync_chains_start_at_clk_and_share_no_net`` finds no shared net. ``make qcrit`` strikes every generator node while CLK is high, and none upsets Q up to 2.0 pC at either corner. The ``shared_sync_stage`` fault feeds both chains from Sync1's first stage in a copy, and the bench then finds s1a upsetting Q below 0.15 pC, which ``signoff run`` shows caught. Sign-off judges the rows once sdffv_1 is drawn (``wardedrows:spec:*``).
+     - Covered on the schematic. ``cells/sdffv_1.cdl`` takes Sync1 and Sync2 from CLK through two chains, and ``test_sync_chains_start_at_clk_and_share_no_net`` finds no shared net. ``make qcrit`` strikes every generator node while CLK is high, and doc/qcrit.rst (Figures) gives their critical charge at both corners. The ``shared_sync_stage`` fault feeds both chains from Sync1's first stage in a copy, and the bench then finds s1a upsetting Q below 0.15 pC, which ``signoff run`` shows caught. Sign-off judges the rows once sdffv_1 is drawn (``wardedrows:spec:*``).
    * - 13
      - high
      - Critical charge is measured only on storage nodes. A 0.15 pC strike on an internal voter node just before CLK falls gives a wrong voter output that PH1 captures, so Q is wrong for a whole cycle although all three copies are right.
@@ -111,25 +115,25 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Hold stated at the loss of Q (about −1.2 ns) lets STA pass data that changes after LB has sampled. LB then takes the next bit, and the vote has no redundancy left for the rest of the cycle.
      - Liberty hold is stated where LB first takes the changed data. If sign-off accepts only the loss-of-Q hold, the difference is applied as hold uncertainty in the block's STA and in the datasheet's timing rules. The sampling bench changes D at several times before the edge, not only at 0 ns.
      - ``sampling`` with D changed before the edge, ``arcs`` on hold, and the block's own STA.
-     - On the schematic (doc/sdffv_1.rst). The sampling bench finds the hold at LB, −0.698 ns at typical and −1.127 ns at slow. The cell record states −0.65 and −1.10 ns, and at both corners LB keeps its value at the stated hold and takes the change 30 % earlier. The edge case changes D at the edge itself and no sample takes it. Still open on the extracted netlist, in ``arcs`` and in the block's STA, because sdffv_1 is not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - On the schematic. The sampling bench finds the hold at LB, and ``cells/sdffv_1.yaml`` states it rounded outward to 50 ps (doc/sdffv_1.rst, Sampling figures). At both corners LB keeps its value at the stated hold and takes the change 30 % earlier. The edge case changes D at the edge itself and no sample takes it. Still open on the extracted netlist, in ``arcs`` and in the block's STA, because sdffv_1 is not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``).
    * - 15
      - high
      - Tiles could not be joined. Metal2 ran only vertically and a tile's horizontal Metal1 is blocked by strip bars, straps and gate pads, so nets between tiles need the middle band. In each of the 40,320 orders of sdffv_1's eight tiles, some tile has three nets passing over it (CLK, Md and PH2's output over LA in the best order). A tile routed first with no track held back blocks the band, and a wider cell gains columns but no tracks.
      - Horizontal Metal2 is allowed in the middle band only. Tiles are ordered for the fewest crossings, and each crossing is given a reserved track before any tile is routed. More crossings than the band holds is a placement failure.
      - The tiled sdffv_1 build, and a tiled test case with more crossings than the band holds, which must fail in placement.
-     - Partly built. The grid router has horizontal Metal2 only on the middle-band rows, between the two gate-contact rows. After width and breaks, the placer minimises the most nets over any site edge and then their summed span. Tiles, reserved tracks, the tiled sdffv_1 and the over-full tiled test case are not built yet (``library:sdffv_1``).
+     - Partly built. The grid router has horizontal Metal2 only on the middle-band rows, between the two gate-contact rows. After width and breaks, the placer minimises the most nets over any site edge and then their summed span. Tiles, reserved tracks, the tiled sdffv_1 and the over-full tiled test case are not built yet (``library:sdffv_1``). The review's count is over eight tiles, and ``cells/sdffv_1.yaml`` now plans nine (doc/sdffv_1.rst, Circuit), whose orders have not been counted.
    * - 16
      - high
      - The bench failed a node more than 10 % from its rail before the strike. A node inside a series stack sits about one threshold from its rail (an sg13_hv_nmos passing a 1 charged 5 fF to 73 % of VDD at typical and 71 % at slow). Every common voter has such a node in the (new, old, old) state, so every voter would fail.
      - The level before the strike is taken from a run without the strike. The bench fails on a missing net, or on a node that moves by less than VDD/2 at 2.0 pC. This replaces the rail check of row 5.
      - Unit tests with a misspelled net and with a stack node.
-     - Covered. The level before the strike comes from a run without a strike, and ``test_stack_node_levels_come_from_the_unstruck_run`` finds PH1's NMOS stack node at about 0.74 of VDD, struck toward VSS, and PH2's floating PMOS stack node below VSS, struck toward VDD. The misspelled-net test is that of row 5.
+     - Covered. The level before the strike comes from a run without a strike, and ``test_stack_node_levels_come_from_the_unstruck_run`` requires PH1's NMOS stack node between 0.55 and 0.85 of VDD, struck toward VSS, and PH2's floating PMOS stack node below VSS, struck toward VDD. The misspelled-net test is that of row 5.
    * - 17
      - high
      - With every net listed, the search took about 760 runs a corner. Of these, 160 were first runs and about 600 bisected some 15 single-point nets at ten runs each. A corner took 25 minutes on two cores, while all checks together have 18 minutes.
      - The worst strike time is chosen once on the schematic and kept in the cell record. Each search starts at the node's target and stops at 5 %, which gives about 300 runs a corner. The 1 % sweep over every strike time is a study target and is not run in CI.
-     - Stage times in the closing notes and in the CI log.
-     - Running. Each class's worst share of its window comes from a sweep at typical and is kept in ``cells/sdffv_1.yaml``. doc/qcrit.rst gives the runs and wall time of each corner.
+     - Stage times printed by ``.ci/run``, kept in the stage table of doc/characterisation.rst.
+     - Partly met. Each class's worst share of its window comes from a sweep at typical and is kept in ``cells/sdffv_1.yaml``. doc/qcrit.rst gives the runs of each corner (Figures), and doc/characterisation.rst the stage's two-core time. ``make qcrit-study`` runs the 1 % sweep at typical, and at slow it stops before the end (``miss:qcrit_study_slow``).
    * - 18
      - medium
      - Strike times on the Sync stages followed D rather than Md. At slow, D changing at T0 + 1 ns reaches Md at T0 + 9 ns, so a strike at T0 + 6 ns reopened LA onto the old value and read as above 2.0 pC, even for a shared stage.
@@ -141,19 +145,62 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Setup stated at PH2 (about 8.3 ns at slow) is not disturbed when D arrives 30 % short of it, because LA and LB still take D and Q is only late. ``arcs`` would therefore judge the setup pessimistic, and the LB hold of row 14 as well.
      - Setup and hold carry ``differs`` with this reason, and the ``sampling`` bench checks both. PH2 must take D at the stated setup and miss it 30 % later, and LB must keep its value when D changes at the stated hold and take it 30 % earlier. The locked ``window_edges`` row holds this at 0 cases.
      - ``sampling`` setup and hold cases at both corners.
-     - On the schematic (doc/sdffv_1.rst). ``window_edges`` reads 0 of 8 cases at both corners, with setup stated at 3.20 and 5.20 ns. Judged by sign-off once sdffv_1 is drawn (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - On the schematic. ``window_edges`` is met at both corners with the setup and hold of ``cells/sdffv_1.yaml`` (doc/sdffv_1.rst, Sampling figures). Judged by sign-off once sdffv_1 is drawn (``library:sdffv_1``, ``wardedrows:spec:*``).
    * - 20
      - high
      - A first trial of a plain grid router in z3 routed cells of six to eight devices in 0.07 to 90 s. The mirror majority gate was unsat at up to two sites over its least width, and a transmission-gate latch was still undecided after 600 s.
      - Each net is a set of path flows in z3, with one unit path from its first terminal to each other terminal and, for a port, to one Metal2 node for the pin. The model is pure Boolean (QF_FD). A negotiated-congestion maze route proposes the elements of every net, and z3 first searches with those as assumptions, dropping each unsat core, and then without them. The placer lines up the two halves by minimising the nets over any site edge, and horizontal Metal2 is allowed in the middle band.
      - ``tests/test_cases.py`` builds fifteen cases, the first nine and oai21, and2, a four-finger inverter, a two-stage buffer, a transmission-gate latch with feedback and a cell with two groups in each half. Also ``tests/test_route.py``, and ``scripts/router_effort.py`` for the effort table of the router note.
-     - Covered. Every case and maj3_1 builds at its least width on the first attempt, and ``drc``, ``lvs`` and abutment pass on all sixteen cells through a scratch sign-off configuration.
+     - Covered for routing. Every case and maj3_1 builds at its least width on its first attempt and passes our re-check (doc/router.rst, Effort). ``signoff run`` passes ``drc``, ``lvs`` and ``abutment`` on the three library cells. The cases are not in ``signoff/wardedrows.toml``, so the kit's DRC and LVS were run on them once, through a scratch sign-off configuration that the repository does not keep.
    * - 21
      - low
      - The rule table held M1.e and M2.e with the deck's printed messages, which give the width condition as 0.15 µm and 0.195 µm, and the router review assumed that long Metal2 runs in the band need every other track. The deck applies M1.e only next to a line wider than 0.30 µm and M2.e only above 0.39 µm, because it shrinks and regrows the metal by half the width and prints that half. Read as printed, every Metal1 and Metal2 wire of ours (0.21 and 0.20 µm) would be held to the wide-metal spacing, which costs half the band.
      - The importer reads the width and run conditions from the deck into the rule table (``M1.e.width``, ``M1.e.run`` and the like). The router applies the wide spacing only next to a shape wider than the condition, which means the rails and ring metal. Our re-check measures M1.e and M2.e the way the deck does.
      - ``tests/test_rules.py`` (conditions against the deck read a second way), ``tests/test_route.py`` (spacing just past the width), ``tests/test_recheck.py`` (M1.e and M2.e probes) and ``drc`` on every cell.
      - Covered.
+
+   * - 22
+     - high
+     - The copies-too-close patch could not fail. The storage strip of PH2, LA and LB is the second strip of its row, 1.30 µm (NMOS) and 1.25 µm (PMOS) inside the ring's outer edge, so LA's group beside LB's at the ring spacing gives 2.81 and 2.71 µm, and one tile with two rings still 2.71 µm, all over 2.5 µm.
+     - The patch moves LB's devices into LA's groups, one ring and one row, where the least-width order shares md and puts the storage strips about 1.2 µm apart. Copy spacing constrains only the tile and group order, never the device order inside a group.
+     - ``make separation`` on the order with LA beside LB prints at least 2.71 µm, and the ``copies_too_close`` fault fails ``copy_separation`` at about 1.2 µm.
+     - Open. sdffv_1's layout, the spacing check, ``make separation`` and the fault's patch are not built yet (``library:sdffv_1``, ``check:separation``, ``fault:copies_too_close``).
+   * - 23
+     - medium
+     - A second sign-off configuration for the drawn sdffv_1 ended SIGNOFF FAIL. Pending rows reach only a run of the same name or configuration file, so ``wardedrows:`` rows covered nothing in ``wardedrows-sdffv_1``. ``routed`` failed because the block had no sdffv_1, and ``--only`` ends PARTIAL, which ``make test`` rejects.
+     - sdffv_1 joins ``signoff/wardedrows.toml`` when it is drawn. Its drawn checks must pass, and its ``logic``, ``liberty``, ``arcs`` and ``routed`` items and each unmet spec row are listed by narrowing the locked rows to those items.
+     - ``signoff run`` ends SIGNOFF OPEN with only those narrowed rows open for sdffv_1.
+     - Open. sdffv_1 is not drawn. ``signoff/sdffv_1.toml`` holds its schematic entry, which ``make test`` uses only through ``signoff sim``, and the pending rows are not narrowed to sdffv_1's items yet (``library:sdffv_1``, ``wardedrows:spec:*``).
+   * - 24
+     - high
+     - sdffv_1's Liberty needs 98 clock-to-Q runs, 96 setup and hold searches of 7 to 10 runs and about 32 pulse-width runs, 800 to 1,090 runs at 2 s each. That is 13 to 18 minutes on two cores, where 5.9 minutes are left in the 10-minute line.
+     - The run count is in the plan. A constraint run ends when the deciding storage node settles (about Δ + 2 ns), later searches start from a neighbour's value with a narrow bracket, and the characteriser prints its runs and time for each cell.
+     - ``make characterise`` under ``taskset -c 0,1`` prints sdffv_1's runs and minutes within the line.
+     - Open. sdffv_1 is not drawn, so it is not characterised. The characteriser has no setup, hold or pulse-width runs yet and prints no run count or time (``library:sdffv_1``).
+   * - 25
+     - high
+     - Each minute of sdffv_1's build cost about six minutes of CI. The ring fault's ``make rings`` depends on the phony ``cells`` target and rebuilt every cell twice (the clean and the patched copy), and three faults change sdffv_1's record or CDL. At a 5-minute build the faults took about 24 minutes and CI about 69.
+     - Tile placements and routes are kept in ``build/``, keyed on the tile's inputs and the placer and router sources, and ``signoff run`` copies ``build/`` into each fault's copy, so a fault re-routes only the tiles that its patch touches. ``make rings`` depends on the GDS files, not on ``cells``.
+     - A unit test in which a rebuild with nothing changed re-routes no tile and a changed router source re-routes all, and the seconds of the faults check in ``report.json`` on two cores.
+     - Open. Nothing of the fix is built. ``make rings`` still depends on ``cells``, tiles are not kept in ``build/``, and ``signoff run`` does not copy ``build/`` into the fault copies. sdffv_1 and its three faults wait for the layout (``library:sdffv_1``, ``fault:copies_too_close``, ``fault:copies_tied``, ``fault:d_si_swapped``).
+   * - 26
+     - medium
+     - The 440 µm² target was out of reach of every lever named. The NMOS half holds 74 fingers with 75.1 µm of gate length (49 µm in 16 long fingers), so one unbroken row in one ring is about 95.6 µm, 200 sites or 726 µm². Balancing the rows saves at most 4 sites, and one line stage of L ≈ 6.7 µm about 39.
+     - The target stands and needs a change of circuit: delay moved into the idle PMOS half (about 72 sites), as long-channel PMOS or as PMOS gate capacitance on short stages, or a shorter Δ. The build reports its width against the floor and the target.
+     - A unit test that computes the floor from the CDL and the rule table, and the width, floor and target in doc/sdffv_1.rst once the cell is drawn.
+     - Open. The circuit is unchanged, and doc/sdffv_1.rst (Area) gives only the estimate of the sized schematic against the target. The floor test and the build's report of the floor are not written yet (``library:sdffv_1``).
+   * - 27
+     - medium
+     - The PH1 class's strike times are 1.15 ns apart at slow, and PH1 hands over within about 100 ps of CLK's fall. A strike on p1m 50 ps after CLK's fall at slow gave 0.159 to 0.164 pC, up to 3 % under the bench's 0.163 pC at its grid time, so the margin over 0.15 pC is about 6 %, not 8 %.
+     - Where a class's sweep has its least value at a window edge or between two shares far apart, the study refines the time around it, and the record keeps the refined share.
+     - The study's refined share for the storage-single class, and ``qcrit`` on the extracted cell at both corners.
+     - Open. ``make qcrit-study`` searches eleven fixed shares and refines no time (doc/qcrit.rst, Study), and at slow it stops before the end (``miss:qcrit_study_slow``). No run of ours has struck p1m between the grid times. The extracted cell waits for the layout (``library:sdffv_1``, ``wardedrows:spec:*``).
+   * - 28
+     - high
+     - The class strike times are chosen once at typical and used at slow as well. A line-only deck placed a strike so that its pulse at Md covers LA's and LB's closing times (width T_s3, 1.14 ns at typical and 1.88 ns at slow) and found the line's weakest node (d3, state 1) at about 0.156 pC at typical and 0.146 pC at slow, where the bench's share 0.5 reports 0.225 pC and above 2.0 pC.
+     - Strike times are found at each corner. For the line and multiplexer classes the strike is first placed from the mechanism, so that its pulse reaches Md just before LA closes, using the delay from the node to Md that the run without a strike gives at that corner, and the search refines around it. A node that then misses 0.15 pC is a listed miss, and the line is sized again. The study must finish at slow.
+     - ``qcrit`` on the extracted cell at both corners with strike times for each corner, and the study at both corners.
+     - Open. ``cells/sdffv_1.yaml`` keeps one share for each class, from the sweep at typical (doc/qcrit.rst, Strike times), and the bench places no strike from the mechanism. No run of ours has repeated the review's d3 case, so it is not a listed miss yet. The slow study stops before the end (``miss:qcrit_study_slow``), and the extracted cell waits for the layout (``library:sdffv_1``, ``wardedrows:spec:*``).
 
 Confirmed without change
 ------------------------
@@ -162,7 +209,10 @@ The first review found no fault in the flip-flop's timing at the slow corner
 (T_s2 + T_s3 + T_xedcu of about 4.3 ns against the 12.5 ns half period), in the
 bound of T_maxdelay against T_s2 − T_xedcu, in the 2.71 µm vertical drain
 spacing between the NMOS and PMOS groups, or in the collection constant of
-0.010369 pC/µm. These values are the review's. The ``sampling`` bench, the
-spacing check and the test that derives the constant again will measure them
-when they exist (``wardedrows:spec:*``, ``check:separation``,
-``check:qcoll_constant``).
+0.010369 pC/µm. These values are the review's. The sampling bench measures the
+first two on the schematic (doc/sdffv_1.rst, Sampling figures), and sign-off
+judges them once sdffv_1 is drawn (``wardedrows:spec:*``). ``tests/test_qcrit.py``
+derives the collection constant again (doc/qcrit.rst, Strike). The drain spacing
+follows from the vertical stack of doc/template.rst, which ``tests/test_template.py``
+recomputes from the rule table, and the copy-spacing check that will measure it
+in sdffv_1 is not written yet (``check:separation``).

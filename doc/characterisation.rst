@@ -77,11 +77,10 @@ Figures at the centre point
 ---------------------------
 
 The entries below are the centre of every table (input transition 0.32 ns, load 10 fF) in the
-committed ``lib/`` files. They were written by ``make`` at commit "Characteriser, Liberty at both
-corners and Verilog models; logic, liberty and arcs pass", and the ``.ci/run`` at commit "Worst
-routed path of the block simulated in ngspice against OpenSTA at both corners" rebuilt them equal
-(``rebuilt``) and passed ``arcs`` on them. ``scripts/liberty_figures.py`` prints them. Energy a
-cycle is the internal energy of one rising and one falling output plus the load's C × VDD².
+committed ``lib/`` files. They were written by ``make`` at 396a92a, and ``.ci/run`` at ab94d5b
+rebuilt them equal (``rebuilt``) and passed ``arcs`` on them. ``scripts/liberty_figures.py``
+prints them. Energy a cycle is the internal energy of one rising and one falling output plus the
+load's C × VDD².
 
 .. list-table:: typ_3p30V_25C
    :header-rows: 1
@@ -175,7 +174,7 @@ Most of the internal energy at this point is crossover current. A 0.32 ns input 
 HV devices on for a large share of the swing at 3.3 V, and the internal energy of inv_1 falls to
 32 fJ a cycle at a 40 ps edge and 1 fF. The slow corner draws less energy, because VDD is 3.0 V.
 
-In that ``.ci/run``, ``arcs`` re-simulated one point of every delay and transition table. Every
+In ``.ci/run`` at ab94d5b, ``arcs`` re-simulated one point of every delay and transition table. Every
 delay was within 0.3 % of the slowest side state in ngspice, and every transition within 0.7 % of
 the range over the side states. Pin capacitance was within 0.2 % of the largest side state's, and the energy of every output arc
 within 2.5 %.
@@ -209,7 +208,7 @@ net and on an unconstrained endpoint. The platform has one rules file, so the sa
 extraction serves both corners. ``tests/test_block_path.py`` simulates the worst setup path in
 ngspice, with the extracted cells, the fan-out cells and each net's capacitance from the SPEF.
 
-.. list-table:: the block in the ``.ci/run`` at commit "Worst routed path of the block simulated in ngspice against OpenSTA at both corners"
+.. list-table:: the block in ``.ci/run`` at ab94d5b
    :header-rows: 1
 
    * - figure
@@ -236,13 +235,12 @@ ngspice, with the extracted cells, the fan-out cells and each net's capacitance 
      - 2.171 ns and 2.175 ns
 
 The hold slack is the shortest path from an input to an output, since the virtual clock launches
-and captures at the same edge. The path figures come from a run of ``tests/test_block_path.py``
-on the block that ``make test`` built from the same sources at commit "Test block: synthesis,
-OpenROAD flow, stream-out with row bands and timing at both corners; routed passes". Its STA
-arrival times equal the ones above to the last digit, and the test requires agreement within 10 %. The power grid has no via stacks
-over the rows, because a stack's Metal2 pad would sit 0.08 µm from a cell's Metal2 pin, and the
-pins sit on the top and bottom edges only, away from the ring's stacks. Both choices must be looked
-at again for a larger block.
+and captures at the same edge. The path figures come from ``tests/test_block_path.py``
+run on the block that ``make test`` built at 679c7d0, which ab94d5b changes only by adding that
+test. Its STA arrival times equal the ones above to the last digit, and the test requires
+agreement within 10 %. The power grid has no via stacks over the rows, because a stack's Metal2
+pad would sit 0.08 µm from a cell's Metal2 pin, and the pins sit on the top and bottom edges only,
+away from the ring's stacks. Both choices must be looked at again for a larger block.
 
 CI times
 --------

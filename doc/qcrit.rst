@@ -100,9 +100,9 @@ Strike times
 ------------
 
 The shares in ``cells/sdffv_1.yaml`` come from ``python -m wardedrows.qcrit sdffv_1 --sweep`` at
-typical, on the sized schematic, searched to 5 % at eleven shares from 0 to 1. Each class's share
-is the one with its least critical charge, the first share on a tie. The record keeps the whole
-sweep.
+typical, on the sized schematic, searched to 5 % at eleven shares from 0 to 1, and were committed
+with the sweep at ae77704. Each class's share is the one with its least critical charge, the first
+share on a tie. The record keeps the whole sweep.
 
 .. list-table::
    :header-rows: 1
@@ -146,11 +146,11 @@ so their sweep is uneven. A finer study of those classes is the first use of ``m
 Sizing
 ------
 
-The circuit of the sampling issue missed on its delay line and came close on PH1 and its clock
-inverters. We sized it on the schematic at the slow corner, in the steps below. Each step ran the
-bench's own code on the classes shown, at the shares given, to 5 %. These runs were made outside
-``make`` with the working tree of this issue, with trapezoidal integration before the bench moved
-to Gear, and the final circuit's figures are those of the next section.
+The first schematic (``cells/sdffv_1.cdl`` at 493bc9a) missed on its delay line and came close on
+PH1 and its clock inverters, so we sized it at the slow corner as below. Each row is a run of the
+bench's code on the classes shown, at the shares given, to 5 %. The runs were made outside
+``make`` on working states before ae77704 that are not kept, with trapezoidal integration, which
+the bench has since replaced by Gear. The sized circuit's figures are those of the next section.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,7 @@ to Gear, and the final circuit's figures are those of the next section.
      - corner, shares
      - least critical charge (pC)
      - result
-   * - sampling issue: line stages N 0.3/3, P 0.3/1; clock inverters 1×; PH1 3×
+   * - first schematic: line stages N 0.3/3, P 0.3/1; clock inverters 1×; PH1 3×
      - typical, every class at 0.5
      - line d2 0.059, d4 0.063, d1 and d3 0.087; clock ckn 0.176; PH1 p1m 0.244; voter vo 0.618
      - four line nodes miss
@@ -184,7 +184,7 @@ to Gear, and the final circuit's figures are those of the next section.
      - PH1 p1m 0.163; clock ckn 0.225; voter vo 0.337
      - met
 
-The line is the weakest part of the circuit of the sampling issue. Its stages hold their nodes
+The line was the weakest part of the first schematic. Its stages hold their nodes
 with about 10 µA, so a strike of 60 fC keeps a stage switched for longer than T_s3, and the pulse
 that reaches Md then spans two of the three samples. Widening a stage raises both the current that
 restores the node and the gate load that sets the delay, so the delay stays and the critical
@@ -193,15 +193,14 @@ chains over the corners.
 
 PH1 is most sensitive at CLK's fall, while its transmission gate closes and its keeper has not yet
 taken over. p1m at 1, struck toward VSS, is the weakest node there. Twice-wide clock inverters
-shorten that handover, and PH1 at five times a sample latch reaches 0.15 pC at slow with 8 % to
-spare. The voter at twice maj3_1's width stays above 0.28 pC at every step, so it was left as it
-is.
+shorten that handover, and PH1 at five times a sample latch reaches 0.15 pC at slow. Design
+review row 27 gives a strike time between the shares of the sweep at which the margin is smaller.
+The voter at twice maj3_1's width stays above 0.28 pC at every step, so it was left as it is.
 
 Figures
 -------
 
-``make qcrit`` at commit "sdffv_1 sized for critical charge: the qcrit bench, its tests, make
-qcrit and the shared-stage fault" gave the figures below on the schematic. Every node reaches its
+``make qcrit`` at ae77704 gave the figures below on the schematic. Every node reaches its
 target at both corners, and the bench listed no miss.
 
 .. list-table::
@@ -513,8 +512,8 @@ The table below holds every node. A node with no upset shows the strike time of 
      - 43.0
 
 No node of PH2, LA or LB and no Sync chain node upset Q up to 2.0 pC at either corner, so a single
-strike on a copy or on one chain is voted out. The weakest nodes are PH1's storage node at CLK's
-fall at slow (0.163 pC) and the delay line at typical (0.225 pC).
+strike on a copy or on one chain is voted out. The weakest nodes are PH1's storage node p1m at
+CLK's fall at slow and the delay line node d2 at typical.
 
 Shared-stage fault
 ------------------
@@ -523,9 +522,14 @@ Shared-stage fault
 stage of the Sync2 chain and feeds the chain from Sync1's first stage ``s1a``, and it drops
 ``s2a`` from the record. The ``[[fault]]`` entry ``shared_sync_stage`` runs ``make qcrit
 CORNER=typ_3p30V_25C`` on that copy, which must fail with "node s1a misses its target". A strike on
-``s1a`` then opens LA and LB together onto the next cycle's value, and they outvote PH2. In a run
-of the bench's code on the generator nodes of the patched schematic at typical (share 0.5, before
-the sizing and with trapezoidal integration), ``s1a`` upset Q at 0.048 pC, and every other generator node stayed above 2.0 pC.
+``s1a`` then opens LA and LB together onto the next cycle's value, and they outvote PH2. On a
+patched copy at 1573950, ``make qcrit CORNER=typ_3p30V_25C`` printed "node s1a misses its target"
+with ``s1a`` at 0.0464 pC and failed. ``make qcrit`` keeps the exit status of signoff sim, which
+is non-zero on a missed row, and judges every printed node and row itself, nodes first.
+
+Sign-off runs the fault's command twice, on a clean copy and on the patched one, and each run is
+the typical corner of the bench, so the faults take longer than the ``qcrit`` stage itself (the
+stage table of doc/characterisation.rst).
 
 Run count and time
 ------------------
@@ -573,22 +577,13 @@ processor time, given only where it was measured.
      - 921.0
      -
 
-Sign-off runs the shared-stage fault's command twice, on a clean copy and on the patched one, and
-each run is the typical corner of the bench, so the faults now cost more than the bench itself.
-That run failed the fault, because ``make qcrit`` stopped on signoff sim's own exit status for the
-missed row and so never printed the fault's message. ``make qcrit`` and ``make sampling`` now keep
-that status and judge every printed row themselves, nodes first. On a patched copy, ``make qcrit
-CORNER=typ_3p30V_25C`` then printed "node s1a misses its target" (s1a at 0.0464 pC) and failed, in
-3 min 17 s on eight cores.
-
 Study
 -----
 
 ``make qcrit-study`` searches every node to 1 % at each of the eleven shares of its class's window,
-at both corners, outside ``make test``. The run at commit "make sampling and make qcrit judge every
-row themselves when signoff sim exits non-zero on a missed row" gave the least critical charge of
-each class at typical below, in pC. At slow the same run stopped at share 0.8: ngspice gave
-"timestep too small" for the voter node vp2 struck with 2.0 pC, even with Gear integration and
+at both corners, outside ``make test``. ``make qcrit-study`` at 1573950 gave the least critical
+charge of each class at typical below, in pC. At slow the same run stopped at share 0.8. ngspice
+gave "timestep too small" for the voter node vp2 struck with 2.0 pC, even with Gear integration and
 the shunt, so no figure of the slow study is given. That failure is the pending row
 ``miss:qcrit_study_slow``. In a trial on its deck alone, ``reltol=1e-4`` or a 10 GΩ shunt let the
 run through, which has not been tried on the other runs.
@@ -639,5 +634,5 @@ run through, which has not been tried on the other runs.
 
 The shares in the record are within 3 % of the worst share found at 1 %, for the voter, and within
 0.5 % for the clock nodes, whose charge hardly changes over the low phase. The bench's 5 % search
-reports the lower end of its bracket, and its figures lay at or below the 1 % ones: d2 gave 0.225 pC
-in ``make qcrit`` against 0.229 pC here, and p1m 0.244 against 0.245.
+reports the lower end of its bracket, so its figures for d2 and p1m in the node table above lie just
+under the 1 % ones here.

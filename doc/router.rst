@@ -135,10 +135,9 @@ Effort
 parallel and prints the table below (``--unguided`` routes with z3 alone). Every cell routes on
 its first attempt, at its least width.
 
-The run was ``scripts/router_effort.py`` and ``scripts/router_effort.py --unguided`` at commit
-"Router tests: geometry, wide-metal spacing, hash-seed independence, crossing count against the
-drawn gates; effort script", eight builds side by side on eight cores, so the wall times are
-longer than a build alone. Every z3 figure is the sum over the cell's attempts.
+The run was ``scripts/router_effort.py`` and ``scripts/router_effort.py --unguided`` at f798a31,
+eight builds side by side on eight cores, so the wall times are longer than a build alone. Every
+z3 figure is the sum over the cell's attempts.
 
 .. list-table::
    :header-rows: 1

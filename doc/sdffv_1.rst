@@ -5,8 +5,8 @@ sdffv_1 is the time-sampled, voter-based scan flip-flop of the library, after XT
 Flip-Flop Designs Tolerant to Soft-Errors and Crosstalk Effects, section 3.2). It takes three
 samples of its data, all before the rising edge of CLK, and votes them into the slave latch. A
 transient on D that is shorter than the spacing of the samples spoils at most one of them. This
-note covers the schematic, ``cells/sdffv_1.cdl``, and its sampling figures. The layout, Liberty,
-Verilog and critical charge come later.
+note covers the schematic, ``cells/sdffv_1.cdl``, and its sampling figures, and doc/qcrit.rst
+its critical charge. The layout, Liberty and Verilog come later.
 
 .. list-table::
    :header-rows: 1
@@ -86,10 +86,9 @@ Delay stages
 Both Sync chains switch every cycle, so their energy is the cell's idle energy. A first trial
 used an inverter of N 0.6/2.0 µm and P 1.6/2.0 µm as the stage. We compared eighteen other
 stages with ``scripts/delay_stages.py``, each timed as a middle stage of an eight-stage chain with
-2 fF of wiring on every output. The run at commit "sdffv_1 schematic, cell record and sampling
-bench; make test runs it on the schematic at both corners; delay-stage study script" gave the
-figures below. Energy is per 40 MHz cycle at typical, and sites follow the template's diffusion
-rules for one stage.
+2 fF of wiring on every output. ``scripts/delay_stages.py`` at 493bc9a gave the figures below.
+Energy is per 40 MHz cycle at typical, and sites follow the template's diffusion rules for one
+stage.
 
 .. list-table::
    :header-rows: 1
@@ -189,11 +188,11 @@ noted:
      - not run
      - met, T_s2 longer than needed
 
-The chosen chains give T_s3 = 1.134 ns (3 % over the 1.1 ns aim, which is 10 % over T_xpulse) and
-T_s2 − T_s3 = 0.194 ns. The slower first stage of each chain lengthens T_s2 and leaves T_s3, which is
-the difference of the two chains, as it was. The data line uses the same stage, five of them, and
-keeps Δ 0.39 ns over T_s2 + T_s3 at typical and 0.65 ns at slow. With D constant the cell spends
-1.49 pJ a cycle at typical, against 2.21 pJ with the trial stage in the same arrangement.
+The chosen chains keep T_s3 3 % over the 1.1 ns aim, which is 10 % over T_xpulse. The slower first
+stage of each chain lengthens T_s2 and leaves T_s3, which is the difference of the two chains, as
+it was. The data line uses the same stage, five of them, and keeps Δ 0.39 ns over T_s2 + T_s3 at
+typical and 0.65 ns at slow. With D constant the cell spends about two thirds of the energy it
+spends with the trial stage in the same arrangement.
 
 The critical-charge sizing of doc/qcrit.rst then widened the line's five stages four times, the
 clock inverters twice and PH1 from three to five times a sample latch. The Sync chains are as
@@ -208,8 +207,8 @@ The CP-SAT placer of the build, run on each group alone (seed 1, at most 100 000
 worker), gives the tile widths in sites below. PH1's rows reached no proven optimum at either
 size, so PH1 is counted by hand from its fingers: the fewest diffusion breaks are half the nets
 that touch an odd number of fingers, less one, and the same count gives the four proven rows of the
-delay line exactly. The first column is the circuit of the sampling issue, the second the circuit
-after the critical-charge sizing.
+delay line exactly. The first column is the first schematic (493bc9a), the second the circuit
+after the critical-charge sizing (ae77704).
 
 .. list-table::
    :header-rows: 1
@@ -251,10 +250,9 @@ stages with longer channels, which must then be checked again against its critic
 Sampling figures
 ----------------
 
-The figures below are from ``make sampling`` at commit
-"sdffv_1 sized for critical charge: the qcrit bench, its tests, make qcrit and the shared-stage fault", on
-the schematic through ``signoff sim signoff/sdffv_1.toml sampling --schematic``. They are not
-judged by sign-off until the layout exists.
+The figures below are from ``make sampling`` at ae77704, on the schematic through ``signoff sim
+signoff/sdffv_1.toml sampling --schematic``. They are not judged by sign-off until the layout
+exists.
 
 .. list-table::
    :header-rows: 1
@@ -340,11 +338,12 @@ judged by sign-off until the layout exists.
      - 0
      - 0
 
-Every row is met on the schematic at both corners. Note that the delay line swallows a 1.0 ns
-pulse on D. In a separate run of the bench's code on the circuit of the sampling issue, before the
-line was widened, a pulse on D reached Md from 1.25 ns at typical and from 1.75 ns at slow. The T_xpulse cases therefore show the line's filtering more
-than the vote. That is also why Q never glitched inside the cycle. The vote against a pulse that
-starts on Md or inside the line is tested by the critical-charge bench's strikes on the delay line.
+Every row is met on the schematic at both corners. Note that the delay line of the first
+schematic swallowed a 1.0 ns pulse on D. In a run of the bench's code outside ``make``, a pulse on
+D reached its Md only from 1.25 ns at typical and from 1.75 ns at slow. The T_xpulse cases
+therefore show the line's filtering more than the vote, which is also why Q never glitched inside
+the cycle. The widened line has not been measured this way. The vote against a pulse that starts
+on Md or inside the line is tested by the critical-charge bench's strikes on the delay line.
 
 Comparison with a plain scan flip-flop
 --------------------------------------
@@ -353,61 +352,52 @@ The reference is ``tests/cases/sampling/sdff_plain.cdl``: the same scan multiple
 inverters of the plain width, one master and one slave latch of sdffv_1's sample-latch size and a 1× Q inverter,
 with no delay line, no Sync chains and no voter. ``make plain-ff`` measures it with the sampling
 bench's code at both corners. Its record names no sampling nets, so the bench runs only the timing,
-setup, hold and energy cases, and judges setup and hold at Q. The sdffv_1 figures are those of the
-table above. The thesis's figures are for XTFF2 against the basic scan flip-flop BSFF (Novel
-Flip-Flop Designs Tolerant to Soft-Errors and Crosstalk Effects, tables 4.1 and 4.2).
+setup, hold and energy cases, and judges setup and hold at Q. The ratios take sdffv_1's figures
+from Circuit and from the sampling table above. The thesis's figures are for XTFF2 against the
+basic scan flip-flop BSFF (Novel Flip-Flop Designs Tolerant to Soft-Errors and Crosstalk Effects,
+tables 4.1 and 4.2).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - plain, typical / slow
-     - sdffv_1, typical / slow
      - sdffv_1 / plain
      - XTFF2 / BSFF, thesis
    * - transistors
      - 32
-     - 92
      - 2.88×
      - 1.30×
    * - gate area, the sum of W × L
      - 16.0 µm²
-     - 89.6 µm²
      - 5.60×
      -
    * - clock to Q, rise
      - 0.341 / 0.502 ns
-     - 0.371 / 0.550 ns
      - 1.09× / 1.09×
      - 1.21×
    * - clock to Q, fall
      - 0.375 / 0.553 ns
-     - 0.411 / 0.602 ns
      - 1.10× / 1.09×
      - 1.21×
    * - setup
      - 0.167 / 0.290 ns
-     - 3.201 / 5.134 ns
      -
      -
    * - hold
      - −0.136 / −0.265 ns
-     - −0.694 / −0.978 ns
      -
      -
    * - energy a cycle at 40 MHz, D constant
      - 0.263 / 0.211 pJ
-     - 1.755 / 1.385 pJ
      - 6.67× / 6.57×
      - 1.75× (power)
    * - energy a cycle at 40 MHz, D toggling
      - 0.652 / 0.524 pJ
-     - 3.981 / 3.158 pJ
      - 6.11× / 6.02×
      - 1.75× (power)
 
-The plain figures are from ``make plain-ff`` at commit "sdffv_1 against a plain scan flip-flop:
-reference schematic, make plain-ff and the comparison in the design note".
+The plain figures are from ``make plain-ff`` at 263e7c1.
 
 - Transistors: the thesis builds XTFF2's sampling signals from a few small gates. sdffv_1 spends
   34 of its 92 transistors on the delay line and the two Sync chains, which the specification
@@ -486,7 +476,7 @@ Design review rows
 
 - Row 12: each Sync chain starts at the CLK pin and they share no stage. The structure test traces
   both chains back to CLK. The critical-charge strikes on every stage and the shared-stage fault
-  come with the critical-charge bench.
+  are in doc/qcrit.rst.
 - Row 14: hold is stated where LB first takes a change. The sampling bench finds that point at LB,
   and at both corners LB keeps its value at the stated hold and takes the change 30 % earlier.
 - Row 19: setup and hold are held to the window cases of the sampling bench, with no case wrong at

@@ -89,8 +89,7 @@ exits with 1. A ring that holds exactly one group takes that group's name, and a
 is named by its tap kind and lower left corner. Rings are reported in the order of the groups in
 the cell record, and then by position.
 
-The report below was printed by ``make rings`` on the cells built from the sources of the commit
-that adds this section.
+The report below was printed by ``make rings`` at 06a8b91.
 
 .. code-block:: text
 
@@ -183,8 +182,7 @@ most 100 000 conflicts, anything but OPTIMAL fails), checks the width and breaks
 brute-force enumeration for six devices or fewer, routes with z3 on a grid (``doc/router.rst``),
 draws the GDS with klayout.db and measures the drawn polygons again against every rule the solvers
 assumed and against the nets they claimed (``wardedrows/checks/recheck.py``). The figures below
-are from ``make`` at commit "Router tests: geometry, wide-metal spacing, hash-seed independence,
-crossing count against the drawn gates; effort script", read from ``build/reports/CELL.json``.
+are from ``make`` at f798a31, read from ``build/reports/CELL.json``.
 
 .. list-table::
    :header-rows: 1
@@ -195,53 +193,36 @@ crossing count against the drawn gates; effort script", read from ``build/report
      - least width
      - drawn
      - area
+     - nets over the busiest site edge
    * - inv_1
      - 2.69 µm
      - 3.34 µm
      - 7 sites
      - 7 sites, 3.36 µm
      - 25.40 µm²
+     - 0
    * - nand2_1
      - 3.39 µm
      - 4.12 µm
      - 9 sites
      - 9 sites, 4.32 µm
      - 32.66 µm²
+     - 2
    * - maj3_1
      - 6.71 µm
      - 7.11 µm
      - 15 sites
      - 15 sites, 7.20 µm
      - 54.43 µm²
+     - 4
 
 The least width is the longer row, margins included, rounded up to whole sites. The PMOS row sets
 it in all three cells, because NW.e1 keeps the ntap ring 0.62 µm from the side edges. The brute
 force tried 4 orderings for inv_1 and 64 for nand2_1 and found the same width. maj3_1 has twelve
 devices, past the brute force's limit of six.
 
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - CP-SAT
-     - nets over the busiest site edge
-     - z3
-     - attempts
-   * - inv_1
-     - OPTIMAL, 0 branches, 0 conflicts
-     - 0
-     - sat, 2 conflicts, 1 727 decisions, resource count 1 061 914
-     - 1
-   * - nand2_1
-     - OPTIMAL, 969 branches, 2 conflicts
-     - 2
-     - sat, 5 conflicts, 2 497 decisions, resource count 1 374 267
-     - 1
-   * - maj3_1
-     - OPTIMAL, 24 404 branches, 769 conflicts
-     - 4
-     - sat, 1 conflict, 7 225 decisions, resource count 6 514 033
-     - 1
+CP-SAT proved every placement OPTIMAL, and z3 routed every cell on its first attempt. The solver
+effort at the same commit is in the effort table of doc/router.rst.
 
 maj3_1 is the mirror majority gate, (A & B) | (C & (A | B)) in each half, followed by an inverter,
 with all twelve devices in one group a half. Its record gives the reason for the mirror form.

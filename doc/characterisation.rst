@@ -242,57 +242,86 @@ agreement within 10 %. The power grid has no via stacks over the rows, because a
 pad would sit 0.08 µm from a cell's Metal2 pin, and the pins sit on the top and bottom edges only,
 away from the ring's stacks. Both choices must be looked at again for a larger block.
 
-CI times
---------
+CI stages and their two-core budget
+-----------------------------------
 
-The times below are from ``.ci/run`` on clean clones with an empty HOME. The first column is the
-run on all eight cores of this machine at commit "Worst routed path of the block simulated in
-ngspice against OpenSTA at both corners", in a clone beside the locked files. The second is a run
-held to two cores with ``taskset -c 0,1`` at the next commit, "A failed characterise or verilog run
-removes the older view; design review rows 1 to 4 and 14 after the block", which changes no figure.
-The last column is the line of the architecture's CI budget for a two-core machine.
+``.ci/run`` installs the Debian packages and then runs ``make test``, whose stages run in the order
+below, and it prints the wall time of each. The specification requires CI to end within 60
+minutes, and the plan budgets that time on a two-core machine in lines (wardedrows architecture,
+section "CI and budgets"). Each stage is counted in one line. Where several stages share a line, the line's minutes
+stand in the row of its first stage and the others name it. The plan has no line for the built
+tests, so they are counted in the block's line.
+
+The measured column is ``.ci/run`` on a clean clone of main at c5afa15, held to two cores with
+``taskset -c 0,1`` and an empty HOME, while other work ran on the remaining cores of the machine.
+That run did not list the rings stage.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - eight cores (s)
-     - two cores (s)
-     - two-core line (s)
+     - what it runs
+     - two-core line (minutes)
+     - measured on two cores (s)
    * - install
-     - 33.3
-     - 29.0
-     - 240
+     - ``.ci/run``: make, git and time from Debian, and python3-venv where python3 lacks venv
+     - 4, install and set-up, with setup
+     - 2.5
+   * - setup
+     - .venv from requirements.txt
+     - in the install line
+     - 28
    * - unit
-     - 68.6
-     - 84.2
-     - 120
+     - pytest on the tests not marked built, one worker a core
+     - 2, unit tests
+     - 98
    * - cells
-     - 13.0
-     - 14.1
-     - 120
-   * - extract and characterise
-     - 66.6
-     - 222.2
-     - 600
-   * - block, with its timing
-     - 15.7
-     - 15.2
-     - 240
-   * - built (tests of the extracted cells and the block)
-     - 6.7
-     - 7.0
+     - ``python -m wardedrows build`` on inv_1, nand2_1 and maj3_1
+     - 5, build cells and LEF
+     - 13
+   * - rings
+     - the tap-ring check on the GDS of every built cell
+     - 14, sdffv_1 benches, with sampling and qcrit
+     - not listed
+   * - extract
+     - ``signoff extract`` on the built cells
+     - 10, extract and characterise, with characterise
+     - 1
+   * - characterise
+     - Liberty at both corners and the Verilog models
+     - in the extract line
+     - 245
+   * - block
+     - synthesis, place and route, stream-out and timing of the test block at both corners
+     - 4, block and its timing, with built
+     - 18
+   * - built
+     - pytest on the tests marked built (extracted netlists, Liberty and the routed block)
+     - in the block line
+     - 9
+   * - sampling
+     - the sampling bench on sdffv_1's schematic at both corners
+     - in the rings line
+     - 207
+   * - qcrit
+     - the critical-charge bench on sdffv_1's schematic at both corners
+     - in the rings line
+     - 447
+   * - signoff
+     - ``signoff run signoff/wardedrows.toml`` with its faults
+     - 11, drawn and model checks (5) and faults (6)
+     - 543, of which the faults 516
+   * - margin
      -
-   * - signoff (checks, no faults yet)
-     - 12.3
-     - 30.4
-     - 1080
+     - 10
+     -
    * - total
-     - 216.6
-     - 402.4
-     - 3600
+     -
+     - 60
+     - 1,614
+
+The plan's line for the sdffv_1 benches is for the extracted cell, and until sdffv_1 is drawn the
+sampling and qcrit stages run on the schematic.
 
 Characterisation is 122 ngspice runs a corner: 63 with seven transients each, 56 with one, and
-three of operating points for leakage. It makes up most of the two-core run's growth, and it
-scales with the cores. On the two-core run
-``routed`` took 26 s and ``arcs`` 30 s of the sign-off, side by side.
+three of operating points for leakage.

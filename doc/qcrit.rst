@@ -531,51 +531,13 @@ Sign-off runs the fault's command twice, on a clean copy and on the patched one,
 the typical corner of the bench, so the faults take longer than the ``qcrit`` stage itself (the
 stage table of doc/characterisation.rst).
 
-Run count and time
-------------------
+Run count
+---------
 
-``make qcrit`` ran both corners side by side on the 8 cores of this machine in 3 min 55 s of wall
-time and 29.9 min of CPU time, 546 runs in all (288 at typical, 258 at slow). Each node takes two
-runs when neither its target nor 2.0 pC upsets it, and about six more when it must be bisected.
-From the CPU time, the stage takes about 15 minutes on two cores, or 7.5 minutes a corner.
-
-The clean-clone CI run at commit "The plain scan flip-flop moves to tests/cases/sampling, out of
-the build cases" gave the stage times below on eight cores. The two-core figures are estimates from
-processor time, given only where it was measured.
-
-.. list-table::
-   :header-rows: 1
-
-   * - stage
-     - eight cores (s)
-     - two cores, estimate
-   * - install, setup
-     - 5.0, 37.2
-     -
-   * - unit
-     - 89.8
-     -
-   * - cells, rings, extract
-     - 21.8, 1.3, 1.4
-     -
-   * - characterise
-     - 99.4
-     -
-   * - block, built
-     - 25.0, 9.5
-     -
-   * - sampling
-     - 104.0
-     - about 6 min
-   * - qcrit
-     - 230.4
-     - about 15 min
-   * - signoff, of which the faults took 278 s
-     - 295.6
-     - about 17 min, the fault's two bench runs from the bench's processor time and the rest at its eight-core time
-   * - total
-     - 921.0
-     -
+Each node takes two runs when neither its target nor 2.0 pC upsets it, and about six more when it
+must be bisected. The runs of each corner are in the table of Figures, and in ``make qcrit`` at
+ae77704 they took 29.9 minutes of processor time over both corners. The stage's time on two cores
+is in the stage table of doc/characterisation.rst.
 
 Study
 -----

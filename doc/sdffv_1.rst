@@ -466,10 +466,8 @@ given netlist and corner (``--netlist``, ``--corner``).
 One test runs the timing case on the schematic at typical. T_s2 and T_s3 must agree within 1 % with
 a separate ngspice deck that measures the same edges with ``.meas``.
 
-``make sampling`` (both corners) on the sized circuit took 97 s on eight cores and 11.4 minutes of
-processor time, which puts it at about 5.7 minutes on two cores. In the clean-clone CI run at
-commit "The plain scan flip-flop moves to tests/cases/sampling, out of the build cases" the stage
-took 104.0 s.
+The stage time of ``make sampling`` on two cores is in the stage table of
+doc/characterisation.rst.
 
 Design review rows
 ------------------

@@ -227,62 +227,11 @@ effort at the same commit is in the effort table of doc/router.rst.
 maj3_1 is the mirror majority gate, (A & B) | (C & (A | B)) in each half, followed by an inverter,
 with all twelve devices in one group a half. Its record gives the reason for the mirror form.
 
-Sign-off and CI times
----------------------
+Sign-off
+--------
 
-The times below are from ``.ci/run`` on a clean clone with an empty HOME. The first column is the
-run on all eight cores of this machine at commit "Design review rows 15 to 21 for the router and
-sdffv_1 review; one routine gives a net's merged metal". The second is a run held to two cores
-with ``taskset -c 0,1`` at commit "Router tests: geometry, wide-metal spacing, hash-seed
-independence, crossing count against the drawn gates; effort script", which differs from the first
-only in documents and in one routine of the router that was merged without a change of behaviour.
-Stage times are as ``.ci/run`` prints them. Check times on eight cores are from
-``build/signoff/wardedrows/report.json``, and on two cores as ``signoff run`` prints them, in
-whole seconds.
-
-.. list-table::
-   :header-rows: 1
-
-   * - stage or check
-     - eight cores (s)
-     - two cores (s)
-   * - install (Debian packages, venv, pip)
-     - 26.1
-     - 26.7
-   * - unit (pytest, one worker a core)
-     - 47.3
-     - 69.1
-   * - cells (build of inv_1, nand2_1 and maj3_1)
-     - 13.1
-     - 14.3
-   * - extract (``signoff extract``)
-     - 0.8
-     - 1.1
-   * - signoff (``signoff run``, whole)
-     - 6.1
-     - 13.2
-   * - of which ``drc``
-     - 5.6
-     - 12
-   * - of which ``abutment``
-     - 5.6
-     - 13
-   * - of which ``lvs``
-     - 0.5
-     - 1
-   * - of which ``pex``
-     - 0.5
-     - 1
-   * - total
-     - 93.5
-     - 124.7
-
-The unit tests run one pytest worker a core, and the slowest test files set the stage's length
-on eight cores, so two cores take about half as long again. ``signoff run`` runs its checks side by
-side, and its stage about doubles on two cores. The cells stage is one process and does not
-change. ``lock``, ``lef``, ``original`` and ``rebuilt`` take under a second each. ``pex`` gives
-1.95 fF of wiring capacitance for inv_1, 2.43 fF for nand2_1 and 7.83 fF for maj3_1. ``drc``,
-``abutment``, ``lvs``, ``pex``, ``lef``, ``original`` and ``rebuilt`` pass for all three cells.
-In those runs ``logic``, ``liberty``, ``arcs``, ``routed`` and ``spec`` were open, because Liberty,
-Verilog, the block and sdffv_1 were not built yet. The stage times of the current ``make test``,
-with characterisation and the block, are in doc/characterisation.rst.
+In ``.ci/run`` at 49eb10f, ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``, ``original`` and
+``rebuilt`` passed for all three cells, and ``pex`` gave 1.95 fF of wiring capacitance for inv_1,
+2.43 fF for nand2_1 and 7.83 fF for maj3_1. ``signoff/pending`` holds no row for these checks, so
+``make test`` fails when one of them fails on a drawn cell. The stage times of ``make test`` are in
+the stage table of doc/characterisation.rst.

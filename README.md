@@ -26,7 +26,7 @@ make        # builds the library
 make test   # runs the tests and the sign-off
 ```
 
-`make` builds the cells, extracts them with `signoff extract`, characterises them and writes the committed views in lef/, lib/ and verilog/. `make test` runs the unit tests, rebuilds the cells, checks their tap rings (`make rings`, doc/template.rst), extracts and characterises them, builds and times the test block, runs the tests that read those results, runs the sampling and critical-charge benches on sdffv_1's schematic (`make sampling`, `make qcrit`, doc/qcrit.rst) and then the sign-off, in that order, and prints the wall time of each stage. It never writes the committed views, and the sign-off compares them with the rebuilt ones.
+`make` builds the cells, extracts them with `signoff extract`, characterises them and writes the committed views in lef/, lib/ and verilog/. `make test` runs the unit tests, rebuilds the cells, checks their tap rings (`make rings`, doc/template.rst), extracts and characterises them, builds and times the test block, runs the tests that read those results, runs the sampling and critical-charge benches on sdffv_1's schematic (`make sampling`, `make qcrit`, doc/qcrit.rst) and then the sign-off, in that order, and prints the wall time of each stage. doc/characterisation.rst holds the stage table with the two-core budget. It never writes the committed views, and the sign-off compares them with the rebuilt ones.
 
 `make qcrit-study`, outside `make test`, searches every node of sdffv_1 to 1 % at each of eleven strike times of its class, at both corners. `make plain-ff`, also outside `make test`, measures the plain scan flip-flop of tests/cases/sampling with the sampling bench's code at both corners, for the comparison in doc/sdffv_1.rst.
 

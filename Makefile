@@ -57,10 +57,11 @@ BLOCK_SLOW_LIB = build/lib/wardedrows_slow_3p00V_125C.lib
 
 # The block is synthesised, placed and routed, streamed and timed at both corners.
 block_steps = mkdir -p build/block; \
+	$(PY) -m wardedrows.blockgrid tcl build/block/template.tcl; \
 	TYP_LIB=$(BLOCK_TYP_LIB) NETLIST=build/block/tmr_counter.v TMPDIR=/tmp \
 	yosys -q -l build/block/synth.log -c block/synth.tcl; \
 	TYP_LIB=$(BLOCK_TYP_LIB) NETLIST=build/block/tmr_counter.v SDC=block/tmr_counter.sdc \
-	CELL_LEF_DIR=build/lef BLOCK_DIR=build/block \
+	CELL_LEF_DIR=build/lef BLOCK_DIR=build/block TEMPLATE_TCL=build/block/template.tcl \
 	openroad -no_splash -exit block/flow.tcl > build/block/flow.log 2>&1 \
 	|| { tail -n 20 build/block/flow.log; echo "block/flow.tcl failed (build/block/flow.log)" >&2; exit 1; }; \
 	$(PY) block/stream.py; \

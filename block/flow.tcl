@@ -15,6 +15,9 @@ proc input {path} {
 set lef_dir [setting CELL_LEF_DIR]
 set out [setting BLOCK_DIR]
 
+# Site, row, track and rail figures of rules/template.yaml, written by python -m wardedrows.blockgrid tcl.
+source [input [setting TEMPLATE_TCL]]
+
 # INPUTS
 read_lef [input $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef]
 read_lef [input $lef_dir/wardedrows_site.lef]
@@ -30,8 +33,6 @@ read_sdc [input [setting SDC]]
 # The core corner is kept on whole rows and sites, where the floorplanner would snap it anyway,
 # so that the tracks below line up with the pin columns and Metal1 tracks of every row.
 set utilisation 0.45
-set site_width 0.48
-set row_height 7.56
 set margin_x [expr {16 * $site_width}]
 set margin_y $row_height
 set cell_area 0.0
@@ -43,17 +44,15 @@ set rows [expr {int(ceil($side / $row_height))}]
 set sites [expr {int(ceil($cell_area / $utilisation / ($rows * $row_height) / $site_width))}]
 set core_x [expr {$sites * $site_width}]
 set core_y [expr {$rows * $row_height}]
-initialize_floorplan -site WardedSite \
+initialize_floorplan -site $site_name \
     -die_area [list 0 0 [expr {$core_x + 2 * $margin_x}] [expr {$core_y + 2 * $margin_y}]] \
     -core_area [list $margin_x $margin_y [expr {$core_x + $margin_x}] [expr {$core_y + $margin_y}]]
 
 # TRACKS
-# Vertical layers sit on the pin columns (0.24 + k * 0.48) and horizontal ones on the Metal1 tracks (k * 0.42).
-make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+# Vertical tracks sit on the pin columns and horizontal ones on the Metal1 tracks of the rows.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+    make_tracks $layer -x_offset $metal2_offset -x_pitch $metal2_pitch -y_offset 0.0 -y_pitch $metal1_pitch
+}
 make_tracks TopMetal1 -x_offset 1.64 -x_pitch 3.28 -y_offset 1.64 -y_pitch 3.28
 
 # POWER
@@ -65,7 +64,7 @@ global_connect
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name grid -voltage_domains CORE -pins TopMetal1
 add_pdn_ring -grid grid -layers {Metal5 TopMetal1} -widths 2.2 -spacings 1.64 -core_offsets 0.8
-add_pdn_stripe -grid grid -layer Metal1 -width 0.48 -followpins -extend_to_core_ring
+add_pdn_stripe -grid grid -layer Metal1 -width $rail_width -followpins -extend_to_core_ring
 add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
 add_pdn_connect -grid grid -layers {Metal5 TopMetal1}
 pdngen

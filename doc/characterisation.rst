@@ -197,7 +197,13 @@ Yosys maps the RTL to the typical Liberty (``block/synth.tcl``), keeping the cop
 they are mapped. OpenROAD (``block/flow.tcl``) places the netlist on ``WardedSite`` rows with our
 own tracks, 0.48 µm in x on the pin columns and 0.42 µm in y, builds the VDD and VSS grid on the
 Metal1 rails with a ring in the margin, places the pins, places and routes on Metal2 to Metal5, and
-extracts parasitics with the platform's rules. ``block/stream.py`` streams the GDS with our cell
+extracts parasitics with the platform's rules. The site, the row height, the track pitches, the
+Metal2 offset and the rail width come from ``rules/template.yaml`` through
+``build/block/template.tcl``, which ``python -m wardedrows.blockgrid tcl`` writes before the flow
+runs. ``python -m wardedrows.blockgrid check`` reads the rows and the Metal1 to Metal5 tracks of the
+routed DEF back against the template, counting the grid from the core corner. The vertical tracks
+start at 0.24 µm, and the horizontal ones at 0.42 µm because OpenROAD moves a track that would lie
+on the die edge up by one pitch. ``block/stream.py`` streams the GDS with our cell
 layouts, the pins on the pin purpose and the ThickGateOx and NWell bands of every row, and
 ``routed`` judges that GDS with the kit's DRC deck and LVS.
 

@@ -8,6 +8,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from wardedrows.blockgrid import check, write_tcl
+from wardedrows.template import Template
+
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "build" / "block"
 CASES = ROOT / "tests" / "cases" / "block"
@@ -69,6 +72,17 @@ def test_figures_of_the_routed_block():
     assert sum(counts.values()) == int(figures["instances"])
     assert 0.2 < float(figures["utilisation"]) < 0.8
     assert float(figures["wire_length_um"]) > 0
+
+
+# ROWS AND TRACKS
+
+def test_routed_rows_and_tracks_follow_the_template(tmp_path):
+    template = Template.load()
+    plan = check(BLOCK / "final.def")
+    figures = dict(line.split(" = ") for line in (BLOCK / "figures.txt").read_text().splitlines())
+    assert len(plan.rows) * template.height == round(float(figures["core_height_um"]) * 1000)
+    write_tcl(template, tmp_path / "template.tcl")
+    assert (BLOCK / "template.tcl").read_text() == (tmp_path / "template.tcl").read_text()
 
 
 # TIMING

@@ -1,4 +1,5 @@
 import copy
+import re
 
 import pytest
 import yaml
@@ -107,3 +108,13 @@ def test_columns_follow_the_site():
     template = Template.load()
     assert template.column_pitch == template.site == 480
     assert template.column_offset == 240
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("site", "width_um", "wide", "site.width_um is 'wide', not a number"),
+    ("tracks", "metal1_pitch_um", True, "tracks.metal1_pitch_um is True, not a number"),
+    ("row", "height_tracks", 18.5, "row.height_tracks is 18.5, not a whole number"),
+])
+def test_value_that_is_no_number_fails(tmp_path, section, key, value, message):
+    with pytest.raises(TemplateError, match=f"template.yaml: {re.escape(message)}"):
+        Template.load(edited(tmp_path, section, key, value))

@@ -53,6 +53,13 @@ class Template:
             node = node[key]
         return node
 
+    def number(self, *keys, whole=False):
+        value = self.item(*keys)
+        kinds = (int,) if whole else (int, float)
+        if isinstance(value, bool) or not isinstance(value, kinds):
+            raise TemplateError(f"{self.path}: {'.'.join(keys)} is {value!r}, not a {'whole ' if whole else ''}number")
+        return value
+
     def r(self, name):
         if name not in self.rule:
             self.rule[name] = nm(self.rules.value(name))
@@ -71,21 +78,21 @@ class Template:
 
     def _derive(self):
         r = self.r
-        self.site = nm(self.item("site", "width_um"))
-        self.track = nm(self.item("tracks", "metal1_pitch_um"))
-        self.column_pitch = nm(self.item("tracks", "metal2_pitch_um"))
-        self.column_offset = nm(self.item("tracks", "metal2_offset_um"))
+        self.site = nm(self.number("site", "width_um"))
+        self.track = nm(self.number("tracks", "metal1_pitch_um"))
+        self.column_pitch = nm(self.number("tracks", "metal2_pitch_um"))
+        self.column_offset = nm(self.number("tracks", "metal2_offset_um"))
         if self.column_pitch != self.site:
             raise TemplateError(f"{self.path}: tracks.metal2_pitch_um is {self.column_pitch / 1000} um, "
                                 f"not the site width of {self.site / 1000} um")
         if 2 * self.column_offset != self.site:
             raise TemplateError(f"{self.path}: tracks.metal2_offset_um is {self.column_offset / 1000} um, "
                                 f"not half the site width ({self.site / 2000} um)")
-        self.height_tracks = int(self.item("row", "height_tracks"))
+        self.height_tracks = self.number("row", "height_tracks", whole=True)
         self.height = self.height_tracks * self.track
-        self.rail_width = nm(self.item("rails", "width_um"))
-        self.pin_width = nm(self.item("pins", "width_um"))
-        self.max_width = {kind: nm(self.item("devices", kind, "max_width_um")) for kind in ("nmos", "pmos")}
+        self.rail_width = nm(self.number("rails", "width_um"))
+        self.pin_width = nm(self.number("pins", "width_um"))
+        self.max_width = {kind: nm(self.number("devices", kind, "max_width_um")) for kind in ("nmos", "pmos")}
         self.model = {kind: self.item("devices", kind, "model") for kind in ("nmos", "pmos")}
         self.min_length = {kind: r(self.item("devices", kind, "length_rule")) for kind in ("nmos", "pmos")}
 

@@ -1,5 +1,6 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
+.DEFAULT_GOAL := all
 
 CELLS = inv_1 nand2_1 maj3_1
 PYTHON3 ?= python3

@@ -1,15 +1,18 @@
 import os
+import re
 import shutil
 import subprocess
 
 from wardedrows.template import ROOT
 
 STAMP = ".venv/requirements.stamp"
+LIBRARY_STEPS = ("-m wardedrows build", "signoff extract", "-m wardedrows characterise")
+STUDY_STEPS = ("qcrit-study", "--sweep", "plain-ff", "sdff_plain")
 
 
-def project(tmp_path):
-    for name in ("Makefile", "requirements.txt"):
-        shutil.copy(ROOT / name, tmp_path / name)
+def project(tmp_path, makefile=ROOT / "Makefile"):
+    shutil.copy(makefile, tmp_path / "Makefile")
+    shutil.copy(ROOT / "requirements.txt", tmp_path / "requirements.txt")
     return tmp_path
 
 
@@ -85,3 +88,38 @@ def test_targets_run_the_venv_python(tmp_path):
     assert ".venv/bin/python -m wardedrows build" in result.stdout
     assert ".venv/bin/python scripts/import_rules.py" in result.stdout
     assert "python3" not in result.stdout
+
+
+# DEFAULT GOAL
+
+def default_goal_problems(folder):
+    """What bare make does in a clean tree that it should not, or leaves out, one line each."""
+    database = make(folder, "-pq")
+    goals = re.findall(r"^\.DEFAULT_GOAL := (\S+)$", database.stdout, re.M)
+    if len(goals) != 1:
+        return [f"{folder / 'Makefile'}: make -pq printed {len(goals)} .DEFAULT_GOAL lines, not one"]
+    problems = [] if goals[0] == "all" else [f"the default goal is {goals[0]}, not all"]
+    (folder / ".venv").mkdir()
+    (folder / STAMP).touch()
+    os.utime(folder / "requirements.txt", (1_000_000, 1_000_000))
+    dry = make(folder, "-n")
+    if dry.returncode != 0:
+        return problems + [f"make -n failed: {dry.stderr.strip()}"]
+    problems += [f"make -n does not run {step}" for step in LIBRARY_STEPS if step not in dry.stdout]
+    problems += [f"make -n runs {step}" for step in STUDY_STEPS if step in dry.stdout]
+    return problems
+
+
+def test_bare_make_builds_the_library(tmp_path):
+    folder = project(tmp_path)
+    assert not (folder / "build").exists()
+    assert default_goal_problems(folder) == []
+
+
+def test_bare_make_with_the_study_first_is_rejected(tmp_path):
+    folder = project(tmp_path, ROOT / "tests" / "cases" / "make" / "Makefile.study_first")
+    assert default_goal_problems(folder) == [
+        "the default goal is qcrit-study, not all",
+        *(f"make -n does not run {step}" for step in LIBRARY_STEPS),
+        "make -n runs qcrit-study", "make -n runs --sweep",
+    ]

@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wardedrows.characterise import CharacteriseError, pdk_root, read_corners, run_ngspice  # noqa: E402
 from wardedrows.measure import MeasureError, crossing, integral, settled, slew  # noqa: E402
+from wardedrows.spice import SpiceError, pdk_root, read_corners, read_waveform, run_ngspice  # noqa: E402
 from wardedrows.template import Template  # noqa: E402
 
 OUT = Path("/tmp/delay_stages")
@@ -187,12 +187,7 @@ def rises(k, edge):
 
 
 def measure_chain(candidate, corner, folder):
-    try:
-        data = np.loadtxt(folder / "chain.txt", skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise StudyError(f"cannot read chain.txt ({error})") from None
-    if data.shape[1] != 2 * LENGTH + 2 or data.shape[0] < 100:
-        raise StudyError(f"chain.txt has shape {data.shape}")
+    data = read_waveform(folder / "chain.txt", f"{candidate.name} {corner.name}", 2 * LENGTH + 2, 100)
     time = data[:, 0]
     node = {k: data[:, 1 + k] for k in range(LENGTH + 1)}
     supply = {k: data[:, 1 + LENGTH + k] for k in range(1, LENGTH + 1)}
@@ -392,7 +387,7 @@ def main():
         pdk = pdk_root()
         corners = read_corners()
         template = Template.load()
-    except CharacteriseError as error:
+    except SpiceError as error:
         print(f"delay_stages: {error}", file=sys.stderr)
         return 1
     typ = next(corner for corner in corners if corner.process == "tt")
@@ -405,7 +400,7 @@ def main():
         for name, corner_name, result in pool.map(run, jobs):
             results[(name, corner_name)] = result
         stage_rows, target_rows, sample_rows, losses = tables(results, template, typ.name, slow.name)
-    except (CharacteriseError, StudyError) as error:
+    except (SpiceError, StudyError) as error:
         print(f"delay_stages: {error}", file=sys.stderr)
         return 1
     finally:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wardedrows.characterise import CENTRE, LOADS_PF, SLEWS_NS  # noqa: E402
+from wardedrows.grid import CENTRE, LOADS_PF, SLEWS_NS  # noqa: E402
 from wardedrows.liberty import one, read  # noqa: E402
 
 

@@ -5,13 +5,13 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from wardedrows import measure
-from wardedrows.characterise import pdk_root, read_cell, read_corners, run_ngspice
+from wardedrows.characterise import read_cell
 from wardedrows.logic import condition
 from wardedrows.measure import MeasureError
+from wardedrows.spice import pdk_root, read_corners, read_waveform, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "build" / "block"
@@ -392,9 +392,7 @@ def simulate(path, corner, folder, overrides=None, count=None):
     results = {}
     for index, state in enumerate(deck.states):
         label = f"{folder / f'state{index}.txt'} ({condition(state)})"
-        data = np.loadtxt(folder / f"state{index}.txt", skiprows=1, ndmin=2)
-        if data.shape[1] != len(deck.columns) + 2:
-            raise PathError(f"{label}: expected {len(deck.columns) + 2} columns, got {data.shape[1]}")
+        data = read_waveform(folder / f"state{index}.txt", label, len(deck.columns) + 2)
         time, ramp, waves = data[:, 0], data[:, 1], data[:, 2:].T
         after = RAMP_START_NS * 1e-9
         end = measure.delay(time, ramp, waves[-1], deck.vdd, deck.ramp_rising, rising[-1], after,

@@ -5,10 +5,12 @@ import pytest
 
 from wardedrows import characterise as characterise_module
 from wardedrows import liberty, verilog
-from wardedrows.characterise import (CENTRE, LOADS_PF, SLEWS_NS, CharacteriseError, Corner, Job, jobs_for,
-                                     measure_edge, read_cell, read_corners, run_ngspice, tables)
+from wardedrows.characterise import CharacteriseError, Job, jobs_for, measure_edge, read_cell, tables
+from wardedrows.grid import CENTRE, LOADS_PF, SLEWS_NS
+from wardedrows.liberty import LibertyError
 from wardedrows.logic import Function, LogicError, condition
 from wardedrows.measure import MeasureError
+from wardedrows.spice import Corner, SpiceError, pdk_root, read_corners, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
@@ -69,10 +71,10 @@ def test_corners_come_from_the_limits():
 def test_a_corner_without_a_process_fails(tmp_path):
     limits = tmp_path / "nokit.limits.toml"
     limits.write_text('[[corner]]\nname = "typ"\nvdd = 3.3\ntemp = 25\n')
-    with pytest.raises(CharacteriseError, match="nokit.limits.toml: corner 1"):
+    with pytest.raises(SpiceError, match="nokit.limits.toml: corner 1"):
         read_corners(limits)
     limits.write_text("[[corner]\n")
-    with pytest.raises(CharacteriseError, match="cannot read"):
+    with pytest.raises(SpiceError, match="cannot read"):
         read_corners(limits)
 
 
@@ -213,14 +215,14 @@ def test_a_missing_run_fails():
 
 def test_a_failing_deck_names_the_deck(tmp_path):
     deck = "* broken\nr1 a 0 1k\nv1 a 0 1\nx1 a b nokit_cell\n.op\n.end\n"
-    with pytest.raises(CharacteriseError, match=r"deck.sp: ngspice failed in broken case"):
-        run_ngspice(tmp_path / "run", deck, characterise_module.pdk_root(), "broken case")
+    with pytest.raises(SpiceError, match=r"deck.sp: ngspice failed in broken case"):
+        run_ngspice(tmp_path / "run", deck, pdk_root(), "broken case")
 
 
 def test_a_missing_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
-    with pytest.raises(CharacteriseError, match="does not hold ihp-sg13g2"):
-        characterise_module.pdk_root()
+    with pytest.raises(SpiceError, match="does not hold ihp-sg13g2"):
+        pdk_root()
 
 
 # LIBERTY AND VERILOG
@@ -249,7 +251,7 @@ def test_liberty_is_read_back(tmp_path):
 def test_a_table_of_the_wrong_size_is_not_put_in_place(tmp_path, monkeypatch):
     data = synthetic_data()
     data[0]["arcs"][0]["cell_rise"] = np.ones((SIZE[0], SIZE[1] - 1)).tolist()
-    with pytest.raises(CharacteriseError, match="cell_rise"):
+    with pytest.raises(LibertyError, match="cell_rise"):
         liberty.write_library(TYPICAL, data, tmp_path)
     assert not list(tmp_path.iterdir())
 
@@ -257,16 +259,16 @@ def test_a_table_of_the_wrong_size_is_not_put_in_place(tmp_path, monkeypatch):
 def test_a_zero_transition_is_not_put_in_place(tmp_path):
     data = synthetic_data()
     data[0]["arcs"][0]["fall_transition"] = np.zeros(SIZE).tolist()
-    with pytest.raises(CharacteriseError, match="fall_transition"):
+    with pytest.raises(LibertyError, match="fall_transition"):
         liberty.write_library(TYPICAL, data, tmp_path)
 
 
 def test_garbled_liberty_names_the_file(tmp_path):
     path = tmp_path / "nokit.lib"
     path.write_text("library (nokit) {\n  cell (inv_1) {\n    area : 1;\n")
-    with pytest.raises(CharacteriseError, match="nokit.lib: liberty-parser"):
+    with pytest.raises(LibertyError, match="nokit.lib: liberty-parser"):
         liberty.read(path)
-    with pytest.raises(CharacteriseError, match="cannot read"):
+    with pytest.raises(LibertyError, match="cannot read"):
         liberty.read(tmp_path / "missing.lib")
 
 
@@ -283,7 +285,7 @@ def test_verilog_delays_are_the_centre_entries(tmp_path):
 
 def test_verilog_of_a_cell_that_is_not_in_the_liberty_fails(tmp_path):
     path = liberty.write_library(TYPICAL, synthetic_data(), tmp_path)
-    with pytest.raises(CharacteriseError, match="no cell nand2_1"):
+    with pytest.raises(LibertyError, match="no cell nand2_1"):
         verilog.write_models(["nand2_1"], path, tmp_path / "verilog")
 
 
@@ -303,6 +305,6 @@ def test_a_failed_verilog_run_removes_the_older_model(tmp_path):
     out = tmp_path / "verilog"
     out.mkdir()
     (out / "inv_1.v").write_text("module inv_1; endmodule\n")
-    with pytest.raises(CharacteriseError, match="cannot read"):
+    with pytest.raises(LibertyError, match="cannot read"):
         verilog.write_models(["inv_1"], tmp_path / "missing.lib", out)
     assert not (out / "inv_1.v").exists()

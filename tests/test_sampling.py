@@ -7,9 +7,9 @@ import numpy as np
 import pytest
 
 from wardedrows import sampling
-from wardedrows.characterise import read_corners, spiceinit
 from wardedrows.sampling import (Bench, Case, SamplingError, boundary, check_nets, energy_figures, glitches, level,
                                  pwl, read_record, rounds, setup_and_hold)
+from wardedrows.spice import read_corners, spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "cells" / "sdffv_1.yaml"

@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wardedrows.characterise import CENTRE, LOADS_PF, SLEWS_NS, UPPER, LOWER, read_corners
+from wardedrows.grid import CENTRE, LOADS_PF, SLEWS_NS, UPPER, LOWER
 from wardedrows.liberty import one, read
+from wardedrows.spice import read_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["inv_1", "nand2_1", "maj3_1"]

@@ -1,9 +1,6 @@
 import json
 import os
 import re
-import shutil
-import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,17 +9,12 @@ import numpy as np
 import yaml
 
 from wardedrows import measure
+from wardedrows.grid import CENTRE, LOADS_PF, LOWER, SLEWS_NS, UPPER
+from wardedrows.liberty import write_library
 from wardedrows.logic import Function, condition
-from wardedrows.measure import MeasureError
+from wardedrows.spice import Corner, pdk_root, read_corners, read_waveform, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "wardedrows.limits.toml"
-
-# TABLE GRID
-SLEWS_NS = (0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56)      # 20 % to 80 % of the input ramp
-LOADS_PF = (0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1)
-CENTRE = 3                                                 # index of the stated point and the Verilog delays
-LOWER, UPPER = 0.2, 0.8                                    # slew thresholds, shares of VDD
 
 # TRANSIENT
 EDGE_START_NS = 1.0
@@ -34,51 +26,10 @@ TAIL_NS = 0.5              # simulated past the last window
 QUIET_NS = 0.01            # before a ramp, where the circuit is at rest
 
 SUPPLIES = ("VDD", "VSS")
-OSDI = ("psp103.osdi", "psp103_nqs.osdi")
 
 
 class CharacteriseError(Exception):
     pass
-
-
-# CORNERS
-
-@dataclass
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-    def header(self, pdk_root):
-        models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-        return (f".lib {models / 'cornerMOShv.lib'} mos_{self.process}\n"
-                f".temp {self.temp:g}\n"
-                f".param vdd={self.vdd:g}\n")
-
-
-def read_corners(path=LIMITS):
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacteriseError(f"{path}: cannot read the corners ({error})") from None
-    corners = []
-    for number, entry in enumerate(data.get("corner", []), 1):
-        try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
-        except (KeyError, TypeError, ValueError) as error:
-            raise CharacteriseError(f"{path}: corner {number} lacks a name, process, vdd or temp ({error})") from None
-    if not corners:
-        raise CharacteriseError(f"{path}: no [[corner]] entry")
-    return corners
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
-        raise CharacteriseError(f"PDK_ROOT ('{root or ''}') does not hold ihp-sg13g2")
-    return Path(root)
 
 
 # CELLS
@@ -229,40 +180,6 @@ def deck(job, pdk):
     return "\n".join(lines)
 
 
-def spiceinit(pdk):
-    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    return "".join(["set num_threads=1\n", "set ng_nomodcheck\n"] + [f"osdi {osdi / name}\n" for name in OSDI])
-
-
-def run_ngspice(folder, text, pdk, label):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit(pdk))
-    (folder / "deck.sp").write_text(text)
-    if shutil.which("ngspice") is None:
-        raise CharacteriseError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise CharacteriseError(f"{folder / 'deck.sp'}: ngspice failed in {label}: {first}")
-    return result.stdout
-
-
-def read_waveform(path, label):
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise CharacteriseError(f"{path}: cannot read the waveform of {label} ({error})") from None
-    if data.shape[1] != 5 or data.shape[0] < 10:
-        raise CharacteriseError(f"{path}: expected five columns and many rows, got {data.shape}")
-    return data
-
-
 def measure_edge(time, source, target, supply, driver, vdd, load_pf, window, input_rising, output_rising,
                  label):
     """Delay, slew, internal energy and input charge of one input edge, in ns, pJ and pC."""
@@ -301,7 +218,7 @@ def run_job(job, pdk):
 
     results = []
     for index in job.load_indices:
-        time, source, target, supply, driver = read_waveform(job.folder / f"load{index}.txt", label).T
+        time, source, target, supply, driver = read_waveform(job.folder / f"load{index}.txt", label, 5).T
         entry = {"load": index}
         for input_rising, window in windows.items():
             output_rising = (rises_with_input == input_rising) if job.switching else None
@@ -418,8 +335,6 @@ def _arc(cell, corner, jobs, function, pin, output):
 # DRIVER
 
 def characterise(cells, root=ROOT, out=None, workers=None, corners=None, library_folder=None):
-    from wardedrows.liberty import write_library
-
     out = Path(out) if out else root / "build" / "characterise"
     corners = corners or read_corners()
     library_folder = Path(library_folder) if library_folder else root / "build" / "lib"

@@ -3,11 +3,15 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from wardedrows.characterise import CENTRE, LOADS_PF, LOWER, SLEWS_NS, UPPER, CharacteriseError
+from wardedrows.grid import CENTRE, LOADS_PF, LOWER, SLEWS_NS, UPPER
 
 DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
 HIDDEN_TEMPLATE = "energy_7"
+
+
+class LibertyError(Exception):
+    pass
 
 
 def library_name(corner):
@@ -177,46 +181,46 @@ def read(path):
     try:
         return parse_liberty(path.read_text())
     except OSError as error:
-        raise CharacteriseError(f"{path}: cannot read Liberty ({error.strerror})") from None
+        raise LibertyError(f"{path}: cannot read Liberty ({error.strerror})") from None
     except Exception as error:
-        raise CharacteriseError(f"{path}: liberty-parser cannot read it ({error})") from None
+        raise LibertyError(f"{path}: liberty-parser cannot read it ({error})") from None
 
 
 def one(group, kind, name, path):
     """The single sub-group of a kind and name, or None when there is none."""
     found = group.get_groups(kind, name)
     if len(found) > 1:
-        raise CharacteriseError(f"{path}: {len(found)} groups {kind} ({name})")
+        raise LibertyError(f"{path}: {len(found)} groups {kind} ({name})")
     return found[0] if found else None
 
 
 def check(path, corner, data):
     library = read(path)
     if str(library.args[0]).strip('"') != library_name(corner):
-        raise CharacteriseError(f"{path}: library is {library.args[0]}, not {library_name(corner)}")
+        raise LibertyError(f"{path}: library is {library.args[0]}, not {library_name(corner)}")
     shape = (len(SLEWS_NS), len(LOADS_PF))
     for cell in data:
         group = one(library, "cell", cell["cell"], path)
         if group is None:
-            raise CharacteriseError(f"{path}: cell {cell['cell']} is missing")
+            raise LibertyError(f"{path}: cell {cell['cell']} is missing")
         if abs(float(group["area"]) - cell["area"]) > 1e-6:
-            raise CharacteriseError(f"{path}: {cell['cell']} area {group['area']}, not {cell['area']}")
+            raise LibertyError(f"{path}: {cell['cell']} area {group['area']}, not {cell['area']}")
         for output in cell["outputs"]:
             pin = one(group, "pin", output, path)
             timings = pin.get_groups("timing") if pin is not None else []
             related = sorted(str(timing["related_pin"]).strip('"') for timing in timings)
             if related != sorted(cell["inputs"]):
-                raise CharacteriseError(f"{path}: {cell['cell']}/{output} has arcs from {related}")
+                raise LibertyError(f"{path}: {cell['cell']}/{output} has arcs from {related}")
             for timing in timings:
                 for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     table = one(timing, kind, None, path)
                     if table is None:
-                        raise CharacteriseError(f"{path}: {cell['cell']}/{output} has no {kind} from "
+                        raise LibertyError(f"{path}: {cell['cell']}/{output} has no {kind} from "
                                                 f"{timing['related_pin']}")
                     values = table.get_array("values")
                     bad = not np.all(np.isfinite(values)) or (kind.endswith("transition") and np.any(values <= 0))
                     if values.shape != shape or bad:
-                        raise CharacteriseError(f"{path}: {cell['cell']}/{output} {kind} from "
+                        raise LibertyError(f"{path}: {cell['cell']}/{output} {kind} from "
                                                 f"{timing['related_pin']} is not {shape} of finite values "
                                                 f"with positive transitions")
     return library

@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from wardedrows import measure, sampling
-from wardedrows.characterise import CharacteriseError, run_ngspice
 from wardedrows.measure import MeasureError
 from wardedrows.netlist import NetlistError, spice_ports, spice_transistors
 from wardedrows.sampling import EDGE_NS, LOAD_FF, RAIL_SHARE, STEP_PS, SamplingError
+from wardedrows.spice import SpiceError, read_waveform, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -256,15 +256,8 @@ def run(bench, ports, name, state, probes, strike=None):
               "wrdata waves.txt " + " ".join(f"v({column})" for column in columns),
               ".endc", ".end", ""]
     label = f"{base.cell} {name} at {base.corner}"
-    try:
-        run_ngspice(folder, "\n".join(lines), base.pdk, label)
-        data = np.loadtxt(folder / "waves.txt", skiprows=1, ndmin=2)
-    except CharacteriseError as error:
-        raise QcritError(str(error)) from None
-    except (OSError, ValueError) as error:
-        raise QcritError(f"{folder / 'waves.txt'}: cannot read the waveforms of {label} ({error})") from None
-    if data.shape[1] != len(columns) + 1 or data.shape[0] < 100:
-        raise QcritError(f"{folder / 'waves.txt'}: expected {len(columns) + 1} columns and many rows, got {data.shape}")
+    run_ngspice(folder, "\n".join(lines), base.pdk, label)
+    data = read_waveform(folder / "waves.txt", label, len(columns) + 1, 100)
     waves = {"time": data[:, 0] * 1e9}
     for index, column in enumerate(columns):
         waves[column.split(".")[-1]] = data[:, index + 1]
@@ -579,7 +572,7 @@ def main(argv=None):
         bench = make_bench(options.cell, record, options.netlist, options.corner, out, options.workers,
                            options.resolution)
         nodes = qcrit(bench)
-    except QcritError as error:
+    except (QcritError, SpiceError) as error:
         print(f"qcrit: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(nodes, bench)))

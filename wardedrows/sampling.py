@@ -9,9 +9,9 @@ import numpy as np
 import yaml
 
 from wardedrows import measure
-from wardedrows.characterise import CharacteriseError, pdk_root, read_corners, run_ngspice
 from wardedrows.measure import MeasureError
 from wardedrows.netlist import NetlistError, spice_ports
+from wardedrows.spice import SpiceError, pdk_root, read_corners, read_waveform, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -188,17 +188,8 @@ def run_case(bench, case, ports):
     folder = bench.out / case.name
     text, probes = deck(bench, case, ports)
     label = f"{bench.cell} {case.name} at {bench.corner}"
-    try:
-        run_ngspice(folder, text, bench.pdk, label)
-    except CharacteriseError as error:
-        raise SamplingError(str(error)) from None
-    try:
-        data = np.loadtxt(folder / "waves.txt", skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SamplingError(f"{folder / 'waves.txt'}: cannot read the waveforms of {label} ({error})") from None
-    if data.shape[1] != len(probes) + 2 or data.shape[0] < 100:
-        raise SamplingError(f"{folder / 'waves.txt'}: expected {len(probes) + 2} columns and many rows, "
-                            f"got {data.shape}")
+    run_ngspice(folder, text, bench.pdk, label)
+    data = read_waveform(folder / "waves.txt", label, len(probes) + 2, 100)
     case.waves = {"time": data[:, 0] * 1e9, "supply": data[:, -1]}
     for index, probe in enumerate(probes):
         case.waves[probe.split(".")[-1]] = data[:, index + 1]
@@ -530,22 +521,15 @@ def bench_from_signoff(cell, record, out=None, workers=None):
         raise SamplingError(f"{header_path}: cannot read the header ({error})") from None
     corner = os.environ["SIGNOFF_CORNER"]
     nets, stated = read_record(record, cell, corner)
-    try:
-        root = pdk_root()
-    except CharacteriseError as error:
-        raise SamplingError(str(error)) from None
     return Bench(cell, [], Path(os.environ["SIGNOFF_NETLIST"]), header, float(os.environ["SIGNOFF_VDD"]),
-                 corner, Path(out or os.environ["SIGNOFF_DIR"]) / "runs", root, nets, stated,
+                 corner, Path(out or os.environ["SIGNOFF_DIR"]) / "runs", pdk_root(), nets, stated,
                  workers or len(os.sched_getaffinity(0)))
 
 
 def bench_from_corner(cell, netlist, record, corner_name, out, workers=None):
     """The same bench outside signoff, with the corners of the limits file."""
-    try:
-        corners = {corner.name: corner for corner in read_corners()}
-        root = pdk_root()
-    except CharacteriseError as error:
-        raise SamplingError(str(error)) from None
+    corners = {corner.name: corner for corner in read_corners()}
+    root = pdk_root()
     if corner_name not in corners:
         raise SamplingError(f"no corner {corner_name} in the limits file")
     corner = corners[corner_name]
@@ -583,7 +567,7 @@ def main(argv=None):
         else:
             bench = bench_from_signoff(options.cell, record, workers=options.workers)
         figures = sampling(bench)
-    except SamplingError as error:
+    except (SamplingError, SpiceError) as error:
         print(f"sampling: {error}", file=sys.stderr)
         return 1
     print("\n".join(printed(figures)))

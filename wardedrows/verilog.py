@@ -1,9 +1,10 @@
 from pathlib import Path
 
-from wardedrows.characterise import CENTRE, LOADS_PF, ROOT, SLEWS_NS, CharacteriseError
-from wardedrows.liberty import one, read
+from wardedrows.grid import CENTRE, LOADS_PF, SLEWS_NS
+from wardedrows.liberty import LibertyError, one, read
 from wardedrows.logic import Function
 
+ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "wardedrows_typ_3p30V_25C.lib"
 
 
@@ -18,14 +19,14 @@ def model(library_path, cell_group):
         direction = _text(pin["direction"])
         (inputs if direction == "input" else outputs).append(pin)
     if not outputs:
-        raise CharacteriseError(f"{library_path}: {name} has no output pin")
+        raise LibertyError(f"{library_path}: {name} has no output pin")
 
     assigns, paths = [], []
     input_names = [_text(pin.args[0]) for pin in inputs]
     for pin in outputs:
         output = _text(pin.args[0])
         if pin["function"] is None:
-            raise CharacteriseError(f"{library_path}: {name}/{output} has no function")
+            raise LibertyError(f"{library_path}: {name}/{output} has no function")
         function = Function(f"{output} = {_text(pin['function'])}", input_names,
                             label=f"{library_path} {name}/{output}")
         assigns.append(f"  assign {output} = {function.expression};")
@@ -35,10 +36,10 @@ def model(library_path, cell_group):
             for kind in ("cell_rise", "cell_fall"):
                 table = one(timing, kind, None, library_path)
                 if table is None:
-                    raise CharacteriseError(f"{library_path}: {name} {related} to {output} has no {kind}")
+                    raise LibertyError(f"{library_path}: {name} {related} to {output} has no {kind}")
                 values = table.get_array("values")
                 if values.shape != (len(SLEWS_NS), len(LOADS_PF)):
-                    raise CharacteriseError(f"{library_path}: {name} {related} to {output} {kind} is "
+                    raise LibertyError(f"{library_path}: {name} {related} to {output} {kind} is "
                                             f"{values.shape}, not {len(SLEWS_NS)} x {len(LOADS_PF)}")
                 delays.append(float(values[CENTRE, CENTRE]))
             paths.append(f"    ({related} => {output}) = ({delays[0]:.4f}, {delays[1]:.4f});")
@@ -74,7 +75,7 @@ def write_models(cells, library_path=None, out=None):
     for cell in cells:
         group = one(library, "cell", cell, library_path)
         if group is None:
-            raise CharacteriseError(f"{library_path}: no cell {cell}")
+            raise LibertyError(f"{library_path}: no cell {cell}")
         name, text = model(library_path, group)
         out.mkdir(parents=True, exist_ok=True)
         path = out / f"{name}.v"

@@ -8,10 +8,10 @@ import numpy as np
 import pytest
 import yaml
 
-from wardedrows import qcrit, sampling
+from wardedrows import qcrit
+from wardedrows.bench import STEP_PS, STOP_NS, Bench, BenchError
 from wardedrows.netlist import NetlistError, spice_transistors
 from wardedrows.qcrit import Node, QcritError, Search
-from wardedrows.sampling import STEP_PS
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "cells" / "sdffv_1.yaml"
@@ -41,7 +41,7 @@ def schematic(tmp_path):
 
 
 def waves_of(net, shape):
-    time = np.linspace(0, qcrit.STOP_NS, 4112)
+    time = np.linspace(0, STOP_NS, 4112)
     return {"time": time, net: shape(time)}
 
 
@@ -224,11 +224,13 @@ def test_committed_record_reads():
 
 
 def test_bad_records(tmp_path):
-    with pytest.raises(QcritError, match="absent.yaml: cell record of sdffv_1 not found"):
+    with pytest.raises(BenchError, match="absent.yaml: cell record of sdffv_1 not found"):
         qcrit.read_qcrit_record(tmp_path / "absent.yaml", "sdffv_1")
     path = tmp_path / "record.yaml"
-    for text, message in (("probes: {p1m: storage single\n", "not valid YAML"),
-                          ("sampling: {mux: mx}\n", "no probes"),
+    path.write_text("probes: {p1m: storage single\n")
+    with pytest.raises(BenchError, match="record.yaml: not valid YAML"):
+        qcrit.read_qcrit_record(path, "sdffv_1")
+    for text, message in (("sampling: {mux: mx}\n", "no probes"),
                           ("probes: {}\n", "no probes"),
                           ("probes: {p1m: storage}\n", "probe p1m has class 'storage', which has no strike window"),
                           ("probes: {p1m: voter}\nqcrit: {shares: {voter: 1.01}}\n", "qcrit share of 'voter' must be"),
@@ -256,14 +258,14 @@ def test_misspelled_net_fails(tmp_path):
     path.write_text(yaml.safe_dump(record))
     bench = qcrit.make_bench("sdffv_1", path, schematic(tmp_path), "typ_3p30V_25C", tmp_path, 1,
                              shares={node_class: 0.5 for node_class in qcrit.WINDOWS})
-    with pytest.raises(QcritError, match="net p1mm \\(storage single\\) of the record is not a net of sdffv_1"):
+    with pytest.raises(BenchError, match="net p1mm \\(storage single\\) of the record is not a net of sdffv_1"):
         qcrit.check_nets(bench)
 
 
 def test_missing_netlist_fails(tmp_path):
     bench = qcrit.make_bench("sdffv_1", RECORD, tmp_path / "absent.spice", "typ_3p30V_25C", tmp_path, 1,
                              shares={node_class: 0.5 for node_class in qcrit.WINDOWS})
-    with pytest.raises(QcritError, match="absent.spice: cannot read the netlist"):
+    with pytest.raises(BenchError, match="absent.spice: cannot read the netlist"):
         qcrit.check_nets(bench)
 
 
@@ -282,8 +284,7 @@ def test_a_struck_node_that_does_not_move_enough():
 
 
 def test_q_judged_at_the_next_edge_in_both_states(tmp_path):
-    base = sampling.Bench("sdffv_1", [], tmp_path / "absent.spice", "", VDD, "typ_3p30V_25C", tmp_path, tmp_path,
-                          {}, {})
+    base = Bench("sdffv_1", [], tmp_path / "absent.spice", "", VDD, "typ_3p30V_25C", tmp_path, tmp_path, {}, {})
     for state in (0, 1):
         rail = state * VDD
         away = 1 - 2 * state

@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from wardedrows import sampling
-from wardedrows.sampling import (Bench, Case, SamplingError, boundary, check_nets, energy_figures, glitches, level,
-                                 pwl, read_record, rounds, setup_and_hold)
+from wardedrows.bench import T0_NS, Bench, BenchError, Case, check_nets, pwl, read_record
+from wardedrows.sampling import (SamplingError, boundary, energy_figures, glitches, level, rounds,
+                                 setup_and_hold)
 from wardedrows.spice import read_corners, spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,7 +42,7 @@ def test_pwl_puts_the_50_percent_point_at_the_given_time():
 
 def test_pwl_refuses_a_change_inside_its_first_ramp():
     assert pwl([(0.0, 1), (0.051, 0)], VDD).startswith("pwl(0 3.3 0.001n")
-    with pytest.raises(SamplingError, match="too early"):
+    with pytest.raises(BenchError, match="too early"):
         pwl([(0.0, 1), (0.05, 0)], VDD)
 
 
@@ -119,13 +120,13 @@ def test_window_cases_are_judged_at_their_latch(tmp_path):
         assert sampling.judge_window(setup, case_with({"lbm": kept}, [(0.0, old)], f"hold_at_{old}")) == 0
         assert sampling.judge_window(setup, case_with({"lbm": new}, [(0.0, old)], f"hold_early_{old}")) == 0
         assert sampling.judge_window(setup, case_with({"lbm": kept}, [(0.0, old)], f"hold_early_{old}")) == 1
-    assert at < sampling.T0_NS + sampling.CLOCK_NS / 2
+    assert at < T0_NS + sampling.CLOCK_NS / 2
 
 
 def test_decision_delay_is_the_worse_sense_in_either_order(tmp_path):
     setup = bench(tmp_path)
     figures = {"t_s2_ns": 1.0}
-    t0 = sampling.T0_NS
+    t0 = T0_NS
 
     def decided(old, delay):
         step = (lambda at: (lambda time: np.where(time > at, VDD, 0.0))) if old == 1 else \
@@ -164,20 +165,20 @@ def test_record_of_sdffv_1():
 
 
 def test_bad_records(tmp_path):
-    with pytest.raises(SamplingError, match="absent.yaml: cell record of sdffv_1 not found"):
+    with pytest.raises(BenchError, match="absent.yaml: cell record of sdffv_1 not found"):
         read_record(tmp_path / "absent.yaml", "sdffv_1", "typ_3p30V_25C")
     path = tmp_path / "record.yaml"
     path.write_text("sampling: {mux: mx\n")
-    with pytest.raises(SamplingError, match="record.yaml: not valid YAML"):
+    with pytest.raises(BenchError, match="record.yaml: not valid YAML"):
         read_record(path, "sdffv_1", "typ_3p30V_25C")
     path.write_text("groups: []\n")
-    with pytest.raises(SamplingError, match="record.yaml: no sampling section"):
+    with pytest.raises(BenchError, match="record.yaml: no sampling section"):
         read_record(path, "sdffv_1", "typ_3p30V_25C")
     path.write_text("sampling: {mux: mx, data: md, sync1: s1, sync2: s2, slave: p1m, latches: {PH2: a, LA: b}}\n")
-    with pytest.raises(SamplingError, match="record.yaml: sampling section lacks LB"):
+    with pytest.raises(BenchError, match="record.yaml: sampling section lacks LB"):
         read_record(path, "sdffv_1", "typ_3p30V_25C")
     path.write_text("sampling: {stated: {typ_3p30V_25C: {setup_ns: soon}}}\n")
-    with pytest.raises(SamplingError, match="record.yaml: stated setup_ns at typ_3p30V_25C is not a number"):
+    with pytest.raises(BenchError, match="record.yaml: stated setup_ns at typ_3p30V_25C is not a number"):
         read_record(path, "sdffv_1", "typ_3p30V_25C")
 
 
@@ -196,13 +197,13 @@ def schematic(tmp_path):
 
 def test_misspelled_net_fails(tmp_path):
     nets = dict(NETS, LB="lbmm")
-    with pytest.raises(SamplingError, match="net lbmm \\(LB\\) is not a net of sdffv_1"):
+    with pytest.raises(BenchError, match="net lbmm \\(LB\\) is not a net of sdffv_1"):
         check_nets(bench(tmp_path, schematic(tmp_path), nets))
     assert check_nets(bench(tmp_path, schematic(tmp_path))) == ["CLK", "D", "SI", "SE", "Q", "VDD", "VSS"]
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(SamplingError, match="absent.spice: cannot read the netlist"):
+    with pytest.raises(BenchError, match="absent.spice: cannot read the netlist"):
         check_nets(bench(tmp_path))
 
 

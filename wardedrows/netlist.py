@@ -216,9 +216,10 @@ def _length_um(where, key, text):
     return value
 
 
-def spice_ports(path, cell):
-    """Ports in order, and every port and terminal net in upper case, of one subcircuit of a SPICE
-    netlist (extracted, or a schematic with M or X devices)."""
+# SPICE NETLISTS
+
+def spice_subckt(path, cell):
+    """Ports and element lines, continuations joined, of one subcircuit of a SPICE netlist."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -230,24 +231,36 @@ def spice_ports(path, cell):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    nets, ports, inside, found = set(), [], False, False
+    ports, elements, inside, found = [], [], False, False
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
-        plain = [word for word in words if "=" not in word]
         if head == ".subckt" and len(words) > 1:
             inside = words[1].lower() == cell.lower()
             if inside:
                 found = True
-                ports = plain[2:]
-                nets.update(word.upper() for word in ports)
+                ports = [word for word in words[2:] if "=" not in word]
         elif head == ".ends":
             inside = False
-        elif not inside:
-            continue
-        elif head[0] == "x" and len(plain) >= 3:
+        elif inside:
+            elements.append(line)
+    if not found:
+        raise NetlistError(f"{path}: no subcircuit {cell}")
+    return ports, elements
+
+
+def spice_ports(path, cell):
+    """Ports in order, and every port and terminal net in upper case, of one subcircuit of a SPICE
+    netlist (extracted, or a schematic with M or X devices)."""
+    ports, elements = spice_subckt(path, cell)
+    nets = {port.upper() for port in ports}
+    for line in elements:
+        words = line.split()
+        plain = [word for word in words if "=" not in word]
+        head = words[0].lower()
+        if head[0] == "x" and len(plain) >= 3:
             nets.update(word.upper() for word in plain[1:-1])
         elif head[0] == "m" and len(plain) >= 6:
             nets.update(word.upper() for word in plain[1:5])
@@ -255,32 +268,15 @@ def spice_ports(path, cell):
             nets.update(word.upper() for word in plain[1:3])
         else:
             raise NetlistError(f"{path}: cannot read element '{line.strip()}' of {cell}")
-    if not found:
-        raise NetlistError(f"{path}: no subcircuit {cell}")
     return ports, nets
 
 
 def spice_transistors(path, cell):
     """(drain, gate, source) of every MOS device of one subcircuit of a SPICE netlist, in upper case,
     with the devices given as M lines or as X lines of the kit's MOS subcircuits."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetlistError(f"{path}: cannot read the netlist ({error})") from None
-    transistors, inside, found = [], False, False
-    for line in text.replace("\n+", " ").splitlines():
+    transistors = []
+    for line in spice_subckt(path, cell)[1]:
         words = [word for word in line.split() if "=" not in word]
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1:
-            inside = words[1].lower() == cell.lower()
-            found = found or inside
-        elif head == ".ends":
-            inside = False
-        elif inside and head[0] in "mx" and len(words) == 6 and words[5].lower() in MODELS:
+        if len(words) == 6 and words[0][0].lower() in "mx" and words[5].lower() in MODELS:
             transistors.append(tuple(word.upper() for word in words[1:4]))
-    if not found:
-        raise NetlistError(f"{path}: no subcircuit {cell}")
     return transistors

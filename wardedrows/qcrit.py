@@ -7,13 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from wardedrows import measure, sampling
+from wardedrows import bench as flip_flop
+from wardedrows import measure
+from wardedrows.bench import (E2_NS, EDGE_NS, RAIL_SHARE, T0_NS, BenchError, Case, add_options,
+                              check_options, record_of, run_case)
 from wardedrows.measure import MeasureError
-from wardedrows.netlist import NetlistError, spice_ports, spice_transistors
-from wardedrows.sampling import EDGE_NS, LOAD_FF, RAIL_SHARE, STEP_PS, SamplingError
-from wardedrows.spice import SpiceError, read_waveform, run_ngspice
-
-ROOT = Path(__file__).resolve().parent.parent
+from wardedrows.netlist import NetlistError, spice_transistors
+from wardedrows.spice import SpiceError
 
 # COLLECTION, Novel Flip-Flop Designs Tolerant to Soft-Errors and Crosstalk Effects, equation 1.1
 QCOLL_PC_PER_UM = 0.01036       # per MeV cm2/mg of LET
@@ -38,10 +38,7 @@ REDUNDANT = ("storage copy",)
 TARGET_PC = {"storage copy": 0.77}
 SINGLE_TARGET_PC = 0.15
 
-# TIME BASE, in ns, on the sampling bench's clock
-T0_NS = sampling.T0_NS
-E2_NS = sampling.E2_NS
-STOP_NS = E2_NS + EDGE_NS
+# TIME BASE, in ns, on the flip-flop bench's clock
 NEXT_DATA_NS = 0.5              # D takes the next cycle's value this long after T0, past every hold
 SETTLE_NS = 1.0                 # windows that end at the next edge stop this early
 VOTER_NS = 1.0                  # the voter is struck over the last part of the high phase
@@ -187,7 +184,7 @@ class Node:
 
 @dataclass
 class Bench:
-    base: sampling.Bench        # corner, header, netlist and the sampling roles
+    base: flip_flop.Bench       # corner, header, netlist and the sampling roles
     classes: dict               # net to node class, from the record's probes
     shares: dict                # class to strike time as a share of its window
     resolution: float = RESOLUTION
@@ -196,10 +193,7 @@ class Bench:
 
 def read_qcrit_record(path, cell):
     path = Path(path)
-    try:
-        record = sampling.load_record(path, cell)
-    except SamplingError as error:
-        raise QcritError(str(error)) from None
+    record = flip_flop.load_record(path, cell)
     probes = record.get("probes") if isinstance(record, dict) else None
     if not isinstance(probes, dict) or not probes:
         raise QcritError(f"{path}: no probes")
@@ -220,13 +214,7 @@ def read_qcrit_record(path, cell):
 def check_nets(bench):
     """Every probe must be a net of the netlist; ngspice would strike an absent one without a word."""
     base = bench.base
-    try:
-        ports, nets = spice_ports(base.netlist, base.cell)
-    except NetlistError as error:
-        raise QcritError(str(error)) from None
-    for net, node_class in bench.classes.items():
-        if net.upper() not in nets:
-            raise QcritError(f"{base.netlist}: net {net} ({node_class}) of the record is not a net of {base.cell}")
+    ports = flip_flop.check_nets(base, bench.classes.items(), " of the record")
     for role in ("data", "sync1", "sync2", "mux"):
         if role not in base.nets:
             raise QcritError(f"{base.cell}: the record's sampling section names no {role} net")
@@ -235,33 +223,11 @@ def check_nets(bench):
 
 # RUNS
 
-def stimulus(base, state):
-    data = [(0.0, state), (T0_NS + NEXT_DATA_NS, 1 - state)]
-    return [f"vclk CLK 0 {sampling.clock_pwl(T0_NS, STOP_NS, base.vdd)}",
-            f"vd D 0 {sampling.pwl(data, base.vdd)}", "vsi SI 0 0", "vse SE 0 0"]
-
-
 def run(bench, ports, name, state, probes, strike=None):
-    base = bench.base
-    folder = base.out / name
-    lines = [f"* qcrit {base.cell} {name} at {base.corner}", base.header.rstrip(),
-             f".include {Path(base.netlist).resolve()}",
-             f"vdd VDD 0 {base.vdd:g}", "vss VSS 0 0", *stimulus(base, state),
-             f"xdut {' '.join(ports)} {base.cell}", f"cq Q 0 {LOAD_FF:g}f"]
-    if strike:
-        lines.append(strike)
-    columns = ["CLK", "Q"] + [f"xdut.{net}" for net in probes]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"option numdgt=12 {SOLVER}",
-              f"tran 1p {STOP_NS:.6g}n 0 {STEP_PS['other']}p",
-              "wrdata waves.txt " + " ".join(f"v({column})" for column in columns),
-              ".endc", ".end", ""]
-    label = f"{base.cell} {name} at {base.corner}"
-    run_ngspice(folder, "\n".join(lines), base.pdk, label)
-    data = read_waveform(folder / "waves.txt", label, len(columns) + 1, 100)
-    waves = {"time": data[:, 0] * 1e9}
-    for index, column in enumerate(columns):
-        waves[column.split(".")[-1]] = data[:, index + 1]
-    return waves, label
+    case = Case(name, [(0.0, state), (T0_NS + NEXT_DATA_NS, 1 - state)])
+    run_case(bench.base, case, ports, ["CLK", "Q"] + [f"xdut.{net}" for net in probes], "qcrit", (SOLVER,),
+             [strike] if strike else [])
+    return case.waves, case.label
 
 
 def first_change(waves, net, after_ns, vdd, label):
@@ -528,32 +494,20 @@ def sweep_report(found, worst, corner, resolution):
 # COMMAND LINE
 
 def make_bench(cell, record, netlist, corner, out, workers, resolution=RESOLUTION, shares=None):
-    try:
-        if netlist:
-            base = sampling.bench_from_corner(cell, netlist, record, corner, out, workers)
-        else:
-            base = sampling.bench_from_signoff(cell, record, out, workers)
-    except SamplingError as error:
-        raise QcritError(str(error)) from None
+    base = flip_flop.make_bench(cell, record, netlist, corner, out, workers)
     classes, recorded = read_qcrit_record(record, cell)
     return Bench(base, classes, recorded if shares is None else shares, resolution)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wardedrows.qcrit")
-    parser.add_argument("cell")
-    parser.add_argument("--record", help="cell record (default cells/CELL.yaml)")
-    parser.add_argument("--netlist", help="run outside signoff on this netlist, at --corner")
-    parser.add_argument("--corner")
-    parser.add_argument("--out", default="build/qcrit")
-    parser.add_argument("--workers", type=int)
+    add_options(parser, "build/qcrit")
     parser.add_argument("--resolution", type=float, default=RESOLUTION)
     parser.add_argument("--sweep", action="store_true", help="strike every class at each share of its window")
     options = parser.parse_args(argv)
-    record = options.record or ROOT / "cells" / f"{options.cell}.yaml"
+    record = record_of(options)
     try:
-        if options.netlist and not options.corner:
-            raise QcritError("--netlist needs --corner")
+        check_options(options)
         if not 0 < options.resolution <= 1:
             raise QcritError(f"--resolution {options.resolution:g} is not a share between 0 and 1")
         if options.sweep:
@@ -572,7 +526,7 @@ def main(argv=None):
         bench = make_bench(options.cell, record, options.netlist, options.corner, out, options.workers,
                            options.resolution)
         nodes = qcrit(bench)
-    except (QcritError, SpiceError) as error:
+    except (QcritError, BenchError, SpiceError) as error:
         print(f"qcrit: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(nodes, bench)))

@@ -1,33 +1,23 @@
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-import yaml
 
 from wardedrows import measure
+from wardedrows.bench import (CLOCK_NS, E2_NS, EDGE_NS, RAIL_SHARE, T0_NS, BenchError, Case, add_options,
+                              check_nets, check_options, make_bench, record_of, run_case)
 from wardedrows.measure import MeasureError
-from wardedrows.netlist import NetlistError, spice_ports
-from wardedrows.spice import SpiceError, pdk_root, read_corners, read_waveform, run_ngspice
-
-ROOT = Path(__file__).resolve().parent.parent
+from wardedrows.spice import SpiceError
 
 # TIME BASE, in ns
-# A case starts with CLK low, judges the capture at its edge T0 and reads Q at the next edge.
 # The timing and energy runs have an earlier edge, so that Q has a known value before T0.
-CLOCK_NS = 25.0
-EDGE_NS = 0.1                   # 0 to 100 % ramp of every input
-T0_NS = 16.0
-E2_NS = T0_NS + CLOCK_NS
 FIRST_EDGE_NS = 10.0            # of the timing and energy runs
 TIMING_T0_NS = FIRST_EDGE_NS + CLOCK_NS
 JUDGE_NS = T0_NS + CLOCK_NS / 2 - EDGE_NS   # every sample latch closed, none reopened
 TAIL_NS = 3.0                   # after the timing run's last edge, for the falling clock-to-Q
-STEP_PS = {"timing": 10, "other": 50}   # largest time step; 50 ps moved T_s2 by 2 ps against 10 ps
-LOAD_FF = 10.0                  # on Q, the centre load of the Liberty tables
 
 # RATED TOLERANCES AND CASES
 XPULSE_NS = 1.0
@@ -40,98 +30,13 @@ SEARCH_RESOLUTION_NS = 0.01
 SEARCH_POINTS = 2               # runs of each search a round, fixed so that no figure depends on the core count
 XEDCU_SHARES = (0.25, 0.5)      # Md leaves its value this share of T_s2 after T0 and returns this share of T_s3 after T1
 ENERGY_CYCLES = 2               # measured after one cycle that settles the chains
-RAIL_SHARE = 0.1                # a judged level must lie this close to a rail
 
 
 class SamplingError(Exception):
     pass
 
 
-# INPUTS
-
-@dataclass
-class Bench:
-    """One corner of one cell: where its netlist is, how it is simulated and which nets it probes."""
-    cell: str
-    ports: list
-    netlist: Path
-    header: str
-    vdd: float
-    corner: str
-    out: Path
-    pdk: Path
-    nets: dict                  # role to net, from the record's sampling section
-    stated: dict                # setup_ns and hold_ns at this corner, or empty
-    workers: int = 1
-
-    @property
-    def sampled(self):
-        """True for a cell with Sync chains and sample latches, False for a plain flip-flop."""
-        return "sync1" in self.nets
-
-
-def load_record(path, cell):
-    try:
-        return yaml.safe_load(Path(path).read_text())
-    except FileNotFoundError:
-        raise SamplingError(f"{path}: cell record of {cell} not found") from None
-    except yaml.YAMLError as error:
-        raise SamplingError(f"{path}: not valid YAML ({error})") from None
-
-
-def read_record(path, cell, corner):
-    path = Path(path)
-    record = load_record(path, cell)
-    section = record.get("sampling") if isinstance(record, dict) else None
-    if not isinstance(section, dict):
-        raise SamplingError(f"{path}: no sampling section")
-    nets = {}
-    for role in ("mux", "data", "sync1", "sync2", "slave"):
-        if role in section:
-            nets[role] = str(section[role])
-    for name, net in (section.get("latches") or {}).items():
-        nets[name] = str(net)
-    sampled = {"mux", "data", "sync1", "sync2", "slave", "PH2", "LA", "LB"}
-    if nets and set(nets) != sampled:
-        missing = sorted(sampled - set(nets))
-        raise SamplingError(f"{path}: sampling section lacks {' '.join(missing)}")
-    stated = (section.get("stated") or {}).get(corner) or {}
-    for key in stated:
-        if key not in ("setup_ns", "hold_ns") or not isinstance(stated[key], (int, float)):
-            raise SamplingError(f"{path}: stated {key} at {corner} is not a number of ns")
-    return nets, dict(stated)
-
-
-def check_nets(bench):
-    """Every probed net must be a net of the cell, since ngspice reads an absent one as an error too late."""
-    try:
-        ports, nets = spice_ports(bench.netlist, bench.cell)
-    except NetlistError as error:
-        raise SamplingError(str(error)) from None
-    for role, net in bench.nets.items():
-        if net.upper() not in nets:
-            raise SamplingError(f"{bench.netlist}: net {net} ({role}) is not a net of {bench.cell}")
-    for port in ("CLK", "D", "SI", "SE", "Q", "VDD", "VSS"):
-        if port not in ports:
-            raise SamplingError(f"{bench.netlist}: {bench.cell} has no port {port}")
-    return ports
-
-
 # CASES
-
-@dataclass
-class Case:
-    """One transient: D starts at data[0][1] and takes each later level at its time (50 % point, ns).
-
-    CLK rises at first_edge and every clock period after it."""
-    name: str
-    data: list
-    first_edge: float = T0_NS
-    stop_ns: float = E2_NS + EDGE_NS
-    step: str = "other"
-    waves: dict = field(default_factory=dict)
-    label: str = ""
-
 
 def pulse(level, start_ns, width_ns):
     """D at level, with a pulse to the other level between two 50 % points."""
@@ -142,59 +47,12 @@ def step(level, at_ns):
     return [(0.0, level), (at_ns, 1 - level)]
 
 
-def pwl(points, vdd):
-    """PWL text of a waveform given by its levels and the 50 % times of its changes."""
-    text = [f"0 {points[0][1] * vdd:g}"]
-    for time, level in points[1:]:
-        start = time - EDGE_NS / 2
-        if start <= 0:
-            raise SamplingError(f"an input change at {time:g} ns is too early for its {EDGE_NS:g} ns ramp")
-        text.append(f"{start:.6g}n {(1 - level) * vdd:g} {start + EDGE_NS:.6g}n {level * vdd:g}")
-    return "pwl(" + " ".join(text) + ")"
+def probes_of(bench):
+    return ["CLK", "D", "Q"] + [f"xdut.{net}" for net in bench.nets.values()]
 
 
-def clock_pwl(first_edge, stop_ns, vdd):
-    points = [(0.0, 0)]
-    edge = first_edge
-    while edge < stop_ns:
-        points.append((edge, 1))
-        if edge + CLOCK_NS / 2 < stop_ns:
-            points.append((edge + CLOCK_NS / 2, 0))
-        edge += CLOCK_NS
-    return pwl(points, vdd)
-
-
-def deck(bench, case, ports):
-    probes = ["CLK", "D", "Q"] + [f"xdut.{net}" for net in bench.nets.values()]
-    lines = [f"* sampling {bench.cell} {case.name} at {bench.corner}",
-             bench.header.rstrip(),
-             f".include {Path(bench.netlist).resolve()}",
-             f"vdd VDD 0 {bench.vdd:g}",
-             "vss VSS 0 0",
-             f"vclk CLK 0 {clock_pwl(case.first_edge, case.stop_ns, bench.vdd)}",
-             f"vd D 0 {pwl(case.data, bench.vdd)}",
-             "vsi SI 0 0",
-             "vse SE 0 0",
-             f"xdut {' '.join(ports)} {bench.cell}",
-             f"cq Q 0 {LOAD_FF:g}f",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-             f"tran 1p {case.stop_ns:.6g}n 0 {STEP_PS[case.step]}p",
-             "wrdata waves.txt " + " ".join(f"v({probe})" for probe in probes) + " i(vdd)",
-             ".endc", ".end", ""]
-    return "\n".join(lines), probes
-
-
-def run_case(bench, case, ports):
-    folder = bench.out / case.name
-    text, probes = deck(bench, case, ports)
-    label = f"{bench.cell} {case.name} at {bench.corner}"
-    run_ngspice(folder, text, bench.pdk, label)
-    data = read_waveform(folder / "waves.txt", label, len(probes) + 2, 100)
-    case.waves = {"time": data[:, 0] * 1e9, "supply": data[:, -1]}
-    for index, probe in enumerate(probes):
-        case.waves[probe.split(".")[-1]] = data[:, index + 1]
-    case.label = label
-    return case
+def run_one(bench, case, ports):
+    return run_case(bench, case, ports, probes_of(bench), "sampling", supply=True)
 
 
 def run_all(bench, cases, ports):
@@ -202,7 +60,7 @@ def run_all(bench, cases, ports):
     if len(set(names)) != len(names):
         raise SamplingError(f"{bench.cell}: two cases share a name")
     with ThreadPoolExecutor(max_workers=max(1, bench.workers)) as pool:
-        return list(pool.map(lambda case: run_case(bench, case, ports), cases))
+        return list(pool.map(lambda case: run_one(bench, case, ports), cases))
 
 
 # READING A CASE
@@ -441,7 +299,7 @@ def judge_window(bench, case):
 
 
 def sampling(bench):
-    """Every figure of the sampling bench at one corner, or SamplingError with nothing printed."""
+    """Every figure of the sampling bench at one corner, or an error with nothing printed."""
     ports = check_nets(bench)
     figures = timing(bench, ports)
     if not bench.sampled:
@@ -508,36 +366,6 @@ def energy_figures(bench, cases):
 
 # COMMAND LINE
 
-def bench_from_signoff(cell, record, out=None, workers=None):
-    """The corner, header and netlist that signoff hands a command bench."""
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR")
-               if not os.environ.get(name)]
-    if missing:
-        raise SamplingError(f"{' '.join(missing)} not set; the bench runs under signoff")
-    header_path = Path(os.environ["SIGNOFF_HEADER"])
-    try:
-        header = header_path.read_text()
-    except OSError as error:
-        raise SamplingError(f"{header_path}: cannot read the header ({error})") from None
-    corner = os.environ["SIGNOFF_CORNER"]
-    nets, stated = read_record(record, cell, corner)
-    return Bench(cell, [], Path(os.environ["SIGNOFF_NETLIST"]), header, float(os.environ["SIGNOFF_VDD"]),
-                 corner, Path(out or os.environ["SIGNOFF_DIR"]) / "runs", pdk_root(), nets, stated,
-                 workers or len(os.sched_getaffinity(0)))
-
-
-def bench_from_corner(cell, netlist, record, corner_name, out, workers=None):
-    """The same bench outside signoff, with the corners of the limits file."""
-    corners = {corner.name: corner for corner in read_corners()}
-    root = pdk_root()
-    if corner_name not in corners:
-        raise SamplingError(f"no corner {corner_name} in the limits file")
-    corner = corners[corner_name]
-    nets, stated = read_record(record, cell, corner_name)
-    return Bench(cell, [], Path(netlist), corner.header(root), corner.vdd, corner_name, Path(out) / corner_name,
-                 root, nets, stated, workers or len(os.sched_getaffinity(0)))
-
-
 def printed(figures):
     lines = []
     for name, value in figures.items():
@@ -550,24 +378,14 @@ def printed(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wardedrows.sampling")
-    parser.add_argument("cell")
-    parser.add_argument("--record", help="cell record (default cells/CELL.yaml)")
-    parser.add_argument("--netlist", help="run outside signoff on this netlist, at --corner")
-    parser.add_argument("--corner")
-    parser.add_argument("--out", default="build/sampling")
-    parser.add_argument("--workers", type=int)
+    add_options(parser, "build/sampling")
     options = parser.parse_args(argv)
-    record = options.record or ROOT / "cells" / f"{options.cell}.yaml"
     try:
-        if options.netlist:
-            if not options.corner:
-                raise SamplingError("--netlist needs --corner")
-            bench = bench_from_corner(options.cell, options.netlist, record, options.corner,
-                                      Path(options.out) / options.cell, options.workers)
-        else:
-            bench = bench_from_signoff(options.cell, record, workers=options.workers)
+        check_options(options)
+        out = Path(options.out) / options.cell if options.netlist else None
+        bench = make_bench(options.cell, record_of(options), options.netlist, options.corner, out, options.workers)
         figures = sampling(bench)
-    except (SamplingError, SpiceError) as error:
+    except (SamplingError, BenchError, SpiceError) as error:
         print(f"sampling: {error}", file=sys.stderr)
         return 1
     print("\n".join(printed(figures)))

@@ -107,7 +107,7 @@ qcrit_steps = mkdir -p build; rm -rf $(QCRIT_LOGS); \
 QCRIT_STUDY_CORNERS = typ_3p30V_25C slow_3p00V_125C
 qcrit-study: $(VENV_STAMP)
 	mkdir -p build/qcrit-study
-	sed 's/^M/XM/' cells/sdffv_1.cdl > build/qcrit-study/sdffv_1.spice
+	$(PY) -m wardedrows.netlist spice cells/sdffv_1.cdl build/qcrit-study/sdffv_1.spice
 	for corner in $(QCRIT_STUDY_CORNERS); do \
 	$(PY) -m wardedrows.qcrit sdffv_1 --sweep --resolution 0.01 --netlist build/qcrit-study/sdffv_1.spice \
 	--corner $$corner --out build/qcrit-study > build/qcrit-study/$$corner.txt || exit 1; \
@@ -179,7 +179,7 @@ rules: $(VENV_STAMP)
 # for the comparison in doc/sdffv_1.rst. Not part of make test.
 plain-ff: $(VENV_STAMP)
 	mkdir -p build/plain-ff
-	sed 's/^M/XM/' tests/cases/sampling/sdff_plain.cdl > build/plain-ff/sdff_plain.spice
+	$(PY) -m wardedrows.netlist spice tests/cases/sampling/sdff_plain.cdl build/plain-ff/sdff_plain.spice
 	for corner in typ_3p30V_25C slow_3p00V_125C; do \
 	$(PY) -m wardedrows.sampling sdff_plain --netlist build/plain-ff/sdff_plain.spice \
 	--record tests/cases/sampling/sdff_plain.yaml --corner $$corner --out build/plain-ff > build/plain-ff/$$corner.txt || exit 1; \

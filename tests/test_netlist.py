@@ -1,9 +1,12 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from wardedrows.netlist import NetlistError, read_cdl, spice_ports
+from wardedrows.netlist import NetlistError, read_cdl, spice_of_cdl, spice_ports, spice_transistors
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 GARBLED = CASES / "garbled"
 
@@ -97,3 +100,57 @@ def test_spice_ports_of_one_subcircuit(tmp_path):
     netlist.write_text(".subckt pair A Y VDD VSS\nL0 A Y 1n\n.ends\n")
     with pytest.raises(NetlistError, match="two.spice: cannot read element 'L0 A Y 1n' of pair"):
         spice_ports(netlist, "pair")
+
+
+# SCHEMATIC FOR NGSPICE
+
+INVERTER = """* inverter
+.SUBCKT inv A Y VDD VSS
+MN1 Y A VSS VSS sg13_hv_nmos W=0.8u
++ L=0.45u
+mp1 Y A VDD VDD sg13_hv_pmos W=1.6u L=0.4u $ wide
+.ENDS inv
+"""
+
+
+def test_device_lines_become_x_lines_and_the_rest_is_kept(tmp_path):
+    path = tmp_path / "inv.cdl"
+    path.write_text(INVERTER)
+    lines = spice_of_cdl(path).splitlines(True)
+    assert lines[2] == "XMN1 Y A VSS VSS sg13_hv_nmos W=0.8u\n"
+    assert lines[4] == "Xmp1 Y A VDD VDD sg13_hv_pmos W=1.6u L=0.4u $ wide\n"
+    assert [line for number, line in enumerate(lines) if number not in (2, 4)] == \
+        [line for number, line in enumerate(INVERTER.splitlines(True)) if number not in (2, 4)]
+
+
+def test_the_schematic_reads_as_spice_with_every_device(tmp_path):
+    path = tmp_path / "sdffv_1.spice"
+    path.write_text(spice_of_cdl(ROOT / "cells" / "sdffv_1.cdl"))
+    devices = read_cdl(ROOT / "cells" / "sdffv_1.cdl").devices
+    assert len(spice_transistors(path, "sdffv_1")) == len(devices)
+    assert spice_ports(path, "sdffv_1")[0] == ["CLK", "D", "SI", "SE", "Q", "VDD", "VSS"]
+
+
+def test_a_missing_or_garbled_schematic_names_the_file(tmp_path):
+    with pytest.raises(NetlistError, match=r"absent\.cdl: cannot read netlist"):
+        spice_of_cdl(tmp_path / "absent.cdl")
+    with pytest.raises(NetlistError, match=r"missing_ends\.cdl:2: \.SUBCKT inv_1: \.ENDS missing"):
+        spice_of_cdl(GARBLED / "missing_ends.cdl")
+    binary = tmp_path / "binary.cdl"
+    binary.write_bytes(b"\xff\xfe\x00M1")
+    with pytest.raises(NetlistError, match=r"binary\.cdl: not a text netlist"):
+        spice_of_cdl(binary)
+
+
+def test_spice_command_writes_nothing_for_a_garbled_schematic(tmp_path):
+    out = tmp_path / "out.spice"
+    command = [sys.executable, "-m", "wardedrows.netlist", "spice"]
+    result = subprocess.run(command + [str(GARBLED / "resistor.cdl"), str(out)], cwd=ROOT, capture_output=True,
+                            text=True)
+    assert result.returncode == 1
+    assert "resistor.cdl:4: R1: unsupported element" in result.stderr
+    assert not out.exists()
+    path = tmp_path / "inv.cdl"
+    path.write_text(INVERTER)
+    subprocess.run(command + [str(path), str(out)], cwd=ROOT, check=True)
+    assert out.read_text() == spice_of_cdl(path)

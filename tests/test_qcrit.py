@@ -10,7 +10,7 @@ import yaml
 
 from wardedrows import qcrit
 from wardedrows.bench import STEP_PS, STOP_NS, Bench, BenchError
-from wardedrows.netlist import NetlistError, spice_transistors
+from wardedrows.netlist import NetlistError, spice_of_cdl, spice_transistors
 from wardedrows.qcrit import Node, QcritError, Search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,8 +35,7 @@ def node(net, node_class, state, threshold):
 
 def schematic(tmp_path):
     netlist = tmp_path / "sdffv_1.spice"
-    netlist.write_text("".join("X" + line if line.startswith("M") else line
-                               for line in (ROOT / "cells" / "sdffv_1.cdl").read_text().splitlines(True)))
+    netlist.write_text(spice_of_cdl(ROOT / "cells" / "sdffv_1.cdl"))
     return netlist
 
 

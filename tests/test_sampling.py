@@ -8,6 +8,7 @@ import pytest
 
 from wardedrows import sampling
 from wardedrows.bench import T0_NS, Bench, BenchError, Case, check_nets, pwl, read_record
+from wardedrows.netlist import spice_of_cdl
 from wardedrows.sampling import (SamplingError, boundary, energy_figures, glitches, level, rounds,
                                  setup_and_hold)
 from wardedrows.spice import read_corners, spiceinit
@@ -190,8 +191,7 @@ def test_plain_record_has_no_nets(tmp_path):
 
 def schematic(tmp_path):
     netlist = tmp_path / "sdffv_1.spice"
-    netlist.write_text("".join("X" + line if line.startswith("M") else line
-                               for line in (ROOT / "cells" / "sdffv_1.cdl").read_text().splitlines(True)))
+    netlist.write_text(spice_of_cdl(ROOT / "cells" / "sdffv_1.cdl"))
     return netlist
 
 

@@ -1,4 +1,6 @@
+import argparse
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -280,3 +282,39 @@ def spice_transistors(path, cell):
         if len(words) == 6 and words[0][0].lower() in "mx" and words[5].lower() in MODELS:
             transistors.append(tuple(word.upper() for word in words[1:4]))
     return transistors
+
+
+# SCHEMATIC FOR NGSPICE
+
+def spice_of_cdl(path):
+    """A CDL netlist as ngspice reads it. The kit's MOS models are subcircuits there, so every device
+    line becomes an X line and every other line is kept."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read netlist ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise NetlistError(f"{path}: not a text netlist ({error.reason} at byte {error.start})") from None
+    read_cdl(path)
+    return "".join("X" + line if line.startswith(("M", "m")) else line for line in text.splitlines(True))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wardedrows.netlist")
+    commands = parser.add_subparsers(dest="command", required=True)
+    spice = commands.add_parser("spice", help="write a CDL schematic as a SPICE netlist for ngspice")
+    spice.add_argument("cdl", type=Path)
+    spice.add_argument("out", type=Path)
+    options = parser.parse_args(argv)
+    try:
+        text = spice_of_cdl(options.cdl)
+    except NetlistError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    options.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

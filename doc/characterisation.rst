@@ -52,8 +52,13 @@ states all of this.
 - Pin capacitance is the input charge of one edge over VDD, at the centre transition and load, the
   largest over all side states.
 - Leakage is an operating point for every input state, each written with its ``when``.
-- A waveform that never crosses a threshold, or an output that ends more than 2 % of VDD from its
-  rail at the end of a window, stops the run with an error naming the cell, input, state and load.
+- A waveform that never crosses a threshold, a read outside the simulated time, or an output that
+  ends more than 2 % of VDD from its rail at the end of a window, stops the run with an error naming
+  the cell, input, state and load.
+- A waveform is read by time only between its first and last samples, give or take a tenth of the
+  run's mean time step for the rounding of the written times. Interpolation would return the last
+  sample for any later time, so a run that stops short would otherwise pass unnoticed. The
+  characteriser and both sdffv_1 benches read through the same check (``wardedrows/measure.py``).
 
 The table grid is the same for every cell. It spans the slews and loads of a 1× 3.3 V cell driving
 from one gate to a long route.

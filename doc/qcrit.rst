@@ -85,14 +85,14 @@ the figure is printed as 2.0.
 
 The bench fails and prints no figure when a net of the record is not in the netlist, when a node
 struck with 2.0 pC moves less than half of VDD toward the other rail, when Q fails to hold the
-state in a run without a strike, when an event of a window is missing, or when a run fails. ngspice
-accepts a current source into a net that does not exist, so a renamed net would otherwise read as
-above 2.0 pC.
+state in a run without a strike, when an event of a window is missing, when a waveform is read
+outside its simulated time, or when a run fails. ngspice accepts a current source into a net that
+does not exist, so a renamed net would otherwise read as above 2.0 pC.
 
 The tests of ``tests/test_qcrit.py`` check the search against thresholds just past the target,
 the ceiling and the 1 fC floor, the least and the table with values in both orders, bad records, a
-misspelled net, a missing netlist, the movement and upset limits on both sides, and the stack
-nodes of PH1 and PH2 at their own levels. The hand check strikes a bare 10 fF node at 3.3 V with
+misspelled net, a missing netlist, the movement and upset limits on both sides, reads past a run
+that stops 0.1 ns before the next edge, and the stack nodes of PH1 and PH2 at their own levels. The hand check strikes a bare 10 fF node at 3.3 V with
 no restoring device, searched to 1 %, and the search must return C × VDD / 2 = 16.5 fC within 2 %.
 It returns 16.43 fC, 0.4 % under, in 11 runs.
 

@@ -448,14 +448,16 @@ given netlist and corner (``--netlist``, ``--corner``).
 - The T_xpulse pulses start every 0.2 ns, from a pulse width and 1.5 ns before the first sample to
   0.5 ns after the last sample, in both senses. The 2 × T_s2 pulses start 0.5, 0.25 and 0 T_s2 before
   the first sample.
-- A missing net, a waveform that never crosses half of VDD, a failed run or a level between the
-  rails stops the bench with an error naming the case, and no figure is printed.
+- A missing net, a waveform that never crosses half of VDD, a failed run, a read outside the
+  simulated time (doc/characterisation.rst) or a level between the rails stops the bench with an
+  error naming the case, and no figure is printed.
 
 ``tests/test_sampling.py`` tests the code without ngspice:
 
 - the stimulus;
 - each search limit just past its edge, and a grid that changes twice;
 - the rail share just past 10 %;
+- a read just inside and just outside each end of a run;
 - glitches, the decision delay and the stated setup and hold, each with unequal values in both
   orders;
 - the energy of a constant 1 mA, against the hand figure of 82.5 pJ a cycle;
@@ -464,7 +466,8 @@ given netlist and corner (``--netlist``, ``--corner``).
   shared first stage, which the same trace finds.
 
 One test runs the timing case on the schematic at typical. T_s2 and T_s3 must agree within 1 % with
-a separate ngspice deck that measures the same edges with ``.meas``.
+a separate ngspice deck that measures the same edges with ``.meas``. Another runs the edge case with
+its stop 0.1 ns before the next clock edge, and the reading of Q at that edge must fail.
 
 The stage time of ``make sampling`` on two cores is in the stage table of
 doc/characterisation.rst.

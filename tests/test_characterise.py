@@ -10,7 +10,7 @@ from wardedrows.grid import CENTRE, LOADS_PF, SLEWS_NS
 from wardedrows.liberty import LibertyError
 from wardedrows.logic import Function, LogicError, condition
 from wardedrows.measure import MeasureError
-from wardedrows.spice import Corner, SpiceError, pdk_root, read_corners, run_ngspice
+from wardedrows.spice import Corner, SpiceError, pdk_root, read_corners, read_waveform, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = Corner("typ_3p30V_25C", "tt", 3.3, 25.0)
@@ -155,6 +155,11 @@ def test_an_output_that_never_switches_fails():
         measure_edge(*edge_waveforms(output_reaches=0.0), 3.3, 0.01, (0.9e-9, 9e-9), True, False, "edge")
 
 
+def test_a_window_past_the_end_of_the_run_fails():
+    with pytest.raises(MeasureError, match=r"edge: read at 1\.049e-08 s, outside the simulated 0 to 1e-08 s"):
+        measure_edge(*edge_waveforms(), 3.3, 0.01, (0.9e-9, 10.5e-9), True, False, "edge")
+
+
 # TABLES
 
 def fake_cell():
@@ -217,6 +222,16 @@ def test_a_failing_deck_names_the_deck(tmp_path):
     deck = "* broken\nr1 a 0 1k\nv1 a 0 1\nx1 a b nokit_cell\n.op\n.end\n"
     with pytest.raises(SpiceError, match=r"deck.sp: ngspice failed in broken case"):
         run_ngspice(tmp_path / "run", deck, pdk_root(), "broken case")
+
+
+def test_a_missing_or_garbled_waveform_names_the_file(tmp_path):
+    with pytest.raises(SpiceError, match=r"absent.txt: cannot read the waveforms of case"):
+        read_waveform(tmp_path / "absent.txt", "case", 5)
+    path = tmp_path / "load3.txt"
+    path.write_text("time v(a) v(y)\n" + "".join(f"{step}e-12 0 3.3\n" for step in range(20)))
+    with pytest.raises(SpiceError, match=r"load3.txt: expected 5 columns and many rows, got \(20, 3\)"):
+        read_waveform(path, "case", 5)
+    assert read_waveform(path, "case", 3).shape == (20, 3)
 
 
 def test_a_missing_kit_fails(monkeypatch):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from wardedrows import measure
-from wardedrows.measure import MeasureError
+from wardedrows.measure import MeasureError, OutsideRunError
 
 VDD = 3.3
 
@@ -12,6 +12,38 @@ def ramp(start, duration, rising=True, stop=10.0, points=2001, low=0.0, high=VDD
     share = np.clip((time - start) / duration, 0.0, 1.0)
     voltage = low + (high - low) * (share if rising else 1.0 - share)
     return time, voltage
+
+
+# READING BY TIME
+
+def test_a_read_just_inside_each_end_of_the_run_passes():
+    time = np.linspace(0.0, 10.0, 101)
+    wave = 0.1 * time
+    assert measure.value(time, wave, 10.009, "case") == pytest.approx(1.0)
+    assert measure.value(time, wave, -0.009, "case") == pytest.approx(0.0)
+
+
+def test_a_read_just_outside_each_end_of_the_run_fails():
+    time = np.linspace(0.0, 10.0, 101)
+    wave = 0.1 * time
+    with pytest.raises(OutsideRunError, match=r"case: read at 10\.011 s, outside the simulated 0 to 10 s"):
+        measure.value(time, wave, 10.011, "case")
+    with pytest.raises(OutsideRunError, match=r"case: read at -0\.011 ns, outside the simulated 0 to 10 ns"):
+        measure.value(time, wave, -0.011, "case", "ns")
+
+
+def test_settled_and_crossing_past_the_run_fail():
+    time, voltage = ramp(2.0, 1.0)
+    assert measure.settled(time, voltage, VDD, VDD, 10.0, label="ramp") == pytest.approx(VDD)
+    with pytest.raises(OutsideRunError, match=r"ramp: read at 10\.1 s"):
+        measure.settled(time, voltage, VDD, VDD, 10.1, label="ramp")
+    with pytest.raises(OutsideRunError, match=r"ramp: read at 10\.1 ns"):
+        measure.crossing(time, voltage, 0.5 * VDD, True, after=10.1, label="ramp", unit="ns")
+
+
+def test_a_read_of_a_single_sample_fails():
+    with pytest.raises(MeasureError, match="case: needs two or more samples"):
+        measure.value([0.0], [1.0], 0.0, "case")
 
 
 # CROSSINGS

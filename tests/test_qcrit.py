@@ -9,7 +9,7 @@ import pytest
 import yaml
 
 from wardedrows import qcrit
-from wardedrows.bench import STEP_PS, STOP_NS, Bench, BenchError
+from wardedrows.bench import E2_NS, STEP_PS, STOP_NS, Bench, BenchError
 from wardedrows.netlist import NetlistError, spice_of_cdl, spice_transistors
 from wardedrows.qcrit import Node, QcritError, Search
 
@@ -276,9 +276,9 @@ def test_a_struck_node_that_does_not_move_enough():
         struck = Node("p1m", "storage single", int(level > 0), strike_ns=20.0, level=level)
         for swing in (1.6, 1.7):
             waves = waves_of("p1m", lambda time: np.where((time > 20.5) & (time < 21.5), level + sense * swing, level))
-            assert qcrit.moved(struck, waves, VDD) == pytest.approx(swing)
+            assert qcrit.moved(struck, waves, VDD, "run") == pytest.approx(swing)
         late = waves_of("p1m", lambda time: np.where((time > 23.0) & (time < 24.0), level + sense * VDD, level))
-        assert qcrit.moved(struck, late, VDD) == 0.0
+        assert qcrit.moved(struck, late, VDD, "run") == 0.0
     assert 1.6 < limit < 1.7
 
 
@@ -289,8 +289,23 @@ def test_q_judged_at_the_next_edge_in_both_states(tmp_path):
         away = 1 - 2 * state
         kept = waves_of("Q", lambda time: np.full_like(time, rail + away * 0.329))
         lost = waves_of("Q", lambda time: np.full_like(time, rail + away * 0.331))
-        assert not qcrit.judge(base, kept, state)
-        assert qcrit.judge(base, lost, state)
+        assert not qcrit.judge(base, kept, state, "run")
+        assert qcrit.judge(base, lost, state, "run")
+
+
+def test_reads_past_a_run_that_stops_before_the_next_edge_fail(tmp_path):
+    base = Bench("sdffv_1", [], tmp_path / "absent.spice", "", VDD, "typ_3p30V_25C", tmp_path, tmp_path, {}, {})
+    time = np.linspace(0, E2_NS - 0.1, 4112)
+    short = {"time": time, "Q": np.where(time > 20.0, VDD, 0.0)}
+    with pytest.raises(QcritError, match="unstruck_0 at typ_3p30V_25C Q: read at 41 ns, outside the simulated "
+                                         "0 to 40.9 ns"):
+        qcrit.judge(base, short, 0, "sdffv_1 unstruck_0 at typ_3p30V_25C")
+    assert qcrit.first_change(short, "Q", 19.0, VDD, "run") == pytest.approx(20.0, abs=0.01)
+    with pytest.raises(QcritError, match="run: read at 41 ns"):
+        qcrit.first_change(short, "Q", E2_NS, VDD, "run")
+    struck = Node("Q", "storage single", 0, strike_ns=E2_NS, level=0.0)
+    with pytest.raises(QcritError, match="run Q: read at 41 ns"):
+        qcrit.moved(struck, short, VDD, "run")
 
 
 # NGSPICE

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import subprocess
 import sys
@@ -7,7 +8,7 @@ import numpy as np
 import pytest
 
 from wardedrows import sampling
-from wardedrows.bench import T0_NS, Bench, BenchError, Case, check_nets, pwl, read_record
+from wardedrows.bench import E2_NS, T0_NS, Bench, BenchError, Case, check_nets, pwl, read_record
 from wardedrows.netlist import spice_of_cdl
 from wardedrows.sampling import (SamplingError, boundary, energy_figures, glitches, level, rounds,
                                  setup_and_hold)
@@ -91,6 +92,20 @@ def test_level_just_inside_and_just_past_the_rail_share():
         level(case, "n", 10.0, VDD)
     case = case_with({"n": lambda time: np.full_like(time, 2.97)})
     assert level(case, "n", 10.0, VDD) == 1
+
+
+def test_level_just_inside_and_just_outside_each_end_of_the_run():
+    case = case_with({"Q": lambda time: np.full_like(time, VDD)}, name="edge_0")
+    assert level(case, "Q", 60.0009, VDD) == level(case, "Q", -0.0009, VDD) == 1
+    for at in (60.0011, -0.0011):
+        with pytest.raises(SamplingError, match=f"edge_0 Q: read at {at:g} ns, outside the simulated 0 to 60 ns"):
+            level(case, "Q", at, VDD)
+
+
+def test_glitches_past_the_run_fail():
+    case = case_with({"q": lambda time: np.zeros_like(time)}, name="set_0_1")
+    with pytest.raises(SamplingError, match="set_0_1 q: read at 61 ns"):
+        glitches(case, "q", 16.0, 61.0, VDD)
 
 
 def test_a_waveform_that_never_crosses_fails():
@@ -250,6 +265,20 @@ def test_sync_delays_against_ngspice_meas(tmp_path):
     assert set(measured) == {"s2", "s12"}, output[-2000:]
     assert figures["t_s2_ns"] == pytest.approx(measured["s2"], rel=0.01)
     assert figures["t_s3_ns"] == pytest.approx(measured["s12"] - measured["s2"], rel=0.01)
+
+
+def test_a_run_that_stops_before_the_next_edge_fails_where_q_is_read(tmp_path):
+    """The edge case with its stop 0.1 ns before the next clock edge, where Q is read."""
+    corner = {corner.name: corner for corner in read_corners()}["typ_3p30V_25C"]
+    pdk = Path(os.environ["PDK_ROOT"])
+    setup = Bench("sdffv_1", [], schematic(tmp_path), corner.header(pdk), corner.vdd, corner.name, tmp_path / "bench",
+                  pdk, NETS, {}, 1)
+    short = dataclasses.replace(Case("edge_0", sampling.step(0, T0_NS)), stop_ns=E2_NS - 0.1)
+    (short,) = sampling.run_all(setup, [short], check_nets(setup))
+    assert short.waves["time"][-1] == pytest.approx(E2_NS - 0.1)
+    with pytest.raises(SamplingError, match="sdffv_1 edge_0 at typ_3p30V_25C Q: read at 41 ns, "
+                                            "outside the simulated 0 to 40.9 ns"):
+        sampling.q_at_edge(setup, short)
 
 
 # STRUCTURE

@@ -191,12 +191,13 @@ def measure_edge(time, source, target, supply, driver, vdd, load_pf, window, inp
         final = vdd if output_rising else 0.0
     else:
         delay = slew = None
-        final = float(np.interp(before, time, target))
+        final = measure.value(time, target, before, f"{label} output before the ramp")
     measure.settled(time, target, final, vdd, after, SETTLE_SHARE, label)
 
     # ngspice gives a source's current into its positive node, so delivered power is -v * i.
     # Leakage is read just before each ramp, since the sample at the ramp's start already carries its current.
-    leakage = 0.5 * (np.interp(before, time, supply) + np.interp(after, time, supply))
+    leakage = 0.5 * (measure.value(time, supply, before, f"{label} supply before the ramp")
+                     + measure.value(time, supply, after, f"{label} supply at the end"))
     energy = -vdd * (measure.integral(time, supply, start, end, label) - leakage * (end - start))
     if output_rising:
         energy -= load_pf * 1e-12 * vdd * vdd

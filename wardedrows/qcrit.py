@@ -11,7 +11,7 @@ from wardedrows import bench as flip_flop
 from wardedrows import measure
 from wardedrows.bench import (E2_NS, EDGE_NS, RAIL_SHARE, T0_NS, BenchError, Case, add_options,
                               check_options, record_of, run_case)
-from wardedrows.measure import MeasureError
+from wardedrows.measure import MeasureError, OutsideRunError
 from wardedrows.netlist import NetlistError, spice_transistors
 from wardedrows.spice import SpiceError
 
@@ -230,12 +230,21 @@ def run(bench, ports, name, state, probes, strike=None):
     return case.waves, case.label
 
 
+def value_at(waves, net, at_ns, label):
+    try:
+        return measure.value(waves["time"], waves[net], at_ns, f"{label} {net}", "ns")
+    except MeasureError as error:
+        raise QcritError(str(error)) from None
+
+
 def first_change(waves, net, after_ns, vdd, label):
     """First crossing of half of VDD either way after a time, or None."""
     found = []
     for rising in (True, False):
         try:
-            found.append(measure.crossing(waves["time"], waves[net], vdd / 2, rising, after_ns, label))
+            found.append(measure.crossing(waves["time"], waves[net], vdd / 2, rising, after_ns, label, "ns"))
+        except OutsideRunError as error:
+            raise QcritError(str(error)) from None
         except MeasureError:
             pass
     return min(found, default=None)
@@ -248,7 +257,7 @@ def events(bench, waves, label):
 
     def cross(net, rising, after):
         try:
-            return measure.crossing(waves["time"], waves[net], vdd / 2, rising, after, f"{label} {net}")
+            return measure.crossing(waves["time"], waves[net], vdd / 2, rising, after, f"{label} {net}", "ns")
         except MeasureError as error:
             raise QcritError(str(error)) from None
 
@@ -340,15 +349,19 @@ def strike_times(bench, state, waves, label):
     return times, found
 
 
-def judge(base, waves, state):
+def judge(base, waves, state, label):
     """True for an upset: Q at the next edge is not at the rail of the stored value."""
-    value = float(np.interp(E2_NS, waves["time"], waves["Q"]))
+    value = value_at(waves, "Q", E2_NS, label)
     return abs(value - state * base.vdd) > RAIL_SHARE * base.vdd
 
 
-def moved(node, waves, vdd):
+def moved(node, waves, vdd, label):
     """How far the struck node went toward the other rail after the strike, in V."""
     time = waves["time"]
+    try:
+        measure.check_time(time, node.strike_ns, f"{label} {node.net}", "ns")
+    except MeasureError as error:
+        raise QcritError(str(error)) from None
     inside = (time >= node.strike_ns) & (time <= node.strike_ns + STRIKE_NS + 1.0)
     wave = waves[node.net][inside]
     if not wave.size:
@@ -366,11 +379,11 @@ def prepare(bench, ports):
         probes = sorted(set(bench.classes) | {base.nets[role] for role in ("data", "sync1", "sync2", "mux")})
         waves, label = run(bench, ports, f"unstruck_{state}", state, probes)
         bench.runs += 1
-        if judge(base, waves, state):
+        if judge(base, waves, state, label):
             raise QcritError(f"{label}: Q does not hold {state} at the next edge with no strike")
         times, _ = strike_times(bench, state, waves, label)
         for net, node_class in bench.classes.items():
-            level = float(np.interp(times[net], waves["time"], waves[net]))
+            level = value_at(waves, net, times[net], label)
             nodes.append(Node(net, node_class, state, times[net], level,
                               Search(target_of(node_class), resolution=bench.resolution)))
     return nodes
@@ -388,10 +401,12 @@ def qcrit(bench):
         high = node.level > vdd / 2
         source = strike_source(f"xdut.{node.net}", high, charge, node.strike_ns)
         waves, label = run(bench, ports, f"{key}_{charge:.5f}", node.state, [node.net], source)
-        if charge == CEILING_PC and moved(node, waves, vdd) < MOVE_SHARE * vdd:
-            raise QcritError(f"{label}: {node.net} moved {moved(node, waves, vdd):.3g} V at {CEILING_PC:g} pC, "
-                             f"less than half of VDD, so the strike does not reach it")
-        return judge(bench.base, waves, node.state)
+        if charge == CEILING_PC:
+            swing = moved(node, waves, vdd, label)
+            if swing < MOVE_SHARE * vdd:
+                raise QcritError(f"{label}: {node.net} moved {swing:.3g} V at {CEILING_PC:g} pC, "
+                                 f"less than half of VDD, so the strike does not reach it")
+        return judge(bench.base, waves, node.state, label)
 
     bench.runs += run_searches({node.key: node.search for node in nodes}, trial, bench.base.workers)
     return nodes

@@ -67,7 +67,10 @@ def run_all(bench, cases, ports):
 
 def level(case, net, at_ns, vdd):
     """0 or 1 for a net at a time; a net between the rails there is an error, not a guess."""
-    value = float(np.interp(at_ns, case.waves["time"], case.waves[net]))
+    try:
+        value = measure.value(case.waves["time"], case.waves[net], at_ns, f"{case.label} {net}", "ns")
+    except MeasureError as error:
+        raise SamplingError(str(error)) from None
     if value <= RAIL_SHARE * vdd:
         return 0
     if value >= (1 - RAIL_SHARE) * vdd:
@@ -78,7 +81,7 @@ def level(case, net, at_ns, vdd):
 def cross(case, net, rising, after_ns, vdd):
     try:
         return measure.crossing(case.waves["time"], case.waves[net], vdd / 2, rising, after_ns,
-                                f"{case.label} {net}")
+                                f"{case.label} {net}", "ns")
     except MeasureError as error:
         raise SamplingError(str(error)) from None
 
@@ -86,6 +89,11 @@ def cross(case, net, rising, after_ns, vdd):
 def glitches(case, net, start_ns, end_ns, vdd):
     """Excursions of a net past half of VDD that come back before end_ns, and the widest, in ns."""
     time, wave = case.waves["time"], case.waves[net]
+    try:
+        for moment in (start_ns, end_ns):
+            measure.check_time(time, moment, f"{case.label} {net}", "ns")
+    except MeasureError as error:
+        raise SamplingError(str(error)) from None
     inside = (time > start_ns) & (time < end_ns)
     high = wave[inside] > vdd / 2
     moments = time[inside]

@@ -88,10 +88,10 @@ def test_round_limit_is_a_failure(template):
 
 def test_attempts_run_mirrors_then_placements_then_wider_sites(template):
     subckt, placement = placed(template, "nand2_1")
-    record = {"groups": [{"name": "n1", "kind": "nmos", "devices": ["MN1", "MN2"]},
-                         {"name": "p1", "kind": "pmos", "devices": ["MP1", "MP2"]}]}
+    groups = [{"name": "n1", "kind": "nmos", "devices": ["MN1", "MN2"]},
+              {"name": "p1", "kind": "pmos", "devices": ["MP1", "MP2"]}]
     order = [(a["placement"], tuple(a["mirrored"]), a["width_sites"])
-             for a, _ in build_module.attempts(subckt, record, template, placement)]
+             for a, _ in build_module.attempts(subckt, groups, template, placement)]
     assert len(order) == len(set(order)) <= build_module.MAX_ATTEMPTS
     mirrors = [(), ("p1",), ("n1",), ("n1", "p1")]
     assert order[:4] == [(0, m, 9) for m in mirrors]
@@ -129,9 +129,9 @@ def test_no_routable_attempt_fails_with_the_list(tmp_path, monkeypatch):
         build("inv_1", out=tmp_path)
     template = Template.load()
     subckt, placement = placed(template, "inv_1")
-    record = {"groups": [{"name": "n1", "kind": "nmos", "devices": ["MN1"]},
-                         {"name": "p1", "kind": "pmos", "devices": ["MP1"]}]}
-    expected = list(build_module.attempts(subckt, record, template, placement))
+    groups = [{"name": "n1", "kind": "nmos", "devices": ["MN1"]},
+              {"name": "p1", "kind": "pmos", "devices": ["MP1"]}]
+    expected = list(build_module.attempts(subckt, groups, template, placement))
     assert str(error.value).count(": unsat") == len(expected) > 4
     assert f"on {placement.width_sites + build_module.MAX_EXTRA_SITES} sites" in str(error.value)
     assert not (tmp_path / "gds" / "inv_1.gds").exists()

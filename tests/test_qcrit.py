@@ -216,6 +216,8 @@ def test_misses_just_under_and_over_the_target():
 
 # INPUTS
 
+HEAD = 'function: "Q = D"\noutputs: [Q]\ngroups: [{name: n1, kind: nmos, devices: [MN1]}]\n'   # the keys every cell record holds
+
 def test_committed_record_reads():
     classes, _ = qcrit.read_qcrit_record(RECORD, "sdffv_1")
     assert len(classes) == len(yaml.safe_load(RECORD.read_text())["probes"])
@@ -223,11 +225,11 @@ def test_committed_record_reads():
 
 
 def test_bad_records(tmp_path):
-    with pytest.raises(BenchError, match="absent.yaml: cell record of sdffv_1 not found"):
+    with pytest.raises(QcritError, match="absent.yaml: cell record of sdffv_1 not found"):
         qcrit.read_qcrit_record(tmp_path / "absent.yaml", "sdffv_1")
     path = tmp_path / "record.yaml"
-    path.write_text("probes: {p1m: storage single\n")
-    with pytest.raises(BenchError, match="record.yaml: not valid YAML"):
+    path.write_text(HEAD + "probes: {p1m: storage single\n")
+    with pytest.raises(QcritError, match="record.yaml: not valid YAML"):
         qcrit.read_qcrit_record(path, "sdffv_1")
     for text, message in (("sampling: {mux: mx}\n", "no probes"),
                           ("probes: {}\n", "no probes"),
@@ -235,17 +237,17 @@ def test_bad_records(tmp_path):
                           ("probes: {p1m: voter}\nqcrit: {shares: {voter: 1.01}}\n", "qcrit share of 'voter' must be"),
                           ("probes: {p1m: voter}\nqcrit: {shares: {voter: -0.01}}\n", "qcrit share of 'voter' must be"),
                           ("probes: {p1m: voter}\nqcrit: {shares: {vote: 0.5}}\n", "qcrit share of 'vote' must be")):
-        path.write_text(text)
+        path.write_text(HEAD + text)
         with pytest.raises(QcritError, match=f"record.yaml: {message}"):
             qcrit.read_qcrit_record(path, "sdffv_1")
-    path.write_text("probes: {p1m: voter}\nqcrit: {shares: {voter: 1.0, clock: 0}}\n")
+    path.write_text(HEAD + "probes: {p1m: voter}\nqcrit: {shares: {voter: 1.0, clock: 0}}\n")
     assert qcrit.read_qcrit_record(path, "sdffv_1") == ({"p1m": "voter"}, {"voter": 1.0, "clock": 0})
 
 
 def test_a_qcrit_section_that_is_not_a_mapping_fails(tmp_path):
     path = tmp_path / "record.yaml"
     for text in ("probes: {p1m: voter}\nqcrit: [0.5]\n", "probes: {p1m: voter}\nqcrit: {shares: [0.5]}\n"):
-        path.write_text(text)
+        path.write_text(HEAD + text)
         with pytest.raises(QcritError, match="record.yaml"):
             qcrit.read_qcrit_record(path, "sdffv_1")
 
@@ -393,3 +395,4 @@ def test_a_shared_first_stage_reaches_both_sync_nets(tmp_path):
         qcrit.sync_targets(bench)
     del bench.classes["s2a"]
     assert qcrit.sync_targets(bench)["S1A"] == {"SYNC1", "SYNC2"}
+

@@ -35,7 +35,7 @@ def load_case(name):
         for boxes in merged["shapes"].values():
             boxes += [[x0 + dx, y0, x1 + dx, y1] for x0, y0, x1, y1 in list(boxes)]
         merged["labels"] += [[layer, labels.get(text, text), x + dx, y] for layer, text, x, y in merged["labels"]]
-    for key in ("cell", "netlist", "groups"):
+    for key in ("cell", "netlist", "function", "outputs", "groups"):
         merged[key] = case.get(key, merged[key])
     for layer, boxes in case.get("remove", {}).items():
         for box in boxes:
@@ -65,7 +65,8 @@ def draw(name, folder, reverse=False, groups=None):
     cdl = folder / f"{case['cell']}.cdl"
     cdl.write_text(case["netlist"])
     record = folder / f"{case['cell']}.yaml"
-    record.write_text(yaml.safe_dump({"groups": groups or case["groups"]}))
+    record.write_text(yaml.safe_dump({"function": case["function"], "outputs": case["outputs"],
+                                      "groups": groups or case["groups"]}))
     return gds, case["cell"], cdl, record
 
 
@@ -210,14 +211,18 @@ def test_thin_oxide_gate_is_refused(tmp_path):
 
 def test_bad_record(tmp_path):
     gds, cell, cdl, record = draw("pair.yaml", tmp_path)
-    record.write_text("groups: [{name: n1, kind: nmos, devices: [MN9]}]\n")
+    head = "function: Y = !A\noutputs: [Y]\n"
+    record.write_text(head + "groups: [{name: n1, kind: nmos, devices: [MN9]}]\n")
     with pytest.raises(RingError, match=r"pair.yaml: group n1 names MN9, which the CDL lacks"):
         check(gds, cell, cdl, record)
-    record.write_text("groups: [{name: n1, kind: nmos, devices: [MN1]}\n")
+    record.write_text(head + "groups: [{name: n1, kind: nmos, devices: [MN1]}\n")
     with pytest.raises(RingError, match=r"pair.yaml: not valid YAML"):
         check(gds, cell, cdl, record)
-    record.write_text("groups: [{name: n1, kind: nmos, devices: [MN1]}]\n")
+    record.write_text(head + "groups: [{name: n1, kind: nmos, devices: [MN1]}]\n")
     with pytest.raises(RingError, match=r"pair.yaml: devices MP1 are in no group"):
+        check(gds, cell, cdl, record)
+    record.write_text("groups: [{name: n1, kind: nmos, devices: [MN1]}, {name: p1, kind: pmos, devices: [MP1]}]\n")
+    with pytest.raises(RingError, match=r"pair.yaml: missing function"):
         check(gds, cell, cdl, record)
 
 

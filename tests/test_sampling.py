@@ -174,6 +174,8 @@ def test_energy_of_a_constant_current_by_hand(tmp_path):
 
 # INPUTS
 
+HEAD = 'function: "Q = D"\noutputs: [Q]\ngroups: [{name: n1, kind: nmos, devices: [MN1]}]\n'   # the keys every cell record holds
+
 def test_record_of_sdffv_1():
     nets, stated = read_record(RECORD, "sdffv_1", "typ_3p30V_25C")
     assert nets == NETS
@@ -184,23 +186,23 @@ def test_bad_records(tmp_path):
     with pytest.raises(BenchError, match="absent.yaml: cell record of sdffv_1 not found"):
         read_record(tmp_path / "absent.yaml", "sdffv_1", "typ_3p30V_25C")
     path = tmp_path / "record.yaml"
-    path.write_text("sampling: {mux: mx\n")
+    path.write_text(HEAD + "sampling: {mux: mx\n")
     with pytest.raises(BenchError, match="record.yaml: not valid YAML"):
         read_record(path, "sdffv_1", "typ_3p30V_25C")
-    path.write_text("groups: []\n")
+    path.write_text(HEAD)
     with pytest.raises(BenchError, match="record.yaml: no sampling section"):
         read_record(path, "sdffv_1", "typ_3p30V_25C")
-    path.write_text("sampling: {mux: mx, data: md, sync1: s1, sync2: s2, slave: p1m, latches: {PH2: a, LA: b}}\n")
+    path.write_text(HEAD + "sampling: {mux: mx, data: md, sync1: s1, sync2: s2, slave: p1m, latches: {PH2: a, LA: b}}\n")
     with pytest.raises(BenchError, match="record.yaml: sampling section lacks LB"):
         read_record(path, "sdffv_1", "typ_3p30V_25C")
-    path.write_text("sampling: {stated: {typ_3p30V_25C: {setup_ns: soon}}}\n")
+    path.write_text(HEAD + "sampling: {stated: {typ_3p30V_25C: {setup_ns: soon}}}\n")
     with pytest.raises(BenchError, match="record.yaml: stated setup_ns at typ_3p30V_25C is not a number"):
         read_record(path, "sdffv_1", "typ_3p30V_25C")
 
 
 def test_plain_record_has_no_nets(tmp_path):
     path = tmp_path / "plain.yaml"
-    path.write_text("sampling: {stated: {typ_3p30V_25C: {setup_ns: 0.3, hold_ns: 0.1}}}\n")
+    path.write_text(HEAD + "sampling: {stated: {typ_3p30V_25C: {setup_ns: 0.3, hold_ns: 0.1}}}\n")
     assert read_record(path, "plain", "typ_3p30V_25C") == ({}, {"setup_ns": 0.3, "hold_ns": 0.1})
 
 

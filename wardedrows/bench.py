@@ -2,9 +2,9 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
 from wardedrows.netlist import NetlistError, spice_ports
+from wardedrows.record import RecordError
+from wardedrows.record import load as load_record
 from wardedrows.spice import pdk_root, read_corners, read_waveform, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,20 +51,13 @@ class Bench:
         return "sync1" in self.nets
 
 
-def load_record(path, cell):
-    try:
-        return yaml.safe_load(Path(path).read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path}: cell record of {cell} not found") from None
-    except yaml.YAMLError as error:
-        raise BenchError(f"{path}: not valid YAML ({error})") from None
-
-
 def read_record(path, cell, corner):
     path = Path(path)
-    record = load_record(path, cell)
-    section = record.get("sampling") if isinstance(record, dict) else None
-    if not isinstance(section, dict):
+    try:
+        section = load_record(path, cell).sampling
+    except RecordError as error:
+        raise BenchError(str(error)) from None
+    if not section:
         raise BenchError(f"{path}: no sampling section")
     nets = {}
     for role in ("mux", "data", "sync1", "sync2", "slave"):

@@ -4,13 +4,13 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-import yaml
-
 from wardedrows.layout import layout_cell
 from wardedrows.draw import write_gds
 from wardedrows.enumerate import compare, place_bruteforce
 from wardedrows.lef import cell_lef, site_lef, write
 from wardedrows.netlist import read_cdl
+from wardedrows.record import RecordError
+from wardedrows.record import load as load_record
 from wardedrows.place import place_cpsat, row_lengths
 from wardedrows.route import LAYERS, RoutingError, RoutingLimit, Settings, route
 from wardedrows.template import ROOT, Template
@@ -29,22 +29,6 @@ class BuildError(Exception):
     pass
 
 
-def read_record(path):
-    try:
-        record = yaml.safe_load(Path(path).read_text())
-    except FileNotFoundError:
-        raise BuildError(f"{path}: cell record not found")
-    except yaml.YAMLError as error:
-        raise BuildError(f"{path}: not valid YAML ({error})")
-    for key in ("function", "outputs", "groups"):
-        if not isinstance(record, dict) or key not in record:
-            raise BuildError(f"{path}: missing {key}")
-    for group in record["groups"]:
-        if not isinstance(group, dict) or not {"name", "kind", "devices"} <= set(group):
-            raise BuildError(f"{path}: group {group} needs name, kind and devices")
-    return record
-
-
 def mirror(group):
     devices = [replace(placed, flipped=not placed.flipped, left=placed.right, right=placed.left)
                for placed in reversed(group.devices)]
@@ -58,7 +42,7 @@ def mirror_choices(placement):
         yield pattern, replace(placement, groups=[mirror(g) if flip else g for g, flip in zip(groups, pattern)])
 
 
-def attempts(subckt, record, template, first):
+def attempts(subckt, groups, template, first):
     """Placements to route, in order: each least-width placement with every row mirror, the
     whole list again one site wider, up to the stated counts. Further placements are asked of
     CP-SAT only when the earlier ones have been tried."""
@@ -67,7 +51,7 @@ def attempts(subckt, record, template, first):
 
     def placement(number):
         while len(placements) <= number and len(placements) < MAX_PLACEMENTS and placements[-1] is not None:
-            placements.append(place_cpsat(subckt, record["groups"], pitches, widths, seed=SEED,
+            placements.append(place_cpsat(subckt, groups, pitches, widths, seed=SEED,
                                           max_conflicts=MAX_CONFLICTS, bound=first.stats["objective"],
                                           exclude=[p for p in placements if p is not None]))
         return placements[number] if number < len(placements) else None
@@ -89,7 +73,10 @@ def attempts(subckt, record, template, first):
 def read_cell(name, root, cdl=None, record=None):
     cdl = Path(cdl) if cdl else root / "cells" / f"{name}.cdl"
     record = Path(record) if record else cdl.with_suffix(".yaml")
-    return read_cdl(cdl, name), read_record(record), cdl
+    try:
+        return read_cdl(cdl, name), load_record(record, name), cdl
+    except RecordError as error:
+        raise BuildError(str(error)) from None
 
 
 def metal_claims(cell):
@@ -116,7 +103,7 @@ def build(name, root=ROOT, out=None, cdl=None, record=None, guided=True):
 
     # PLACE
     pitches, widths = template.pitches(), template.max_width_um()
-    placement = place_cpsat(subckt, record["groups"], pitches, widths, seed=SEED, max_conflicts=MAX_CONFLICTS)
+    placement = place_cpsat(subckt, record.groups, pitches, widths, seed=SEED, max_conflicts=MAX_CONFLICTS)
     rows = row_lengths(placement, pitches)
     report = {"cell": name, "devices": len(subckt.devices), "placement": placement.stats,
               "width_sites": placement.width_sites, "breaks": placement.breaks,
@@ -128,14 +115,14 @@ def build(name, root=ROOT, out=None, cdl=None, record=None, guided=True):
     fingers = sum(len(group.devices) for group in placement.groups)
     report["fingers"] = fingers
     if fingers <= BRUTE_FORCE_DEVICES:
-        brute = place_bruteforce(subckt, record["groups"], pitches, widths, max_devices=BRUTE_FORCE_DEVICES)
+        brute = place_bruteforce(subckt, record.groups, pitches, widths, max_devices=BRUTE_FORCE_DEVICES)
         compare(placement, brute)
         report["brute_force"] = {"width_sites": brute.width_sites, "breaks": brute.breaks,
                                  "candidates": brute.stats.get("candidates")}
 
     # ROUTE
     cell, routing, tried = None, None, []
-    for attempt, candidate_placement in attempts(subckt, record, template, placement):
+    for attempt, candidate_placement in attempts(subckt, record.groups, template, placement):
         candidate = layout_cell(template, name, candidate_placement, subckt.ports)
         try:
             routing = route(template, candidate, attempt["width_sites"],
@@ -155,7 +142,7 @@ def build(name, root=ROOT, out=None, cdl=None, record=None, guided=True):
     report["attempts"] = tried
     if cell is None:
         raise BuildError(f"{name}: no attempt routes: {describe(tried)}")
-    cell.probes = list(record.get("probes") or [])
+    cell.probes = list(record.probes)
     report["width_sites"] = cell.width // template.site
     report["extra_sites"] = report["width_sites"] - report["least_sites"]
     report["routing"] = routing["stats"]
@@ -186,7 +173,7 @@ def build(name, root=ROOT, out=None, cdl=None, record=None, guided=True):
         raise
 
     # VIEWS
-    write(out / "lef" / f"{name}.lef", cell_lef(template, cell, subckt.ports, record["outputs"]))
+    write(out / "lef" / f"{name}.lef", cell_lef(template, cell, subckt.ports, record.outputs))
     write(out / "lef" / "wardedrows_site.lef", site_lef(template))
 
     report["width_um"] = cell.width / 1000

@@ -6,12 +6,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-import yaml
 
 from wardedrows import measure
 from wardedrows.grid import CENTRE, LOADS_PF, LOWER, SLEWS_NS, UPPER
 from wardedrows.liberty import write_library
 from wardedrows.logic import Function, condition
+from wardedrows.record import RecordError
+from wardedrows.record import load as load_record
+from wardedrows.record import path_of as record_file
 from wardedrows.spice import Corner, pdk_root, read_corners, read_waveform, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,19 +50,15 @@ class Cell:
 def read_cell(name, root=ROOT, build=None):
     build = Path(build) if build else root / "build"
     netlist = build / "extracted" / f"{name}.spice"
-    record_path = root / "cells" / f"{name}.yaml"
+    record_path = record_file(name, root)
     lef_path = build / "lef" / f"{name}.lef"
 
     ports = _subckt_ports(netlist, name)
     try:
-        record = yaml.safe_load(record_path.read_text())
-    except (OSError, yaml.YAMLError) as error:
-        raise CharacteriseError(f"{record_path}: cannot read the cell record ({error})") from None
-    outputs = list(record.get("outputs") or [])
-    texts = record.get("function")
-    texts = [texts] if isinstance(texts, str) else list(texts or [])
-    if not outputs or not texts:
-        raise CharacteriseError(f"{record_path}: needs 'outputs' and 'function'")
+        record = load_record(record_path, name)
+    except RecordError as error:
+        raise CharacteriseError(str(error)) from None
+    outputs, texts = record.outputs, record.functions
 
     missing = [pin for pin in outputs + list(SUPPLIES) if pin not in ports]
     if missing:

@@ -13,6 +13,8 @@ from wardedrows.bench import (E2_NS, EDGE_NS, RAIL_SHARE, T0_NS, BenchError, Cas
                               check_options, record_of, run_case)
 from wardedrows.measure import MeasureError, OutsideRunError
 from wardedrows.netlist import NetlistError, spice_transistors
+from wardedrows.record import RecordError
+from wardedrows.record import load as load_record
 from wardedrows.spice import SpiceError
 
 # COLLECTION, Novel Flip-Flop Designs Tolerant to Soft-Errors and Crosstalk Effects, equation 1.1
@@ -193,22 +195,24 @@ class Bench:
 
 def read_qcrit_record(path, cell):
     path = Path(path)
-    record = flip_flop.load_record(path, cell)
-    probes = record.get("probes") if isinstance(record, dict) else None
-    if not isinstance(probes, dict) or not probes:
+    try:
+        record = load_record(path, cell)
+    except RecordError as error:
+        raise QcritError(str(error)) from None
+    probes = record.probes
+    if not probes:
         raise QcritError(f"{path}: no probes")
     for net, node_class in probes.items():
         if node_class not in WINDOWS:
             raise QcritError(f"{path}: probe {net} has class '{node_class}', which has no strike window "
                              f"(known: {', '.join(WINDOWS)})")
-    section = record.get("qcrit") or {}
-    shares = section.get("shares") or {} if isinstance(section, dict) else None
+    shares = record.qcrit.get("shares") or {}
     if not isinstance(shares, dict):
-        raise QcritError(f"{path}: the qcrit section must be a mapping with a mapping of shares")
+        raise QcritError(f"{path}: the qcrit section must hold a mapping of shares")
     for node_class, share in shares.items():
         if node_class not in WINDOWS or not isinstance(share, (int, float)) or not 0 <= share <= 1:
             raise QcritError(f"{path}: qcrit share of '{node_class}' must be a known class and a number from 0 to 1")
-    return {str(net): str(node_class) for net, node_class in probes.items()}, dict(shares)
+    return dict(probes), dict(shares)
 
 
 def check_nets(bench):

@@ -10,6 +10,8 @@ import yaml
 from wardedrows.checks.recheck import RecheckError
 from wardedrows.checks.recheck import read_layout as read_gds
 from wardedrows.netlist import NetlistError, read_cdl, spice_ports
+from wardedrows.record import RecordError
+from wardedrows.record import load as load_record
 from wardedrows.rules import RuleError, RuleTable
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -107,19 +109,12 @@ def read_supplies(path=TEMPLATE):
 def read_groups(path, subckt):
     """Device name to group name, from the cell record; every device in exactly one group."""
     try:
-        record = yaml.safe_load(Path(path).read_text())
-    except FileNotFoundError:
-        raise RingError(f"{path}: cell record not found") from None
-    except yaml.YAMLError as error:
-        raise RingError(f"{path}: not valid YAML ({error})") from None
-    groups = record.get("groups") if isinstance(record, dict) else None
-    if not isinstance(groups, list) or not groups:
-        raise RingError(f"{path}: no groups")
+        groups = load_record(path, subckt.name).groups
+    except RecordError as error:
+        raise RingError(str(error)) from None
     kinds = {device.name: device.kind for device in subckt.devices}
     owner, order = {}, []
     for group in groups:
-        if not isinstance(group, dict) or not {"name", "kind", "devices"} <= set(group):
-            raise RingError(f"{path}: group {group} needs name, kind and devices")
         order.append(group["name"])
         for device in group["devices"]:
             if device not in kinds:

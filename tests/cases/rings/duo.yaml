@@ -3,6 +3,8 @@
 base: pair.yaml
 copy: {dx: 4.0, labels: {A: B, Y: Z}}
 cell: duo
+function: ["Y = !A", "Z = !B"]
+outputs: [Y, Z]
 netlist: |
   * duo: Y = !A, Z = !B
   .SUBCKT duo A B Y Z VDD VSS

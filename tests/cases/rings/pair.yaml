@@ -2,6 +2,8 @@
 # ring tied to VSS and one PMOS in an ntap1 ring tied to VDD. Each ring is 0.3 um of Activ
 # around an opening of 2.8 x 2.4 um, with seven contacts on its rail side.
 cell: pair
+function: "Y = !A"
+outputs: [Y]
 netlist: |
   * pair: Y = !A
   .SUBCKT pair A Y VDD VSS

@@ -396,3 +396,48 @@ def test_a_shared_first_stage_reaches_both_sync_nets(tmp_path):
     del bench.classes["s2a"]
     assert qcrit.sync_targets(bench)["S1A"] == {"SYNC1", "SYNC2"}
 
+
+# STRIKE TIMES FROM A KNOWN WAVEFORM
+
+# Every event of the unstruck run at a round time (ns). Generator net g1 reaches sync1 1.0 ns after
+# it switches, line net d1 reaches md 2.0 ns after, and multiplexer net m1 reaches md 3.5 ns after.
+EDGES = {"CLK": [16.0, 28.5, 41.0], "sync2": [18.5, 31.0], "sync1": [17.2], "md": [20.0], "mx": [17.0],
+         "g1": [16.2], "d1": [18.0], "m1": [16.5]}
+CLASSES = {"c1": "storage copy", "s1": "storage single", "v1": "voter", "k1": "clock",
+           "g1": "generator", "m1": "multiplexer", "d1": "delay line"}
+
+# Windows by hand from the events above: each class's start and end, less the node's delay.
+# The settled end is 1.0 ns before the next edge at 41.0, the voter starts 1.0 ns before CLK
+# falls, and the line window starts 2.0 ns before CLK rises at 16.0.
+HAND = {"c1": (18.5, 28.5), "s1": (28.5, 40.0), "v1": (27.5, 28.5), "k1": (31.0, 40.0),
+        "g1": (20.0 - 1.0, 28.5 - 1.0), "m1": (14.0 - 3.5, 18.5 - 3.5), "d1": (14.0 - 2.0, 18.5 - 2.0)}
+
+
+def known_waves():
+    """Each edge is a 0.1 ns ramp centred on its time, so half of VDD is crossed exactly there."""
+    time = np.round(np.arange(0.0, STOP_NS + 0.005, 0.01), 6)
+    waves = {"time": time}
+    for net in ("CLK", "sync2", "sync1", "md", "mx", "g1", "d1", "m1", "c1", "s1", "v1", "k1"):
+        corners, level = [(0.0, 0.0)], 0.0
+        for edge in EDGES.get(net, []):
+            corners += [(edge - 0.05, level), (edge + 0.05, 1.0 - level)]
+            level = 1.0 - level
+        corners.append((STOP_NS, level))
+        waves[net] = VDD * np.interp(time, *zip(*corners))
+    return waves
+
+
+def known_bench(tmp_path, share):
+    netlist = tmp_path / "ff.spice"
+    netlist.write_text(".subckt ff CLK D SI SE Q VDD VSS\nXMN1 sync1 g1 VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends\n")
+    nets = {"mux": "mx", "data": "md", "sync1": "sync1", "sync2": "sync2", "slave": "s1",
+            "PH2": "c1", "LA": "c1", "LB": "c1"}
+    base = Bench("ff", [], netlist, "", VDD, "typ_3p30V_25C", tmp_path, tmp_path, nets, {})
+    return qcrit.Bench(base, dict(CLASSES), {node_class: share for node_class in CLASSES.values()})
+
+
+@pytest.mark.parametrize("share", [0, 0.5, 1])
+def test_strike_time_at_each_share_of_every_window(tmp_path, share):
+    times, _ = qcrit.strike_times(known_bench(tmp_path, share), 0, known_waves(), "known run")
+    expected = {net: start + share * (end - start) for net, (start, end) in HAND.items()}
+    assert times == pytest.approx(expected, abs=1e-6)

@@ -114,6 +114,15 @@ qcrit-study: $(VENV_STAMP)
 	cat build/qcrit-study/$$corner.txt; \
 	done
 
+# One strike on one node of sdffv_1's schematic in each state, at its class's time and at its target
+# or CHARGE (pC), at CORNER (typical by default). Fails when Q is upset; the shared-stage fault uses it.
+qcrit-probe: $(VENV_STAMP)
+	[ -n "$(PROBE)" ] || { echo "make qcrit-probe needs PROBE=NET, a probe of cells/sdffv_1.yaml" >&2; exit 1; }
+	mkdir -p build/qcrit-probe
+	$(PY) -m wardedrows.netlist spice cells/sdffv_1.cdl build/qcrit-probe/sdffv_1.spice
+	$(PY) -m wardedrows.qcrit sdffv_1 --probe $(PROBE) $(if $(CHARGE),--charge $(CHARGE)) \
+	--netlist build/qcrit-probe/sdffv_1.spice --corner $(or $(CORNER),typ_3p30V_25C) --out build/qcrit-probe
+
 # signoff exits 0 on PARTIAL too, so the verdict line is checked.
 signoff_steps = mkdir -p build; \
 	signoff run $(CONFIG) | tee build/signoff.txt; \
@@ -124,7 +133,7 @@ signoff_steps = mkdir -p build; \
 stage = TIMEFORMAT='stage $(1): %1R s'; time ( $($(1)_steps) )
 
 # TARGETS
-.PHONY: all cells rings unit sampling qcrit qcrit-study plain-ff extract characterise block built signoff test rules clean
+.PHONY: all cells rings unit sampling qcrit qcrit-probe qcrit-study plain-ff extract characterise block built signoff test rules clean
 
 all: characterise
 	$(views_steps)

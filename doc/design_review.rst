@@ -103,7 +103,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Sync2 is Sync1 delayed by T_s3. A strike on the Sync1 chain while CLK is high therefore reaches Sync2 as well, LA and LB both reopen and store the new D, and one strike corrupts two of the three copies.
      - Sync2 is taken from the CLK pin through its own chain of T_s2 + T_s3 delay and shares no stage with Sync1. The critical-charge bench strikes every generator node during the high phase.
      - ``qcrit`` rows at both corners, with every generator node struck while CLK is high; the structure test of ``tests/test_sampling.py``.
-     - Covered on the schematic. ``cells/sdffv_1.cdl`` takes Sync1 and Sync2 from CLK through two chains, and ``test_sync_chains_start_at_clk_and_share_no_net`` finds no shared net. ``make qcrit`` strikes every generator node while CLK is high, and doc/qcrit.rst (Figures) gives their critical charge at both corners. The ``shared_sync_stage`` fault feeds both chains from Sync1's first stage in a copy, and the bench then finds s1a upsetting Q below 0.15 pC, which ``signoff run`` shows caught. Sign-off judges the rows once sdffv_1 is drawn (``wardedrows:spec:*``).
+     - Covered on the schematic. ``cells/sdffv_1.cdl`` takes Sync1 and Sync2 from CLK through two chains, and ``test_sync_chains_start_at_clk_and_share_no_net`` finds no shared net. ``make qcrit`` strikes every generator node while CLK is high, and doc/qcrit.rst (Figures) gives their critical charge at both corners. The ``shared_sync_stage`` fault feeds both chains from Sync1's first stage in a copy, and one strike on s1a at 0.15 pC (``make qcrit-probe PROBE=s1a``, doc/qcrit.rst, Shared-stage fault) then upsets Q where the intact cell holds, which ``signoff run`` shows caught. Sign-off judges the rows once sdffv_1 is drawn (``wardedrows:spec:*``).
    * - 13
      - high
      - Critical charge is measured only on storage nodes. A 0.15 pC strike on an internal voter node just before CLK falls gives a wrong voter output that PH1 captures, so Q is wrong for a whole cycle although all three copies are right.

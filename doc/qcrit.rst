@@ -520,16 +520,34 @@ Shared-stage fault
 
 ``tests/faults/shared_sync_stage.patch`` is a deliberate test bug. In a copy it removes the first
 stage of the Sync2 chain and feeds the chain from Sync1's first stage ``s1a``, and it drops
-``s2a`` from the record. The ``[[fault]]`` entry ``shared_sync_stage`` runs ``make qcrit
-CORNER=typ_3p30V_25C`` on that copy, which must fail with "node s1a misses its target". A strike on
-``s1a`` then opens LA and LB together onto the next cycle's value, and they outvote PH2. On a
-patched copy at 1573950, ``make qcrit CORNER=typ_3p30V_25C`` printed "node s1a misses its target"
-with ``s1a`` at 0.0464 pC and failed. ``make qcrit`` keeps the exit status of signoff sim, which
-is non-zero on a missed row, and judges every printed node and row itself, nodes first.
+``s2a`` from the record. A strike on ``s1a`` then opens LA and LB together onto the next cycle's
+value, and they outvote PH2.
 
-Sign-off runs the fault's command twice, on a clean copy and on the patched one, and each run is
-the typical corner of the bench, so the faults take longer than the ``qcrit`` stage itself (the
-stage table of doc/characterisation.rst).
+The fault is caught by a one-strike probe rather than by the whole bench. ``make qcrit-probe
+PROBE=s1a`` runs ``python -m wardedrows.qcrit sdffv_1 --probe s1a`` on the schematic at the
+typical corner. It makes the two unstruck runs of the bench, takes ``s1a``'s strike time from its
+class's share as the bench does, and strikes it once in each state at its class's target (0.15 pC,
+or ``CHARGE``). It prints one line a state and a last line, and it fails when Q is upset. The
+``[[fault]]`` entry ``shared_sync_stage`` runs it on a clean copy, which must pass, and on the
+patched copy, which must fail with "probe s1a upsets Q". ``tests/test_qcrit.py`` runs the probe on
+both copies.
+
+.. list-table:: ``make qcrit-probe PROBE=s1a`` and the same probe on a patched copy (see the note's
+   closing run for the commit)
+   :header-rows: 1
+
+   * - copy
+     - state 0
+     - state 1
+     - verdict
+   * - intact
+     - Q holds
+     - Q holds
+     - leaves Q right at 0.150 pC, 4 runs
+   * - patched
+     - Q upset
+     - Q upset
+     - upsets Q at 0.150 pC, 4 runs
 
 Run count
 ---------

@@ -441,3 +441,42 @@ def test_strike_time_at_each_share_of_every_window(tmp_path, share):
     times, _ = qcrit.strike_times(known_bench(tmp_path, share), 0, known_waves(), "known run")
     expected = {net: start + share * (end - start) for net, (start, end) in HAND.items()}
     assert times == pytest.approx(expected, abs=1e-6)
+
+
+# ONE-STRIKE PROBE
+
+def probe_copy(tmp_path, patched):
+    """sdffv_1's CDL and record in a folder, with the shared-stage fault's patch applied if asked."""
+    (tmp_path / "cells").mkdir()
+    for suffix in (".cdl", ".yaml"):
+        (tmp_path / "cells" / f"sdffv_1{suffix}").write_text((ROOT / "cells" / f"sdffv_1{suffix}").read_text())
+    if patched:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "shared_sync_stage.patch")],
+                       cwd=tmp_path, check=True)
+    netlist = tmp_path / "sdffv_1.spice"
+    netlist.write_text(spice_of_cdl(tmp_path / "cells" / "sdffv_1.cdl"))
+    return ["sdffv_1", "--record", str(tmp_path / "cells" / "sdffv_1.yaml"), "--netlist", str(netlist),
+            "--corner", "typ_3p30V_25C", "--out", str(tmp_path / "out"), "--workers", "1"]
+
+
+@pytest.mark.parametrize("patched, status, verdict", [(False, 0, "probe s1a leaves Q right at 0.150 pC"),
+                                                      (True, 1, "probe s1a upsets Q at 0.150 pC")])
+def test_shared_stage_probe(tmp_path, capsys, patched, status, verdict):
+    assert qcrit.main(probe_copy(tmp_path, patched) + ["--probe", "s1a"]) == status
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 3 and lines[-1].startswith(verdict)
+    assert all(("Q upset" in line) == patched for line in lines[:2])
+
+
+def test_probe_needs_a_probe_of_the_record(tmp_path, capsys):
+    arguments = probe_copy(tmp_path, False)
+    assert qcrit.main(arguments + ["--probe", "s1aa"]) == 1
+    assert "s1aa is not a probe of the record" in capsys.readouterr().err
+    assert qcrit.main(arguments + ["--charge", "0.15"]) == 1
+    assert "--charge goes with --probe" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("charge, message", [(0.0009, "0.0009 pC lies outside"), (2.01, "2.01 pC lies outside")])
+def test_probe_charge_outside_the_search_range_fails(tmp_path, capsys, charge, message):
+    assert qcrit.main(probe_copy(tmp_path, False) + ["--probe", "s1a", "--charge", str(charge)]) == 1
+    assert message in capsys.readouterr().err

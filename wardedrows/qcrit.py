@@ -393,27 +393,59 @@ def prepare(bench, ports):
     return nodes
 
 
+def strike(bench, ports, node, charge):
+    """One strike on the node at its time: whether Q is upset, and how far the node moved (V)."""
+    vdd = bench.base.vdd
+    source = strike_source(f"xdut.{node.net}", node.level > vdd / 2, charge, node.strike_ns)
+    waves, label = run(bench, ports, f"{node.key}_{charge:.5f}", node.state, [node.net], source)
+    swing = moved(node, waves, vdd, label)
+    if charge == CEILING_PC and swing < MOVE_SHARE * vdd:
+        raise QcritError(f"{label}: {node.net} moved {swing:.3g} V at {CEILING_PC:g} pC, "
+                         f"less than half of VDD, so the strike does not reach it")
+    return judge(bench.base, waves, node.state, label), swing
+
+
 def qcrit(bench):
     """Every node's critical charge at one corner, or QcritError with nothing printed."""
     ports = check_nets(bench)
     nodes = prepare(bench, ports)
     by_key = {node.key: node for node in nodes}
-    vdd = bench.base.vdd
 
     def trial(key, charge, number):
-        node = by_key[key]
-        high = node.level > vdd / 2
-        source = strike_source(f"xdut.{node.net}", high, charge, node.strike_ns)
-        waves, label = run(bench, ports, f"{key}_{charge:.5f}", node.state, [node.net], source)
-        if charge == CEILING_PC:
-            swing = moved(node, waves, vdd, label)
-            if swing < MOVE_SHARE * vdd:
-                raise QcritError(f"{label}: {node.net} moved {swing:.3g} V at {CEILING_PC:g} pC, "
-                                 f"less than half of VDD, so the strike does not reach it")
-        return judge(bench.base, waves, node.state, label)
+        return strike(bench, ports, by_key[key], charge)[0]
 
     bench.runs += run_searches({node.key: node.search for node in nodes}, trial, bench.base.workers)
     return nodes
+
+
+# ONE-STRIKE PROBE
+
+def probe(bench, net, charge_pc=None):
+    """One strike on one node in each state, at its class's time and, unless a charge is given, at its
+    class's target. Returns (node, charge, upset, swing) a state."""
+    if net not in bench.classes:
+        raise QcritError(f"{bench.base.cell}: {net} is not a probe of the record, so it has no class")
+    if charge_pc is not None and not FLOOR_PC <= charge_pc <= CEILING_PC:
+        raise QcritError(f"probe charge {charge_pc:g} pC lies outside {FLOOR_PC:g} to {CEILING_PC:g} pC")
+    ports = check_nets(bench)
+    results = []
+    for node in prepare(bench, ports):
+        if node.net != net:
+            continue
+        charge = target_of(node.node_class) if charge_pc is None else charge_pc
+        upset, swing = strike(bench, ports, node, charge)
+        bench.runs += 1
+        results.append((node, charge, upset, swing))
+    return results
+
+
+def probe_report(results, bench):
+    lines = [f"probe {node.net} ({node.node_class}), state {node.state}: {charge:.3f} pC at {node.strike_ns:.3f} ns, "
+             f"node moved {swing:.2f} V, Q {'upset' if upset else 'holds'}" for node, charge, upset, swing in results]
+    net, charge = results[0][0].net, results[0][1]
+    verdict = "upsets Q" if any(upset for _, _, upset, _ in results) else "leaves Q right"
+    lines.append(f"probe {net} {verdict} at {charge:.3f} pC, {bench.base.corner}, {bench.runs} runs")
+    return lines
 
 
 def least(first, second):
@@ -523,6 +555,8 @@ def main(argv=None):
     add_options(parser, "build/qcrit")
     parser.add_argument("--resolution", type=float, default=RESOLUTION)
     parser.add_argument("--sweep", action="store_true", help="strike every class at each share of its window")
+    parser.add_argument("--probe", metavar="NET", help="strike one node once in each state; exit 1 if Q is upset")
+    parser.add_argument("--charge", type=float, metavar="PC", help="the probe's charge (default: its class's target)")
     options = parser.parse_args(argv)
     record = record_of(options)
     try:
@@ -541,9 +575,15 @@ def main(argv=None):
             found, worst = sweep(make)
             print("\n".join(sweep_report(found, worst, options.corner, options.resolution)))
             return 0
+        if options.charge is not None and not options.probe:
+            raise QcritError("--charge goes with --probe")
         out = Path(options.out) / options.cell if options.netlist else None
         bench = make_bench(options.cell, record, options.netlist, options.corner, out, options.workers,
                            options.resolution)
+        if options.probe:
+            results = probe(bench, options.probe, options.charge)
+            print("\n".join(probe_report(results, bench)))
+            return 1 if any(upset for _, _, upset, _ in results) else 0
         nodes = qcrit(bench)
     except (QcritError, BenchError, SpiceError) as error:
         print(f"qcrit: {error}", file=sys.stderr)

@@ -28,7 +28,7 @@ make test   # runs the tests and the sign-off
 
 `make` builds the cells, extracts them with `signoff extract`, characterises them and writes the committed views in lef/, lib/ and verilog/. `make test` runs the unit tests, rebuilds the cells, checks their tap rings (`make rings`, doc/template.rst), extracts and characterises them, builds and times the test block, runs the tests that read those results, runs the sampling and critical-charge benches on sdffv_1's schematic (`make sampling`, `make qcrit`, doc/qcrit.rst) and then the sign-off, in that order, and prints the wall time of each stage. doc/characterisation.rst holds the stage table with the two-core budget. It never writes the committed views, and the sign-off compares them with the rebuilt ones.
 
-`make qcrit-study`, outside `make test`, searches every node of sdffv_1 to 1 % at each of eleven strike times of its class, at both corners. `make plain-ff`, also outside `make test`, measures the plain scan flip-flop of tests/cases/sampling with the sampling bench's code at both corners, for the comparison in doc/sdffv_1.rst.
+`make qcrit-probe PROBE=NET` strikes one node of sdffv_1's schematic once in each state at its class's target and fails when Q is upset; the shared-stage fault uses it. `make qcrit-study`, outside `make test`, searches every node of sdffv_1 to 1 % at each of eleven strike times of its class, at both corners. `make plain-ff`, also outside `make test`, measures the plain scan flip-flop of tests/cases/sampling with the sampling bench's code at both corners, for the comparison in doc/sdffv_1.rst.
 
 On its first run, `make` (or `make test`, in its setup stage) creates .venv with python3 and installs the pinned packages of requirements.txt into it. It does so again whenever requirements.txt is newer than .venv/requirements.stamp. Every Python step runs .venv/bin/python. If the set-up fails, .venv is removed and make stops with an error. CI runs .ci/run in a fresh clone, which installs the Debian packages (make, git, time and python3-venv where python3 lacks venv) and then calls `make test`.
 

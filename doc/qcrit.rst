@@ -532,8 +532,8 @@ or ``CHARGE``). It prints one line a state and a last line, and it fails when Q 
 patched copy, which must fail with "probe s1a upsets Q". ``tests/test_qcrit.py`` runs the probe on
 both copies.
 
-.. list-table:: ``make qcrit-probe PROBE=s1a`` and the same probe on a patched copy (see the note's
-   closing run for the commit)
+.. list-table:: ``make qcrit-probe PROBE=s1a`` at 4d10ebe, on the intact cell and on a copy patched
+   with the fault
    :header-rows: 1
 
    * - copy

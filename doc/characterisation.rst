@@ -257,15 +257,14 @@ CI stages and their two-core budget
 -----------------------------------
 
 ``.ci/run`` installs the Debian packages and then runs ``make test``, whose stages run in the order
-below, and it prints the wall time of each. The specification requires CI to end within 60
-minutes, and the plan budgets that time on a two-core machine in lines (wardedrows architecture,
-section "CI and budgets"). Each stage is counted in one line. Where several stages share a line, the line's minutes
-stand in the row of its first stage and the others name it. The plan has no line for the built
-tests, so they are counted in the block's line.
+below, and it prints the wall time of each. CI must end within 60 minutes, and we budget that time
+on a two-core machine in the lines below. Where several stages share a line, the line's minutes
+stand in the row of its first stage and the others name it. The built tests have no line of their
+own and are counted in the block's line.
 
-The measured column is ``.ci/run`` on a clean clone of main at c5afa15, held to two cores with
-``taskset -c 0,1`` and an empty HOME, while other work ran on the remaining cores of the machine.
-That run did not list the rings stage.
+The measured column is ``.ci/run`` on a clean clone of main at f2ab553, held to two cores with
+``taskset -c 0,1`` and an empty HOME, while the other cores of the machine were idle. Sign-off's
+faults took 32 s of its 55 s.
 
 .. list-table::
    :header-rows: 1
@@ -277,51 +276,51 @@ That run did not list the rings stage.
    * - install
      - ``.ci/run``: make, git and time from Debian, and python3-venv where python3 lacks venv
      - 4, install and set-up, with setup
-     - 2.5
+     - 2.2
    * - setup
      - .venv from requirements.txt
      - in the install line
-     - 28
+     - 22.3
    * - unit
      - pytest on the tests not marked built, one worker a core
      - 2, unit tests
-     - 98
+     - 100.4
    * - cells
      - ``python -m wardedrows build`` on inv_1, nand2_1 and maj3_1
      - 5, build cells and LEF
-     - 13
+     - 11.1
    * - rings
      - the tap-ring check on the GDS of every built cell
      - 14, sdffv_1 benches, with sampling and qcrit
-     - not listed
+     - 0.7
    * - extract
      - ``signoff extract`` on the built cells
      - 10, extract and characterise, with characterise
-     - 1
+     - 1.2
    * - characterise
      - Liberty at both corners and the Verilog models
      - in the extract line
-     - 245
+     - 200.9
    * - block
      - synthesis, place and route, stream-out and timing of the test block at both corners
      - 4, block and its timing, with built
-     - 18
+     - 13.1
    * - built
      - pytest on the tests marked built (extracted netlists, Liberty and the routed block)
      - in the block line
-     - 9
+     - 6.1
    * - sampling
      - the sampling bench on sdffv_1's schematic at both corners
      - in the rings line
-     - 207
+     - 187.1
    * - qcrit
      - the critical-charge bench on sdffv_1's schematic at both corners
      - in the rings line
-     - 447
+     - 419.4
    * - signoff
      - ``signoff run signoff/wardedrows.toml`` with its faults
      - 11, drawn and model checks (5) and faults (6)
-     - 543, of which the faults 516
+     - 55.1
    * - margin
      -
      - 10
@@ -329,7 +328,7 @@ That run did not list the rings stage.
    * - total
      -
      - 60
-     - 1,614
+     - 1,020.2
 
 The plan's line for the sdffv_1 benches is for the extracted cell, and until sdffv_1 is drawn the
 sampling and qcrit stages run on the schematic.

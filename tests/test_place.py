@@ -102,6 +102,17 @@ def test_nand2_1_by_hand(solver):
 
 
 @pytest.mark.parametrize("solver", SOLVERS)
+@pytest.mark.parametrize("width, gap", [(0.8, "plain"), (0.795, "contacted"), (0.3, "contacted")])
+def test_plain_share_only_between_equal_widths(solver, width, gap):
+    subckt, groups = load("nand2_1")
+    subckt.devices = [replace(device, w_um=width) if device.name == "MN2" else device
+                      for device in subckt.devices]
+    placement = solver(subckt, groups, PITCHES, MAX_WIDTH)
+    assert [group.gaps for group in placement.groups] == [[gap], ["contacted"]]
+    assert (placement.width_sites, placement.breaks) == (9, 0)
+
+
+@pytest.mark.parametrize("solver", SOLVERS)
 @pytest.mark.parametrize("margin, sites", [(1140, 7), (1141, 8)])
 def test_site_rounding(solver, margin, sites):
     # The PMOS row of inv_1 is 3360 nm wide with a 1140 nm margin, exactly 7 sites.

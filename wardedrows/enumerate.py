@@ -87,6 +87,7 @@ def _gap(one, one_flipped, two, two_flipped, terminals, ports):
         return "broken"
     facing = sorted([(one.name, "s" if one_flipped else "d"),
                      (two.name, "d" if two_flipped else "s")])
-    if net not in ports and sorted(terminals[net]) == facing:
+    equal = round(one.w_um * 1000) == round(two.w_um * 1000)
+    if net not in ports and sorted(terminals[net]) == facing and equal:
         return "plain"
     return "contacted"

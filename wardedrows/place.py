@@ -225,10 +225,14 @@ def _exclude(model, placement, decoded):
 
 def _plain_nets(subckt, rows):
     # A shared diffusion can go without a contact only on an internal net whose sole
-    # terminals are a source or drain on each of two devices. Bulk terminals count as well.
+    # terminals are a source or drain on each of two devices of equal width. Bulk terminals
+    # count as well. Between unequal widths the diffusion needs the contacted pitch, which
+    # leaves room for the step in the wider device's Activ.
     terminals = {}
+    widths = {}
     for _, devices in rows:
         for device in devices:
+            widths[device.name] = round(device.w_um * 1000)
             for role in ("drain", "gate", "source", "bulk"):
                 terminals.setdefault(getattr(device, role), []).append((device.name, role))
     plain = set()
@@ -236,7 +240,8 @@ def _plain_nets(subckt, rows):
         if net in subckt.ports or len(ends) != 2:
             continue
         (first, first_role), (second, second_role) = ends
-        if first != second and {first_role, second_role} <= {"drain", "source"}:
+        if (first != second and {first_role, second_role} <= {"drain", "source"}
+                and widths[first] == widths[second]):
             plain.add(net)
     return plain
 

@@ -60,6 +60,23 @@ sit 0.38 µm apart across a contacted diffusion, 0.25 µm (Gat.b1) across a plai
 across a break. From the cell side to the outer diffusion end there is a margin of 0.78 µm for NMOS
 (TGO.a + ring + Act.b) and 1.13 µm for PMOS (NW.e1 + ring + Act.b).
 
+Devices of different widths may share a diffusion. NMOS devices grow up from the bottom of the row
+and PMOS devices down from its top, so over a shared diffusion the narrower Activ lies inside the
+wider one. The narrower gate's poly runs on past its own Activ towards its gate contact, beside the
+wider Activ, so the wider device's Activ stops Gat.d (0.07 µm) short of the narrower gate where the
+narrower Activ does not cover it. The narrower Activ spans the whole shared diffusion, and the
+contacts sit inside it. A row of equal widths has no step.
+
+- On a contacted diffusion the step leaves 0.31 µm of the wider source or drain, which keeps
+  Act.c (0.23 µm) and Act.a.
+- On a plain diffusion it would leave 0.18 µm, under Act.c. The placer therefore shares a diffusion
+  without contact only between devices of equal width, and a two-terminal net between different
+  widths takes the contacted pitch.
+- A narrow gate between two wider devices leaves a notch of its length plus 2 × Gat.d (0.54 µm
+  at least), against Act.b.
+
+The template refuses a rule table under which the contacted pitch or the notch breaks these rules.
+
 Ring check
 ----------
 

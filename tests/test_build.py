@@ -1,10 +1,13 @@
 import json
+from dataclasses import replace
 
+import klayout.db as db
 import pytest
 
 import wardedrows.checks.recheck as recheck_module
 from wardedrows import build as build_module
 from wardedrows.build import BuildError, build, mirror
+from wardedrows.cell import GeometryError
 from wardedrows.layout import layout_cell
 from wardedrows.netlist import read_cdl
 from wardedrows.place import place_cpsat
@@ -170,3 +173,60 @@ def test_missing_record_names_the_file(tmp_path):
 def mirror_all(placement):
     return type(placement)([mirror(g) for g in placement.groups], placement.width_sites,
                            placement.breaks, placement.stats)
+
+
+# MIXED WIDTHS ON A SHARED DIFFUSION
+
+def stepped_shares(claims):
+    """Shared diffusions between gates of different widths, each as narrow gate, wide gate and
+    whether the narrow one is on the left."""
+    shares = []
+    for share in claims["shared_diffusions"]:
+        left, right = share["gates"]
+        heights = [gate[3] - gate[1] for gate in (left, right)]
+        if heights[0] != heights[1]:
+            narrow_left = heights[0] < heights[1]
+            shares.append((left, right, narrow_left) if narrow_left else (right, left, narrow_left))
+    return shares
+
+
+@pytest.mark.parametrize("name, sides", [("dly2_1", {True}), ("mixnor_1", {True, False})])
+def test_wider_activ_steps_back_from_a_narrower_gate(tmp_path, template, name, sides):
+    report = build(name, out=tmp_path, cdl=ROOT / "tests" / "cases" / f"{name}.cdl")
+    gds, claims_path = tmp_path / "gds" / f"{name}.gds", tmp_path / "claims" / f"{name}.json"
+    results = {result.rule: result for result in recheck_module.measure(gds, claims_path)}
+    assert [rule for rule, result in results.items() if result.findings] == []
+    assert results["Gat.d"].least_um == pytest.approx(template.r("Gat.d") / 1000)
+    assert "Act.a" in results and "Act.c" in results
+
+    claims = json.loads(claims_path.read_text())
+    shares = stepped_shares(claims)
+    assert {narrow_left for _, _, narrow_left in shares} == sides
+    layout = db.Layout()
+    layout.read(str(gds))
+    activ = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*template.rules.layer("Activ"))))
+    activ.merge()
+    step = template.r("Gat.d")
+    for narrow, wide, narrow_left in shares:
+        narrow, wide = (db.Box(*(round(v * 1000) for v in gate)) for gate in (narrow, wide))
+        # the part of the wide device's diffusion that the narrow one does not cover
+        low, high = (narrow.top, wide.top) if wide.bottom == narrow.bottom else (wide.bottom, narrow.bottom)
+        if narrow_left:
+            clear, kept = (narrow.right, narrow.right + step), (narrow.right + step, wide.left)
+        else:
+            clear, kept = (narrow.left - step, narrow.left), (wide.right, narrow.left - step)
+        assert (activ & db.Region(db.Box(clear[0], low, clear[1], high))).is_empty()
+        assert (db.Region(db.Box(kept[0], low, kept[1], high)) - activ).is_empty()
+        assert (db.Region(db.Box(narrow.right if narrow_left else wide.right, narrow.bottom,
+                                 wide.left if narrow_left else narrow.left, narrow.top)) - activ).is_empty()
+        assert (wide.left - narrow.right if narrow_left else narrow.left - wide.right) == template.contacted
+    assert report["routing"]["result"] == "sat"
+
+
+def test_plain_share_between_unequal_widths_is_refused(template):
+    subckt, placement = placed(template, "nand2_1")
+    nmos = next(group for group in placement.groups if group.kind == "nmos")
+    assert nmos.gaps == ["plain"]
+    nmos.devices[1] = replace(nmos.devices[1], device=replace(nmos.devices[1].device, w_um=0.3))
+    with pytest.raises(GeometryError, match="differ in width and cannot share a plain diffusion"):
+        layout_cell(template, "nand2_1", placement, subckt.ports)

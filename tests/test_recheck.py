@@ -568,6 +568,43 @@ def test_break_on_two_activ_passes(tmp_path, order):
     assert single(tmp_path, sketch, [], breaks=[("p1", gates)]) == []
 
 
+def stepped_share(sketch, step, narrow_left=True):
+    """A 0.3 um gate and a 0.8 um gate 0.38 um apart on one diffusion, the wider Activ stepped
+    back from the narrower gate by step. The narrower gate's poly runs on past the wider Activ."""
+    def x(value):
+        return value if narrow_left else 2300 - value
+
+    def box(layer, x0, y0, x1, y1):
+        left, right = sorted((x(x0), x(x1)))
+        sketch.box(layer, left, y0, right, y1)
+
+    box("Activ", 0, 0, 1330, 300)
+    box("Activ", 950 + step, 0, 2300, 800)
+    box("GatPoly", 500, -180, 950, 1300)
+    box("GatPoly", 1330, -180, 1780, 1300)
+    gates = [um(min(x(500), x(950)), 0, max(x(500), x(950)), 300),
+             um(min(x(1330), x(1780)), 0, max(x(1330), x(1780)), 800)]
+    return gates if narrow_left else gates[::-1]
+
+
+STEPPED = ["Gat.d", "Act.a", "Act.b", "Act.c", "Gat.c"]
+
+
+@pytest.mark.parametrize("narrow_left", [True, False])
+@pytest.mark.parametrize("step, failed", [
+    (nm("Gat.d"), []),
+    (nm("Gat.d") - STEP, [("Gat.d", nm("Gat.d") - STEP)]),
+    (0, [("Gat.d", 0)]),
+    (380 - nm("Act.c"), []),
+    (380 - nm("Act.c") + STEP, [("Act.c", nm("Act.c") - STEP)]),
+])
+def test_stepped_shared_diffusion(tmp_path, narrow_left, step, failed):
+    sketch = Sketch()
+    gates = stepped_share(sketch, step, narrow_left)
+    findings = single(tmp_path, sketch, STEPPED, shared=[("n1", gates)])
+    assert sorted({(f.rule, round(f.measured_um * 1000)) for f in findings}) == failed
+
+
 # CLAIMED METAL
 
 def result_of(tmp_path, sketch, name, rules=()):

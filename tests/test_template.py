@@ -118,3 +118,39 @@ def test_columns_follow_the_site():
 def test_value_that_is_no_number_fails(tmp_path, section, key, value, message):
     with pytest.raises(TemplateError, match=f"template.yaml: {re.escape(message)}"):
         Template.load(edited(tmp_path, section, key, value))
+
+
+# STEP BESIDE A NARROWER GATE
+
+def with_rule(name, value):
+    rules = RuleTable.load()
+    rules.rules = copy.deepcopy(rules.rules)
+    rules.rules[name]["value"] = value
+    return rules
+
+
+def test_contacted_diffusion_holds_the_step():
+    template = Template.load()
+    assert template.contacted - template.r("Gat.d") == 310
+    assert template.plain - template.r("Gat.d") < template.r("Act.c")
+
+
+@pytest.mark.parametrize("rule", ["Act.a", "Act.c"])
+@pytest.mark.parametrize("value, fails", [(0.31, False), (0.315, True)])
+def test_diffusion_past_the_step(rule, value, fails):
+    rules = with_rule(rule, value)
+    if fails:
+        with pytest.raises(TemplateError, match="under Act.a or Act.c beside a narrower gate"):
+            Template.load(rules=rules)
+    else:
+        Template.load(rules=rules)
+
+
+@pytest.mark.parametrize("space, fails", [(0.54, False), (0.545, True)])
+def test_notch_over_the_shortest_gate(space, fails):
+    rules = with_rule("Act.b", space)
+    if fails:
+        with pytest.raises(TemplateError, match="notch over the shortest gate is under Act.b"):
+            Template.load(rules=rules)
+    else:
+        Template.load(rules=rules)

@@ -147,6 +147,9 @@ def draw_row(t, cell, group, x):
                 raise GeometryError(f"{cell.name}: {placed.name} and {following.name} share a diffusion "
                                     f"on different nets")
             step = t.contacted if gap == "contacted" else t.plain
+            if gap == "plain" and round(placed.device.w_um * 1000) != round(following.device.w_um * 1000):
+                raise GeometryError(f"{cell.name}: {placed.name} and {following.name} differ in width "
+                                    f"and cannot share a plain diffusion")
             regions.append(Region(x, x + step, placed.right, gap == "contacted", [index, index + 1], "shared"))
             claim["net"] = placed.right
             cell.claims["shared_diffusions"].append(claim)
@@ -159,10 +162,17 @@ def draw_row(t, cell, group, x):
                             f"{t.max_width[kind]} nm")
 
     # ACTIV, one box a device from its left diffusion to its right one
+    # Beside a narrower neighbour on a shared diffusion the box stops Gat.d short of that
+    # neighbour's gate, because the narrower gate's poly runs on past its own Activ.
     for index, (gx0, gx1) in enumerate(gates):
         y0, y1 = device_rows(t, kind, widths[index])
         touching = [region for region in regions if index in region.devices]
-        cell.add("Activ", (touching[0].x0, y0, touching[-1].x1, y1), None, "diffusion")
+        x0, x1 = touching[0].x0, touching[-1].x1
+        if touching[0].side == "shared" and widths[index - 1] < widths[index]:
+            x0 += r("Gat.d")
+        if touching[-1].side == "shared" and widths[index + 1] < widths[index]:
+            x1 -= r("Gat.d")
+        cell.add("Activ", (x0, y0, x1, y1), None, "diffusion")
         cell.claims.setdefault("gates", {})[group.devices[index].name] = [v / 1000 for v in (gx0, y0, gx1, y1)]
     for claim in claims:
         claim["gates"] = [cell.claims["gates"][claim["left"]], cell.claims["gates"][claim["right"]]]

@@ -104,6 +104,17 @@ class Template:
         self.broken = 2 * self.end + r("Act.b")
         if self.end < r("Act.c"):
             raise TemplateError(f"{self.path}: contacted end {self.end} nm is under Act.c")
+
+        # A wider device's Activ stops Gat.d short of a narrower neighbour's gate. On a contacted
+        # diffusion the rest must still be a source or drain, and the notch over a narrow gate
+        # between two wider ones must keep Act.b. A plain diffusion is too short for the step,
+        # so the placer shares one only between devices of equal width.
+        if self.contacted - r("Gat.d") < max(r("Act.a"), r("Act.c")):
+            raise TemplateError(f"{self.path}: contacted diffusion {self.contacted} nm leaves under "
+                                f"Act.a or Act.c beside a narrower gate")
+        if min(self.min_length.values()) + 2 * r("Gat.d") < r("Act.b"):
+            raise TemplateError(f"{self.path}: the notch over the shortest gate is under Act.b")
+
         inner = {
             "nmos": max(r("Act.b"), r("pSD.c1") + r("pSD.d"), r("pSD.c1") + r("pSD.j1") - self.end),
             "pmos": max(r("Act.b"), r("pSD.d1") + r("pSD.c"), r("pSD.d1") + r("pSD.i1") - self.end),

@@ -1,0 +1,7 @@
+function: "Y = A"
+outputs: [Y]
+groups:
+  - {name: n1, kind: nmos, devices: [MN1, MN2]}
+  - {name: p1, kind: pmos, devices: [MP1, MP2]}
+copies: []
+probes: []

@@ -22,6 +22,14 @@ venv_steps = command -v $(PYTHON3) > /dev/null \
 	&& touch $(VENV_STAMP); } \
 	|| { rm -rf $(VENV); echo "make: the Python set-up failed, so $(VENV) was removed" >&2; exit 1; }
 
+# DRAWN CELLS
+# A cell is rebuilt when its netlist or record, the rule table or template, a module that the build
+# imports or the venv changes. The benches, the characteriser and the views written from Liberty are
+# left out, because they draw nothing.
+UNDRAWN = bench blockgrid characterise grid liberty logic measure qcrit sampling spice verilog checks/rings
+DRAWING_SOURCES = $(filter-out $(UNDRAWN:%=wardedrows/%.py),$(wildcard wardedrows/*.py wardedrows/*/*.py))
+CELL_GDS = $(CELLS:%=build/gds/%.gds)
+
 # STAGE STEPS
 setup_steps = $(MAKE) -s --no-print-directory $(VENV_STAMP)
 
@@ -138,10 +146,13 @@ stage = TIMEFORMAT='stage $(1): %1R s'; time ( $($(1)_steps) )
 all: characterise
 	$(views_steps)
 
-cells: $(VENV_STAMP)
-	$(cells_steps)
+cells: $(CELL_GDS)
 
-rings: $(VENV_STAMP) cells
+# The build writes the cell's LEF, claims and report next to its GDS.
+build/gds/%.gds: cells/%.cdl cells/%.yaml $(wildcard rules/*.yaml) $(DRAWING_SOURCES) $(VENV_STAMP)
+	$(PY) -m wardedrows build $*
+
+rings: $(VENV_STAMP) $(CELL_GDS)
 	$(rings_steps)
 
 sampling: $(VENV_STAMP)
@@ -153,7 +164,7 @@ qcrit: $(VENV_STAMP)
 unit: $(VENV_STAMP)
 	$(unit_steps)
 
-extract: $(VENV_STAMP) cells
+extract: $(VENV_STAMP) $(CELL_GDS)
 	$(extract_steps)
 
 characterise: $(VENV_STAMP) extract

@@ -82,7 +82,9 @@ Ring check
 
 ``wardedrows/checks/rings.py`` measures the rings from the GDS, with the layers of the rule table.
 The cell's CDL and record only name the devices and their groups. ``make rings`` runs it on every cell of the library, and ``make test`` runs it after the
-cells are built. It works in these steps:
+cells are built. ``make rings`` first rebuilds each cell whose GDS is older than its CDL, its
+record, a file of ``rules/`` or a module that the build imports (the rule ``build/gds/%.gds`` in
+the Makefile), so it builds nothing when no source has changed. The check works in these steps:
 
 - A ptap1 ring is Activ under pSD outside NWell, and an ntap1 ring is Activ outside pSD inside
   NWell. The kit's nSD layer is not drawn, so N+ is every Activ outside pSD. Each merged piece of

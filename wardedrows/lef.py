@@ -60,7 +60,8 @@ def cell_lef(template, cell, ports, outputs):
 def write(path, text):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(path.suffix + ".part")
+    # Builds of several cells at once (make -j cells) all write the site LEF, so each process has its own partial file.
+    partial = path.with_suffix(f"{path.suffix}.{os.getpid()}.part")
     partial.write_text(text)
     os.replace(partial, path)
 

@@ -67,8 +67,10 @@ section.
      - 2 ns before T0 to Sync2's rise at Md, less the node's delay to Md
 
 A generator node's Sync net is found by tracing the netlist forward from the node through generator
-nets, and its delay is read on CLK's rise in the run without a strike. A multiplexer or line node's
-delay to Md is read on D's change in the same run. A node that does not change there (the SE
+nets. In an RC extraction the trace reads every piece of wire that resistors join to a named net
+as that net, and it fails when a group of pieces holds two net names or none. The node's delay
+is read on CLK's rise in the run without a strike. A multiplexer or line node's delay to Md is
+read on D's change in the same run. A node that does not change there (the SE
 inverter output, and the stack nodes on the SI side) takes the multiplexer output's delay.
 
 Search

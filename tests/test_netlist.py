@@ -102,6 +102,26 @@ def test_spice_ports_of_one_subcircuit(tmp_path):
         spice_ports(netlist, "pair")
 
 
+def test_transistors_of_an_rc_extraction_are_on_whole_nets():
+    netlist = CASES / "reader" / "nand2_rc.spice"
+    assert spice_transistors(netlist, "nand2") == [
+        ("N1", "B", "VSS"), ("VDD", "B", "Y"), ("Y", "A", "N1"), ("Y", "A", "VDD")]
+    ports, nets = spice_ports(netlist, "nand2")
+    assert ports == ["A", "B", "Y", "VDD", "VSS"]
+    assert {"A", "B", "Y", "N1", "Y__LABEL2XT0", "N1__A_205_200T0"} <= nets
+
+
+@pytest.mark.parametrize("resistors, message", [
+    ("Rw0 A Y 10\n", "resistors of pair join A and Y"),
+    ("Rw0 A__x Y__x 10\n", r"resistors of pair join no named net \(A__X Y__X\)"),
+])
+def test_resistors_that_join_two_nets_or_none_fail(tmp_path, resistors, message):
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(".subckt pair A Y VDD VSS\nX0 Y A__x VSS VSS sg13_hv_nmos w=1u\n" + resistors + ".ends\n")
+    with pytest.raises(NetlistError, match=message):
+        spice_transistors(netlist, "pair")
+
+
 # SCHEMATIC FOR NGSPICE
 
 INVERTER = """* inverter

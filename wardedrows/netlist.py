@@ -275,13 +275,40 @@ def spice_ports(path, cell):
 
 def spice_transistors(path, cell):
     """(drain, gate, source) of every MOS device of one subcircuit of a SPICE netlist, in upper case,
-    with the devices given as M lines or as X lines of the kit's MOS subcircuits."""
+    with the devices given as M lines or as X lines of the kit's MOS subcircuits. A terminal on a
+    piece of wire of an RC extraction is given as the net of that piece."""
+    elements = spice_subckt(path, cell)[1]
+    nets = wire_nets(path, cell, elements)
     transistors = []
-    for line in spice_subckt(path, cell)[1]:
+    for line in elements:
         words = [word for word in line.split() if "=" not in word]
         if len(words) == 6 and words[0][0].lower() in "mx" and words[5].lower() in MODELS:
-            transistors.append(tuple(word.upper() for word in words[1:4]))
+            transistors.append(tuple(nets.get(word.upper(), word.upper()) for word in words[1:4]))
     return transistors
+
+
+def wire_nets(path, cell, elements):
+    """Each node that resistors join to others, in upper case, with the net it belongs to.
+
+    Our schematics hold MOS devices only, so every resistor is wire. Magic names the pieces of a
+    net NET__SUFFIX, and the one node of a group without '__' is the net."""
+    groups = {}
+    for line in elements:
+        words = [word.upper() for word in line.split() if "=" not in word]
+        if words[0].startswith("R") and len(words) >= 3:
+            joined = groups.get(words[1], {words[1]}) | groups.get(words[2], {words[2]})
+            for node in joined:
+                groups[node] = joined
+    nets = {}
+    for node, joined in groups.items():
+        if node in nets:
+            continue
+        named = sorted(member for member in joined if "__" not in member)
+        if len(named) != 1:
+            listed = " and ".join(named) if named else "no named net"
+            raise NetlistError(f"{path}: resistors of {cell} join {listed} ({' '.join(sorted(joined))})")
+        nets.update(dict.fromkeys(joined, named[0]))
+    return nets
 
 
 # SCHEMATIC FOR NGSPICE

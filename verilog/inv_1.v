@@ -8,7 +8,7 @@ module inv_1 (A, Y);
   assign Y = !A;
 
   specify
-    (A => Y) = (0.1548, 0.1199);
+    (A => Y) = (0.1550, 0.1203);
   endspecify
 endmodule
 `endcelldefine

@@ -10,9 +10,9 @@ module maj3_1 (A, B, C, Y);
   assign Y = (A & B) | (B & C) | (A & C);
 
   specify
-    (A => Y) = (0.2495, 0.2940);
-    (B => Y) = (0.2193, 0.2608);
-    (C => Y) = (0.2276, 0.2717);
+    (A => Y) = (0.2499, 0.2943);
+    (B => Y) = (0.2198, 0.2611);
+    (C => Y) = (0.2281, 0.2720);
   endspecify
 endmodule
 `endcelldefine

@@ -9,8 +9,8 @@ module nand2_1 (A, B, Y);
   assign Y = !(A & B);
 
   specify
-    (A => Y) = (0.1479, 0.1574);
-    (B => Y) = (0.1604, 0.1361);
+    (A => Y) = (0.1481, 0.1577);
+    (B => Y) = (0.1606, 0.1364);
   endspecify
 endmodule
 `endcelldefine

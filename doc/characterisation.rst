@@ -13,7 +13,9 @@ Corners
 -------
 
 The corners are read from ``signoff/wardedrows.limits.toml``. Only the HV MOS models are loaded,
-because the extracted netlists hold nothing else.
+because the extracted netlists hold no other device. They are extracted with wire resistance
+(``parasitics = "rc"`` in ``signoff/wardedrows.toml``), so each net is split into pieces joined by
+resistors, and the pieces keep the net's name with a suffix after ``__``.
 
 .. list-table::
    :header-rows: 1
@@ -82,10 +84,14 @@ Figures at the centre point
 ---------------------------
 
 The entries below are the centre of every table (input transition 0.32 ns, load 10 fF) in the
-committed ``lib/`` files. They were written by ``make`` at 396a92a, and ``.ci/run`` at ab94d5b
-rebuilt them equal (``rebuilt``) and passed ``arcs`` on them. ``scripts/liberty_figures.py``
-prints them. Energy a cycle is the internal energy of one rising and one falling output plus the
-load's C × VDD².
+committed ``lib/`` files. They were written by ``taskset -c 4,5 make all`` at 3475264, and
+``signoff run signoff/wardedrows.toml`` at 3475264 rebuilt them equal (``rebuilt``) and passed
+``arcs`` on them. ``scripts/liberty_figures.py`` prints them. Energy a cycle is the internal energy
+of one rising and one falling output plus the load's C × VDD².
+
+Against the files that ``make`` wrote at 396a92a without wire resistance, every delay and
+transition at this point is 0.2 to 0.5 ps slower, the internal energy is at most 0.13 fJ lower,
+and the pin capacitance is the same within 0.01 %.
 
 .. list-table:: typ_3p30V_25C
    :header-rows: 1
@@ -104,32 +110,32 @@ load's C × VDD².
      - 125
      - 121
      - 5.33
-     - 76.7
-     - 185.6
+     - 76.6
+     - 185.5
    * - nand2_1, A to Y
      - 148
-     - 157
+     - 158
      - 127
-     - 148
+     - 149
      - 4.84
-     - 67.1
-     - 176.0
+     - 67.0
+     - 175.9
    * - nand2_1, B to Y
-     - 160
+     - 161
      - 136
      - 135
      - 141
      - 4.52
-     - 80.8
-     - 189.7
+     - 80.7
+     - 189.6
    * - maj3_1, A to Y
      - 250
      - 294
      - 89
-     - 86
+     - 87
      - 10.02
-     - 193.2
-     - 302.1
+     - 193.1
+     - 302.0
 
 .. list-table:: slow_3p00V_125C
    :header-rows: 1
@@ -151,10 +157,10 @@ load's C × VDD².
      - 42.7
      - 132.7
    * - nand2_1, A to Y
-     - 189
+     - 190
      - 222
      - 163
-     - 194
+     - 195
      - 4.65
      - 38.3
      - 128.3
@@ -164,33 +170,34 @@ load's C × VDD².
      - 173
      - 189
      - 4.33
-     - 47.7
-     - 137.7
+     - 47.6
+     - 137.6
    * - maj3_1, A to Y
      - 360
      - 400
      - 136
-     - 125
+     - 126
      - 9.64
      - 139.8
      - 229.8
 
 Most of the internal energy at this point is crossover current. A 0.32 ns input edge keeps both
 HV devices on for a large share of the swing at 3.3 V, and the internal energy of inv_1 falls to
-32 fJ a cycle at a 40 ps edge and 1 fF. The slow corner draws less energy, because VDD is 3.0 V.
+33 fJ a cycle at a 40 ps edge and 1 fF. The slow corner draws less energy, because VDD is 3.0 V.
 
-In ``.ci/run`` at ab94d5b, ``arcs`` re-simulated one point of every delay and transition table. Every
-delay was within 0.3 % of the slowest side state in ngspice, and every transition within 0.7 % of
-the range over the side states. Pin capacitance was within 0.2 % of the largest side state's, and the energy of every output arc
-within 2.5 %.
+In ``signoff run`` at 3475264, ``arcs`` re-simulated one point of every delay and transition table
+on its own RC extraction. Every delay was within 0.3 % of the slowest side state in ngspice, and
+every transition within 0.8 % of the range over the side states. Pin capacitance was within 0.2 %
+of the largest side state's, and the energy of every output arc within 3 %.
 
 The energy of an input edge that leaves the output still is small, 0.4 to 10 fJ for a rise and a
 fall, and it is the difference of two edges that each exchange 30 to 50 fJ of gate charge with
 VDD. After such an edge the supply current decays over hundreds of nanoseconds at a few
 nanoamperes, well above the cell's leakage, and our window ends 6 ns after the ramp. Those figures
-therefore depend on the window. ``arcs`` accepted all of them, but it measured 2.05 fJ where our
-table gives 1.36 fJ for B of maj3_1 with A and C high at the typical corner, and it measured 0.44 fJ
-where we give 0.55 fJ for B of nand2_1. A window of 60 ns gives 2.03 fJ for the maj3_1 case.
+therefore depend on the window. In the same run ``arcs`` accepted all of them, but it measured
+2.05 fJ where our table gives 1.32 fJ for B of maj3_1 with A and C high at the typical corner, and
+it measured 0.44 fJ where we give 0.54 fJ for B of nand2_1. On the netlist without wire
+resistance, a window of 60 ns gave 2.03 fJ for the maj3_1 case.
 
 Test block
 ----------

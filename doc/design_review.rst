@@ -182,7 +182,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Each minute of sdffv_1's build cost about six minutes of CI. The ring fault's ``make rings`` depends on the phony ``cells`` target and rebuilt every cell twice (the clean and the patched copy), and three faults change sdffv_1's record or CDL. At a 5-minute build the faults took about 24 minutes and CI about 69.
      - Tile placements and routes are kept in ``build/``, keyed on the tile's inputs and the placer and router sources, and ``signoff run`` copies ``build/`` into each fault's copy, so a fault re-routes only the tiles that its patch touches. ``make rings`` depends on the GDS files, not on ``cells``.
      - A unit test in which a rebuild with nothing changed re-routes no tile and a changed router source re-routes all, and the seconds of the faults check in ``report.json`` on two cores.
-     - Open. Nothing of the fix is built. ``make rings`` still depends on ``cells``, tiles are not kept in ``build/``, and ``signoff run`` does not copy ``build/`` into the fault copies. sdffv_1 and its three faults wait for the layout (``library:sdffv_1``, ``fault:copies_too_close``, ``fault:copies_tied``, ``fault:d_si_swapped``).
+     - Open. ``make rings`` depends on the GDS files, each rebuilt only when its cell's sources, ``rules/``, a module that the build imports or the venv is newer (``tests/test_setup.py``). ``signoff run`` copies ``build/`` with its file times, and in its run at fb8f021 the ring fault's clean copy built no cell and its patched copy rebuilt all three. Tiles are not kept in ``build/`` yet. sdffv_1 and its three faults wait for the layout (``library:sdffv_1``, ``fault:copies_too_close``, ``fault:copies_tied``, ``fault:d_si_swapped``).
    * - 26
      - medium
      - The 440 µm² target was out of reach of every lever named. The NMOS half holds 74 fingers with 75.1 µm of gate length (49 µm in 16 long fingers), so one unbroken row in one ring is about 95.6 µm, 200 sites or 726 µm². Balancing the rows saves at most 4 sites, and one line stage of L ≈ 6.7 µm about 39.

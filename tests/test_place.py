@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import subprocess
@@ -14,6 +15,7 @@ from wardedrows.place import place_cpsat
 from wardedrows.placement import Pitches, Placement, PlacementError
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 PITCHES = Pitches(end=340, contacted=380, plain=250, broken=890,
                   margin={"nmos": 780, "pmos": 1130}, site=480)
 MAX_WIDTH = {"nmos": 0.8, "pmos": 1.6}
@@ -280,3 +282,32 @@ def test_brute_force_leaves_cp_sat_out():
     loaded = subprocess.run([sys.executable, "-c", code], cwd=Path(__file__).parent.parent,
                             capture_output=True, text=True, check=True)
     assert loaded.stdout.split() == ["wardedrows.placement"]
+
+
+# WITHOUT BLOCKS, AS BEFORE
+
+def load_from(folder, name):
+    subckt = read_cdl(folder / f"{name}.cdl", name)
+    record = yaml.safe_load((folder / f"{name}.yaml").read_text())
+    return subckt, record["groups"]
+
+
+UNCHANGED = json.loads((CASES / "place" / "without_blocks.json").read_text())
+
+
+@pytest.mark.parametrize("key", sorted(UNCHANGED))
+def test_placements_without_blocks_unchanged(key):
+    # The first three placements of each case, asked for as the build's attempts ask for them,
+    # must stay as recorded.
+    folder, name = key.split("/")
+    subckt, groups = load_from(CASES if folder == "cases" else ROOT / "cells", name)
+    runs = [place_cpsat(subckt, groups, PITCHES, MAX_WIDTH)]
+    while len(runs) < len(UNCHANGED[key]) and runs[-1] is not None:
+        runs.append(place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, bound=runs[0].stats["objective"],
+                                exclude=[run for run in runs if run is not None]))
+    summaries = [None if run is None else {
+        "width_sites": run.width_sites, "breaks": run.breaks,
+        "crossing_nets": run.stats["crossing_nets"], "span_um": run.stats["span_um"],
+        "groups": {group.name: {"devices": [[p.name, p.flipped] for p in group.devices], "gaps": group.gaps}
+                   for group in run.groups}} for run in runs]
+    assert summaries == UNCHANGED[key]

@@ -10,8 +10,8 @@ import pytest
 import yaml
 
 from wardedrows.enumerate import compare, place_bruteforce
-from wardedrows.netlist import read_cdl
-from wardedrows.place import place_cpsat
+from wardedrows.netlist import Device, Subckt, read_cdl
+from wardedrows.place import block_of, place_cpsat, placed_fingers
 from wardedrows.placement import Pitches, Placement, PlacementError
 
 CASES = Path(__file__).parent / "cases"
@@ -284,13 +284,181 @@ def test_brute_force_leaves_cp_sat_out():
     assert loaded.stdout.split() == ["wardedrows.placement"]
 
 
-# WITHOUT BLOCKS, AS BEFORE
+# BLOCKS
 
 def load_from(folder, name):
     subckt = read_cdl(folder / f"{name}.cdl", name)
     record = yaml.safe_load((folder / f"{name}.yaml").read_text())
     return subckt, record["groups"]
 
+
+def device_runs(group):
+    """The row cut into runs of consecutive placed devices with the same parent device."""
+    runs = []
+    for index, placed in enumerate(group.devices):
+        match = re.fullmatch(r"(.+)_f(\d+)", placed.name)
+        parent, finger = (match.group(1), int(match.group(2))) if match else (placed.name, 0)
+        if not runs or runs[-1][0] != parent:
+            runs.append((parent, []))
+        runs[-1][1].append((index, finger, placed))
+    return runs
+
+
+def check_blocks(group):
+    runs = device_runs(group)
+    assert len({parent for parent, _ in runs}) == len(runs), "a device is split"
+    for parent, fingers in runs:
+        assert [finger for _, finger, _ in fingers] == list(range(len(fingers)))
+        first = fingers[0][2].flipped
+        for index, finger, placed in fingers:
+            assert placed.flipped == (first != (finger % 2 == 1))
+            ends = (placed.device.drain, placed.device.source)
+            assert (placed.left, placed.right) == (ends if placed.flipped else ends[::-1])
+        assert all(group.gaps[index] == "contacted" for index, _, _ in fingers[:-1])
+    return {parent: len(fingers) for parent, fingers in runs}
+
+
+@pytest.mark.parametrize("fingers, flipped, ends", [
+    (2, False, ("s", "s")),
+    (2, True, ("d", "d")),
+    (3, False, ("s", "d")),
+    (3, True, ("d", "s")),
+])
+def test_block_ends(fingers, flipped, ends):
+    device = Device("MN1", "nmos", "d", "g", "s", "VSS", 0.8 * fingers, 0.45, "sg13_hv_nmos")
+    parts = [replace(device, name=f"MN1_f{index}", w_um=0.8) for index in range(fingers)]
+    block = block_of(device, parts, PITCHES)
+    assert block.ends[flipped] == ends
+    assert block.span == fingers * 450 + (fingers - 1) * 380
+
+    placed = placed_fingers(block, flipped)
+    assert [p.name for p in placed] == [f"MN1_f{index}" for index in range(fingers)]
+    assert [p.flipped for p in placed] == [flipped != (index % 2 == 1) for index in range(fingers)]
+    assert (placed[0].left, placed[-1].right) == ends
+    assert all(one.right == two.left for one, two in zip(placed, placed[1:]))
+
+
+def test_fingers_of_a_device_stay_together():
+    subckt, groups = load_from(CASES / "place", "footinv_1")
+    placement = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, blocks=True)
+    assert placement.stats["status"] == "OPTIMAL"
+    assert [stage["objective"] for stage in placement.stats["stages"]] == ["sites and breaks", "crossing nets", "span"]
+    assert placement.stats["conflicts"] == sum(stage["conflicts"] for stage in placement.stats["stages"])
+    assert [check_blocks(group) for group in placement.groups] == [{"MN1": 3, "MN2": 1}, {"MP1": 2}]
+    assert row_width(placement) == (placement.width_sites, placement.breaks) == (11, 0)
+
+    # Free fingers do no better on this cell
+    brute = place_bruteforce(subckt, groups, PITCHES, MAX_WIDTH)
+    compare(placement, brute)
+
+
+def test_further_placements_in_blocks():
+    # The odd NMOS block turns over with its row, so the only other placement flips the even PMOS one.
+    subckt, groups = load_from(CASES / "place", "footinv_1")
+    first = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, blocks=True)
+    second = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, blocks=True,
+                         bound=first.stats["objective"], exclude=[first])
+    assert second.stats["status"] == "OPTIMAL"
+    assert [stage["objective"] for stage in second.stats["stages"]] == ["crossing nets", "span"]
+    for group in second.groups:
+        check_blocks(group)
+    assert (second.width_sites, second.breaks) == (first.width_sites, first.breaks)
+    ends = [(placement.groups[1].devices[0].left, placement.groups[1].devices[-1].right)
+            for placement in (first, second)]
+    assert sorted(ends) == [("VDD", "VDD"), ("Y", "Y")]
+    assert place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, blocks=True,
+                       bound=first.stats["objective"], exclude=[first, second]) is None
+
+
+def split_block(placement):
+    group = placement.groups[0]
+    devices = list(group.devices)
+    at = next(index for index, p in enumerate(devices) if p.name == "MN1_f1")
+    other = next(index for index, p in enumerate(devices) if p.name == "MN2")
+    devices[at], devices[other] = devices[other], devices[at]
+    return devices
+
+
+def drop_finger(placement):
+    return [p for p in placement.groups[0].devices if p.name != "MN1_f2"]
+
+
+def same_flips(placement):
+    return [replace(p, flipped=not p.flipped) if p.name == "MN1_f1" else p for p in placement.groups[0].devices]
+
+
+def unknown_device(placement):
+    return [replace(p, name="MN9") if p.name == "MN2" else p for p in placement.groups[0].devices]
+
+
+@pytest.mark.parametrize("garble", [split_block, drop_finger, same_flips, unknown_device])
+def test_exclude_needs_whole_blocks(garble):
+    subckt, groups = load_from(CASES / "place", "footinv_1")
+    first = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, blocks=True)
+    garbled = replace(first, groups=[replace(first.groups[0], devices=garble(first)), first.groups[1]])
+    with pytest.raises(PlacementError, match=r"^footinv_1: the placement to exclude has \S+ outside an alternating block$"):
+        place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, blocks=True, bound=first.stats["objective"], exclude=[garbled])
+
+
+def test_block_conflict_limit():
+    # nand3_1 needs conflicts in its first two solves, so the limit stops each of them in turn.
+    subckt, groups = load("nand3_1")
+    stages = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, blocks=True).stats["stages"]
+    needed = max(stage["conflicts"] for stage in stages)
+    assert stages[0]["conflicts"] >= 1 and stages[1]["conflicts"] > stages[0]["conflicts"]
+
+    reached = []
+    for limit in range(needed + 1):
+        try:
+            place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, blocks=True, max_conflicts=limit)
+        except PlacementError as error:
+            match = re.fullmatch(r"nand3_1: CP-SAT placement ended (UNKNOWN|FEASIBLE) after \d+ conflicts "
+                                 r"on (sites and breaks|crossing nets|span), not OPTIMAL", str(error))
+            assert match
+            reached.append(["sites and breaks", "crossing nets", "span"].index(match.group(2)))
+        else:
+            reached.append(3)
+    assert reached == sorted(reached)
+    assert reached[0] == 0 and 1 in reached and reached[-1] == 3
+
+
+@pytest.mark.parametrize("name", ALL_CASES)
+def test_blocks_lose_nothing_on_the_cases(name):
+    subckt, groups = load(name)
+    free = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH)
+    blocked = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, blocks=True)
+    for placement in (free, blocked):
+        assert placement.stats["status"] == "OPTIMAL"
+    for group in blocked.groups:
+        check_blocks(group)
+    terms = ["crossing_nets", "span_um"]
+    assert [blocked.width_sites, blocked.breaks] + [blocked.stats[term] for term in terms] == \
+        [free.width_sites, free.breaks] + [free.stats[term] for term in terms]
+
+
+def group_alone(cell, record, name):
+    """One group of a cell as a subcircuit of its own, every net that leaves the group a port."""
+    group = next(group for group in record["groups"] if group["name"] == name)
+    inside = [device for device in cell.devices if device.name in group["devices"]]
+    outside = {net for device in cell.devices if device.name not in group["devices"]
+               for net in (device.drain, device.gate, device.source, device.bulk)}
+    nets = {net for device in inside for net in (device.drain, device.gate, device.source, device.bulk)}
+    return Subckt(name, sorted(net for net in nets if net in outside or net in cell.ports), inside), [group]
+
+
+def test_ph1_nmos_places_as_seven_blocks():
+    cell = read_cdl(ROOT / "cells" / "sdffv_1.cdl", "sdffv_1")
+    record = yaml.safe_load((ROOT / "cells" / "sdffv_1.yaml").read_text())
+    subckt, groups = group_alone(cell, record, "ph1_n")
+    placement = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, max_conflicts=100_000, blocks=True)
+    assert placement.stats["status"] == "OPTIMAL"
+    assert all(stage["status"] == "OPTIMAL" for stage in placement.stats["stages"])
+    runs = check_blocks(placement.groups[0])
+    assert runs == {"MNC1": 2, "MNC2": 2, "MNQ1": 5, "MNQ2": 5, "MNQ3": 5, "MNQ4": 5, "MNO1": 1}
+    assert row_width(placement) == (placement.width_sites, placement.breaks)
+
+
+# WITHOUT BLOCKS, AS BEFORE
 
 UNCHANGED = json.loads((CASES / "place" / "without_blocks.json").read_text())
 

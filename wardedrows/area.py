@@ -46,7 +46,7 @@ def width_floor(subckt, template=None) -> Floor:
     # can be plain. Every other gap takes the shorter of contacted and broken.
     shared = min(pitches.contacted, pitches.broken)
     plain_pitch = min(pitches.plain, shared)
-    plain_nets = _plain_nets(subckt, [(kind, fingers[kind]) for kind in KINDS])
+    plain_nets = _plain_nets(subckt, [finger for kind in KINDS for finger in fingers[kind]])
 
     lengths, gates, plain = {}, {}, {}
     for kind in KINDS:

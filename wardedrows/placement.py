@@ -50,6 +50,12 @@ class Placement:
 def folded_groups(subckt: Subckt, groups, max_width_um):
     """Each group of the cell record with its devices folded to fingers, after checking that
     every device of the netlist is in exactly one group of its own kind."""
+    return [(group, [finger for _, fingers in blocks for finger in fingers])
+            for group, blocks in folded_blocks(subckt, groups, max_width_um)]
+
+
+def folded_blocks(subckt: Subckt, groups, max_width_um):
+    """As folded_groups, but each device of a group comes as a pair, the device and its fingers."""
     by_name = {device.name: device for device in subckt.devices}
     owner = {}
     names = set()
@@ -78,7 +84,7 @@ def folded_groups(subckt: Subckt, groups, max_width_um):
                 raise PlacementError(f"{subckt.name}: device {device_name} is {device.kind} "
                                      f"but group {name} is {kind}")
             owner[device_name] = name
-            devices.extend(fold(device, max_width_um[kind]))
+            devices.append((device, fold(device, max_width_um[kind])))
         rows.append((group, devices))
 
     for device in subckt.devices:

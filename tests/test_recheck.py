@@ -4,17 +4,19 @@ import random
 import klayout.db as db
 import pytest
 
-from wardedrows.checks.recheck import METAL_LAYERS, RULES, RecheckError, main, measure, recheck
+from wardedrows.build import build
+from wardedrows.checks.recheck import METAL_LAYERS, RULES, VIAS, RecheckError, main, measure, recheck
 from wardedrows.rules import DEFAULT, RuleTable
 
 TABLE = RuleTable.load()
-WIDE = {"M1.e.width": 0.3, "M1.e.run": 1.0, "M2.e.width": 0.39, "M2.e.run": 1.0}
+WIDE = {"M1.e.width": 0.3, "M1.e.run": 1.0, "M2.e.width": 0.39, "M2.e.run": 1.0,
+        "M3.e.width": 0.39, "M3.e.run": 1.0}
 CELL = "probe"
 SITE = 480
 STEP = 5                        # grid step in nm
 OFFSET = 20000                  # between two probes in one cell
-EXACT = {"Cnt.a", "V1.a"}
-AREA = {"Act.d": "Activ", "Gat.e": "GatPoly", "M1.d": "Metal1", "M2.d": "Metal2"}
+EXACT = {"Cnt.a", "V1.a", "V2.a"}
+AREA = {"Act.d": "Activ", "Gat.e": "GatPoly", "M1.d": "Metal1", "M2.d": "Metal2", "M3.d": "Metal3"}
 
 
 def nm(rule):
@@ -319,6 +321,16 @@ PROBES = {
     "M2.c1": probe_cover_opposite("Metal2", "Via1", "V1.a"),
     "M2.d": probe_area("Metal2"),
     "M2.e": probe_wide_space("Metal2", "M2.e", "M2.a"),
+    "V2.a": probe_size("Via2"),
+    "V2.b": probe_space("Via2", 190),
+    "V2.c": probe_cover_all("Metal2", "Via2", "V2.a"),
+    "V2.c1": probe_cover_opposite("Metal2", "Via2", "V2.a"),
+    "M3.a": probe_width("Metal3"),
+    "M3.b": probe_space("Metal3"),
+    "M3.c": probe_cover_all("Metal3", "Via2", "V2.a"),
+    "M3.c1": probe_cover_opposite("Metal3", "Via2", "V2.a"),
+    "M3.d": probe_area("Metal3"),
+    "M3.e": probe_wide_space("Metal3", "M3.e", "M3.a"),
     "pSD.c": probe_psd_c,
     "pSD.c1": probe_psd_c1,
     "pSD.d": probe_psd_d,
@@ -612,7 +624,7 @@ def result_of(tmp_path, sketch, name, rules=()):
     return {result.rule: result for result in measure(gds, claims, rules_file(tmp_path))}[name]
 
 
-@pytest.mark.parametrize("layer, rule", [("Metal1", "M1.b"), ("Metal2", "M2.b")])
+@pytest.mark.parametrize("layer, rule", [("Metal1", "M1.b"), ("Metal2", "M2.b"), ("Metal3", "M3.b")])
 @pytest.mark.parametrize("delta", [0, -STEP])
 def test_space_between_nets(tmp_path, layer, rule, delta):
     gap = nm(rule) + delta
@@ -625,7 +637,7 @@ def test_space_between_nets(tmp_path, layer, rule, delta):
     assert [(f.measured_um, f.note) for f in result.findings] == expected
 
 
-@pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2", "Metal3"])
 @pytest.mark.parametrize("other", [(1000, 0, 2000, 500), (1000, 500, 2000, 1000), (800, 0, 2000, 500)],
                          ids=["abutting", "corner", "overlapping"])
 def test_nets_that_touch_fail(tmp_path, layer, other):
@@ -650,30 +662,41 @@ def test_least_space_over_three_nets(tmp_path, order):
     assert [(f.measured_um, f.note) for f in result.findings] == [(pytest.approx(narrow_gap / 1000), "B, C")]
 
 
-def via_sketch(metal2_net):
-    size = nm("V1.a")
+def via_sketch(upper_net, via="Via1", lower_net="Y"):
+    size = nm(f"V{via[-1]}.a")
+    lower, upper = VIAS[via]
     sketch = Sketch()
-    sketch.box("Metal1", -500, -500, size + 500, size + 500, net="Y")
-    sketch.box("Via1", 0, 0, size, size, net="Y")
-    if metal2_net:
-        sketch.box("Metal2", -500, -500, size + 500, size + 500, net=metal2_net)
+    for layer, net in ((lower, lower_net), (upper, upper_net)):
+        if net:
+            sketch.box(layer, -500, -500, size + 500, size + 500, net=net)
+    sketch.box(via, 0, 0, size, size, net="Y")
     return sketch
 
 
-@pytest.mark.parametrize("metal2_net, notes", [
-    ("Y", []),
-    ("A", ["via of Y on Metal2 of A"]),
-    (None, ["via of Y outside its Metal2"]),
-])
-def test_via_on_its_own_net(tmp_path, metal2_net, notes):
-    result = result_of(tmp_path, via_sketch(metal2_net), "nets Via1")
-    assert [f.note for f in result.findings] == notes
-    assert all(f.measured_um == pytest.approx(-nm("V1.a") / 1000) for f in result.findings)
+@pytest.mark.parametrize("via", sorted(VIAS))
+@pytest.mark.parametrize("lower_net, upper_net, notes", [
+    ("Y", "Y", []),
+    ("Y", "A", ["via of Y on {upper} of A"]),
+    ("A", "Y", ["via of Y on {lower} of A"]),
+    ("Y", None, ["via of Y outside its {upper}"]),
+    (None, "Y", ["via of Y outside its {lower}"]),
+], ids=["own_net", "upper_of_another_net", "lower_of_another_net", "no_upper", "no_lower"])
+def test_via_on_its_own_net(tmp_path, via, lower_net, upper_net, notes):
+    lower, upper = VIAS[via]
+    result = result_of(tmp_path, via_sketch(upper_net, via, lower_net), f"nets {via}")
+    assert [f.note for f in result.findings] == [note.format(lower=lower, upper=upper) for note in notes]
+    assert all(f.measured_um == pytest.approx(-nm(f"V{via[-1]}.a") / 1000) for f in result.findings)
     if not notes:
         assert result.least_um == pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("rule, layer, narrow", [("M1.e", "Metal1", "M1.a"), ("M2.e", "Metal2", "M2.a")])
+def test_via2_is_not_judged_as_via1(tmp_path):
+    result = result_of(tmp_path, via_sketch("A", "Via2"), "nets Via1")
+    assert result.findings == [] and result.least_um is None
+
+
+@pytest.mark.parametrize("rule, layer, narrow", [("M1.e", "Metal1", "M1.a"), ("M2.e", "Metal2", "M2.a"),
+                                                 ("M3.e", "Metal3", "M3.a")])
 @pytest.mark.parametrize("extra_width, gap, run, fails", [
     (STEP, -STEP, 1010, True),
     (STEP, -STEP, 1000, False),
@@ -696,8 +719,8 @@ def test_space_to_wide_metal(tmp_path, rule, layer, narrow, extra_width, gap, ru
 
 def clean_cell(sketch):
     """An NMOS pair on a shared diffusion and a PMOS pair with a diffusion break, with taps,
-    gate contacts, Metal1, Via1 and Metal2 on several nets, and a wide and a narrow line on each
-    metal, every rule met."""
+    gate contacts, Metal1 to Metal3 with Via1 and Via2 on several nets, and a wide and a narrow
+    line on each metal, every rule met."""
     cnt, via = nm("Cnt.a"), nm("V1.a")
     length = up(max(nm("Gat.a3"), nm("Gat.a4"), cnt + 2 * nm("Cnt.d")))
     extension = max(nm("Act.c"), nm("Cnt.c") + cnt + nm("Cnt.f"))
@@ -787,11 +810,22 @@ def clean_cell(sketch):
     height = t0 + tap + max(nm("NW.e1"), nm("TGO.a"))
 
     # wide and narrow lines above the ntap
-    for layer, rule, narrow in (("Metal1", "M1.e", "M1.a"), ("Metal2", "M2.e", "M2.a")):
+    for layer, rule, narrow in (("Metal1", "M1.e", "M1.a"), ("Metal2", "M2.e", "M2.a"),
+                                ("Metal3", "M3.e", "M3.a")):
         wide = round(WIDE[f"{rule}.width"] * 1000) + 100
         sketch.box(layer, 0, height, width, height + wide, net="VDD")
         top = height + wide + nm(rule)
         sketch.box(layer, 0, top, width, top + nm(narrow), net="Z")
+
+    # Via2 on both lines, two of them on the wide one
+    # The Metal2 and Metal3 lines lie on the same rows only while their wide-metal rules are equal.
+    assert WIDE["M2.e.width"] == WIDE["M3.e.width"] and nm("M2.e") == nm("M3.e")
+    via2 = nm("V2.a")
+    row = height + (wide - via2) // 2
+    for x in (500, 500 + via2 + nm("V2.b")):
+        sketch.box("Via2", x, row, x + via2, row + via2, net="VDD")
+    row = top + max(nm("V2.c"), nm("M3.c"))
+    sketch.box("Via2", 500, row, 500 + via2, row + via2, net="Z")
     height += 2000
 
     sketch.box("NWell", 0, well, width, height)
@@ -814,6 +848,36 @@ def test_clean_cell_passes_every_rule(tmp_path):
     least = {result.rule: result.least_um for result in results}
     assert least["M1.e"] == pytest.approx(TABLE.value("M1.e"))
     assert least["M2.e"] == pytest.approx(TABLE.value("M2.e"))
+    assert least["M3.e"] == pytest.approx(TABLE.value("M3.e"))
+
+
+# BUILT CELL
+
+@pytest.fixture(scope="module")
+def built_inv(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    build("inv_1", out=out)
+    return out / "gds" / "inv_1.gds", out / "claims" / "inv_1.json"
+
+
+def test_built_cell_without_metal3_passes(built_inv):
+    gds, claims = built_inv
+    metal = json.loads(claims.read_text())["metal"]
+    assert metal["Metal3"] == {} and metal["Via2"] == {}
+    results = {result.rule: result for result in measure(gds, claims)}
+    assert [finding for result in results.values() for finding in result.findings] == []
+    assert results["claims Metal3"].least_um == 0
+    assert results["nets Metal3"].least_um is None and results["nets Via2"].least_um is None
+
+
+def test_claims_written_before_metal3_fail(tmp_path, built_inv):
+    gds, claims = built_inv
+    record = json.loads(claims.read_text())
+    del record["metal"]["Metal3"], record["metal"]["Via2"]
+    old = tmp_path / "old.json"
+    old.write_text(json.dumps(record))
+    with pytest.raises(RecheckError, match="old.json: 'metal' has no layer Via2"):
+        recheck(gds, old)
 
 
 # BAD INPUT
@@ -897,15 +961,17 @@ def change_metal(claims, change):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda metal: metal.update(Metal3={}), "unknown layer 'Metal3'"),
+    (lambda metal: metal.update(Metal4={}), "unknown layer 'Metal4'"),
     (lambda metal: metal.pop("Via1"), "no layer Via1"),
+    (lambda metal: metal.pop("Metal3"), "no layer Metal3"),
+    (lambda metal: metal.pop("Via2"), "no layer Via2"),
     (lambda metal: metal.update(Metal2=[[0, 0, 1, 1]]), "Metal2 is not a mapping"),
     (lambda metal: metal["Metal1"].update(A={"x0": 0}), "net 'A' is not a list"),
     (lambda metal: metal["Metal1"]["A"].append([0, 0, 1]), r"net 'A' box 2 \[0, 0, 1\]"),
     (lambda metal: metal["Metal1"]["A"].append([1.0, 0, 1.0, 0.5]), r"net 'A' box 2 \[1.0, 0, 1.0, 0.5\]"),
     (lambda metal: metal["Metal1"]["A"].append([0, 0, "1", 0.5]), "net 'A' box 2"),
-], ids=["unknown_layer", "missing_layer", "layer_not_a_mapping", "net_not_a_list", "three_numbers",
-        "x0_not_below_x1", "text"])
+], ids=["unknown_layer", "missing_via1", "missing_metal3", "missing_via2", "layer_not_a_mapping",
+        "net_not_a_list", "three_numbers", "x0_not_below_x1", "text"])
 def test_garbled_metal_claims(tmp_path, change, message):
     gds, claims = small_metal(tmp_path)
     change_metal(claims, change)
@@ -946,7 +1012,7 @@ def test_main_clean(tmp_path, capsys):
     gds, claims = save_clean(tmp_path)
     assert main([str(gds), str(claims), "--rules", str(rules_file(tmp_path))]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == len(RULES) + 4 + 6
+    assert len(lines) == len(RULES) + 4 + 10
     assert all(line.endswith("OK") for line in lines)
 
 

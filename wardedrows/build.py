@@ -80,7 +80,7 @@ def read_cell(name, root, cdl=None, record=None):
 
 
 def metal_claims(cell):
-    claims = {layer: {} for layer in LAYERS}
+    claims = {layer: {} for layer in (*LAYERS, "Via2", "Metal3")}
     for shape in cell.shapes:
         if shape.layer in claims and shape.purpose == "drawing":
             if shape.net is None:

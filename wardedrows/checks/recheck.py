@@ -13,7 +13,8 @@ from wardedrows.rules import RuleTable
 PROJECTION = db.Metrics.Projection
 TOUCHING = db.Region.IncludeZeroDistanceWhenTouching
 TOLERANCE_UM = 0.001            # cell width and height against the claims
-METAL_LAYERS = ("Metal1", "Via1", "Metal2")
+METAL_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}    # metal below and above
 
 
 class RecheckError(Exception):
@@ -165,6 +166,8 @@ class Geometry:
         self.metal1 = drawn("Metal1")
         self.via1 = drawn("Via1")
         self.metal2 = drawn("Metal2")
+        self.via2 = drawn("Via2")
+        self.metal3 = drawn("Metal3")
         self.psd = drawn("pSD")
         self.nwell = drawn("NWell")
         self.thick_oxide = drawn("ThickGateOx")
@@ -348,11 +351,11 @@ class Geometry:
             samples += [(value, box, note) for value, box in self.pairs(pairs) + self.depth(one & other)]
         return samples
 
-    def via_nets(self):
-        """Cover of every claimed Via1 box by the Metal1 and Metal2 of its own net."""
+    def via_nets(self, via):
+        """Cover of every claimed box of the via by the metal below and above it on its own net."""
         samples = []
-        for net, boxes in sorted(self.boxes["Via1"].items()):
-            for layer in ("Metal1", "Metal2"):
+        for net, boxes in sorted(self.boxes[via].items()):
+            for layer in VIAS[via]:
                 own = self.nets[layer].get(net, db.Region())
                 for box in boxes:
                     (value, _), = self.cover_all(own, db.Region(box))
@@ -421,6 +424,16 @@ RULES = {
     "M2.c1": ("min", 1, lambda g: g.cover_opposite(g.metal2, g.via1)),
     "M2.d": ("min", 2, area_of("metal2")),
     "M2.e": ("min", 1, lambda g: g.wide_space(g.metal2, "M2.e")),
+    "V2.a": ("exact", 1, size_of("via2")),
+    "V2.b": ("min", 1, space_of("via2")),
+    "V2.c": ("min", 1, lambda g: g.cover_all(g.metal2, g.via2)),
+    "V2.c1": ("min", 1, lambda g: g.cover_opposite(g.metal2, g.via2)),
+    "M3.a": ("min", 1, width_of("metal3")),
+    "M3.b": ("min", 1, space_of("metal3")),
+    "M3.c": ("min", 1, lambda g: g.cover_all(g.metal3, g.via2)),
+    "M3.c1": ("min", 1, lambda g: g.cover_opposite(g.metal3, g.via2)),
+    "M3.d": ("min", 2, area_of("metal3")),
+    "M3.e": ("min", 1, lambda g: g.wide_space(g.metal3, "M3.e")),
     # P+Activ in NWell: every Activ that pSD touches, so Activ that pSD only partly covers
     # shows as negative enclosure.
     "pSD.c": ("min", 1, lambda g: g.enclosure(g.psd, g.activ.overlapping(g.psd) & g.nwell)),
@@ -553,10 +566,11 @@ def check_metal(geometry):
         results.append(Result(f"claims {layer}", mismatch, 0.0, findings))
 
     # different nets, and vias on their own net
-    for layer, rule in (("Metal1", "M1.b"), ("Metal2", "M2.b")):
+    for layer, rule in (("Metal1", "M1.b"), ("Metal2", "M2.b"), ("Metal3", "M3.b")):
         limit = geometry.rule_value(rule, f"nets {layer}")
         results.append(judge(f"nets {layer}", "min", 1, limit, geometry.net_space(layer), dbu))
-    results.append(judge("nets Via1", "min", 1, 0.0, geometry.via_nets(), dbu))
+    for via in VIAS:
+        results.append(judge(f"nets {via}", "min", 1, 0.0, geometry.via_nets(via), dbu))
     return results
 
 

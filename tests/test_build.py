@@ -6,7 +6,9 @@ import pytest
 
 import wardedrows.checks.recheck as recheck_module
 from wardedrows import build as build_module
-from wardedrows.build import BuildError, build, mirror
+from wardedrows.build import BuildError, build
+from wardedrows import placement as placement_module
+from wardedrows.placement import mirror
 from wardedrows.cell import GeometryError
 from wardedrows.layout import layout_cell
 from wardedrows.netlist import read_cdl
@@ -89,17 +91,24 @@ def test_round_limit_is_a_failure(template):
         route(template, cell, placement.width_sites, Settings(rounds=0))
 
 
+def placer(subckt, groups, template):
+    def place(bound=None, exclude=()):
+        return place_cpsat(subckt, groups, template.pitches(), template.max_width_um(), seed=build_module.SEED,
+                           max_conflicts=build_module.MAX_CONFLICTS, bound=bound, exclude=exclude)
+    return place
+
+
 def test_attempts_run_mirrors_then_placements_then_wider_sites(template):
     subckt, placement = placed(template, "nand2_1")
     groups = [{"name": "n1", "kind": "nmos", "devices": ["MN1", "MN2"]},
               {"name": "p1", "kind": "pmos", "devices": ["MP1", "MP2"]}]
     order = [(a["placement"], tuple(a["mirrored"]), a["width_sites"])
-             for a, _ in build_module.attempts(subckt, groups, template, placement)]
-    assert len(order) == len(set(order)) <= build_module.MAX_ATTEMPTS
+             for a, _ in placement_module.attempts(placer(subckt, groups, template), placement)]
+    assert len(order) == len(set(order)) <= placement_module.MAX_ATTEMPTS
     mirrors = [(), ("p1",), ("n1",), ("n1", "p1")]
     assert order[:4] == [(0, m, 9) for m in mirrors]
     widths = [w for _, _, w in order]
-    assert widths == sorted(widths) and set(widths) == {9 + k for k in range(build_module.MAX_EXTRA_SITES + 1)}
+    assert widths == sorted(widths) and set(widths) == {9 + k for k in range(placement_module.MAX_EXTRA_SITES + 1)}
     per_width = [entry for entry in order if entry[2] == 9]
     assert [p for p, _, _ in per_width] == sorted(p for p, _, _ in per_width)
     assert len({p for p, _, _ in per_width}) > 1
@@ -134,9 +143,9 @@ def test_no_routable_attempt_fails_with_the_list(tmp_path, monkeypatch):
     subckt, placement = placed(template, "inv_1")
     groups = [{"name": "n1", "kind": "nmos", "devices": ["MN1"]},
               {"name": "p1", "kind": "pmos", "devices": ["MP1"]}]
-    expected = list(build_module.attempts(subckt, groups, template, placement))
+    expected = list(placement_module.attempts(placer(subckt, groups, template), placement))
     assert str(error.value).count(": unsat") == len(expected) > 4
-    assert f"on {placement.width_sites + build_module.MAX_EXTRA_SITES} sites" in str(error.value)
+    assert f"on {placement.width_sites + placement_module.MAX_EXTRA_SITES} sites" in str(error.value)
     assert not (tmp_path / "gds" / "inv_1.gds").exists()
 
 

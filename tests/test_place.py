@@ -447,8 +447,10 @@ def group_alone(cell, record, name):
 
 
 def test_ph1_nmos_places_as_seven_blocks():
+    # PH1's NMOS devices and their clock drivers in one row, as before the row was split over tiles
     cell = read_cdl(ROOT / "cells" / "sdffv_1.cdl", "sdffv_1")
-    record = yaml.safe_load((ROOT / "cells" / "sdffv_1.yaml").read_text())
+    record = {"groups": [{"name": "ph1_n", "kind": "nmos",
+                          "devices": ["MNC1", "MNC2", "MNQ1", "MNQ2", "MNQ3", "MNQ4", "MNO1"]}]}
     subckt, groups = group_alone(cell, record, "ph1_n")
     placement = place_cpsat(subckt, groups, PITCHES, MAX_WIDTH, max_conflicts=100_000, blocks=True)
     assert placement.stats["status"] == "OPTIMAL"

@@ -1,9 +1,8 @@
-import itertools
 import json
 import time
-from dataclasses import replace
 from pathlib import Path
 
+from wardedrows.area import SDFFV_1_AREA_TARGET_UM2, width_floor
 from wardedrows.layout import layout_cell
 from wardedrows.draw import write_gds
 from wardedrows.enumerate import compare, place_bruteforce
@@ -12,62 +11,21 @@ from wardedrows.netlist import read_cdl
 from wardedrows.record import RecordError
 from wardedrows.record import load as load_record
 from wardedrows.place import place_cpsat, row_lengths
+from wardedrows.placement import PlacementError, attempts, describe
+from wardedrows import tiles as tiling
 from wardedrows.route import LAYERS, RoutingError, RoutingLimit, Settings, route
 from wardedrows.template import ROOT, Template
 
 SEED = 1
 MAX_CONFLICTS = 100_000
 Z3_RLIMIT = 100_000_000         # z3 resource count for one routing attempt, over all its solver calls
+TILE_RLIMIT = 200_000_000       # the same for one tile, which routes in a process of its own
 Z3_ROUNDS = 400                # solver calls of one attempt, each adding cuts
-MAX_PLACEMENTS = 3             # least-width placements from CP-SAT, each with its row mirrors
-MAX_EXTRA_SITES = 2            # the placements again on up to this many more sites
-MAX_ATTEMPTS = 40
 BRUTE_FORCE_DEVICES = 6
 
 
 class BuildError(Exception):
     pass
-
-
-def mirror(group):
-    devices = [replace(placed, flipped=not placed.flipped, left=placed.right, right=placed.left)
-               for placed in reversed(group.devices)]
-    return replace(group, devices=devices, gaps=list(reversed(group.gaps)))
-
-
-def mirror_choices(placement):
-    """Every combination of rows mirrored end to end; a mirrored row keeps its width and breaks."""
-    groups = placement.groups
-    for pattern in itertools.product((False, True), repeat=len(groups)):
-        yield pattern, replace(placement, groups=[mirror(g) if flip else g for g, flip in zip(groups, pattern)])
-
-
-def attempts(subckt, groups, template, first):
-    """Placements to route, in order: each least-width placement with every row mirror, the
-    whole list again one site wider, up to the stated counts. Further placements are asked of
-    CP-SAT only when the earlier ones have been tried."""
-    pitches, widths = template.pitches(), template.max_width_um()
-    placements = [first]
-
-    def placement(number):
-        while len(placements) <= number and len(placements) < MAX_PLACEMENTS and placements[-1] is not None:
-            placements.append(place_cpsat(subckt, groups, pitches, widths, seed=SEED,
-                                          max_conflicts=MAX_CONFLICTS, bound=first.stats["objective"],
-                                          exclude=[p for p in placements if p is not None]))
-        return placements[number] if number < len(placements) else None
-
-    count = 0
-    for extra in range(MAX_EXTRA_SITES + 1):
-        number = 0
-        while (current := placement(number)) is not None:
-            for pattern, mirrored in mirror_choices(current):
-                if count == MAX_ATTEMPTS:
-                    return
-                count += 1
-                width = current.width_sites + extra
-                yield ({"placement": number, "mirrored": [g.name for g, flip in zip(current.groups, pattern) if flip],
-                        "width_sites": width}, replace(mirrored, width_sites=width))
-            number += 1
 
 
 def read_cell(name, root, cdl=None, record=None):
@@ -89,7 +47,7 @@ def metal_claims(cell):
     return {layer: dict(sorted(nets.items())) for layer, nets in claims.items()}
 
 
-def build(name, root=ROOT, out=None, cdl=None, record=None, guided=True):
+def build(name, root=ROOT, out=None, cdl=None, record=None, guided=True, workers=None):
     started = time.perf_counter()
     root = Path(root)
     out = Path(out) if out else root / "build"
@@ -101,9 +59,42 @@ def build(name, root=ROOT, out=None, cdl=None, record=None, guided=True):
         if device.model != template.model[device.kind]:
             raise BuildError(f"{cdl}: {device.name} uses {device.model}")
 
+    if record.tiles:
+        cell, report = build_tiled(name, template, subckt, record, out, workers)
+    else:
+        cell, report = build_single(name, template, subckt, record, guided)
+    cell.probes = list(record.probes)
+    report["width_sites"] = cell.width // template.site
+    report["extra_sites"] = report["width_sites"] - report["least_sites"]
+    floor = width_floor(subckt, template)
+    report["floor"] = {"sites": floor.sites, "area_um2": floor.area_um2, "set_by": floor.half,
+                       "sites_over_floor": report["width_sites"] - floor.sites}
+    if name == "sdffv_1":
+        report["floor"]["target_um2"] = SDFFV_1_AREA_TARGET_UM2
+    draw_and_check(name, template, cell, subckt, record, out)
+
+    report["width_um"] = cell.width / 1000
+    report["height_um"] = cell.height / 1000
+    report["area_um2"] = round(cell.width * cell.height / 1e6, 4)
+    report["height_tracks"] = template.height_tracks
+    report["stack_um"] = template.stack / 1000
+    report["wall_time"] = round(time.perf_counter() - started, 3)
+    reports = out / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / f"{name}.json").write_text(json.dumps(report, indent=1) + "\n")
+    return report
+
+
+def build_single(name, template, subckt, record, guided):
+    """One group pair (or several side by side per half), placed and routed as a whole."""
     # PLACE
     pitches, widths = template.pitches(), template.max_width_um()
-    placement = place_cpsat(subckt, record.groups, pitches, widths, seed=SEED, max_conflicts=MAX_CONFLICTS)
+
+    def place(bound=None, exclude=()):
+        return place_cpsat(subckt, record.groups, pitches, widths, seed=SEED, max_conflicts=MAX_CONFLICTS,
+                           bound=bound, exclude=exclude)
+
+    placement = place()
     rows = row_lengths(placement, pitches)
     report = {"cell": name, "devices": len(subckt.devices), "placement": placement.stats,
               "width_sites": placement.width_sites, "breaks": placement.breaks,
@@ -122,7 +113,7 @@ def build(name, root=ROOT, out=None, cdl=None, record=None, guided=True):
 
     # ROUTE
     cell, routing, tried = None, None, []
-    for attempt, candidate_placement in attempts(subckt, record.groups, template, placement):
+    for attempt, candidate_placement in attempts(place, placement):
         candidate = layout_cell(template, name, candidate_placement, subckt.ports)
         try:
             routing = route(template, candidate, attempt["width_sites"],
@@ -142,18 +133,48 @@ def build(name, root=ROOT, out=None, cdl=None, record=None, guided=True):
     report["attempts"] = tried
     if cell is None:
         raise BuildError(f"{name}: no attempt routes: {describe(tried)}")
-    cell.probes = list(record.probes)
-    report["width_sites"] = cell.width // template.site
-    report["extra_sites"] = report["width_sites"] - report["least_sites"]
     report["routing"] = routing["stats"]
     report["pins"] = routing["pins"]
     report["route_elements"] = routing["elements"]
     report["z3_totals"] = {key: sum(a.get(key, 0) for a in tried) for key in ("conflicts", "decisions", "rlimit_count")}
+    return cell, report
 
+
+def build_tiled(name, template, subckt, record, out, workers):
+    """A row of tiles: the order and the band track of every join first, then each tile placed and
+    routed in its own process, then the tiles side by side with their joins."""
+    try:
+        tiles = tiling.read_tiles(record, subckt)
+        nets = tiling.tile_nets(tiles, subckt)
+        tracks = tiling.join_rows(template)
+        order = tiling.order_tiles(name, tiles, nets, tiling.copy_pairs(tiles, subckt, record.copies), template,
+                                   tracks, record.floorplan, seed=SEED, max_conflicts=MAX_CONFLICTS)
+    except (tiling.TileError, PlacementError) as error:
+        raise BuildError(str(error)) from None
+    settings = {"seed": SEED, "max_conflicts": MAX_CONFLICTS, "placer": {"blocks": True, "labelled": sorted(record.probes)},
+                "router": {"rlimit": TILE_RLIMIT, "rounds": Z3_ROUNDS}}
+    jobs = tiling.tile_jobs(name, tiles, subckt, order, out / "tiles" / name, settings)
+    try:
+        built = tiling.run_jobs(jobs, workers or tiling.workers_available())
+    except tiling.TileError as error:
+        raise BuildError(str(error)) from None
+    cell = tiling.assemble(template, name, subckt.ports, order, built, order.tracks)
+    reports = [report for _, report in built]
+    report = {"cell": name, "devices": len(subckt.devices), "tiles": reports,
+              "order": {"tiles": order.tiles, "loads": order.loads, "stats": order.stats,
+                        "metal3_rows_um": {net: y / 1000 for net, y in sorted(order.tracks.items())}},
+              "least_sites": sum(r["least_sites"] for r in reports),
+              "fingers": sum(r["fingers"] for r in reports),
+              "routed_tiles": sum(1 for r in reports if r["routed"]),
+              "reused_tiles": sum(1 for r in reports if not r["routed"])}
+    return cell, report
+
+
+def draw_and_check(name, template, cell, subckt, record, out):
     gds = out / "gds" / f"{name}.gds"
     claims_path = out / "claims" / f"{name}.json"
     cell.claims["assumed_rules"] = template.assumed_rules()
-    cell.claims["width_sites"] = report["width_sites"]
+    cell.claims["width_sites"] = cell.width // template.site
     cell.claims["metal"] = metal_claims(cell)
     claims_path.parent.mkdir(parents=True, exist_ok=True)
     outputs = [gds, claims_path]
@@ -175,19 +196,3 @@ def build(name, root=ROOT, out=None, cdl=None, record=None, guided=True):
     # VIEWS
     write(out / "lef" / f"{name}.lef", cell_lef(template, cell, subckt.ports, record.outputs))
     write(out / "lef" / "wardedrows_site.lef", site_lef(template))
-
-    report["width_um"] = cell.width / 1000
-    report["height_um"] = cell.height / 1000
-    report["area_um2"] = round(cell.width * cell.height / 1e6, 4)
-    report["height_tracks"] = template.height_tracks
-    report["stack_um"] = template.stack / 1000
-    report["wall_time"] = round(time.perf_counter() - started, 3)
-    reports = out / "reports"
-    reports.mkdir(parents=True, exist_ok=True)
-    (reports / f"{name}.json").write_text(json.dumps(report, indent=1) + "\n")
-    return report
-
-
-def describe(tried):
-    return "; ".join(f"placement {a['placement']} mirrored {a['mirrored'] or 'none'} on {a['width_sites']} sites: "
-                     f"{a.get('result')}" for a in tried)

@@ -35,6 +35,7 @@ class CellGeometry:
     claims: dict = field(default_factory=dict)
     probes: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    joins: dict = field(default_factory=dict)    # net -> Metal3 row its pin must run through (tiles)
 
     def add(self, layer, box, net=None, role="", purpose="drawing"):
         x0, y0, x1, y1 = box

@@ -38,6 +38,8 @@ def write_gds(template, cell, ports, path):
 
     for net in cell.probes:
         boxes = [shape for shape in cell.shapes if shape.net == net and shape.layer == "Metal1"]
+        if not boxes:
+            raise ValueError(f"{cell.name}: probed net {net} has no Metal1 to label")
         x0, y0, x1, y1 = boxes[0].box
         top.shapes(layer("Metal1", "text")).insert(db.Text(net, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
 

@@ -3,8 +3,9 @@ from dataclasses import dataclass
 from wardedrows.cell import SUPPLY, CellGeometry, GeometryError, Terminal
 
 
-def layout_cell(template, name, placement, ports):
-    """Devices, rings, rails and the terminals the router must reach; no signal metal yet."""
+def layout_cell(template, name, placement, ports, strap=False):
+    """Devices, rings, rails and the terminals the router must reach; no signal metal yet. With
+    strap, the fingers of a folded device share one gate contact through a poly strap."""
     width, edges = group_rows(template, placement)
     cell = CellGeometry(name, width, template.height, ports=list(ports))
     cell.claims = {"cell": name, "width_sites": placement.width_sites, "site_um": template.site / 1000,
@@ -12,7 +13,7 @@ def layout_cell(template, name, placement, ports):
     draw_outline(template, cell)
     for group in placement.groups:
         left, right = edges[group.name]
-        draw_group(template, cell, group, left, right)
+        draw_group(template, cell, group, left, right, strap)
     return cell
 
 
@@ -62,10 +63,10 @@ def draw_outline(t, cell):
 
 # RING AND ROW OF ONE GROUP
 
-def draw_group(t, cell, group, left, right):
+def draw_group(t, cell, group, left, right, strap=False):
     """The group's tap ring from left to right and its device row inside it."""
     draw_ring(t, cell, group.kind, left, right)
-    draw_row(t, cell, group, left + t.margin[group.kind])
+    draw_row(t, cell, group, left + t.margin[group.kind], strap)
 
 
 def draw_ring(t, cell, kind, left, right):
@@ -116,7 +117,19 @@ class Region:
     side: str           # "left" or "right" end of an Activ piece, or "shared"
 
 
-def draw_row(t, cell, group, x):
+def finger_runs(group):
+    """Runs of neighbouring fingers of one folded device, as (first, last) indices."""
+    runs = []
+    for index, placed in enumerate(group.devices):
+        base = placed.name.rsplit("_f", 1)[0] if "_f" in placed.name else None
+        if runs and base is not None and runs[-1][2] == base:
+            runs[-1][1] = index
+        else:
+            runs.append([index, index, base])
+    return [(first, last) for first, last, base in runs if base is not None and last > first]
+
+
+def draw_row(t, cell, group, x, strap=False):
     r = t.r
     kind = group.kind
     supply = SUPPLY[kind]
@@ -178,18 +191,26 @@ def draw_row(t, cell, group, x):
         claim["gates"] = [cell.claims["gates"][claim["left"]], cell.claims["gates"][claim["right"]]]
 
     # GATES
+    # A strapped run of fingers gets one contact, on its middle finger; the strap lies in the
+    # contact row, which keeps Gat.d from every Activ of the row because Cnt.e does.
+    cy = (t.nmos_gate_y if kind == "nmos" else t.pmos_gate_y) - size // 2
+    contacted = set(range(len(gates)))
+    for first, last in finger_runs(group) if strap else ():
+        contacted -= set(range(first, last + 1)) - {(first + last) // 2}
+        cell.add("GatPoly", (gates[first][0], cy - r("Cnt.d"), gates[last][1], cy + size + r("Cnt.d")),
+                 group.devices[first].device.gate, f"gate strap {group.devices[first].name}")
     for index, ((gx0, gx1), placed) in enumerate(zip(gates, group.devices)):
         y0, y1 = device_rows(t, kind, widths[index])
         if gx1 - gx0 < size + 2 * r("Cnt.d"):
             raise GeometryError(f"{cell.name}: gate of {placed.name} is too short for a contact")
         cx = (gx0 + gx1 - size) // 2 // 5 * 5
         if kind == "nmos":
-            cy = t.nmos_gate_y - size // 2
             poly = (gx0, y0 - r("Gat.c"), gx1, cy + size + r("Cnt.d"))
         else:
-            cy = t.pmos_gate_y - size // 2
             poly = (gx0, cy - r("Cnt.d"), gx1, y1 + r("Gat.c"))
         cell.add("GatPoly", poly, placed.device.gate, f"gate {placed.name}")
+        if index not in contacted:
+            continue
         contact = (cx, cy, cx + size, cy + size)
         cell.add("Cont", contact, placed.device.gate, f"gate contact {placed.name}")
         half = t.wire // 2

@@ -47,7 +47,7 @@ def cell_lef(template, cell, ports, outputs):
         in_pins.update(id(shape) for shape in boxes)
 
     lines.append("  OBS")
-    for metal in ("Metal1", "Metal2"):
+    for metal in ("Metal1", "Metal2", "Metal3"):
         rest = [shape for shape in cell.shapes if shape.layer == metal and shape.purpose == "drawing"
                 and id(shape) not in in_pins]
         if rest:

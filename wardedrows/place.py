@@ -40,7 +40,7 @@ def placed_fingers(block, flipped):
 
 
 def place_cpsat(subckt: Subckt, groups, pitches: Pitches, max_width_um,
-                seed=1, max_conflicts=100000, bound=None, exclude=(), blocks=False) -> Placement:
+                seed=1, max_conflicts=100000, bound=None, exclude=(), blocks=False, labelled=()) -> Placement:
     """Least width, then fewest breaks, then the fewest nets over any site edge, then the least
     summed span of the nets. With bound, the placement of that width and those breaks that is
     best on the rest, and none of the excluded ones nor a mirror of one of their rows.
@@ -55,7 +55,9 @@ def place_cpsat(subckt: Subckt, groups, pitches: Pitches, max_width_um,
         else:
             units = [block_of(finger, (finger,), pitches) for _, fingers in devices for finger in fingers]
         rows.append((group, units))
+    # A labelled net (a probed node) needs metal for its label, so it never shares a plain diffusion.
     plain_nets = _plain_nets(subckt, [finger for _, units in rows for unit in units for finger in unit.fingers])
+    plain_nets -= set(labelled)
 
     model = cp_model.CpModel()
     centres = {}

@@ -1,9 +1,13 @@
+import itertools
 import math
 from dataclasses import dataclass, replace
 
 from wardedrows.netlist import Device, Subckt
 
 KINDS = ("nmos", "pmos")
+MAX_PLACEMENTS = 3             # least-width placements from CP-SAT, each with its row mirrors
+MAX_EXTRA_SITES = 2            # the placements again on up to this many more sites
+MAX_ATTEMPTS = 40
 
 
 class PlacementError(Exception):
@@ -100,3 +104,48 @@ def fold(device, max_width):
     width = round(device.w_um / fingers, 9)
     return [replace(device, name=f"{device.name}_f{index}", w_um=width)
             for index in range(fingers)]
+
+
+# ATTEMPTS TO ROUTE
+
+def mirror(group):
+    devices = [replace(placed, flipped=not placed.flipped, left=placed.right, right=placed.left)
+               for placed in reversed(group.devices)]
+    return replace(group, devices=devices, gaps=list(reversed(group.gaps)))
+
+
+def mirror_choices(placement):
+    """Every combination of rows mirrored end to end; a mirrored row keeps its width and breaks."""
+    groups = placement.groups
+    for pattern in itertools.product((False, True), repeat=len(groups)):
+        yield pattern, replace(placement, groups=[mirror(g) if flip else g for g, flip in zip(groups, pattern)])
+
+
+def attempts(place, first):
+    """Placements to route, in order: each least-width placement with every row mirror, the
+    whole list again one site wider, up to the stated counts. Further placements are asked of
+    the placer (place(bound, exclude)) only when the earlier ones have been tried."""
+    placements = [first]
+
+    def placement(number):
+        while len(placements) <= number and len(placements) < MAX_PLACEMENTS and placements[-1] is not None:
+            placements.append(place(bound=first.stats["objective"], exclude=[p for p in placements if p is not None]))
+        return placements[number] if number < len(placements) else None
+
+    count = 0
+    for extra in range(MAX_EXTRA_SITES + 1):
+        number = 0
+        while (current := placement(number)) is not None:
+            for pattern, mirrored in mirror_choices(current):
+                if count == MAX_ATTEMPTS:
+                    return
+                count += 1
+                width = current.width_sites + extra
+                yield ({"placement": number, "mirrored": [g.name for g, flip in zip(current.groups, pattern) if flip],
+                        "width_sites": width}, replace(mirrored, width_sites=width))
+            number += 1
+
+
+def describe(tried):
+    return "; ".join(f"placement {a['placement']} mirrored {a['mirrored'] or 'none'} on {a['width_sites']} sites: "
+                     f"{a.get('result')}" for a in tried)

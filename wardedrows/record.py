@@ -6,8 +6,9 @@ import yaml
 from wardedrows.template import ROOT
 
 REQUIRED = ("function", "outputs", "groups")
-OPTIONAL = ("copies", "probes", "sampling", "qcrit")
+OPTIONAL = ("copies", "probes", "sampling", "qcrit", "tiles", "floorplan")
 GROUP_KEYS = {"name", "kind", "devices"}
+SPLIT_KEYS = {"part_of", "reason"}      # a group split over tiles names its whole and why
 
 
 class RecordError(Exception):
@@ -25,6 +26,8 @@ class Record:
     probes: dict                # labelled net to node class, empty where the record gives none
     sampling: dict              # the sampling bench's section, empty for a cell without one
     qcrit: dict                 # the critical-charge bench's section, empty for a cell without one
+    tiles: list                 # {name, groups} mappings; empty for a cell drawn as one group pair
+    floorplan: list             # tile names left to right, empty where CP-SAT orders the tiles
 
 
 def path_of(cell, root=ROOT):
@@ -54,7 +57,8 @@ def load(path, cell):
     return Record(path, cell, _functions(path, data["function"]), _names(path, "outputs", data["outputs"]),
                   _groups(path, data["groups"]), _copies(path, data.get("copies")),
                   _probes(path, data.get("probes")), _section(path, "sampling", data.get("sampling")),
-                  _section(path, "qcrit", data.get("qcrit")))
+                  _section(path, "qcrit", data.get("qcrit")), _tiles(path, data.get("tiles")),
+                  _floorplan(path, data.get("floorplan"), data.get("tiles")))
 
 
 # SECTIONS
@@ -80,6 +84,10 @@ def _groups(path, value):
             raise RecordError(f"{path}: group {group} needs name, kind and devices")
         if not isinstance(group["devices"], list):
             raise RecordError(f"{path}: group {group['name']} must list its devices")
+        extra = set(group) - GROUP_KEYS
+        if extra and extra != SPLIT_KEYS:
+            raise RecordError(f"{path}: group {group['name']} has keys {sorted(extra)}; a part of a split group "
+                              f"gives both part_of and reason, and nothing else")
     return [dict(group) for group in value]
 
 
@@ -100,6 +108,29 @@ def _probes(path, value):
     if not isinstance(value, dict):
         raise RecordError(f"{path}: probes must list nets or map each net to its node class")
     return {str(net): str(node_class) for net, node_class in value.items()}
+
+
+def _tiles(path, value):
+    if value is None:
+        return []
+    if not isinstance(value, list) or not value:
+        raise RecordError(f"{path}: tiles must be a list of {{name, groups}}")
+    for tile in value:
+        if not isinstance(tile, dict) or set(tile) != {"name", "groups"} or not isinstance(tile["name"], str):
+            raise RecordError(f"{path}: tile {tile} needs exactly a name and its groups")
+        if not isinstance(tile["groups"], list) or not tile["groups"]:
+            raise RecordError(f"{path}: tile {tile['name']} must list its groups")
+    return [dict(tile) for tile in value]
+
+
+def _floorplan(path, value, tiles):
+    if value is None:
+        return []
+    if not tiles:
+        raise RecordError(f"{path}: a floorplan needs tiles")
+    if not isinstance(value, list) or not all(isinstance(name, str) for name in value):
+        raise RecordError(f"{path}: the floorplan must list tile names")
+    return list(value)
 
 
 def _section(path, key, value):

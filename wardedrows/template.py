@@ -92,6 +92,7 @@ class Template:
         self.height = self.height_tracks * self.track
         self.rail_width = nm(self.number("rails", "width_um"))
         self.pin_width = nm(self.number("pins", "width_um"))
+        self.copy_spacing = nm(self.number("copies", "spacing_um"))
         self.max_width = {kind: nm(self.number("devices", kind, "max_width_um")) for kind in ("nmos", "pmos")}
         self.model = {kind: self.item("devices", kind, "model") for kind in ("nmos", "pmos")}
         self.min_length = {kind: r(self.item("devices", kind, "length_rule")) for kind in ("nmos", "pmos")}

@@ -199,12 +199,14 @@ class Geometry:
                 self.nets[layer][net] = region
 
         # Every check runs with a threshold larger than the cell and the claims, so the least
-        # value is found as well as the violations.
+        # value is found as well as the violations. Over a wide cell (a row of tiles) that would
+        # pair every edge with every other, so the threshold stops at the row height, far above
+        # any rule of the table.
         extent = cell.bbox() + self.outline
         for nets in self.nets.values():
             for region in nets.values():
                 extent += region.bbox()
-        self.window = extent.width() + extent.height() + 1
+        self.window = min(extent.width() + extent.height(), self.outline.height()) + 1
 
         self.gate_edges = self.gate.edges()
         self.activ_edges = self.activ.edges()

@@ -97,7 +97,9 @@ class Maze:
             used |= target
         pin = None
         if net in self.problem.ports:
-            found = self.search(net, tree, lambda node: elements[node].kind == "m2")
+            row = self.problem.join_rows.get(net)
+            found = self.search(net, tree, lambda node: elements[node].kind == "m2"
+                                and (row is None or elements[node].at[1] == row))
             if found is None:
                 return None
             end = attach(elements, found, tree, used, parent)

@@ -187,17 +187,33 @@ def path_wires(model, problem, x, net, name):
 
 
 def pin_segments(model, problem, x, net, name):
-    """The pin path ends on exactly one Metal2 node, which carries a vertical Metal2 wire of the net."""
+    """The pin path ends on exactly one Metal2 node, which carries a vertical Metal2 wire of the net.
+    A tile's join pin ends on its Metal3 row instead, with Metal2 going on both up and down, so that
+    the Via2 above it gets its endcap."""
     elements, domain = problem.elements, problem.domain
+    row = problem.join_rows.get(net)
     ending = {}
     for v, element in enumerate(elements):
-        if element.kind == "m2" and net in domain[v]:
-            ending[v] = model.var(("end", name, v))
-            model.clause([model.negate(ending[v])] + [x[e, net] for e in problem.grid.incident[v]
-                                                       if elements[e].kind == "m2v" and net in domain[e]])
+        if element.kind != "m2" or net not in domain[v] or row is not None and element.at[1] != row:
+            continue
+        ending[v] = model.var(("end", name, v))
+        vertical = [e for e in problem.grid.incident[v] if elements[e].kind == "m2v" and net in domain[e]]
+        if row is None:
+            model.clause([model.negate(ending[v])] + [x[e, net] for e in vertical])
+            continue
+        for side in (above, below):
+            model.clause([model.negate(ending[v])] + [x[e, net] for e in vertical if side(elements[e], element)])
     model.clause(list(ending.values()))
     model.at_most_one(list(ending.values()))
     return ending
+
+
+def above(wire, node):
+    return max(y for _, y in wire.at) > node.at[1]
+
+
+def below(wire, node):
+    return min(y for _, y in wire.at) < node.at[1]
 
 
 def path_balance(model, problem, flow, ending, source, target):

@@ -36,6 +36,7 @@ class Problem:
             self.groups.append((terminal.net, self.grid.terminal_nodes(terminal), terminal))
         self.nets = sorted({net for net, _, _ in self.groups})
         self.ports = [port for port in cell.ports if port not in supplies]
+        self.join_rows = dict(cell.joins)   # a tile's pin that must run through its Metal3 row
         for port in self.ports:
             if port not in self.nets:
                 raise RoutingError(f"{cell.name}: port {port} reaches no device terminal")

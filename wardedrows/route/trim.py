@@ -129,11 +129,25 @@ def valid(problem, net, rest):
         root = roots.pop()
         if not any(elements[i].kind == "m2v" and pieces.find(elements[i].ends[0]) == root for i in rest):
             return False
+        row = problem.join_rows.get(net)
+        if row is not None and not any(through_row(problem, rest, i, row) and pieces.find(i) == root for i in rest):
+            return False
     for a, b, name, options in problem.bridging:
         if name == net and a in rest and (b is None or b in rest):
             if any(not set(choices) & rest for choices in options):
                 return False
     return areas_hold(problem, net, rest)
+
+
+def through_row(problem, rest, node, row):
+    """Whether the net's Metal2 runs on above and below the node, which sits on the row."""
+    elements = problem.elements
+    element = elements[node]
+    if element.kind != "m2" or element.at[1] != row:
+        return False
+    ys = [y for e in problem.grid.incident[node] if e in rest and elements[e].kind == "m2v"
+          for _, y in elements[e].at if y != row]
+    return any(y > row for y in ys) and any(y < row for y in ys)
 
 
 def areas_hold(problem, net, rest):

@@ -106,6 +106,50 @@ fails the build at once. ``build/reports/CELL.json`` lists every attempt with it
 conflicts, decisions and resource count, and gives the width above the least width
 (``extra_sites``).
 
+Tiles
+-----
+
+A cell whose record lists ``tiles`` is built as a row of tiles. A tile holds one or more NMOS groups
+and one or more PMOS groups of the record and is placed, routed and drawn like a cell of its own,
+with its own rails and rings. A group that is too long to route in one piece is split into several
+groups, each with ``part_of`` and a ``reason``, and each in its own rings.
+
+- A net with terminals in two or more tiles is a join. CP-SAT orders the tiles (one worker, seed 1,
+  100 000 conflicts, OPTIMAL only) for the fewest joins over any boundary between neighbouring
+  tiles, then the fewest in all. A ``floorplan`` in the record fixes the order instead.
+- Tiles that hold diffusions of different copies of one bit are kept at least one tile apart,
+  because two group margins side by side (1.56 µm) are less than the copy spacing (2.5 µm). The
+  generator does not measure the spacing itself; the separation check does.
+- Every join gets one Metal3 row (y = k × 0.42 µm, from 0.84 to 6.72 µm, the middle band first),
+  from its leftmost to its rightmost tile. Two joins on one row keep a whole tile between them,
+  because each may end at a pin next to its tile's edge. More joins at one tile than the 15 rows is
+  a placement failure before any tile is routed, and the message names the tile and the nets.
+- In each tile a join is a pin. Its vertical Metal2 must run through the join's row, with Metal2
+  on above and below, so that the Via2 there has its endcap. The join itself is one straight Metal3
+  line with a Via2 on each tile's pin, so no solver is needed to draw it, and the re-check measures
+  it with the rest of the cell (M3 and V2 rules).
+- In a tile, the fingers of a folded device share a poly strap in the gate-contact row and one
+  gate contact, on the middle finger. The strap keeps Gat.d from every Activ of the row because
+  the contact row keeps Cnt.e.
+- Tiles are placed (blocks of fingers, each term of the objective solved in turn) and routed in a
+  pool of processes, one tile a process, with as many processes as the build may use cores. Each
+  tile's attempts are those of a cell, with 200 000 000 of z3's resource count each. The result
+  does not depend on the number of processes.
+- Placements and routing attempts, failed ones too, are kept in ``build/tiles/CELL/``. A placement
+  is keyed on the tile's devices and groups, the settings, the template, the rule table and the
+  placer's sources. A routing attempt is keyed on the tile's drawn Metal1, Via1 and Metal2, its
+  terminals, pins and join rows, its width, the settings, the template, the rule table and the
+  router's sources. A change that moves only Activ, poly or implants therefore reuses the routes,
+  and ``tests/test_tiles.py`` shows that a second build routes no tile and that a changed router
+  source routes every tile again.
+
+The plan joined the tiles in the middle band, with a Metal1 or horizontal Metal2 track reserved
+across every tile that a join crosses. A trial of that scheme on sdffv_1 found the PH2 tile unsat
+at 12 to 15 sites: with two crossing joins on full-width band rows and four joins ending at its
+edges, five nets needed horizontal runs through a band of four Metal1 rows, while every N-to-P
+connection needed vertical Metal2 through the same band. Metal3 leaves the band to the tile's own
+nets. The cost is Metal3 inside the cell, which the LEF lists as obstruction.
+
 What made the difference
 ------------------------
 

@@ -22,6 +22,11 @@ def main(argv=None):
             except Exception as error:
                 print(f"build {name}: FAILED: {error}", file=sys.stderr)
                 return 1
+            if "tiles" in report:
+                print(f"build {name}: {report['width_sites']} sites, {report['area_um2']} um2, "
+                      f"{len(report['tiles'])} tiles ({report['routed_tiles']} routed, "
+                      f"{report['reused_tiles']} kept), floor {report['floor']['sites']} sites")
+                continue
             placement, routing = report["placement"], report["routing"]
             print(f"build {name}: {report['width_sites']} sites, {report['area_um2']} um2, "
                   f"CP-SAT {placement['status']} ({placement['branches']} branches, {placement['conflicts']} conflicts), "

@@ -247,6 +247,131 @@ The tiled router will have to recover area by sharing rings between the delay li
 by balancing the long NMOS rows against the short PMOS rows, and by trying a line of unfolded
 stages with longer channels, which must then be checked again against its critical charge.
 
+Layout
+------
+
+The cell is drawn as a row of 15 tiles joined on Metal3 (doc/router.rst, "Tiles"). The delay line,
+the voter and PH1 are split over several tiles, each part in its own rings, because they did not
+route in one piece: the whole line routed in 86 s on 78 sites, and the voter and PH1 rows ran out of
+z3's resource count. The clock inverters have a tile of their own. The figures below are from
+``python -m wardedrows build sdffv_1`` at c3a5ce1 (``build/reports/sdffv_1.json``), with routing
+effort per tile from the first routing of each tile.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tile
+     - fingers
+     - sites
+     - z3 conflicts
+     - z3 resource count
+     - routing (s)
+   * - mux
+     - 10
+     - 14
+     - 46
+     - 5 666 024
+     - 2.6
+   * - line_a
+     - 9
+     - 47
+     - 678
+     - 11 151 455
+     - 8.2
+   * - line_b
+     - 10
+     - 36
+     - 64 778
+     - 8 630 739
+     - 9.5
+   * - sync2
+     - 12
+     - 39
+     - 73 493
+     - 13 515 842
+     - 13.4
+   * - lb
+     - 8
+     - 12
+     - 538
+     - 3 226 876
+     - 3.3
+   * - sync1
+     - 8
+     - 24
+     - 24 850
+     - 5 417 946
+     - 7.4
+   * - la
+     - 8
+     - 12
+     - 20
+     - 1 854 260
+     - 1.5
+   * - voter_b
+     - 4
+     - 9
+     - 143
+     - 1 011 076
+     - 1.4
+   * - voter_c
+     - 8
+     - 12
+     - 197
+     - 1 387 372
+     - 1.3
+   * - voter_a
+     - 8
+     - 12
+     - 61 552
+     - 4 418 547
+     - 4.5
+   * - ph2
+     - 8
+     - 12
+     - 4
+     - 1 873 691
+     - 1.8
+   * - clock
+     - 8
+     - 12
+     - 1
+     - 787 922
+     - 0.7
+   * - ph1_a
+     - 10
+     - 14
+     - 88 177
+     - 9 028 008
+     - 5.9
+   * - ph1_c
+     - 20
+     - 22
+     - 505
+     - 3 444 127
+     - 4.2
+   * - ph1_b
+     - 12
+     - 16
+     - 5
+     - 4 469 048
+     - 1.8
+
+The tiles are listed in their order from left to right. Every tile routed on its first attempt, at
+its least width. The most joins over one boundary is 6 (between voter_b and voter_c), and 18 nets are
+joins.
+
+The cell is 293 sites (140.64 µm, 1063.2 µm²). Its width floor, every NMOS finger in one unbroken
+row inside one ring (``python -m wardedrows.area sdffv_1``), is 218 sites (791.1 µm²), so the
+layout is 75 sites over the floor. Our target of 440 µm² (121 sites) is 0.55 times the floor and
+0.41 times the layout. The floor is higher than the review's 200 sites because only five NMOS nets
+may share a diffusion without a contact; the review counted every share as plain.
+
+The 75 sites over the floor come from the tiles. Each tile is as wide as its longer row, so the
+PMOS rows of the line, the Sync chains and the multiplexer leave room unused, and each of the 15
+tiles pays for its own rings and insets on both sides. The target still needs a change of circuit,
+as the area study above found.
+
 Sampling figures
 ----------------
 

@@ -174,3 +174,62 @@ def test_spice_command_writes_nothing_for_a_garbled_schematic(tmp_path):
     path.write_text(INVERTER)
     subprocess.run(command + [str(path), str(out)], cwd=ROOT, check=True)
     assert out.read_text() == spice_of_cdl(path)
+
+
+# WIRE PIECES
+
+RC_CELL = """* two pieces of wire on net a and one on the port
+.subckt rc A Y VDD VSS
+X0 Y a__p1 VSS VSS sg13_hv_nmos w=0.8u l=0.45u
+X1 Y a__p2 VDD VDD sg13_hv_pmos w=1.6u l=0.4u
+R0 a__p1 a 29.99
+R1 a a__p2 30
+R2 A__p3 A 1.5
+X2 a A__p3 VSS VSS sg13_hv_nmos w=0.8u l=0.45u
+C0 a__p1 VSS 1f
+C1 a a__p1 2f
+.ends
+"""
+
+
+def test_short_wires_joins_pieces_under_the_limit(tmp_path):
+    from wardedrows.netlist import short_wires, spice_subckt
+    source = tmp_path / "rc.spice"
+    source.write_text(RC_CELL)
+    out = tmp_path / "out.spice"
+    assert short_wires(source, "rc", 30, out) == 2
+    ports, elements = spice_subckt(out, "rc")
+    assert ports == ["A", "Y", "VDD", "VSS"]
+    text = "\n".join(elements)
+    assert "a__p1" not in text and "A__p3" not in text
+    assert "R1 a a__p2 30" in text                  # at the limit it stays
+    assert "X2 a A VSS VSS" in text                 # the port keeps its name
+    assert "C1" not in text                         # both ends on one node now
+    assert "C0 a VSS 1f" in text
+
+
+def test_short_wires_keeps_the_net_name_in_either_order(tmp_path):
+    from wardedrows.netlist import short_wires, spice_subckt
+    for line in ("R0 a__p1 a 1", "R0 a a__p1 1"):
+        source = tmp_path / "rc.spice"
+        source.write_text(RC_CELL.replace("R0 a__p1 a 29.99", line))
+        short_wires(source, "rc", 30, tmp_path / "out.spice")
+        assert "X0 Y a VSS VSS" in "\n".join(spice_subckt(tmp_path / "out.spice", "rc")[1])
+
+
+@pytest.mark.parametrize("bad", ["R0 a__p1 a", "R0 a__p1 a many"])
+def test_short_wires_fails_on_a_garbled_resistor(tmp_path, bad):
+    from wardedrows.netlist import NetlistError, short_wires
+    source = tmp_path / "rc.spice"
+    source.write_text(RC_CELL.replace("R0 a__p1 a 29.99", bad))
+    with pytest.raises(NetlistError, match=f"{source}: cannot read resistor"):
+        short_wires(source, "rc", 30, tmp_path / "out.spice")
+
+
+def test_the_bench_takes_a_netlist_without_resistors_as_it_is(tmp_path):
+    from wardedrows.bench import simulated
+    source = tmp_path / "rc.spice"
+    source.write_text("\n".join(line for line in RC_CELL.splitlines() if not line.startswith("R")) + "\n")
+    assert simulated(source, "rc", tmp_path) == source
+    source.write_text(RC_CELL)
+    assert simulated(source, "rc", tmp_path) == tmp_path / "rc.wires.spice"

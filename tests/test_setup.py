@@ -4,6 +4,8 @@ import shutil
 import subprocess
 import sys
 
+import pytest
+
 from wardedrows.template import ROOT
 
 STAMP = ".venv/requirements.stamp"
@@ -203,3 +205,10 @@ def test_rings_builds_only_the_cells_whose_sources_changed(tmp_path):
     assert change(folder, "rules/template.yaml", 5_000_000) == ["inv_1", "maj3_1", "nand2_1"]
     assert change(folder, "wardedrows/characterise.py", 6_000_000) == []
     assert change(folder, "wardedrows/checks/rings.py", 7_000_000) == []
+
+
+@pytest.mark.parametrize("patch", sorted((ROOT / "tests" / "faults").glob("*.patch")), ids=lambda path: path.name)
+def test_every_fault_patch_applies_without_fuzz(patch):
+    result = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")

@@ -2,7 +2,7 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from wardedrows.netlist import NetlistError, spice_ports
+from wardedrows.netlist import NetlistError, short_wires, spice_ports, spice_subckt
 from wardedrows.record import RecordError
 from wardedrows.record import load as load_record
 from wardedrows.spice import pdk_root, read_corners, read_waveform, run_ngspice
@@ -197,6 +197,26 @@ def make_bench(cell, record, netlist, corner, out, workers=None):
     return bench_from_signoff(cell, record, out, workers)
 
 
+# Pieces of extracted wire joined by less than this are simulated as one node. A piece holds a few
+# fF at most, so R x C stays under 0.1 ps against the 1 ps time step, and a run of the RC-extracted
+# sdffv_1 takes a third of the time (doc/qcrit.rst, "Extracted netlist").
+WIRE_SHORT_OHMS = 30
+
+
+def simulated(netlist, cell, folder):
+    """The netlist that the decks include: an RC extraction with its short wire pieces joined, and
+    any other netlist as it is."""
+    try:
+        elements = spice_subckt(netlist, cell)[1]
+        if not any(line.split()[0][0].lower() == "r" for line in elements):
+            return Path(netlist)
+        out = Path(folder) / f"{cell}.wires.spice"
+        short_wires(netlist, cell, WIRE_SHORT_OHMS, out)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
+    return out
+
+
 def bench_from_signoff(cell, record, out=None, workers=None):
     """The corner, header and netlist that signoff hands a command bench."""
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR")
@@ -210,8 +230,10 @@ def bench_from_signoff(cell, record, out=None, workers=None):
         raise BenchError(f"{header_path}: cannot read the header ({error})") from None
     corner = os.environ["SIGNOFF_CORNER"]
     nets, stated = read_record(record, cell, corner)
-    return Bench(cell, [], Path(os.environ["SIGNOFF_NETLIST"]), header, float(os.environ["SIGNOFF_VDD"]),
-                 corner, Path(out or os.environ["SIGNOFF_DIR"]) / "runs", pdk_root(), nets, stated,
+    folder = Path(out or os.environ["SIGNOFF_DIR"])
+    netlist = simulated(os.environ["SIGNOFF_NETLIST"], cell, folder)
+    return Bench(cell, [], netlist, header, float(os.environ["SIGNOFF_VDD"]),
+                 corner, folder / "runs", pdk_root(), nets, stated,
                  workers or len(os.sched_getaffinity(0)))
 
 
@@ -223,5 +245,6 @@ def bench_from_corner(cell, netlist, record, corner_name, out, workers=None):
         raise BenchError(f"no corner {corner_name} in the limits file")
     corner = corners[corner_name]
     nets, stated = read_record(record, cell, corner_name)
-    return Bench(cell, [], Path(netlist), corner.header(root), corner.vdd, corner_name, Path(out) / corner_name,
+    netlist = simulated(netlist, cell, Path(out) / corner_name)
+    return Bench(cell, [], netlist, corner.header(root), corner.vdd, corner_name, Path(out) / corner_name,
                  root, nets, stated, workers or len(os.sched_getaffinity(0)))

@@ -273,6 +273,60 @@ def spice_ports(path, cell):
     return ports, nets
 
 
+def short_wires(path, cell, ohms, out):
+    """Write the cell's subcircuit to out with every wire resistor under ohms shorted, its two nodes
+    made one. The node that keeps its name is a port or a net's own name before a piece of wire
+    (NET__SUFFIX), so the probed nets stay. Returns the count of resistors shorted."""
+    ports, elements = spice_subckt(path, cell)
+    parent = {}
+
+    def find(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    def rank(node):
+        return (node.upper() not in {port.upper() for port in ports}, "__" in node, len(node), node)
+
+    kept, shorted = [], 0
+    for line in elements:
+        words = line.split()
+        if words[0][0].lower() == "r":
+            try:
+                value = float(words[3])
+            except (IndexError, ValueError):
+                raise NetlistError(f"{path}: cannot read resistor '{line.strip()}' of {cell}") from None
+            if value < ohms:
+                first, second = find(words[1]), find(words[2])
+                if first != second:
+                    keep, drop = sorted((first, second), key=rank)
+                    parent[drop] = keep
+                shorted += 1
+                continue
+        kept.append(words)
+
+    lines = [f"* {cell} from {path}, wire resistors under {ohms} ohm shorted", f".subckt {cell} {' '.join(ports)}"]
+    for words in kept:
+        head = words[0][0].lower()
+        plain = [index for index, word in enumerate(words) if "=" not in word]
+        if head in "rcd":
+            count = 2
+        elif head == "x":
+            count = len(plain) - 2
+        elif head == "m":
+            count = 4
+        else:
+            raise NetlistError(f"{path}: cannot read element '{' '.join(words)}' of {cell}")
+        nodes = [find(word) for word in words[1:1 + count]]
+        if head in "rc" and nodes[0] == nodes[1]:
+            continue
+        lines.append(" ".join([words[0]] + nodes + words[1 + count:]))
+    lines.append(".ends")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return shorted
+
+
 def spice_transistors(path, cell):
     """(drain, gate, source) of every MOS device of one subcircuit of a SPICE netlist, in upper case,
     with the devices given as M lines or as X lines of the kit's MOS subcircuits. A terminal on a

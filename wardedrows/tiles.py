@@ -16,9 +16,10 @@ from wardedrows.netlist import Subckt
 from wardedrows.placement import PlacementError, attempts, describe
 
 SOURCES = {
-    "placer": ("place.py", "placement.py", "netlist.py"),
+    "placer": ("place.py", "placement.py", "netlist.py", "template.py"),
     "router": ("route/__init__.py", "route/errors.py", "route/grid.py", "route/guide.py", "route/model.py",
-               "route/problem.py", "route/shapes.py", "route/solve.py", "route/trim.py", "tiles.py"),
+               "route/problem.py", "route/shapes.py", "route/solve.py", "route/trim.py", "tiles.py", "template.py",
+               "cell.py"),
 }
 OUTLINE_ROLES = ("outline", "well", "rail")
 
@@ -281,6 +282,7 @@ def route_key(template, cell, width_sites, settings):
 
 def placement_key(template, job, settings):
     return digest({"devices": [asdict(device) for device in job.subckt.devices], "groups": job.tile.groups,
+                   "ports": job.subckt.ports,
                    "settings": settings, "inputs": inputs_digest(template), "sources": sources_digest("placer")})
 
 

@@ -166,6 +166,7 @@ class Extraction:
 
         activ, poly, cont = drawn("Activ"), drawn("GatPoly"), drawn("Cont")
         metal1, via1, metal2 = drawn("Metal1"), drawn("Via1"), drawn("Metal2")
+        via2, metal3 = drawn("Via2"), drawn("Metal3")      # the joins of a tiled cell
         psd, nwell, thick = drawn("pSD"), drawn("NWell"), drawn("ThickGateOx")
         labels = [(metal1, texts("Metal1")), (metal2, texts("Metal2"))]
 
@@ -196,7 +197,7 @@ class Extraction:
             self.l2n.connect_global(bulks[kind], BULKS[kind])
 
         # CONNECTIVITY
-        conductors = [poly, cont, metal1, via1, metal2, diffusion["nmos"], diffusion["pmos"]]
+        conductors = [poly, cont, metal1, via1, metal2, via2, metal3, diffusion["nmos"], diffusion["pmos"]]
         conductors += list(self.taps.values())
         for layer in conductors:
             self.l2n.connect(layer)
@@ -205,6 +206,8 @@ class Extraction:
         self.l2n.connect(cont, metal1)
         self.l2n.connect(metal1, via1)
         self.l2n.connect(via1, metal2)
+        self.l2n.connect(metal2, via2)
+        self.l2n.connect(via2, metal3)
         for metal, layers in labels:
             for layer in layers:
                 self.l2n.connect(metal, layer)

@@ -7,7 +7,10 @@ second review, made by reading the plan only, gave rows 12 to 14, which sdffv_1
 and its benches must follow as rules. The third covered the router and the
 changes to sdffv_1 that followed rows 12 to 14, and gave rows 15 to 20. Row 21
 was found while the router was built. The fourth covered the tiles, the
-extracted benches and the budgets and gave rows 22 to 28. Rows 22 to 26 were
+extracted benches and the budgets and gave rows 22 to 28. A fifth, by one
+reviewer who had no part in it, covered the tiles as drawn (joins on Metal3,
+split groups, poly straps, kept routes) by reading, hand counts and runs of
+its own in a copy of the project, and gave rows 29 to 37. Rows 22 to 26 were
 worked by reading, and rows 27 and 28 come from ngspice decks of the review's
 own on the sdffv_1 schematic, run outside the project.
 
@@ -37,19 +40,19 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - sdffv_1 sampled D at T0, T1 and T2 after the edge, which gave a hold of T_s2 plus LA's hold (over 1 ns at typical, about 2 ns at slow). The path Q0 to maj3_1 to inv_1 to D0 in tmr_counter is about 0.95 ns, so LA and LB would take the new value and the counter would miscount.
      - A data delay line of Δ ≥ T_s2 + T_s3 + LB's hold follows the scan multiplexer, so every sample is taken before the edge and hold is negative. The block flow times the routed block in OpenSTA at both corners and fails on negative slack.
      - ``sampling`` edge-change case, Liberty hold re-simulated by ``arcs``, and the block's own STA at both corners.
-     - Partly covered. ``block/timing.tcl`` times the routed block at both corners in ``make test`` and fails on negative setup or hold slack, and ``tests/test_block.py`` checks it 10 ps either side of each limit. The block has no flip-flop yet, so the case itself waits for sdffv_1 (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - Partly covered. ``block/timing.tcl`` times the routed block at both corners in ``make test`` and fails on negative setup or hold slack, and ``tests/test_block.py`` checks it 10 ps either side of each limit. The block has no flip-flop yet, so the case itself waits for sdffv_1 in the block (``wardedrows:routed:uses/sdffv_1``).
    * - 2
      - high
      - A bypass multiplexer driven by SE gave SE a hold of T_s2. SE falling 0.5 ns after the last shift edge reopened LA and LB onto D, and the vote (1, 0, 0) stored 0.
      - The bypass is left out. The data delay line makes it unnecessary.
      - ``arcs`` on SE setup and hold for both stored levels.
-     - Open, sdffv_1 not drawn yet (``library:sdffv_1``). ``arcs`` passes for the drawn cells and will judge sdffv_1 once it is listed.
+     - Open. sdffv_1 is drawn but has no Liberty, so ``arcs`` cannot judge it yet (``wardedrows:arcs:sdffv_1/*``).
    * - 3
      - medium
      - Setup stated at the 2-of-3 failure point (about −1.2 ns) let STA accept data so late that Q moved about 1.2 ns after the stated clock-to-Q. A T_xpulse pulse could then win the vote.
      - Setup is stated at the first push-out of Q, where PH2 stops catching the value. STA with our Liberty alone then keeps all three samples equal.
      - ``arcs`` at the stated setup (and disturbed 30 % short of it), and the ``sampling`` late-data case.
-     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``). Superseded by row 19.
+     - Open, no Liberty yet (``wardedrows:arcs:sdffv_1/*``). Superseded by row 19.
    * - 4
      - high
      - One-site gaps in two rows that share a rail, offset by one site, put ThickGateOx and NWell corners 0.48 µm apart (TGO.e 0.86 µm, NW.b 0.62 µm). Placement padding does not prevent this.
@@ -61,7 +64,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - ngspice accepted a strike current into a net that does not exist (``x1.gone``) without an error, so a renamed or flattened storage net read as "above 2.0 pC", the best class.
      - The critical-charge bench fails when a listed net is missing from the extracted netlist, when the node is off its rail before the strike, or when the struck node does not cross VDD/2 at 2.0 pC.
      - Unit test with a misspelled net, which must fail.
-     - Covered on the schematic. ``check_nets`` fails the bench on a net of the record that the netlist lacks, and ``test_misspelled_net_fails`` strikes p1mm. A node that moves less than VDD/2 at 2.0 pC fails the bench, tested just either side of the limit. Row 16 replaces the rail check. Sign-off judges the bench once sdffv_1 is drawn (``wardedrows:spec:*``).
+     - Covered on the schematic. ``check_nets`` fails the bench on a net of the record that the netlist lacks, and ``test_misspelled_net_fails`` strikes p1mm. A node that moves less than VDD/2 at 2.0 pC fails the bench, tested just either side of the limit. Row 16 replaces the rail check. Sign-off runs the bench on the extracted cell, whose netlist holds every probed net.
    * - 6
      - medium
      - Bisecting from 0 to 2.0 pC down to a 5 fC step ended at [15.6, 19.5] fC for the 16.5 fC hand case, outside the plan's own 2 % check.
@@ -79,7 +82,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - PH1 built as a plain latch at 0.8/1.6 µm reaches about 88 fC at typical and 63 fC at slow, and about 116 fC at slow at twice the width. All are below the 0.15 pC target.
      - PH1's devices are folded to about three times a plain latch, and PH1 is sized on the schematic at the slow corner before it is drawn.
      - ``qcrit_single`` row at both corners.
-     - Met on the schematic. PH1 is five times a sample latch, with clock inverters twice as wide, because three and four times missed 0.15 pC at slow (doc/qcrit.rst, Sizing). ``make qcrit`` meets ``qcrit_single`` at both corners (doc/qcrit.rst, Figures). Sign-off judges it once sdffv_1 is drawn (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - Met on the schematic. PH1 is five times a sample latch, with clock inverters twice as wide, because three and four times missed 0.15 pC at slow (doc/qcrit.rst, Sizing). ``make qcrit`` meets ``qcrit_single`` at both corners (doc/qcrit.rst, Figures). On the extracted cell p1m misses at slow (0.1442 pC), and the row is listed (``wardedrows:spec:qcrit_single``).
    * - 9
      - medium
      - The row stack left out TGO.a (0.27 µm) at the bottom and sides and NW.e1 at the sides, so every cell would fail its own DRC.
@@ -91,7 +94,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Sign-off's default vector spacing of 2 ns fell inside sdffv_1's sampling window at the slow corner. ``logic`` would fail, and the D/SI-swap fault could then catch nothing.
      - sdffv_1's ``[[cell]]`` entry sets ``step_ns = 10`` with its reason.
      - ``logic`` on sdffv_1 at both corners, and the D/SI-swap ``[[fault]]``.
-     - Open, sdffv_1 not drawn yet (``library:sdffv_1``, ``fault:d_si_swapped``). ``logic`` will judge it at both corners once it is listed.
+     - Open. sdffv_1 has no Verilog model yet (``wardedrows:logic:sdffv_1/*``, ``fault:d_si_swapped``).
    * - 11
      - medium
      - Sign-off counts a fault whose build fails as no catch. A generator that judged copy spacing itself would stop the copies-too-close build before the ``separation`` row ran.
@@ -103,25 +106,25 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Sync2 is Sync1 delayed by T_s3. A strike on the Sync1 chain while CLK is high therefore reaches Sync2 as well, LA and LB both reopen and store the new D, and one strike corrupts two of the three copies.
      - Sync2 is taken from the CLK pin through its own chain of T_s2 + T_s3 delay and shares no stage with Sync1. The critical-charge bench strikes every generator node during the high phase.
      - ``qcrit`` rows at both corners, with every generator node struck while CLK is high; the structure test of ``tests/test_sampling.py``.
-     - Covered on the schematic. ``cells/sdffv_1.cdl`` takes Sync1 and Sync2 from CLK through two chains, and ``test_sync_chains_start_at_clk_and_share_no_net`` finds no shared net. ``make qcrit`` strikes every generator node while CLK is high, and doc/qcrit.rst (Figures) gives their critical charge at both corners. The ``shared_sync_stage`` fault feeds both chains from Sync1's first stage in a copy, and one strike on s1a at 0.15 pC (``make qcrit-probe PROBE=s1a``, doc/qcrit.rst, Shared-stage fault) then upsets Q where the intact cell holds, which ``signoff run`` shows caught. Sign-off judges the rows once sdffv_1 is drawn (``wardedrows:spec:*``).
+     - Covered on the schematic. ``cells/sdffv_1.cdl`` takes Sync1 and Sync2 from CLK through two chains, and ``test_sync_chains_start_at_clk_and_share_no_net`` finds no shared net. ``make qcrit`` strikes every generator node while CLK is high, and doc/qcrit.rst (Figures) gives their critical charge at both corners. The ``shared_sync_stage`` fault feeds both chains from Sync1's first stage in a copy, and one strike on s1a at 0.15 pC (``make qcrit-probe PROBE=s1a``, doc/qcrit.rst, Shared-stage fault) then upsets Q where the intact cell holds, which ``signoff run`` shows caught. Sign-off judges the rows on the extracted cell, where every generator node meets 0.15 pC at both corners.
    * - 13
      - high
      - Critical charge is measured only on storage nodes. A 0.15 pC strike on an internal voter node just before CLK falls gives a wrong voter output that PH1 captures, so Q is wrong for a whole cycle although all three copies are right.
      - The bench strikes every internal node (voter, clock drivers, scan multiplexer, delay line) at its sensitive time, which for the voter is CLK's fall. Every non-storage node must reach 0.15 pC and is counted in ``qcrit.single_min_pc``. The voter is sized for this.
      - ``qcrit_single`` row at both corners, with the non-storage nodes listed.
-     - Met on the schematic. Every net of the record is a node with its class's strike time, and the voter and clock nodes are in the table of doc/qcrit.rst. The voter at twice maj3_1's width needed no change, and the clock inverters were doubled with PH1. Sign-off judges it once sdffv_1 is drawn (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - Met on the schematic. Every net of the record is a node with its class's strike time, and the voter and clock nodes are in the table of doc/qcrit.rst. The voter at twice maj3_1's width needed no change, and the clock inverters were doubled with PH1. Sign-off judges it on the extracted cell, where p1m misses at slow (``wardedrows:spec:qcrit_single``).
    * - 14
      - medium
      - Hold stated at the loss of Q (about −1.2 ns) lets STA pass data that changes after LB has sampled. LB then takes the next bit, and the vote has no redundancy left for the rest of the cycle.
      - Liberty hold is stated where LB first takes the changed data. If sign-off accepts only the loss-of-Q hold, the difference is applied as hold uncertainty in the block's STA and in the datasheet's timing rules. The sampling bench changes D at several times before the edge, not only at 0 ns.
      - ``sampling`` with D changed before the edge, ``arcs`` on hold, and the block's own STA.
-     - On the schematic. The sampling bench finds the hold at LB, and ``cells/sdffv_1.yaml`` states it rounded outward to 50 ps (doc/sdffv_1.rst, Sampling figures). At both corners LB keeps its value at the stated hold and takes the change 30 % earlier. The edge case changes D at the edge itself and no sample takes it. Still open on the extracted netlist, in ``arcs`` and in the block's STA, because sdffv_1 is not drawn yet (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - On the schematic. The sampling bench finds the hold at LB, and ``cells/sdffv_1.yaml`` states it rounded outward to 50 ps (doc/sdffv_1.rst, Sampling figures). At both corners LB keeps its value at the stated hold and takes the change 30 % earlier. The edge case changes D at the edge itself and no sample takes it. On the extracted cell the stated values are restated from its own run (``wardedrows:spec:window_edges``). ``arcs`` and the block's STA wait for the Liberty (``wardedrows:arcs:sdffv_1/*``).
    * - 15
      - high
      - Tiles could not be joined. Metal2 ran only vertically and a tile's horizontal Metal1 is blocked by strip bars, straps and gate pads, so nets between tiles need the middle band. In each of the 40,320 orders of sdffv_1's eight tiles, some tile has three nets passing over it (CLK, Md and PH2's output over LA in the best order). A tile routed first with no track held back blocks the band, and a wider cell gains columns but no tracks.
      - Horizontal Metal2 is allowed in the middle band only. Tiles are ordered for the fewest crossings, and each crossing is given a reserved track before any tile is routed. More crossings than the band holds is a placement failure.
      - The tiled sdffv_1 build, and a tiled test case with more crossings than the band holds, which must fail in placement.
-     - Partly built. The grid router has horizontal Metal2 only on the middle-band rows, between the two gate-contact rows. After width and breaks, the placer minimises the most nets over any site edge and then their summed span. Tiles, reserved tracks, the tiled sdffv_1 and the over-full tiled test case are not built yet (``library:sdffv_1``). The review's count is over eight tiles, and ``cells/sdffv_1.yaml`` now plans nine (doc/sdffv_1.rst, Circuit), whose orders have not been counted.
+     - Covered, by a changed fix. A trial of band joins left the PH2 tile unsat at 12 to 15 sites, so the joins run on Metal3 rows over the tiles instead, one row a join, ordered by CP-SAT for the fewest joins over a boundary (doc/router.rst, Tiles). sdffv_1 is built as 15 tiles and passes DRC and LVS in ``signoff run``. ``tests/cases/tiles/busy_1`` has 17 joins at one tile against 15 rows and fails in the tile order, naming the tile and the nets, before any tile is routed (``tests/test_tiles.py``). Rows 29 to 37 come from the review of this change.
    * - 16
      - high
      - The bench failed a node more than 10 % from its rail before the strike. A node inside a series stack sits about one threshold from its rail (an sg13_hv_nmos passing a 1 charged 5 fF to 73 % of VDD at typical and 71 % at slow). Every common voter has such a node in the (new, old, old) state, so every voter would fail.
@@ -145,7 +148,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Setup stated at PH2 (about 8.3 ns at slow) is not disturbed when D arrives 30 % short of it, because LA and LB still take D and Q is only late. ``arcs`` would therefore judge the setup pessimistic, and the LB hold of row 14 as well.
      - Setup and hold carry ``differs`` with this reason, and the ``sampling`` bench checks both. PH2 must take D at the stated setup and miss it 30 % later, and LB must keep its value when D changes at the stated hold and take it 30 % earlier. The locked ``window_edges`` row holds this at 0 cases.
      - ``sampling`` setup and hold cases at both corners.
-     - On the schematic. ``window_edges`` is met at both corners with the setup and hold of ``cells/sdffv_1.yaml`` (doc/sdffv_1.rst, Sampling figures). Judged by sign-off once sdffv_1 is drawn (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - On the schematic. ``window_edges`` is met at both corners with the setup and hold of ``cells/sdffv_1.yaml`` (doc/sdffv_1.rst, Sampling figures). On the extracted cell the schematic's values gave 4 wrong cases at each corner, and the values are restated from the extracted run (``wardedrows:spec:window_edges``).
    * - 20
      - high
      - A first trial of a plain grid router in z3 routed cells of six to eight devices in 0.07 to 90 s. The mirror majority gate was unsat at up to two sites over its least width, and a transmission-gate latch was still undecided after 600 s.
@@ -164,43 +167,97 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - The copies-too-close patch could not fail. The storage strip of PH2, LA and LB is the second strip of its row, 1.30 µm (NMOS) and 1.25 µm (PMOS) inside the ring's outer edge, so LA's group beside LB's at the ring spacing gives 2.81 and 2.71 µm, and one tile with two rings still 2.71 µm, all over 2.5 µm.
      - The patch moves LB's devices into LA's groups, one ring and one row, where the least-width order shares md and puts the storage strips about 1.2 µm apart. Copy spacing constrains only the tile and group order, never the device order inside a group.
      - ``make separation`` on the order with LA beside LB prints at least 2.71 µm, and the ``copies_too_close`` fault fails ``copy_separation`` at about 1.2 µm.
-     - Open. sdffv_1's layout, the spacing check, ``make separation`` and the fault's patch are not built yet (``library:sdffv_1``, ``check:separation``, ``fault:copies_too_close``).
+     - Open. sdffv_1 is drawn, and its tile order keeps PH2, LA and LB at least one tile apart (doc/router.rst, Tiles). The spacing check, ``make separation`` and the fault's patch are not built yet (``check:separation``, ``fault:copies_too_close``, ``wardedrows:spec:copy_separation``). The order with LA beside LB can now only be drawn with a ``floorplan`` (row 37).
    * - 23
      - medium
      - A second sign-off configuration for the drawn sdffv_1 ended SIGNOFF FAIL. Pending rows reach only a run of the same name or configuration file, so ``wardedrows:`` rows covered nothing in ``wardedrows-sdffv_1``. ``routed`` failed because the block had no sdffv_1, and ``--only`` ends PARTIAL, which ``make test`` rejects.
      - sdffv_1 joins ``signoff/wardedrows.toml`` when it is drawn. Its drawn checks must pass, and its ``logic``, ``liberty``, ``arcs`` and ``routed`` items and each unmet spec row are listed by narrowing the locked rows to those items.
      - ``signoff run`` ends SIGNOFF OPEN with only those narrowed rows open for sdffv_1.
-     - Open. sdffv_1 is not drawn. ``signoff/sdffv_1.toml`` holds its schematic entry, which ``make test`` uses only through ``signoff sim``, and the pending rows are not narrowed to sdffv_1's items yet (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - Covered. sdffv_1 is in ``signoff/wardedrows.toml`` and passes drc, lvs, pex, lef, original and abutment. Its ``logic``, ``liberty`` and ``arcs`` items, ``routed:uses/sdffv_1`` and its unmet spec rows are narrowed rows of ``signoff/pending``, and ``signoff/sdffv_1.toml`` serves only ``make sampling`` and ``make qcrit`` on the schematic, outside ``make test``.
    * - 24
      - high
      - sdffv_1's Liberty needs 98 clock-to-Q runs, 96 setup and hold searches of 7 to 10 runs and about 32 pulse-width runs, 800 to 1,090 runs at 2 s each. That is 13 to 18 minutes on two cores, where 5.9 minutes are left in the 10-minute line.
      - The run count is in the plan. A constraint run ends when the deciding storage node settles (about Δ + 2 ns), later searches start from a neighbour's value with a narrow bracket, and the characteriser prints its runs and time for each cell.
      - ``make characterise`` under ``taskset -c 0,1`` prints sdffv_1's runs and minutes within the line.
-     - Open. sdffv_1 is not drawn, so it is not characterised. The characteriser has no setup, hold or pulse-width runs yet and prints no run count or time (``library:sdffv_1``).
+     - Open. sdffv_1 is drawn but not characterised. The characteriser has no setup, hold or pulse-width runs yet and prints no run count or time (``wardedrows:liberty:sdffv_1/*``).
    * - 25
      - high
      - Each minute of sdffv_1's build cost about six minutes of CI. The ring fault's ``make rings`` depends on the phony ``cells`` target and rebuilt every cell twice (the clean and the patched copy), and three faults change sdffv_1's record or CDL. At a 5-minute build the faults took about 24 minutes and CI about 69.
      - Tile placements and routes are kept in ``build/``, keyed on the tile's inputs and the placer and router sources, and ``signoff run`` copies ``build/`` into each fault's copy, so a fault re-routes only the tiles that its patch touches. ``make rings`` depends on the GDS files, not on ``cells``.
      - A unit test in which a rebuild with nothing changed re-routes no tile and a changed router source re-routes all, and the seconds of the faults check in ``report.json`` on two cores.
-     - Open. ``make rings`` depends on the GDS files, each rebuilt only when its cell's sources, ``rules/``, a module that the build imports or the venv is newer (``tests/test_setup.py``). ``signoff run`` copies ``build/`` with its file times, and in its run at fb8f021 the ring fault's clean copy built no cell and its patched copy rebuilt all three. Tiles are not kept in ``build/`` yet. sdffv_1 and its three faults wait for the layout (``library:sdffv_1``, ``fault:copies_too_close``, ``fault:copies_tied``, ``fault:d_si_swapped``).
+     - Open. ``make rings`` depends on the GDS files, each rebuilt only when its cell's sources, ``rules/``, a module that the build imports or the venv is newer (``tests/test_setup.py``). ``signoff run`` copies ``build/`` with its file times, and in its run at fb8f021 the ring fault's clean copy built no cell and its patched copy rebuilt all three. Tile placements and routing attempts are kept in ``build/tiles/`` (doc/router.rst, Tiles), and ``tests/test_tiles.py`` shows that a rebuild routes no tile and that a changed router source routes every tile. A fault that changes one tile still re-routes the tiles whose joins move (row 32). The three faults of sdffv_1's record or CDL wait for their issues (``fault:copies_too_close``, ``fault:copies_tied``, ``fault:d_si_swapped``).
    * - 26
      - medium
      - The 440 µm² target was out of reach of every lever named. The NMOS half holds 74 fingers with 75.1 µm of gate length (49 µm in 16 long fingers), so one unbroken row in one ring is about 95.6 µm, 200 sites or 726 µm². Balancing the rows saves at most 4 sites, and one line stage of L ≈ 6.7 µm about 39.
      - The target stands and needs a change of circuit: delay moved into the idle PMOS half (about 72 sites), as long-channel PMOS or as PMOS gate capacitance on short stages, or a shorter Δ. The build reports its width against the floor and the target.
      - A unit test that computes the floor from the CDL and the rule table, and the width, floor and target in doc/sdffv_1.rst once the cell is drawn.
-     - Open. The circuit is unchanged, and doc/sdffv_1.rst (Area) gives only the estimate of the sized schematic against the target. The floor test and the build's report of the floor are not written yet (``library:sdffv_1``).
+     - Covered as a report, the target open. ``tests/test_area.py`` computes the floor from the CDL and the rule table, 218 sites (791 µm²) rather than the review's 200, because only five NMOS nets may share a diffusion without a contact. The build reports its width against the floor and the target, and doc/sdffv_1.rst (Layout) gives 293 sites, 1063 µm², against both. The circuit is unchanged.
    * - 27
      - medium
      - The PH1 class's strike times are 1.15 ns apart at slow, and PH1 hands over within about 100 ps of CLK's fall. A strike on p1m 50 ps after CLK's fall at slow gave 0.159 to 0.164 pC, up to 3 % under the bench's 0.163 pC at its grid time, so the margin over 0.15 pC is about 6 %, not 8 %.
      - Where a class's sweep has its least value at a window edge or between two shares far apart, the study refines the time around it, and the record keeps the refined share.
      - The study's refined share for the storage-single class, and ``qcrit`` on the extracted cell at both corners.
-     - Open. ``make qcrit-study`` searches eleven fixed shares and refines no time (doc/qcrit.rst, Study), and at slow it stops before the end (``miss:qcrit_study_slow``). No run of ours has struck p1m between the grid times. The extracted cell waits for the layout (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - Open. ``make qcrit-study`` searches eleven fixed shares and refines no time (doc/qcrit.rst, Study), and at slow it stops before the end (``miss:qcrit_study_slow``). No run of ours has struck p1m between the grid times. On the extracted cell at slow, p1m misses at 0.1442 pC at its grid time (``wardedrows:spec:qcrit_single``).
    * - 28
      - high
      - The class strike times are chosen once at typical and used at slow as well. A line-only deck placed a strike so that its pulse at Md covers LA's and LB's closing times (width T_s3, 1.14 ns at typical and 1.88 ns at slow) and found the line's weakest node (d3, state 1) at about 0.156 pC at typical and 0.146 pC at slow, where the bench's share 0.5 reports 0.225 pC and above 2.0 pC.
      - Strike times are found at each corner. For the line and multiplexer classes the strike is first placed from the mechanism, so that its pulse reaches Md just before LA closes, using the delay from the node to Md that the run without a strike gives at that corner, and the search refines around it. A node that then misses 0.15 pC is a listed miss, and the line is sized again. The study must finish at slow.
      - ``qcrit`` on the extracted cell at both corners with strike times for each corner, and the study at both corners.
-     - Open. ``cells/sdffv_1.yaml`` keeps one share for each class, from the sweep at typical (doc/qcrit.rst, Strike times), and the bench places no strike from the mechanism. No run of ours has repeated the review's d3 case, so it is not a listed miss yet. The slow study stops before the end (``miss:qcrit_study_slow``), and the extracted cell waits for the layout (``library:sdffv_1``, ``wardedrows:spec:*``).
+     - Open. ``cells/sdffv_1.yaml`` keeps one share for each class, from the sweep at typical (doc/qcrit.rst, Strike times), and the bench places no strike from the mechanism. No run of ours has repeated the review's d3 case, so it is not a listed miss yet. The slow study stops before the end (``miss:qcrit_study_slow``). On the extracted cell the line's nodes meet 0.15 pC at both corners at the typical shares, which proves nothing of the review's case.
+   * - 29
+     - medium
+     - A kept placement ignored the tile's ports. sdlat_1 with an internal net of one tile added to its port line rebuilt from a kept ``build/`` failed (the old placement shared the net without a contact), where a fresh build passed.
+     - The placement key holds the tile's ports.
+     - A rebuild after a port change re-places that tile.
+     - Fixed in the key (``wardedrows/tiles.py``). The rebuild test is not written yet.
+   * - 30
+     - medium
+     - The keys left out ``template.py`` and ``cell.py``, which derive the pitches, tracks and terminals that the placer and router read.
+     - Both are among the placer's and the router's sources.
+     - A changed template module re-places and re-routes every tile.
+     - Fixed in the key. Only the router-source case is tested (``tests/test_tiles.py``).
+   * - 31
+     - low
+     - CP-SAT minimises the joins over a boundary, but the row check counts joins that meet a tile. Five tiles with four nets on three rows had an order that fits, and ``order_tiles`` chose one that needs four rows and failed.
+     - The joins that meet a tile become a constraint of the order, or its first term.
+     - The review's five-tile case orders on three rows.
+     - Open. sdffv_1 needs at most 9 of its 15 rows.
+   * - 32
+     - medium
+     - A fault that touches one tile re-routes several. The order and the rows are solved again on every build, so other tiles' join rows move: the copies-too-close record re-routed 7 of 14 tiles (52.6 s on two cores) and the shared-stage record 6 of 15 (79.2 s). The order solve took 46,603 of its 100,000 conflicts.
+     - Keep the order and rows, and give unchanged joins their old rows.
+     - The faults check's seconds in report.json, and a test that a change inside one tile re-routes only the tiles whose joins changed.
+     - Open. The faults check's seconds are in the closing note of this issue.
+   * - 33
+     - low
+     - ``tests/faults/shared_sync_stage.patch`` applied only with fuzz after the groups were split.
+     - The patch is written again against the split record.
+     - Every fault patch passes ``git apply --check``.
+     - Covered (``tests/test_setup.py``).
+   * - 34
+     - low
+     - The ring fault now opens the first ring of every tile, 15 rings in sdffv_1, so it no longer shows that one open ring in a long cell is found.
+     - Say so in the patch, or open one ring of the whole cell.
+     - The rings check on the patched sdffv_1 reports the open rings it was given.
+     - Partly covered. The patch says that it opens the first ring of every tile.
+   * - 35
+     - low
+     - Metal3 joins are obstruction in the LEF. Two of CLK's three pin pieces have every Metal3 track over their height blocked, one of them by CLK's own join. Via2 is not in the LEF, and a block Via2 keeps V2.b from a cell Via2 only through the Metal3 spacing to the obstruction, with nothing to spare.
+     - CLK's join goes into its pin, and Via2 into the obstructions.
+     - The block flow with sdffv_1 instances routes and passes the kit's DRC.
+     - Open until sdffv_1 is in the block (``wardedrows:routed:uses/sdffv_1``).
+   * - 36
+     - low
+     - Every probe of the record is in every tile's placement key, so one changed probe re-places all 15 tiles.
+     - Key each tile on the probes of its own nets.
+     - Part of row 29's test.
+     - Open. Routes are still reused, because their key is the drawn metal.
+   * - 37
+     - low
+     - The separation check does not exist, so rows 11 and 22 cannot be checked. The order with LA beside LB can only be drawn with a floorplan, because the order keeps copies apart.
+     - Row 22's run uses a fixed floorplan once the check exists.
+     - ``make separation`` on both, and the copies-too-close fault.
+     - Open (``check:separation``).
 
 Confirmed without change
 ------------------------
@@ -211,7 +268,7 @@ bound of T_maxdelay against T_s2 − T_xedcu, in the 2.71 µm vertical drain
 spacing between the NMOS and PMOS groups, or in the collection constant of
 0.010369 pC/µm. These values are the review's. The sampling bench measures the
 first two on the schematic (doc/sdffv_1.rst, Sampling figures), and sign-off
-judges them once sdffv_1 is drawn (``wardedrows:spec:*``). ``tests/test_qcrit.py``
+judges them on the extracted cell (doc/sdffv_1.rst, Sampling figures). ``tests/test_qcrit.py``
 derives the collection constant again (doc/qcrit.rst, Strike). The drain spacing
 follows from the vertical stack of doc/template.rst, which ``tests/test_template.py``
 recomputes from the rule table, and the copy-spacing check that will measure it

@@ -77,6 +77,11 @@ contacts sit inside it. A row of equal widths has no step.
 
 The template refuses a rule table under which the contacted pitch or the notch breaks these rules.
 
+Copies of one bit keep 2.5 µm between their drains (``copies.spacing_um``, the specification's
+copy spacing). The generator uses the value only to order the tiles of a tiled cell: two group
+margins side by side are 1.56 µm, under the spacing, so tiles that hold different copies never
+touch. The separation check measures the drawn distance.
+
 Ring check
 ----------
 

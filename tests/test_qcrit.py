@@ -264,10 +264,9 @@ def test_misspelled_net_fails(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path):
-    bench = qcrit.make_bench("sdffv_1", RECORD, tmp_path / "absent.spice", "typ_3p30V_25C", tmp_path, 1,
-                             shares={node_class: 0.5 for node_class in qcrit.WINDOWS})
     with pytest.raises(BenchError, match="absent.spice: cannot read the netlist"):
-        qcrit.check_nets(bench)
+        qcrit.make_bench("sdffv_1", RECORD, tmp_path / "absent.spice", "typ_3p30V_25C", tmp_path, 1,
+                         shares={node_class: 0.5 for node_class in qcrit.WINDOWS})
 
 
 # JUDGING A RUN

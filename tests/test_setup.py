@@ -145,7 +145,8 @@ def test_rings_and_extract_need_the_gds_files_and_not_cells(tmp_path):
         needed = prerequisites(database, target)
         assert "cells" not in needed
         assert {"build/gds/inv_1.gds", "build/gds/nand2_1.gds", "build/gds/maj3_1.gds"} <= set(needed)
-    assert prerequisites(database, "cells") == ["build/gds/inv_1.gds", "build/gds/nand2_1.gds", "build/gds/maj3_1.gds"]
+    assert prerequisites(database, "cells") == ["build/gds/inv_1.gds", "build/gds/nand2_1.gds", "build/gds/maj3_1.gds",
+                                                "build/gds/sdffv_1.gds"]
 
 
 def test_gds_rule_lists_the_cell_rules_and_every_module_of_the_build(tmp_path):
@@ -198,11 +199,12 @@ def change(folder, path, when):
 def test_rings_builds_only_the_cells_whose_sources_changed(tmp_path):
     folder = project(tmp_path)
     fake_cell_build(folder)
-    assert change(folder, "cells/inv_1.cdl", 2_000_000) == ["inv_1", "maj3_1", "nand2_1"]
+    assert change(folder, "cells/inv_1.cdl", 2_000_000) == ["inv_1", "maj3_1", "nand2_1", "sdffv_1"]
     assert change(folder, None, 2_000_000) == []
     assert change(folder, "cells/nand2_1.yaml", 3_000_000) == ["nand2_1"]
-    assert change(folder, "wardedrows/layout.py", 4_000_000) == ["inv_1", "maj3_1", "nand2_1"]
-    assert change(folder, "rules/template.yaml", 5_000_000) == ["inv_1", "maj3_1", "nand2_1"]
+    assert change(folder, "wardedrows/layout.py", 4_000_000) == ["inv_1", "maj3_1", "nand2_1", "sdffv_1"]
+    assert change(folder, "rules/template.yaml", 5_000_000) == ["inv_1", "maj3_1", "nand2_1", "sdffv_1"]
+    assert change(folder, "wardedrows/tiles.py", 5_500_000) == ["inv_1", "maj3_1", "nand2_1", "sdffv_1"]
     assert change(folder, "wardedrows/characterise.py", 6_000_000) == []
     assert change(folder, "wardedrows/checks/rings.py", 7_000_000) == []
 

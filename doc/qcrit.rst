@@ -517,6 +517,132 @@ No node of PH2, LA or LB and no Sync chain node upset Q up to 2.0 pC at either c
 strike on a copy or on one chain is voted out. The weakest nodes are PH1's storage node p1m at
 CLK's fall at slow and the delay line node d2 at typical.
 
+Extracted netlist
+-----------------
+
+Sign-off runs the bench on the RC extraction of the drawn cell. In that netlist a net is split into
+pieces of wire (931 resistors for sdffv_1), and one struck run took 6.7 s against 1.5 s on the
+schematic (one core, the deck ``ck_0_2.00000`` at typical). The bench therefore joins every pair of
+pieces that a resistor of less than 30 Ω connects (``bench.WIRE_SHORT_OHMS``), keeping the ports
+and the labelled nets by name, and simulates that netlist. For sdffv_1, 409 resistors are joined
+and 318 are left, and the same run took 2.1 s on an idle core. A piece holds a few fF at most, so each
+joined resistor stood for well under 0.1 ps. As a second simulation of one point, the run without
+its strike was made on the whole netlist and on the joined one: the 50 % points of ck came out 0.4
+and 1.6 ps apart. Joining pieces under 3 Ω and under 10 Ω instead moved the same edges by 9.5 and
+0.2 ps, so differences of this size are the time step's, not the resistors'.
+
+The table gives every node whose critical charge is under 2.0 pC on either netlist, in pC. The
+schematic figures are ``make qcrit`` at c5afa15, the extracted ones ``make signoff`` at c3a5ce1,
+which simulated the whole RC netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - class
+     - schematic, typical
+     - extracted, typical
+     - schematic, slow
+     - extracted, slow
+   * - p1m
+     - storage single
+     - 0.2438
+     - 0.1991
+     - 0.1626
+     - 0.1442
+   * - p1o
+     - storage single
+     - 0.6706
+     - 0.6440
+     - 0.5260
+     - 0.5260
+   * - p1fn
+     - storage single
+     - 1.1349
+     - 1.5066
+     - 1.1818
+     - above 2.0
+   * - p1fp
+     - storage single
+     - above 2.0
+     - above 2.0
+     - above 2.0
+     - 1.5066
+   * - vo
+     - voter
+     - 0.4851
+     - 0.5051
+     - 0.3509
+     - 0.3509
+   * - ckn
+     - clock
+     - 0.3236
+     - 0.3654
+     - 0.2248
+     - 0.2753
+   * - ck
+     - clock
+     - 0.3654
+     - 0.3962
+     - 0.2753
+     - 0.3108
+   * - mx
+     - multiplexer
+     - 0.6440
+     - above 2.0
+     - above 2.0
+     - above 2.0
+   * - mnd
+     - multiplexer
+     - 1.3894
+     - above 2.0
+     - above 2.0
+     - above 2.0
+   * - d1
+     - delay line
+     - 0.2866
+     - above 2.0
+     - above 2.0
+     - 0.8902
+   * - d2
+     - delay line
+     - 0.2248
+     - above 2.0
+     - above 2.0
+     - 0.3962
+   * - d3
+     - delay line
+     - 0.3370
+     - above 2.0
+     - above 2.0
+     - 0.7271
+   * - d4
+     - delay line
+     - above 2.0
+     - above 2.0
+     - above 2.0
+     - 1.0051
+   * - md
+     - delay line
+     - 1.5066
+     - above 2.0
+     - 0.8902
+     - 1.0899
+
+Every node of a redundant copy stays above 2.0 pC. The layout moved three figures:
+
+- p1m fell from 0.2438 to 0.1991 pC at typical and from 0.1626 to 0.1442 pC at slow, under the
+  0.15 pC target (``wardedrows:spec:qcrit_single``). PH1 is split over three tiles, so p1m runs on
+  Metal3 from the transmission gates to the inverter and the feedback stage, and a strike at its
+  label meets the restoring devices through that wire. We have not yet told this apart from the
+  change of PH1's timing, and PH1 is not re-sized.
+- The delay-line and multiplexer nodes read above 2.0 pC at typical on the extracted cell, where
+  the schematic gave 0.22 to 1.51 pC. Their strike times are the typical schematic's shares of the
+  window, and the layout moved the line's timing (doc/sdffv_1.rst, Extracted cell), so these strikes
+  no longer fall where the node is weakest. The figures show a strike time that is off, not a line
+  that is harder (review rows 27 and 28).
+- The clock nodes gained 0.03 to 0.05 pC from their wiring.
+
 Shared-stage fault
 ------------------
 

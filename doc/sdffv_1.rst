@@ -376,8 +376,8 @@ Sampling figures
 ----------------
 
 The figures below are from ``make sampling`` at ae77704, on the schematic through ``signoff sim
-signoff/sdffv_1.toml sampling --schematic``. They are not judged by sign-off until the layout
-exists.
+signoff/sdffv_1.toml sampling --schematic``. Sign-off judges the rows on the extracted cell
+(Extracted cell, below).
 
 .. list-table::
    :header-rows: 1
@@ -469,6 +469,80 @@ D reached its Md only from 1.25 ns at typical and from 1.75 ns at slow. The T_xp
 therefore show the line's filtering more than the vote, which is also why Q never glitched inside
 the cycle. The widened line has not been measured this way. The vote against a pulse that starts
 on Md or inside the line is tested by the critical-charge bench's strikes on the delay line.
+
+Extracted cell
+~~~~~~~~~~~~~~
+
+Sign-off runs the same bench on the RC-extracted layout. The table sets the schematic run at c5afa15
+(``make sampling``) beside ``make signoff`` at c3a5ce1 on the extracted cell, whose netlist was then
+simulated whole (the benches join short wire pieces since 5156a8a, doc/qcrit.rst, Extracted
+netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (ns)
+     - schematic, typical
+     - extracted, typical
+     - schematic, slow
+     - extracted, slow
+   * - T_s2
+     - 1.3274
+     - 2.1875
+     - 2.1636
+     - 3.6485
+   * - T_s3
+     - 1.1335
+     - 1.3581
+     - 1.8800
+     - 2.2631
+   * - Δ (falling)
+     - 2.7777
+     - 3.3321
+     - 4.5041
+     - 5.4205
+   * - T_xedcu
+     - 0.4355
+     - 0.5185
+     - 0.6643
+     - 0.7970
+   * - T_s2 + T_s3 + T_xedcu
+     - 2.8964
+     - 4.0641
+     - 4.7080
+     - 6.7086
+   * - Δ margin over T_s2 + T_s3
+     - 0.6944
+     - 0.2456
+     - 0.9776
+     - 0.1500
+   * - setup, as found
+     - 3.2011
+     - 3.8866
+     - 5.1340
+     - 6.2500
+   * - hold, as found
+     - −0.6944
+     - −0.2456
+     - −0.9776
+     - −0.1500
+   * - clock to Q, rising
+     - 0.3714
+     - 0.4032
+     - 0.5495
+     - 0.5964
+
+Every row of the bench is met on the extracted cell at both corners except ``window_edges``, which
+found 4 wrong cases at each corner with the setup and hold stated from the schematic. Those values
+are restated from the extracted run in ``cells/sdffv_1.yaml`` (typical 3.90 and −0.20 ns, slow 6.25
+and −0.15 ns), and the row stays listed until a run confirms them.
+
+The layout moved T_s2 most, by 0.86 ns at typical and 1.48 ns at slow, and Δ by less, so the data
+delay line now covers T_s2 + T_s3 by only 0.25 ns at typical and 0.15 ns at slow. The first two
+stages of each Sync chain are 0.3 µm devices with 3 to 3.5 µm channels, the weakest drivers of the
+cell, and in the layout they also drive their wiring. We have not split the added delay node by
+node. If the margin is to grow again, the line needs a longer stage or the chains' first stages a
+wider device, and both must then be checked again against the critical charge.
 
 Comparison with a plain scan flip-flop
 --------------------------------------

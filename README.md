@@ -4,11 +4,11 @@ wardedrows is an upset-hardened 3.3 V standard-cell library for IHP SG13G2, buil
 
 The cells are placed in rows of a separate site, WardedSite, which declares its Metal1 and Metal2 tracks. These rows do not abut sg13g2_stdcell rows.
 
-The row template (site, tracks, rails, tap rings and the vertical stack) and the figures of the drawn cells (inv_1, nand2_1 and maj3_1) are in doc/template.rst. The review findings that the design must follow are in doc/design_review.rst.
+The row template (site, tracks, rails, tap rings and the vertical stack) and the figures of the drawn cells are in doc/template.rst. sdffv_1 is drawn as a row of tiles joined on Metal3 (doc/router.rst, doc/sdffv_1.rst). The review findings that the design must follow are in doc/design_review.rst.
 
 Each cell is generated from its CDL netlist and the rule table. OR-Tools CP-SAT orders the devices for diffusion sharing and lines up the two halves, z3 routes Metal1 and Metal2 on a grid of our tracks and pin columns, and klayout.db draws the layout. The router is described in doc/router.rst, with the effort it takes on every cell and test case (`scripts/router_effort.py`). GDS is generated in build/ and is never committed.
 
-The Liberty files (lib/wardedrows_typ_3p30V_25C.lib and lib/wardedrows_slow_3p00V_125C.lib) are measured in ngspice on the extracted netlists by `python -m wardedrows characterise`, and the Verilog models are written from the typical Liberty by `python -m wardedrows verilog` (doc/characterisation.rst). The test block in block/ is synthesised by Yosys, placed and routed by OpenROAD on our rows, streamed by KLayout and timed by OpenSTA at both corners. sdffv_1, the voter-based scan flip-flop, exists so far as a schematic (cells/sdffv_1.cdl), whose sampling window is measured by benches/sampling at both corners (doc/sdffv_1.rst).
+The Liberty files (lib/wardedrows_typ_3p30V_25C.lib and lib/wardedrows_slow_3p00V_125C.lib) are measured in ngspice on the extracted netlists by `python -m wardedrows characterise`, and the Verilog models are written from the typical Liberty by `python -m wardedrows verilog` (doc/characterisation.rst). The test block in block/ is synthesised by Yosys, placed and routed by OpenROAD on our rows, streamed by KLayout and timed by OpenSTA at both corners. sdffv_1, the voter-based scan flip-flop, is drawn and signed off as a layout; its Liberty and Verilog views are not written yet. Its sampling and critical-charge benches (benches/sampling, benches/qcrit) run on its extracted netlist in the sign-off at both corners (doc/sdffv_1.rst, doc/qcrit.rst).
 
 ## Set-up
 
@@ -26,7 +26,7 @@ make        # builds the library
 make test   # runs the tests and the sign-off
 ```
 
-`make` builds the cells, extracts them with `signoff extract`, characterises them and writes the committed views in lef/, lib/ and verilog/. `make test` runs the unit tests, rebuilds the cells, checks their tap rings (`make rings`, doc/template.rst), extracts and characterises them, builds and times the test block, runs the tests that read those results, runs the sampling and critical-charge benches on sdffv_1's schematic (`make sampling`, `make qcrit`, doc/qcrit.rst) and then the sign-off, in that order, and prints the wall time of each stage. doc/characterisation.rst holds the stage table with the two-core budget. It never writes the committed views, and the sign-off compares them with the rebuilt ones.
+`make` builds the cells, extracts them with `signoff extract`, characterises them and writes the committed views in lef/, lib/ and verilog/. `make test` runs the unit tests, rebuilds the cells, checks their tap rings (`make rings`, doc/template.rst), extracts and characterises them, builds and times the test block, runs the tests that read those results and then the sign-off, in that order, and prints the wall time of each stage. doc/characterisation.rst holds the stage table with the two-core budget. It never writes the committed views, and the sign-off compares them with the rebuilt ones.
 
 `make qcrit-probe PROBE=NET` strikes one node of sdffv_1's schematic once in each state at its class's target and fails when Q is upset; the shared-stage fault uses it. `make qcrit-study`, outside `make test`, searches every node of sdffv_1 to 1 % at each of eleven strike times of its class, at both corners. `make plain-ff`, also outside `make test`, measures the plain scan flip-flop of tests/cases/sampling with the sampling bench's code at both corners, for the comparison in doc/sdffv_1.rst.
 
@@ -34,7 +34,7 @@ On its first run, `make` (or `make test`, in its setup stage) creates .venv with
 
 ## Sign-off
 
-The library is judged by `signoff`, which is installed on the machine (see `signoff help`). It is configured in signoff/wardedrows.toml. Until sdffv_1 is drawn, signoff/sdffv_1.toml holds its schematic entry for `signoff sim`, because an entry in signoff/wardedrows.toml would put the undrawn cell into the layout checks. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, and `make test` accepts it while the first release is being drawn. Any other verdict fails `make test`.
+The library is judged by `signoff`, which is installed on the machine (see `signoff help`). It is configured in signoff/wardedrows.toml. signoff/sdffv_1.toml holds sdffv_1's schematic entry for `signoff sim`, which `make sampling` and `make qcrit` use outside `make test`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending, and `make test` accepts it while the first release is being drawn. Any other verdict fails `make test`.
 
 ## Tools
 

@@ -297,12 +297,3 @@ def test_labels_on_the_label_purpose_name_the_nets(tmp_path):
     result = check(gds, cell, cdl, record)
     assert [ring.net for ring in result.rings] == ["VSS", "VDD"] and result.failed == []
 
-
-def test_rings_of_a_tiled_cell_joined_on_metal3(tmp_path):
-    # The devices are named through nets that only the Metal3 joins make whole.
-    from wardedrows.build import build
-    from wardedrows.checks.rings import check as check_rings
-    cases = ROOT / "tests" / "cases" / "tiles"
-    build("sdlat_1", out=tmp_path, cdl=cases / "sdlat_1.cdl", record=cases / "sdlat_1.yaml", workers=1)
-    report = check_rings(tmp_path / "gds" / "sdlat_1.gds", "sdlat_1", cases / "sdlat_1.cdl", cases / "sdlat_1.yaml")
-    assert len(report.rings) == 6 and not report.failed

@@ -194,7 +194,8 @@ def test_a_cached_entry_is_written_whole(tmp_path):
 
 # THE TILED CASE
 
-def test_the_tiled_case_builds_and_passes_the_recheck(tmp_path):
+def test_the_tiled_case_builds_and_passes_the_recheck_and_the_ring_check(tmp_path):
+    from wardedrows.checks.rings import check as check_rings
     report = build("sdlat_1", out=tmp_path, cdl=CASES / "sdlat_1.cdl", record=CASES / "sdlat_1.yaml", workers=1)
     assert [t["tile"] for t in report["tiles"]] == report["order"]["tiles"]
     assert report["width_sites"] == sum(t["width_sites"] for t in report["tiles"])
@@ -202,3 +203,7 @@ def test_the_tiled_case_builds_and_passes_the_recheck(tmp_path):
     claims = json.loads((tmp_path / "claims" / "sdlat_1.json").read_text())
     assert set(claims["metal"]["Metal3"]) == {"CLK", "ckn", "mx"}
     assert report["floor"]["sites"] <= report["width_sites"]
+
+    # The ring check names the devices through nets that only the Metal3 joins make whole.
+    rings = check_rings(tmp_path / "gds" / "sdlat_1.gds", "sdlat_1", CASES / "sdlat_1.cdl", CASES / "sdlat_1.yaml")
+    assert len(rings.rings) == 6 and not rings.failed

@@ -529,7 +529,8 @@ and 318 are left, and the same run took 2.1 s on an idle core. A piece holds a f
 joined resistor stood for well under 0.1 ps. As a second simulation of one point, the run without
 its strike was made on the whole netlist and on the joined one: the 50 % points of ck came out 0.4
 and 1.6 ps apart. Joining pieces under 3 Ω and under 10 Ω instead moved the same edges by 9.5 and
-0.2 ps, so differences of this size are the time step's, not the resistors'.
+0.2 ps, so differences of this size are the time step's, not the resistors'. In ``.ci/run`` at
+8c4d28a, on the joined netlist, p1m gave the same 0.1991 and 0.1442 pC as the whole netlist below.
 
 The table gives every node whose critical charge is under 2.0 pC on either netlist, in pC. The
 schematic figures are ``make qcrit`` at c5afa15, the extracted ones ``make signoff`` at c3a5ce1,

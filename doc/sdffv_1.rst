@@ -535,7 +535,10 @@ netlist).
 Every row of the bench is met on the extracted cell at both corners except ``window_edges``, which
 found 4 wrong cases at each corner with the setup and hold stated from the schematic. Those values
 are restated from the extracted run in ``cells/sdffv_1.yaml`` (typical 3.90 and −0.20 ns, slow 6.25
-and −0.15 ns), and the row stays listed until a run confirms them.
+and −0.15 ns). ``.ci/run`` at 8c4d28a still found 1 wrong case at typical and 2 at slow with them, so
+the row stays listed (``wardedrows:spec:window_edges``). We have not yet read out which cases fail.
+That run, on the netlist with its short wire pieces joined, found setup and hold within 5 ps of the
+whole netlist's (3.8819 and −0.2416 ns at typical, 6.2424 and −0.1446 ns at slow).
 
 The layout moved T_s2 most, by 0.86 ns at typical and 1.48 ns at slow, and Δ by less, so the data
 delay line now covers T_s2 + T_s3 by only 0.25 ns at typical and 0.15 ns at slow. The first two

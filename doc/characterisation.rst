@@ -269,9 +269,12 @@ on a two-core machine in the lines below. Where several stages share a line, the
 stand in the row of its first stage and the others name it. The built tests have no line of their
 own and are counted in the block's line.
 
-The measured column is ``.ci/run`` on a clean clone of main at f2ab553, held to two cores with
-``taskset -c 0,1`` and an empty HOME, while the other cores of the machine were idle. Sign-off's
-faults took 32 s of its 55 s.
+The measured column is ``.ci/run`` on a clean clone of main at 8c4d28a, held to two cores with
+``taskset -c 0,1`` and an empty HOME, while a second ``.ci/run`` used the other six cores. It took
+1,809.3 s and ended SIGNOFF FAIL, because in that run p1m met its target at slow and the pending
+row for it then covered nothing (``miss:qcrit_extracted_repeat``). Sign-off's faults took 51.3 s
+(``report.json``), and its spec check 1,153 s, nearly all of it the sampling and critical-charge
+benches on the extracted sdffv_1.
 
 .. list-table::
    :header-rows: 1
@@ -283,51 +286,44 @@ faults took 32 s of its 55 s.
    * - install
      - ``.ci/run``: make, git and time from Debian, and python3-venv where python3 lacks venv
      - 4, install and set-up, with setup
-     - 2.2
+     - 3.6
    * - setup
      - .venv from requirements.txt
      - in the install line
-     - 22.3
+     - 29.0
    * - unit
      - pytest on the tests not marked built, one worker a core
      - 2, unit tests
-     - 100.4
+     - 180.1, over its line
    * - cells
-     - ``python -m wardedrows build`` on inv_1, nand2_1 and maj3_1
+     - ``python -m wardedrows build`` on inv_1, nand2_1, maj3_1 and sdffv_1 (15 tiles)
      - 5, build cells and LEF
-     - 11.1
+     - 89.0
    * - rings
      - the tap-ring check on the GDS of every built cell
-     - 14, sdffv_1 benches, with sampling and qcrit
-     - 0.7
+     - in the signoff line
+     - 1.9
    * - extract
-     - ``signoff extract`` on the built cells
+     - ``signoff extract`` on the built cells, with wire resistance
      - 10, extract and characterise, with characterise
-     - 1.2
+     - 3.2
    * - characterise
-     - Liberty at both corners and the Verilog models
+     - Liberty at both corners and the Verilog models of inv_1, nand2_1 and maj3_1
      - in the extract line
-     - 200.9
+     - 273.6
    * - block
      - synthesis, place and route, stream-out and timing of the test block at both corners
      - 4, block and its timing, with built
-     - 13.1
+     - 14.6
    * - built
      - pytest on the tests marked built (extracted netlists, Liberty and the routed block)
      - in the block line
-     - 6.1
-   * - sampling
-     - the sampling bench on sdffv_1's schematic at both corners
-     - in the rings line
-     - 187.1
-   * - qcrit
-     - the critical-charge bench on sdffv_1's schematic at both corners
-     - in the rings line
-     - 419.4
+     - 8.5
    * - signoff
-     - ``signoff run signoff/wardedrows.toml`` with its faults
-     - 11, drawn and model checks (5) and faults (6)
-     - 55.1
+     - ``signoff run signoff/wardedrows.toml``: drawn and model checks, the sdffv_1 benches on the
+       extracted cell (sampling, qcrit, rings) and the faults
+     - 25, sdffv_1 benches (14), drawn and model checks (5) and faults (6)
+     - 1,205.2, the benches over theirs
    * - margin
      -
      - 10
@@ -335,10 +331,12 @@ faults took 32 s of its 55 s.
    * - total
      -
      - 60
-     - 1,020.2
+     - 1,809.3
 
-The plan's line for the sdffv_1 benches is for the extracted cell, and until sdffv_1 is drawn the
-sampling and qcrit stages run on the schematic.
+The unit stage is over its two-minute line by a minute, mostly the case builds of
+``tests/test_cases.py`` and the tiled builds of ``tests/test_tiles.py``. The sign-off stage took
+20 minutes against its 25 minutes of lines, but the benches on the extracted sdffv_1 took about 19
+of them against their line of 14. Both are to be reworked before more is added to them.
 
 Characterisation is 122 ngspice runs a corner: 63 with seven transients each, 56 with one, and
 three of operating points for leakage.

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -178,16 +179,16 @@ def test_spice_command_writes_nothing_for_a_garbled_schematic(tmp_path):
 
 # WIRE PIECES
 
-RC_CELL = """* two pieces of wire on net a and one on the port
+RC_CELL = """* two pieces of wire on net n and one on the port
 .subckt rc A Y VDD VSS
-X0 Y a__p1 VSS VSS sg13_hv_nmos w=0.8u l=0.45u
-X1 Y a__p2 VDD VDD sg13_hv_pmos w=1.6u l=0.4u
-R0 a__p1 a 29.99
-R1 a a__p2 30
+X0 Y n__p1 VSS VSS sg13_hv_nmos w=0.8u l=0.45u
+X1 Y n__p2 VDD VDD sg13_hv_pmos w=1.6u l=0.4u
+R0 n__p1 n 29.99
+R1 n n__p2 30
 R2 A__p3 A 1.5
-X2 a A__p3 VSS VSS sg13_hv_nmos w=0.8u l=0.45u
-C0 a__p1 VSS 1f
-C1 a a__p1 2f
+X2 n A__p3 VSS VSS sg13_hv_nmos w=0.8u l=0.45u
+C0 n__p1 VSS 1f
+C1 n n__p1 2f
 .ends
 """
 
@@ -201,28 +202,94 @@ def test_short_wires_joins_pieces_under_the_limit(tmp_path):
     ports, elements = spice_subckt(out, "rc")
     assert ports == ["A", "Y", "VDD", "VSS"]
     text = "\n".join(elements)
-    assert "a__p1" not in text and "A__p3" not in text
-    assert "R1 a a__p2 30" in text                  # at the limit it stays
-    assert "X2 a A VSS VSS" in text                 # the port keeps its name
-    assert "C1" not in text                         # both ends on one node now
-    assert "C0 a VSS 1f" in text
+    assert "p1" not in text and "p3" not in text
+    assert re.search(r"^Rw\d+ n n__w\d 30$", text, re.MULTILINE)      # at the limit it stays
+    assert "X2 n A VSS VSS" in text                                  # the port keeps its name
+    assert re.search(r"^Cw0 VSS n 1.000000e-15$", text, re.MULTILINE)
+    assert len([line for line in elements if line.startswith("C")]) == 1   # C1 lies within net n
 
 
 def test_short_wires_keeps_the_net_name_in_either_order(tmp_path):
     from wardedrows.netlist import short_wires, spice_subckt
-    for line in ("R0 a__p1 a 1", "R0 a a__p1 1"):
+    for line in ("R0 n__p1 n 1", "R0 n n__p1 1"):
         source = tmp_path / "rc.spice"
-        source.write_text(RC_CELL.replace("R0 a__p1 a 29.99", line))
+        source.write_text(RC_CELL.replace("R0 n__p1 n 29.99", line))
         short_wires(source, "rc", 30, tmp_path / "out.spice")
-        assert "X0 Y a VSS VSS" in "\n".join(spice_subckt(tmp_path / "out.spice", "rc")[1])
+        assert "X0 Y n VSS VSS" in "\n".join(spice_subckt(tmp_path / "out.spice", "rc")[1])
 
 
-@pytest.mark.parametrize("bad", ["R0 a__p1 a", "R0 a__p1 a many"])
+@pytest.mark.parametrize("bad", ["R0 n__p1 n", "R0 n__p1 n many"])
 def test_short_wires_fails_on_a_garbled_resistor(tmp_path, bad):
     from wardedrows.netlist import NetlistError, short_wires
     source = tmp_path / "rc.spice"
-    source.write_text(RC_CELL.replace("R0 a__p1 a 29.99", bad))
+    source.write_text(RC_CELL.replace("R0 n__p1 n 29.99", bad))
     with pytest.raises(NetlistError, match=f"{source}: cannot read resistor"):
+        short_wires(source, "rc", 30, tmp_path / "out.spice")
+
+
+@pytest.mark.parametrize("bad", ["C0 n__p1 VSS", "C0 n__p1 VSS big"])
+def test_short_wires_fails_on_a_garbled_capacitor(tmp_path, bad):
+    from wardedrows.netlist import NetlistError, short_wires
+    source = tmp_path / "rc.spice"
+    source.write_text(RC_CELL.replace("C0 n__p1 VSS 1f", bad))
+    with pytest.raises(NetlistError, match=f"{source}: cannot read capacitor"):
+        short_wires(source, "rc", 30, tmp_path / "out.spice")
+    assert not (tmp_path / "out.spice").exists()
+
+
+# Two extractions of one layout: the pieces of net n are named and listed in another order, and
+# the capacitance of n hangs on the other terminal piece.
+TWO_PIECES = """.subckt rc A Y VDD VSS
+X0 Y n__p1 VSS VSS sg13_hv_nmos w=0.8u l=0.45u
+X1 Y n__p2 VDD VDD sg13_hv_pmos w=1.6u l=0.4u
+R0 n n__p1 40
+R1 n n__p2 50
+X2 n A VSS VSS sg13_hv_nmos w=0.8u l=0.45u
+C0 n__p1 VSS 1f
+C1 n__p1 Y 0.5f
+C2 Y VSS 2f
+.ends
+"""
+TWO_PIECES_AGAIN = """.subckt rc A Y VDD VSS
+C9 VSS Y 2f
+C4 Y n__t0 0.5f
+C3 n__t0 VSS 1f
+R5 n__t0 n 50
+R6 n__t7 n 40
+X2 n A VSS VSS sg13_hv_nmos w=0.8u l=0.45u
+X1 Y n__t0 VDD VDD sg13_hv_pmos w=1.6u l=0.4u
+X0 Y n__t7 VSS VSS sg13_hv_nmos w=0.8u l=0.45u
+.ends
+"""
+
+
+def test_two_extractions_of_one_layout_give_one_text(tmp_path):
+    from wardedrows.netlist import short_wires
+    texts = []
+    for number, netlist in enumerate((TWO_PIECES, TWO_PIECES_AGAIN)):
+        source = tmp_path / f"rc{number}.spice"
+        source.write_text(netlist)
+        short_wires(source, "rc", 30, tmp_path / f"out{number}.spice")
+        texts.append((tmp_path / f"out{number}.spice").read_text().split("\n", 1)[1])
+    assert texts[0] == texts[1]
+    assert "X0 Y n__w0 VSS VSS" in texts[0] and "X1 Y n__w1 VDD VDD" in texts[0]
+    assert "R0" not in texts[0] and "R5" not in texts[0]
+
+
+def test_capacitors_of_a_net_are_summed_on_its_own_node(tmp_path):
+    from wardedrows.netlist import lumped_capacitors, spice_subckt
+    source = tmp_path / "rc.spice"
+    source.write_text(TWO_PIECES.replace("C2 Y VSS 2f", "C2 n VSS 0.25f\nC3 VSS n__p2 0.125f\nC4 n__p1 n__p2 9f"))
+    lines = lumped_capacitors(source, "rc", *spice_subckt(source, "rc"))
+    capacitors = sorted(line for line in lines if line.startswith("C"))
+    assert capacitors == ["C0 n VSS 1.375000e-15", "C1 n Y 5.000000e-16"]   # 1 + 0.25 + 0.125 fF
+
+
+def test_a_piece_may_not_take_a_port_name(tmp_path):
+    from wardedrows.netlist import NetlistError, short_wires
+    source = tmp_path / "rc.spice"
+    source.write_text(TWO_PIECES.replace(".subckt rc A", ".subckt rc n__w0 A").replace("C2 Y VSS", "C2 n__w0 VSS"))
+    with pytest.raises(NetlistError, match=f"{source}: piece n__p1 of rc would take the name of net n__w0"):
         short_wires(source, "rc", 30, tmp_path / "out.spice")
 
 
@@ -233,3 +300,11 @@ def test_the_bench_takes_a_netlist_without_resistors_as_it_is(tmp_path):
     assert simulated(source, "rc", tmp_path) == source
     source.write_text(RC_CELL)
     assert simulated(source, "rc", tmp_path) == tmp_path / "rc.wires.spice"
+
+
+def test_nets_that_differ_in_case_only_fail(tmp_path):
+    from wardedrows.netlist import NetlistError, short_wires
+    source = tmp_path / "rc.spice"
+    source.write_text(TWO_PIECES.replace("X2 n A VSS", "X2 n a VSS"))
+    with pytest.raises(NetlistError, match=f"{source}: nets A and a of rc differ in case only"):
+        short_wires(source, "rc", 30, tmp_path / "out.spice")

@@ -273,11 +273,170 @@ def spice_ports(path, cell):
     return ports, nets
 
 
+SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+SPICE_SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+               "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value (2.5, 1e-15, 0.5f, 3meg), or None."""
+    match = SPICE_NUMBER.match(text)
+    if not match:
+        return None
+    return float(match.group(1)) * SPICE_SCALE[match.group(2).lower() if match.group(2) else None]
+
+
+def element_nodes(path, cell, words):
+    """How many node words follow the name of an element line of a subcircuit."""
+    head = words[0][0].lower()
+    if head in "rcd":
+        return 2
+    if head == "x":
+        return len([word for word in words if "=" not in word]) - 2
+    if head == "m":
+        return 4
+    raise NetlistError(f"{path}: cannot read element '{' '.join(words)}' of {cell}")
+
+
+def canonical_elements(path, cell, ports, elements):
+    """The element lines of an extracted subcircuit in an order and with names that follow its
+    circuit alone, so that two extractions of one layout which name and list the pieces of wire
+    differently give the same text, and ngspice the same figures.
+
+    Nets, ports and device lines keep their names. Every piece of a net (NET__SUFFIX) is renamed
+    NET__wK and every wire element RwK or CwK, numbered in the order of a colour refinement of the
+    circuit's graph (nodes and elements, edges labelled by terminal), started from the net names,
+    the device models and parameters, and the element values. Where refinement leaves members of a
+    class alike, the first of them in the file is set apart and refinement goes on; alike members
+    of an extracted cell are mirror pieces of one wire, which give one text in either order."""
+    named = {port for port in ports}
+    rows = []
+    for line in elements:
+        words = line.split()
+        count = element_nodes(path, cell, words)
+        nodes, rest = words[1:1 + count], words[1 + count:]
+        head = words[0][0].lower()
+        if len(nodes) < count or (head in "rc" and not rest):
+            kind = {"r": "resistor", "c": "capacitor"}.get(head, "element")
+            raise NetlistError(f"{path}: cannot read {kind} '{line.strip()}' of {cell}")
+        rows.append((words[0], head, nodes, rest))
+
+    # GRAPH
+    node_index = {}
+    for _, _, nodes, _ in rows:
+        for node in nodes:
+            node_index.setdefault(node, len(node_index))
+    node_names = list(node_index)
+    first = len(node_names)
+    adjacent = [[] for _ in range(first + len(rows))]
+    signatures = []
+    for node in node_names:
+        if node in named or "__" not in node:
+            signatures.append(("net", node, ""))
+        else:
+            signatures.append(("piece", node.split("__")[0], ""))
+    for number, (name, head, nodes, rest) in enumerate(rows):
+        vertex = first + number
+        if head in "rc":
+            signatures.append(("wire", head, " ".join(rest)))
+        else:
+            signatures.append(("device", " ".join(rest), name if head not in "mx" else ""))
+        for position, node in enumerate(nodes):
+            label = 0 if head in "rc" else position
+            adjacent[vertex].append((label, node_index[node]))
+            adjacent[node_index[node]].append((label, vertex))
+
+    # REFINEMENT
+    def ranked(keys):
+        order = {key: rank for rank, key in enumerate(sorted(set(keys)))}
+        return [order[key] for key in keys]
+
+    def refine(colours):
+        classes = len(set(colours))
+        while True:
+            keys = [(colours[vertex], tuple(sorted((label, colours[other]) for label, other in adjacent[vertex])))
+                    for vertex in range(len(colours))]
+            refined = ranked(keys)
+            count = len(set(refined))
+            if count == classes:
+                return refined
+            colours, classes = refined, count
+
+    colours = refine(ranked(signatures))
+    while len(set(colours)) < len(colours):
+        members = {}
+        for vertex, colour in enumerate(colours):
+            members.setdefault(colour, []).append(vertex)
+        alike = min(colour for colour, group in members.items() if len(group) > 1)
+        chosen = members[alike][0]
+        colours = refine(ranked([(colour, vertex != chosen) for vertex, colour in enumerate(colours)]))
+
+    # NAMES AND ORDER
+    renamed, pieces = {}, {}
+    for node in sorted(node_names, key=lambda node: colours[node_index[node]]):
+        if node in named or "__" not in node:
+            renamed[node] = node
+        else:
+            base = node.split("__")[0]
+            renamed[node] = f"{base}__w{pieces.get(base, 0)}"
+            pieces[base] = pieces.get(base, 0) + 1
+    kept = {node for node, name in renamed.items() if name == node}
+    for node, name in renamed.items():
+        if name != node and name in kept:
+            raise NetlistError(f"{path}: piece {node} of {cell} would take the name of net {name}")
+    lines, numbers = [], {"r": 0, "c": 0}
+    for number in sorted(range(len(rows)), key=lambda number: colours[first + number]):
+        name, head, nodes, rest = rows[number]
+        if head in "rc":
+            name = f"{name[0]}w{numbers[head]}"
+            numbers[head] += 1
+            nodes = sorted(nodes, key=lambda node: colours[node_index[node]])
+        lines.append(" ".join([name] + [renamed[node] for node in nodes] + rest))
+    return lines
+
+
+def lumped_capacitors(path, cell, ports, elements):
+    """The element lines with every capacitor of an RC extraction moved from the pieces of its nets
+    to each net's own node, parallel ones summed and one within a net dropped.
+
+    Magic's resistance extraction hangs a net's capacitance on one of the net's terminal pieces,
+    and which piece changes from one extraction of a layout to the next (doc/qcrit.rst, "Extracted
+    netlist"). On the net's own node it follows the layout alone."""
+    nets = wire_nets(path, cell, elements)
+    lines, capacitors = [], {}
+    for line in elements:
+        words = line.split()
+        if words[0][0].lower() != "c":
+            lines.append(line)
+            continue
+        value = spice_number(words[3]) if len(words) > 3 else None
+        if value is None:
+            raise NetlistError(f"{path}: cannot read capacitor '{line.strip()}' of {cell}")
+        ends = tuple(sorted(nets.get(node.upper(), node.upper()) for node in words[1:3]))
+        if ends[0] != ends[1]:
+            capacitors.setdefault(ends, []).append(value)
+    names = {}
+    nodes = list(ports)
+    for line in elements:
+        words = line.split()
+        nodes += words[1:1 + element_nodes(path, cell, words)]
+    for node in nodes:
+        if nets.get(node.upper(), node.upper()) == node.upper():
+            if names.setdefault(node.upper(), node) != node:
+                raise NetlistError(f"{path}: nets {names[node.upper()]} and {node} of {cell} differ in case only, "
+                                   "and ngspice reads them as one")
+    for number, (ends, values) in enumerate(sorted(capacitors.items())):
+        lines.append(f"C{number} {names[ends[0]]} {names[ends[1]]} {sum(sorted(values)):.6e}")
+    return lines
+
+
 def short_wires(path, cell, ohms, out):
-    """Write the cell's subcircuit to out with every wire resistor under ohms shorted, its two nodes
-    made one. The node that keeps its name is a port or a net's own name before a piece of wire
-    (NET__SUFFIX), so the probed nets stay. Returns the count of resistors shorted."""
+    """Write the cell's subcircuit to out in its canonical form (canonical_elements) with every wire
+    resistor under ohms shorted, its two nodes made one. The node that keeps its name is a port or
+    a net's own name before a piece of wire (NET__SUFFIX), so the probed nets stay. Returns the
+    count of resistors shorted."""
     ports, elements = spice_subckt(path, cell)
+    port_names = {port.upper() for port in ports}
     parent = {}
 
     def find(node):
@@ -286,16 +445,15 @@ def short_wires(path, cell, ohms, out):
         return node
 
     def rank(node):
-        return (node.upper() not in {port.upper() for port in ports}, "__" in node, len(node), node)
+        return (node.upper() not in port_names, "__" in node, len(node), node)
 
     kept, shorted = [], 0
-    for line in elements:
+    for line in canonical_elements(path, cell, ports, lumped_capacitors(path, cell, ports, elements)):
         words = line.split()
         if words[0][0].lower() == "r":
-            try:
-                value = float(words[3])
-            except (IndexError, ValueError):
-                raise NetlistError(f"{path}: cannot read resistor '{line.strip()}' of {cell}") from None
+            value = spice_number(words[3]) if len(words) > 3 else None
+            if value is None:
+                raise NetlistError(f"{path}: cannot read resistor '{line.strip()}' of {cell}")
             if value < ohms:
                 first, second = find(words[1]), find(words[2])
                 if first != second:
@@ -305,20 +463,12 @@ def short_wires(path, cell, ohms, out):
                 continue
         kept.append(words)
 
-    lines = [f"* {cell} from {path}, wire resistors under {ohms} ohm shorted", f".subckt {cell} {' '.join(ports)}"]
+    lines = [f"* {cell} from {path}, canonical, wire resistors under {ohms} ohm shorted",
+             f".subckt {cell} {' '.join(ports)}"]
     for words in kept:
-        head = words[0][0].lower()
-        plain = [index for index, word in enumerate(words) if "=" not in word]
-        if head in "rcd":
-            count = 2
-        elif head == "x":
-            count = len(plain) - 2
-        elif head == "m":
-            count = 4
-        else:
-            raise NetlistError(f"{path}: cannot read element '{' '.join(words)}' of {cell}")
+        count = element_nodes(path, cell, words)
         nodes = [find(word) for word in words[1:1 + count]]
-        if head in "rc" and nodes[0] == nodes[1]:
+        if words[0][0].lower() in "rc" and nodes[0] == nodes[1]:
             continue
         lines.append(" ".join([words[0]] + nodes + words[1 + count:]))
     lines.append(".ends")

@@ -9,7 +9,7 @@ import pytest
 import yaml
 
 from wardedrows import qcrit
-from wardedrows.bench import E2_NS, STEP_PS, STOP_NS, Bench, BenchError
+from wardedrows.bench import STEP_PS, Bench, BenchError
 from wardedrows.netlist import NetlistError, spice_of_cdl, spice_transistors
 from wardedrows.qcrit import Node, QcritError, Search
 
@@ -40,7 +40,7 @@ def schematic(tmp_path):
 
 
 def waves_of(net, shape):
-    time = np.linspace(0, STOP_NS, 4112)
+    time = np.linspace(0, qcrit.STOP_NS, 4112)
     return {"time": time, net: shape(time)}
 
 
@@ -296,16 +296,16 @@ def test_q_judged_at_the_next_edge_in_both_states(tmp_path):
 
 def test_reads_past_a_run_that_stops_before_the_next_edge_fail(tmp_path):
     base = Bench("sdffv_1", [], tmp_path / "absent.spice", "", VDD, "typ_3p30V_25C", tmp_path, tmp_path, {}, {})
-    time = np.linspace(0, E2_NS - 0.1, 4112)
+    time = np.linspace(0, qcrit.E2_NS - 0.1, 4112)
     short = {"time": time, "Q": np.where(time > 20.0, VDD, 0.0)}
-    with pytest.raises(QcritError, match="unstruck_0 at typ_3p30V_25C Q: read at 41 ns, outside the simulated "
-                                         "0 to 40.9 ns"):
+    with pytest.raises(QcritError, match="unstruck_0 at typ_3p30V_25C Q: read at 33 ns, outside the simulated "
+                                         "0 to 32.9 ns"):
         qcrit.judge(base, short, 0, "sdffv_1 unstruck_0 at typ_3p30V_25C")
     assert qcrit.first_change(short, "Q", 19.0, VDD, "run") == pytest.approx(20.0, abs=0.01)
-    with pytest.raises(QcritError, match="run: read at 41 ns"):
-        qcrit.first_change(short, "Q", E2_NS, VDD, "run")
-    struck = Node("Q", "storage single", 0, strike_ns=E2_NS, level=0.0)
-    with pytest.raises(QcritError, match="run Q: read at 41 ns"):
+    with pytest.raises(QcritError, match="run: read at 33 ns"):
+        qcrit.first_change(short, "Q", qcrit.E2_NS, VDD, "run")
+    struck = Node("Q", "storage single", 0, strike_ns=qcrit.E2_NS, level=0.0)
+    with pytest.raises(QcritError, match="run Q: read at 33 ns"):
         qcrit.moved(struck, short, VDD, "run")
 
 
@@ -400,28 +400,28 @@ def test_a_shared_first_stage_reaches_both_sync_nets(tmp_path):
 
 # Every event of the unstruck run at a round time (ns). Generator net g1 reaches sync1 1.0 ns after
 # it switches, line net d1 reaches md 2.0 ns after, and multiplexer net m1 reaches md 3.5 ns after.
-EDGES = {"CLK": [16.0, 28.5, 41.0], "sync2": [18.5, 31.0], "sync1": [17.2], "md": [20.0], "mx": [17.0],
-         "g1": [16.2], "d1": [18.0], "m1": [16.5]}
+EDGES = {"CLK": [8.0, 20.5, 33.0], "sync2": [10.5, 23.0], "sync1": [9.2], "md": [12.0], "mx": [9.0],
+         "g1": [8.2], "d1": [10.0], "m1": [8.5]}
 CLASSES = {"c1": "storage copy", "s1": "storage single", "v1": "voter", "k1": "clock",
            "g1": "generator", "m1": "multiplexer", "d1": "delay line"}
 
 # Windows by hand from the events above: each class's start and end, less the node's delay.
-# The settled end is 1.0 ns before the next edge at 41.0, the voter starts 1.0 ns before CLK
-# falls, and the line window starts 2.0 ns before CLK rises at 16.0.
-HAND = {"c1": (18.5, 28.5), "s1": (28.5, 40.0), "v1": (27.5, 28.5), "k1": (31.0, 40.0),
-        "g1": (20.0 - 1.0, 28.5 - 1.0), "m1": (14.0 - 3.5, 18.5 - 3.5), "d1": (14.0 - 2.0, 18.5 - 2.0)}
+# The settled end is 1.0 ns before the next edge at 33.0, the voter starts 1.0 ns before CLK
+# falls, and the line window starts 2.0 ns before CLK rises at 8.0.
+HAND = {"c1": (10.5, 20.5), "s1": (20.5, 32.0), "v1": (19.5, 20.5), "k1": (23.0, 32.0),
+        "g1": (12.0 - 1.0, 20.5 - 1.0), "m1": (6.0 - 3.5, 10.5 - 3.5), "d1": (6.0 - 2.0, 10.5 - 2.0)}
 
 
 def known_waves():
     """Each edge is a 0.1 ns ramp centred on its time, so half of VDD is crossed exactly there."""
-    time = np.round(np.arange(0.0, STOP_NS + 0.005, 0.01), 6)
+    time = np.round(np.arange(0.0, qcrit.STOP_NS + 0.005, 0.01), 6)
     waves = {"time": time}
     for net in ("CLK", "sync2", "sync1", "md", "mx", "g1", "d1", "m1", "c1", "s1", "v1", "k1"):
         corners, level = [(0.0, 0.0)], 0.0
         for edge in EDGES.get(net, []):
             corners += [(edge - 0.05, level), (edge + 0.05, 1.0 - level)]
             level = 1.0 - level
-        corners.append((STOP_NS, level))
+        corners.append((qcrit.STOP_NS, level))
         waves[net] = VDD * np.interp(time, *zip(*corners))
     return waves
 
@@ -440,6 +440,23 @@ def test_strike_time_at_each_share_of_every_window(tmp_path, share):
     times, _ = qcrit.strike_times(known_bench(tmp_path, share), 0, known_waves(), "known run")
     expected = {net: start + share * (end - start) for net, (start, end) in HAND.items()}
     assert times == pytest.approx(expected, abs=1e-6)
+
+
+def test_a_strike_before_the_start_of_the_run_fails(tmp_path):
+    # The line window opens 2.0 ns before the edge at 8.0, and m1 takes a delay of 5.02 ns to md off
+    # it, so m1 would be struck 0.98 ns into the run; with 4.98 ns it is struck at 1.02 ns.
+    waves = known_waves()
+    switch = qcrit.T0_NS + 0.5
+    waves["m1"] = VDD * np.interp(waves["time"], [0.0, switch - 0.05, switch + 0.05, qcrit.STOP_NS], [0, 0, 1, 1])
+    for delay, strike in ((5.02, None), (4.98, 1.02)):
+        change = switch + delay
+        waves["md"] = VDD * np.interp(waves["time"], [0.0, change - 0.05, change + 0.05, qcrit.STOP_NS], [0, 0, 1, 1])
+        if strike is None:
+            with pytest.raises(QcritError, match="known run: m1 would be struck at 0.980 ns, before 1 ns into the run"):
+                qcrit.strike_times(known_bench(tmp_path, 0), 0, waves, "known run")
+        else:
+            times, _ = qcrit.strike_times(known_bench(tmp_path, 0), 0, waves, "known run")
+            assert times["m1"] == pytest.approx(strike, abs=1e-6)
 
 
 # ONE-STRIKE PROBE

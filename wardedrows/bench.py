@@ -16,7 +16,9 @@ EDGE_NS = 0.1                   # 0 to 100 % ramp of every input
 T0_NS = 16.0
 E2_NS = T0_NS + CLOCK_NS
 STOP_NS = E2_NS + EDGE_NS
-STEP_PS = {"timing": 10, "other": 50}   # largest time step; 50 ps moved T_s2 by 2 ps against 10 ps
+# Largest time step of each kind of run. 50 ps moved T_s2 by 2 ps against 10 ps. The critical-charge
+# runs take 100 ps, which left every storage node's figure as at 50 ps (doc/qcrit.rst, Time step).
+STEP_PS = {"timing": 10, "other": 50, "strike": 100}
 LOAD_FF = 10.0                  # on Q, the centre load of the Liberty tables
 RAIL_SHARE = 0.1                # a judged level must lie this close to a rail
 

@@ -9,7 +9,7 @@ import numpy as np
 
 from wardedrows import bench as flip_flop
 from wardedrows import measure
-from wardedrows.bench import (E2_NS, EDGE_NS, RAIL_SHARE, T0_NS, BenchError, Case, add_options,
+from wardedrows.bench import (CLOCK_NS, EDGE_NS, RAIL_SHARE, BenchError, Case, add_options,
                               check_options, record_of, run_case)
 from wardedrows.measure import MeasureError, OutsideRunError
 from wardedrows.netlist import NetlistError, spice_transistors
@@ -41,6 +41,13 @@ TARGET_PC = {"storage copy": 0.77}
 SINGLE_TARGET_PC = 0.15
 
 # TIME BASE, in ns, on the flip-flop bench's clock
+# The struck runs have their first edge 8 ns earlier than the flip-flop bench's, because nothing
+# before it is judged. D holds its first level from the operating point on, and the earliest strike
+# (the multiplexer's at slow) comes 3.8 ns before the edge.
+T0_NS = 8.0
+E2_NS = T0_NS + CLOCK_NS
+STOP_NS = E2_NS + EDGE_NS
+EARLIEST_STRIKE_NS = 1.0
 NEXT_DATA_NS = 0.5              # D takes the next cycle's value this long after T0, past every hold
 SETTLE_NS = 1.0                 # windows that end at the next edge stop this early
 VOTER_NS = 1.0                  # the voter is struck over the last part of the high phase
@@ -228,7 +235,7 @@ def check_nets(bench):
 # RUNS
 
 def run(bench, ports, name, state, probes, strike=None):
-    case = Case(name, [(0.0, state), (T0_NS + NEXT_DATA_NS, 1 - state)])
+    case = Case(name, [(0.0, state), (T0_NS + NEXT_DATA_NS, 1 - state)], T0_NS, STOP_NS, "strike")
     run_case(bench.base, case, ports, ["CLK", "Q"] + [f"xdut.{net}" for net in probes], "qcrit", (SOLVER,),
              [strike] if strike else [])
     return case.waves, case.label
@@ -350,6 +357,9 @@ def strike_times(bench, state, waves, label):
                 delay = mux_delay
         share = bench.shares[node_class]
         times[net] = found[start] + share * (found[end] - found[start]) - delay
+        if times[net] < EARLIEST_STRIKE_NS:
+            raise QcritError(f"{label}: {net} would be struck at {times[net]:.3f} ns, before "
+                             f"{EARLIEST_STRIKE_NS:g} ns into the run")
     return times, found
 
 

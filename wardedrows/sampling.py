@@ -339,7 +339,9 @@ def sampling(bench):
     figures["edge_corruptions"] = sum(not stored(bench, by_name[case.name], latch, case.data[0][1])
                                       for case in cases["edge"] for latch in ("PH2", "LA", "LB"))
     figures["edge_upsets"] = wrong("edge", lambda case: case.data[0][1])
-    figures["window_errors"] = sum(judge_window(bench, by_name[case.name]) for case in cases["window"])
+    wrong_way = {f"window_{case.name}": judge_window(bench, by_name[case.name]) for case in cases["window"]}
+    figures["window_errors"] = sum(wrong_way.values())
+    figures.update(wrong_way)
     counted = [glitches(by_name[case.name], "Q", T0_NS, E2_NS - EDGE_NS, bench.vdd) for case in cases["set"]]
     figures["glitches"] = sum(count for count, _ in counted)
     figures["glitch_max_ns"] = max(width for _, width in counted)

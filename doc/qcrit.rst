@@ -14,8 +14,9 @@ The strike is I(t) = Q / (τf − τr) × (exp(−t/τf) − exp(−t/τr)) with
 It leaves a node at 1 toward VSS, as through an n-diffusion, and enters a node at 0 from VDD, as
 through a p-diffusion. The source is a PWL of 41 corners over 1.6 ns (eight fall constants), scaled
 so that it carries exactly Q. ngspice puts a breakpoint at every corner, so the pulse is resolved
-under the run's own 50 ps time step. An EXP source with the same constants delivered 2.4 % too much
-charge into a bare 10 fF node at that step, and the PWL delivers it within 0.02 %.
+under the run's largest time step of 100 ps (Time step, below). An EXP source with the same
+constants delivered 2.4 % too much charge into a bare 10 fF node at a 50 ps step, and the PWL
+delivers it within 0.02 %.
 
 Every run uses Gear integration and a 1 TΩ shunt on every node (``rshunt``). A node struck far past
 its critical charge swings to about 10 V past a rail, because the kit's junctions do not clamp it.
@@ -32,7 +33,7 @@ Vectors and upsets
 ------------------
 
 Each node is struck in both states of the stored bit. D holds the state from the start, CLK rises
-at T0 = 16 ns, and D takes the other value 0.5 ns after T0, past every hold, so that latches which
+at T0 = 8 ns, and D takes the other value 0.5 ns after T0, past every hold, so that latches which
 reopen find the next cycle's value. An upset is a Q more than 10 % of VDD from the stored state's
 rail at the next rising edge, T0 + 25 ns.
 
@@ -522,15 +523,37 @@ Extracted netlist
 
 Sign-off runs the bench on the RC extraction of the drawn cell. In that netlist a net is split into
 pieces of wire (931 resistors for sdffv_1), and one struck run took 6.7 s against 1.5 s on the
-schematic (one core, the deck ``ck_0_2.00000`` at typical). The bench therefore joins every pair of
-pieces that a resistor of less than 30 Ω connects (``bench.WIRE_SHORT_OHMS``), keeping the ports
-and the labelled nets by name, and simulates that netlist. For sdffv_1, 409 resistors are joined
-and 318 are left, and the same run took 2.1 s on an idle core. A piece holds a few fF at most, so each
-joined resistor stood for well under 0.1 ps. As a second simulation of one point, the run without
-its strike was made on the whole netlist and on the joined one: the 50 % points of ck came out 0.4
-and 1.6 ps apart. Joining pieces under 3 Ω and under 10 Ω instead moved the same edges by 9.5 and
-0.2 ps, so differences of this size are the time step's, not the resistors'. In ``.ci/run`` at
-8c4d28a, on the joined netlist, p1m gave the same 0.1991 and 0.1442 pC as the whole netlist below.
+schematic (one core, the deck ``ck_0_2.00000`` at typical). The bench therefore simulates a reduced
+netlist, written by ``netlist.short_wires`` into the run folder (``sdffv_1.wires.spice``).
+
+- Every capacitor is moved from the pieces of its nets to each net's own node, and parallel ones
+  are summed. Magic's resistance extraction hangs a net's capacitance on some of its terminal
+  pieces, and which pieces changes from one extraction of the same GDS to the next. Five runs of
+  ``signoff run signoff/wardedrows.toml --only pex`` on one build gave five different netlists of
+  sdffv_1, with the same resistors and devices (the same graph once the capacitors are left out)
+  and the same capacitor values, but with, for example, 0.29 fF from p1fp to p1m on a different
+  end of the 4.3 Ω and 6.0 Ω pieces of p1fp. ngspice then gave p1m at slow as 0.1442 pC in some
+  runs and 0.1562 pC in others (``.ci/run`` at 8c4d28a). On the net's own node the netlist follows
+  the layout alone. The largest resistor that a moved capacitor crossed is a poly gate strap of
+  2.5 kΩ, so a few fF moved by it stand for about 1 ps.
+- Every pair of pieces that a resistor of less than 30 Ω connects is joined
+  (``bench.WIRE_SHORT_OHMS``), keeping the ports and the labelled nets by name. For sdffv_1 409
+  resistors are joined and 318 are left, and the same run took 2.1 s on an idle core. A piece holds
+  a few fF at most, so each joined resistor stood for well under 0.1 ps. As a second simulation of
+  one point, the run without its strike was made on the whole netlist and on the joined one: the 50 %
+  points of ck came out 0.4 and 1.6 ps apart. Joining pieces under 3 Ω and under 10 Ω instead moved
+  the same edges by 9.5 and 0.2 ps, so differences of this size are the time step's, not the
+  resistors'.
+- The lines are written in a canonical order with canonical names. A colour refinement of the
+  circuit's graph, started from the net names, the device models and parameters and the element
+  values, numbers the pieces (NET__wK) and the wire elements. The five extractions above gave one
+  reduced netlist, byte for byte after its first line, and ``tests/test_netlist.py`` checks two
+  hand-written extractions that list and name the pieces of a net differently and hang its
+  capacitance on the other piece.
+
+The table below was made before the capacitors were moved. With them moved, in
+``signoff run signoff/wardedrows.toml --only spec`` at 006b86b, every figure of the table came out
+the same at both corners except d3 at slow, 0.6983 pC against 0.7271 pC on the whole netlist.
 
 The table gives every node whose critical charge is under 2.0 pC on either netlist, in pC. The
 schematic figures are ``make qcrit`` at c5afa15, the extracted ones ``make signoff`` at c3a5ce1,
@@ -643,6 +666,44 @@ Every node of a redundant copy stays above 2.0 pC. The layout moved three figure
   no longer fall where the node is weakest. The figures show a strike time that is off, not a line
   that is harder (review rows 27 and 28).
 - The clock nodes gained 0.03 to 0.05 pC from their wiring.
+
+Time step
+---------
+
+A struck run is limited by its largest time step over most of its length, so its cost follows the
+number of time points. With a 50 ps step and the first edge at 16 ns, a run of the extracted cell
+took about 1,030 points. The runs now take 100 ps steps and put the first edge at 8 ns, because
+nothing before the edge is judged and the earliest strike (the multiplexer's at slow) comes 3.8 ns
+before it. They take about 560 points, and the bench fails a strike time under 1 ns into the run.
+
+As a second simulation, the bench was run on one extracted netlist (the capacitors moved) with
+both settings at both corners: ``signoff run ... --only spec`` at 006b86b with 50 ps and 16 ns,
+and ``python -m wardedrows.qcrit sdffv_1 --netlist ...`` at 4e9e272 with 100 ps and 8 ns. Every
+strike time relative to T0 moved by 20 ps at most, and every figure of a storage, voter or clock
+node came out the same. The line nodes at slow, struck where their figure changes fastest with the
+strike time, came out one step of the 5 % search higher (pC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - node, slow
+     - 50 ps, T0 = 16 ns
+     - 100 ps, T0 = 8 ns
+   * - d1
+     - 0.8902
+     - 0.9270
+   * - d2
+     - 0.3962
+     - 0.4296
+   * - d3
+     - 0.6983
+     - 0.7271
+   * - d4
+     - 1.0051
+     - 1.0466
+   * - md
+     - 1.0899
+     - 1.1349
 
 Shared-stage fault
 ------------------

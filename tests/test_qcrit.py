@@ -321,7 +321,7 @@ def test_critical_charge_of_a_bare_capacitor_by_hand(tmp_path):
             "* bare capacitor struck from 3.3 V", "vss VSS 0 0", f"cn n 0 {capacitance_ff:g}f",
             qcrit.strike_source("n", True, charge, 1.0), f".ic v(n)={VDD:g}",
             ".control", "set wr_singlescale", f"option {qcrit.SOLVER}",
-            f"tran 1p 4n 0 {STEP_PS['other']}p uic", "wrdata waves.txt v(n)",
+            f"tran 1p 4n 0 {STEP_PS['strike']}p uic", "wrdata waves.txt v(n)",
             ".endc", ".end", ""]))
         subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, check=True,
                        env={**os.environ, "OMP_NUM_THREADS": "1"})

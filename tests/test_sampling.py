@@ -21,9 +21,10 @@ NETS = {"mux": "mx", "data": "md", "sync1": "sync1", "sync2": "sync2", "slave": 
 VDD = 3.3
 
 
-def bench(tmp_path, netlist=None, nets=None):
+def bench(tmp_path, netlist=None, nets=None, stated=None):
+    stated = stated or {"setup_ns": {"rise": 3.2, "fall": 3.2}, "hold_ns": {"rise": -0.65, "fall": -0.65}}
     return Bench("sdffv_1", [], netlist or tmp_path / "absent.spice", "", VDD, "typ_3p30V_25C", tmp_path, tmp_path,
-                 NETS if nets is None else nets, {"setup_ns": 3.2, "hold_ns": -0.65})
+                 NETS if nets is None else nets, stated)
 
 
 def case_with(waves, data=((0.0, 0),), name="case"):
@@ -80,6 +81,26 @@ def test_stated_setup_and_hold_are_the_worse_sense_in_either_order():
     first = {"setup_0": (3.0, 3.1), "setup_1": (3.2, 3.3), "hold_0": (0.6, 0.7), "hold_1": (0.8, 0.9)}
     second = {"setup_0": (3.2, 3.3), "setup_1": (3.0, 3.1), "hold_0": (0.8, 0.9), "hold_1": (0.6, 0.7)}
     assert setup_and_hold(first) == setup_and_hold(second) == (3.3, -0.6)
+
+
+def test_each_sense_has_its_setup_and_hold_in_either_order():
+    first = {"setup_0": (3.0, 3.1), "setup_1": (3.2, 3.3), "hold_0": (0.6, 0.7), "hold_1": (0.8, 0.9)}
+    second = {"setup_0": (3.2, 3.3), "setup_1": (3.0, 3.1), "hold_0": (0.8, 0.9), "hold_1": (0.6, 0.7)}
+    assert sampling.sense_edges(first) == {"setup_rise_ns": 3.1, "hold_rise_ns": -0.6,
+                                           "setup_fall_ns": 3.3, "hold_fall_ns": -0.8}
+    assert sampling.sense_edges(second) == {"setup_rise_ns": 3.3, "hold_rise_ns": -0.8,
+                                            "setup_fall_ns": 3.1, "hold_fall_ns": -0.6}
+
+
+def test_window_cases_sit_at_the_stated_edge_of_their_own_sense(tmp_path):
+    stated = {"setup_ns": {"rise": 3.0, "fall": 3.5}, "hold_ns": {"rise": -0.1, "fall": -0.3}}
+    figures = {"t_s2_ns": 2.0, "t_s3_ns": 1.3, "delta_rise_ns": 3.4, "delta_fall_ns": 3.3}
+    cases = sampling.window_cases(bench(tmp_path, stated=stated), figures)
+    changes = {case.name: case.data[1][0] for case in cases["window"] + cases["late"]}
+    assert changes == pytest.approx({
+        "setup_at_0": T0_NS - 3.0, "setup_late_0": T0_NS - 2.1, "hold_at_0": T0_NS - 0.1, "hold_early_0": T0_NS - 0.13,
+        "setup_at_1": T0_NS - 3.5, "setup_late_1": T0_NS - 2.45, "hold_at_1": T0_NS - 0.3, "hold_early_1": T0_NS - 0.39,
+        "late_0": T0_NS - 3.0 + sampling.MAXDELAY_NS, "late_1": T0_NS - 3.5 + sampling.MAXDELAY_NS})
 
 
 # READING WAVEFORMS
@@ -195,15 +216,26 @@ def test_bad_records(tmp_path):
     path.write_text(HEAD + "sampling: {mux: mx, data: md, sync1: s1, sync2: s2, slave: p1m, latches: {PH2: a, LA: b}}\n")
     with pytest.raises(BenchError, match="record.yaml: sampling section lacks LB"):
         read_record(path, "sdffv_1", "typ_3p30V_25C")
-    path.write_text(HEAD + "sampling: {stated: {typ_3p30V_25C: {setup_ns: soon}}}\n")
-    with pytest.raises(BenchError, match="record.yaml: stated setup_ns at typ_3p30V_25C is not a number"):
+    for stated in ("{setup_ns: soon}", "{setup_ns: true}", "{hold_ns: {rise: 0.1}}", "{hold_ns: {rise: 0.1, fall: x}}",
+                   "{hold_ns: {rise: 0.1, fall: 0.2, both: 0.3}}"):
+        path.write_text(HEAD + f"sampling: {{stated: {{typ_3p30V_25C: {stated}}}}}\n")
+        key = stated[1:].split(":")[0]
+        with pytest.raises(BenchError, match=f"record.yaml: stated {key} at typ_3p30V_25C is not a number of ns, "
+                                             "nor a rise and a fall in ns"):
+            read_record(path, "sdffv_1", "typ_3p30V_25C")
+    path.write_text(HEAD + "sampling: {stated: {typ_3p30V_25C: {setup: 0.1}}}\n")
+    with pytest.raises(BenchError, match="record.yaml: stated setup at typ_3p30V_25C is neither setup_ns nor hold_ns"):
         read_record(path, "sdffv_1", "typ_3p30V_25C")
 
 
 def test_plain_record_has_no_nets(tmp_path):
     path = tmp_path / "plain.yaml"
     path.write_text(HEAD + "sampling: {stated: {typ_3p30V_25C: {setup_ns: 0.3, hold_ns: 0.1}}}\n")
-    assert read_record(path, "plain", "typ_3p30V_25C") == ({}, {"setup_ns": 0.3, "hold_ns": 0.1})
+    assert read_record(path, "plain", "typ_3p30V_25C") == ({}, {"setup_ns": {"rise": 0.3, "fall": 0.3},
+                                                                "hold_ns": {"rise": 0.1, "fall": 0.1}})
+    path.write_text(HEAD + "sampling: {stated: {typ_3p30V_25C: {setup_ns: {rise: 0.3, fall: 0.4}, hold_ns: 0}}}\n")
+    assert read_record(path, "plain", "typ_3p30V_25C")[1] == {"setup_ns": {"rise": 0.3, "fall": 0.4},
+                                                              "hold_ns": {"rise": 0.0, "fall": 0.0}}
 
 
 def schematic(tmp_path):

@@ -23,6 +23,7 @@ LOAD_FF = 10.0                  # on Q, the centre load of the Liberty tables
 RAIL_SHARE = 0.1                # a judged level must lie this close to a rail
 
 PORTS = ("CLK", "D", "SI", "SE", "Q", "VDD", "VSS")
+SENSES = ("rise", "fall")       # of D, from 0 and from 1
 SAMPLED_ROLES = {"mux", "data", "sync1", "sync2", "slave", "PH2", "LA", "LB"}
 
 
@@ -44,7 +45,7 @@ class Bench:
     out: Path
     pdk: Path
     nets: dict                  # role to net, from the record's sampling section
-    stated: dict                # setup_ns and hold_ns at this corner, or empty
+    stated: dict                # setup_ns and hold_ns at this corner, each by sense of D, or empty
     workers: int = 1
 
     @property
@@ -71,10 +72,23 @@ def read_record(path, cell, corner):
         missing = sorted(SAMPLED_ROLES - set(nets))
         raise BenchError(f"{path}: sampling section lacks {' '.join(missing)}")
     stated = (section.get("stated") or {}).get(corner) or {}
-    for key in stated:
-        if key not in ("setup_ns", "hold_ns") or not isinstance(stated[key], (int, float)):
-            raise BenchError(f"{path}: stated {key} at {corner} is not a number of ns")
-    return nets, dict(stated)
+    return nets, {key: stated_senses(path, corner, key, value) for key, value in stated.items()}
+
+
+def stated_senses(path, corner, key, value):
+    """A stated setup or hold for D rising and for D falling: one number of ns for both, or a rise
+    and a fall."""
+
+    def number(item):
+        return isinstance(item, (int, float)) and not isinstance(item, bool)
+
+    if key not in ("setup_ns", "hold_ns"):
+        raise BenchError(f"{path}: stated {key} at {corner} is neither setup_ns nor hold_ns")
+    if number(value):
+        return dict.fromkeys(SENSES, float(value))
+    if isinstance(value, dict) and set(value) == set(SENSES) and all(number(value[sense]) for sense in SENSES):
+        return {sense: float(value[sense]) for sense in SENSES}
+    raise BenchError(f"{path}: stated {key} at {corner} is not a number of ns, nor a rise and a fall in ns")
 
 
 def check_nets(bench, named=None, where=""):

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from wardedrows import measure
-from wardedrows.bench import (CLOCK_NS, E2_NS, EDGE_NS, RAIL_SHARE, T0_NS, BenchError, Case, add_options,
-                              check_nets, check_options, make_bench, record_of, run_case)
+from wardedrows.bench import (CLOCK_NS, E2_NS, EDGE_NS, RAIL_SHARE, SENSES, T0_NS, BenchError, Case,
+                              add_options, check_nets, check_options, make_bench, record_of, run_case)
 from wardedrows.measure import MeasureError
 from wardedrows.spice import SpiceError
 
@@ -266,13 +266,21 @@ def setup_and_hold(brackets):
     return setup, hold
 
 
+def sense_edges(brackets):
+    """The stated sides of the brackets for D rising and for D falling."""
+    figures = {}
+    for old, sense in enumerate(SENSES):
+        figures[f"setup_{sense}_ns"] = brackets[f"setup_{old}"][1]
+        figures[f"hold_{sense}_ns"] = -brackets[f"hold_{old}"][0]
+    return figures
+
+
 def window_cases(bench, figures):
     """Every case of the pulse, late data, edge, wide pulse and window lists, each in both senses."""
     stated = bench.stated
     for key in ("setup_ns", "hold_ns"):
         if key not in stated:
             raise SamplingError(f"{bench.cell}: the record states no {key} at {bench.corner}")
-    setup, hold = stated["setup_ns"], stated["hold_ns"]
     t_s2, t_s3 = figures["t_s2_ns"], figures["t_s3_ns"]
     delta_low = min(figures["delta_rise_ns"], figures["delta_fall_ns"])
     delta_high = max(figures["delta_rise_ns"], figures["delta_fall_ns"])
@@ -282,6 +290,7 @@ def window_cases(bench, figures):
 
     cases = {"set": [], "late": [], "edge": [], "wide": [], "window": []}
     for old in (0, 1):
+        setup, hold = stated["setup_ns"][SENSES[old]], stated["hold_ns"][SENSES[old]]
         for index, offset in enumerate(offsets):
             cases["set"].append(Case(f"set_{old}_{index}", pulse(old, T0_NS + offset, XPULSE_NS)))
         cases["late"].append(Case(f"late_{old}", step(old, T0_NS - setup + MAXDELAY_NS)))
@@ -313,6 +322,7 @@ def sampling(bench):
     if not bench.sampled:
         brackets, done = search_all(bench, ports, searches(bench, figures), energy_cases())
         figures["setup_ns"], figures["hold_ns"] = setup_and_hold(brackets)
+        figures.update(sense_edges(brackets))
         figures.update(energy_figures(bench, done))
         return figures
 
@@ -328,6 +338,7 @@ def sampling(bench):
     figures["decision_ns"] = t_s2 + t_s3 + figures["t_xedcu_ns"]
     figures["s2_minus_xedcu_ns"] = t_s2 - figures["t_xedcu_ns"]
     figures["setup_ns"], figures["hold_ns"] = setup_and_hold(brackets)
+    figures.update(sense_edges(brackets))
     figures["delta_margin_ns"] = -figures["hold_ns"]
 
     def wrong(group, expected):

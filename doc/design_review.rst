@@ -209,7 +209,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - A kept placement ignored the tile's ports. sdlat_1 with an internal net of one tile added to its port line rebuilt from a kept ``build/`` failed (the old placement shared the net without a contact), where a fresh build passed.
      - The placement key holds the tile's ports.
      - A rebuild after a port change re-places that tile.
-     - Fixed in the key (``wardedrows/tiles.py``). The rebuild test is not written yet.
+     - Fixed in the key (``wardedrows/tiles.py``). ``tests/test_tile_keys.py`` adds an internal net of the latch tile to sdlat_1's port line and finds the latch tile's placement key changed and the other two the same.
    * - 30
      - medium
      - The keys left out ``template.py`` and ``cell.py``, which derive the pitches, tracks and terminals that the placer and router read.
@@ -251,7 +251,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Every probe of the record is in every tile's placement key, so one changed probe re-places all 15 tiles.
      - Key each tile on the probes of its own nets.
      - Part of row 29's test.
-     - Open. Routes are still reused, because their key is the drawn metal.
+     - Fixed. Each tile's placer settings name only the probes of its own nets (``tiles.tile_jobs``), and ``tests/test_tile_keys.py`` adds or drops a probe of sdlat_1, in both orders of the list, and finds only the placement key of the tile that holds its net changed.
    * - 37
      - low
      - The separation check does not exist, so rows 11 and 22 cannot be checked. The order with LA beside LB can only be drawn with a floorplan, because the order keeps copies apart.

@@ -235,7 +235,12 @@ def tile_jobs(cell, tiles, subckt, order, cache, settings):
         ports = [port for port in subckt.ports if port in held and port not in joins and port not in SUPPLY.values()]
         ports += sorted(joins)
         ports += [supply for supply in ("VDD", "VSS") if supply in subckt.ports]
-        jobs.append(TileJob(cell, tile, Subckt(f"{cell}.{name}", ports, devices), joins, str(cache), settings))
+        # Only the tile's own probed nets bear on its placement, so only they go into its key.
+        placer = dict(settings["placer"])
+        if "labelled" in placer:
+            placer["labelled"] = sorted(set(placer["labelled"]) & held)
+        jobs.append(TileJob(cell, tile, Subckt(f"{cell}.{name}", ports, devices), joins, str(cache),
+                            dict(settings, placer=placer)))
     return jobs
 
 

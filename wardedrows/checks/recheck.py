@@ -232,7 +232,16 @@ class Geometry:
     def width(self, region):
         return self.pairs(region.width_check(self.window))
 
-    def space(self, region):
+    def space(self, region, rule):
+        # Over the whole window many small shapes (the contacts of a cell) pair every shape with
+        # every other, which is slow. A check over twice the limit that finds a space and none under
+        # the limit gives the same least value and no finding, so the whole window runs only otherwise.
+        limit = round(self.rule_value(rule, rule) / self.dbu)
+        near = 2 * limit + 1
+        if near < self.window:
+            samples = self.pairs(region.space_check(near))
+            if samples and min(value for value, _ in samples) >= limit:
+                return samples
         return self.pairs(region.space_check(self.window))
 
     def separation(self, region, other, overlap_allowed=False):
@@ -380,8 +389,8 @@ def width_of(layer):
     return lambda g: g.width(getattr(g, layer))
 
 
-def space_of(layer):
-    return lambda g: g.space(getattr(g, layer))
+def space_of(layer, rule):
+    return lambda g: g.space(getattr(g, layer), rule)
 
 
 def area_of(layer):
@@ -395,43 +404,43 @@ def size_of(layer):
 # name: (kind, power of the unit, measurement)
 RULES = {
     "Act.a": ("min", 1, width_of("activ")),
-    "Act.b": ("min", 1, space_of("activ")),
+    "Act.b": ("min", 1, space_of("activ", "Act.b")),
     "Act.c": ("min", 1, lambda g: g.diffusion_extension()),
     "Act.d": ("min", 2, area_of("activ")),
     "Gat.a3": ("min", 1, lambda g: g.gate_length(g.nmos_gate)),
     "Gat.a4": ("min", 1, lambda g: g.gate_length(g.pmos_gate)),
-    "Gat.b1": ("min", 1, space_of("gate")),
+    "Gat.b1": ("min", 1, space_of("gate", "Gat.b1")),
     "Gat.c": ("min", 1, lambda g: g.end_cap()),
     "Gat.d": ("min", 1, lambda g: g.separation(g.gatpoly, g.activ, overlap_allowed=True)),
     "Gat.e": ("min", 2, area_of("gatpoly")),
     "Cnt.a": ("exact", 1, size_of("cont")),
-    "Cnt.b": ("min", 1, space_of("cont")),
+    "Cnt.b": ("min", 1, space_of("cont", "Cnt.b")),
     "Cnt.c": ("min", 1, lambda g: g.enclosure(g.activ, g.cont.overlapping(g.activ))),
     "Cnt.d": ("min", 1, lambda g: g.enclosure(g.gatpoly, g.cont.overlapping(g.gatpoly))),
     "Cnt.e": ("min", 1, lambda g: g.separation(g.cont.overlapping(g.gatpoly), g.activ)),
     "Cnt.f": ("min", 1, lambda g: g.separation(g.cont.overlapping(g.activ), g.gatpoly)),
     "M1.a": ("min", 1, width_of("metal1")),
-    "M1.b": ("min", 1, space_of("metal1")),
+    "M1.b": ("min", 1, space_of("metal1", "M1.b")),
     "M1.c": ("min", 1, lambda g: g.cover_all(g.metal1, g.cont)),
     "M1.c1": ("min", 1, lambda g: g.cover_opposite(g.metal1, g.cont)),
     "M1.d": ("min", 2, area_of("metal1")),
     "M1.e": ("min", 1, lambda g: g.wide_space(g.metal1, "M1.e")),
     "V1.a": ("exact", 1, size_of("via1")),
-    "V1.b": ("min", 1, space_of("via1")),
+    "V1.b": ("min", 1, space_of("via1", "V1.b")),
     "V1.c": ("min", 1, lambda g: g.cover_all(g.metal1, g.via1)),
     "V1.c1": ("min", 1, lambda g: g.cover_opposite(g.metal1, g.via1)),
     "M2.a": ("min", 1, width_of("metal2")),
-    "M2.b": ("min", 1, space_of("metal2")),
+    "M2.b": ("min", 1, space_of("metal2", "M2.b")),
     "M2.c": ("min", 1, lambda g: g.cover_all(g.metal2, g.via1)),
     "M2.c1": ("min", 1, lambda g: g.cover_opposite(g.metal2, g.via1)),
     "M2.d": ("min", 2, area_of("metal2")),
     "M2.e": ("min", 1, lambda g: g.wide_space(g.metal2, "M2.e")),
     "V2.a": ("exact", 1, size_of("via2")),
-    "V2.b": ("min", 1, space_of("via2")),
+    "V2.b": ("min", 1, space_of("via2", "V2.b")),
     "V2.c": ("min", 1, lambda g: g.cover_all(g.metal2, g.via2)),
     "V2.c1": ("min", 1, lambda g: g.cover_opposite(g.metal2, g.via2)),
     "M3.a": ("min", 1, width_of("metal3")),
-    "M3.b": ("min", 1, space_of("metal3")),
+    "M3.b": ("min", 1, space_of("metal3", "M3.b")),
     "M3.c": ("min", 1, lambda g: g.cover_all(g.metal3, g.via2)),
     "M3.c1": ("min", 1, lambda g: g.cover_opposite(g.metal3, g.via2)),
     "M3.d": ("min", 2, area_of("metal3")),

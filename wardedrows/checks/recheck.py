@@ -232,17 +232,20 @@ class Geometry:
     def width(self, region):
         return self.pairs(region.width_check(self.window))
 
-    def space(self, region, rule):
+    def near_pairs(self, check, rule):
         # Over the whole window many small shapes (the contacts of a cell) pair every shape with
-        # every other, which is slow. A check over twice the limit that finds a space and none under
+        # every other, which is slow. A check over twice the limit that finds a pair and none under
         # the limit gives the same least value and no finding, so the whole window runs only otherwise.
         limit = round(self.rule_value(rule, rule) / self.dbu)
         near = 2 * limit + 1
         if near < self.window:
-            samples = self.pairs(region.space_check(near))
+            samples = self.pairs(check(near))
             if samples and min(value for value, _ in samples) >= limit:
                 return samples
-        return self.pairs(region.space_check(self.window))
+        return self.pairs(check(self.window))
+
+    def space(self, region, rule):
+        return self.near_pairs(region.space_check, rule)
 
     def separation(self, region, other, overlap_allowed=False):
         samples = self.pairs(region.separation_check(other, self.window))
@@ -250,8 +253,8 @@ class Geometry:
             samples += self.depth(region & other)
         return samples
 
-    def enclosure(self, outer, inner):
-        return self.pairs(outer.enclosing_check(inner, self.window)) + self.depth(inner - outer)
+    def enclosure(self, outer, inner, rule):
+        return self.near_pairs(lambda window: outer.enclosing_check(inner, window), rule) + self.depth(inner - outer)
 
     @staticmethod
     def areas(region):
@@ -415,8 +418,8 @@ RULES = {
     "Gat.e": ("min", 2, area_of("gatpoly")),
     "Cnt.a": ("exact", 1, size_of("cont")),
     "Cnt.b": ("min", 1, space_of("cont", "Cnt.b")),
-    "Cnt.c": ("min", 1, lambda g: g.enclosure(g.activ, g.cont.overlapping(g.activ))),
-    "Cnt.d": ("min", 1, lambda g: g.enclosure(g.gatpoly, g.cont.overlapping(g.gatpoly))),
+    "Cnt.c": ("min", 1, lambda g: g.enclosure(g.activ, g.cont.overlapping(g.activ), "Cnt.c")),
+    "Cnt.d": ("min", 1, lambda g: g.enclosure(g.gatpoly, g.cont.overlapping(g.gatpoly), "Cnt.d")),
     "Cnt.e": ("min", 1, lambda g: g.separation(g.cont.overlapping(g.gatpoly), g.activ)),
     "Cnt.f": ("min", 1, lambda g: g.separation(g.cont.overlapping(g.activ), g.gatpoly)),
     "M1.a": ("min", 1, width_of("metal1")),
@@ -447,19 +450,19 @@ RULES = {
     "M3.e": ("min", 1, lambda g: g.wide_space(g.metal3, "M3.e")),
     # P+Activ in NWell: every Activ that pSD touches, so Activ that pSD only partly covers
     # shows as negative enclosure.
-    "pSD.c": ("min", 1, lambda g: g.enclosure(g.psd, g.activ.overlapping(g.psd) & g.nwell)),
-    "pSD.c1": ("min", 1, lambda g: g.enclosure(g.psd, g.ptap)),
+    "pSD.c": ("min", 1, lambda g: g.enclosure(g.psd, g.activ.overlapping(g.psd) & g.nwell, "pSD.c")),
+    "pSD.c1": ("min", 1, lambda g: g.enclosure(g.psd, g.ptap, "pSD.c1")),
     "pSD.d": ("min", 1, lambda g: g.separation(g.psd, g.nplus - g.nwell)),
     "pSD.d1": ("min", 1, lambda g: g.separation(g.psd, g.ntap)),
-    "pSD.i1": ("min", 1, lambda g: g.enclosure(g.psd, g.pmos_gate)),
+    "pSD.i1": ("min", 1, lambda g: g.enclosure(g.psd, g.pmos_gate, "pSD.i1")),
     "pSD.j1": ("min", 1, lambda g: g.separation(g.psd, g.nmos_gate)),
-    "NW.c1": ("min", 1, lambda g: g.enclosure(g.nwell, g.pplus.overlapping(g.nwell))),
+    "NW.c1": ("min", 1, lambda g: g.enclosure(g.nwell, g.pplus.overlapping(g.nwell), "NW.c1")),
     # The NWell is clipped to the outline, so a tap must keep the rule from the cell edge where
     # the well runs on into the next cell.
-    "NW.e1": ("min", 1, lambda g: g.enclosure(g.nwell & db.Region(g.outline), g.ntap)),
+    "NW.e1": ("min", 1, lambda g: g.enclosure(g.nwell & db.Region(g.outline), g.ntap, "NW.e1")),
     "NW.f1": ("min", 1, lambda g: g.separation(g.nwell, g.ptap)),
-    "TGO.a": ("min", 1, lambda g: g.enclosure(g.thick_oxide, g.activ)),
-    "TGO.c": ("min", 1, lambda g: g.enclosure(g.thick_oxide, g.gate)),
+    "TGO.a": ("min", 1, lambda g: g.enclosure(g.thick_oxide, g.activ, "TGO.a")),
+    "TGO.c": ("min", 1, lambda g: g.enclosure(g.thick_oxide, g.gate, "TGO.c")),
 }
 
 

@@ -33,12 +33,15 @@ class Maze:
 
     def foreign(self, e, net):
         """Other nets on the element or beside it, and the net's own vias too close to it."""
-        owners, clash, close = self.owners, self.problem.clash, self.problem.close
-        count = sum(1 for other in owners[e] if other != net)
-        for c in clash.get(e, ()):
-            count += sum(1 for other in owners[c] if other != net)
-            if e in self.vias and c in self.vias and c in close.get(e, {}):
-                count += sum(1 for other in owners[c] if other == net)
+        owners, vias = self.owners, self.vias
+        held = owners[e]
+        count = len(held) - (net in held)
+        near = self.problem.close.get(e, {}) if e in vias else {}
+        for c in self.problem.clash.get(e, ()):
+            held = owners[c]
+            count += len(held) - (net in held)
+            if net in held and c in vias and c in near:
+                count += 1
         return count
 
     def cost(self, e, net):

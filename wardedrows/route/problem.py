@@ -111,7 +111,8 @@ class Problem:
 
     def pairs(self):
         elements, domain, spacing = self.elements, self.domain, self.spacing
-        index_of_shapes = Index(spacing.reach())
+        reach = spacing.reach()
+        index_of_shapes = Index(reach)
         for index, element in enumerate(elements):
             if domain[index]:
                 for layer, box in element.shapes:
@@ -128,6 +129,10 @@ class Problem:
                         continue
                     for other_layer, other_box in elements[other].shapes:
                         if other_layer != layer:
+                            continue
+                        # Shapes further apart than the widest spacing neither join nor clash.
+                        if (other_box[0] - box[2] > reach or box[0] - other_box[2] > reach
+                                or other_box[1] - box[3] > reach or box[1] - other_box[3] > reach):
                             continue
                         distance, joined = gap(box, other_box)
                         if joined:

@@ -4,9 +4,9 @@ scripts/import_rules.py writes that file from the kit's DRC deck and layer
 properties. This module only reads it; every lookup of a rule or layer the
 table lacks raises RuleError naming the file and the item.
 """
-import copy
 import functools
 import math
+import pickle
 from pathlib import Path
 
 import yaml
@@ -22,10 +22,11 @@ class RuleError(Exception):
 
 
 # The table is parsed once per text, because pure-Python YAML takes a third of a second over it and
-# every build and check loads it. Callers may change their table, so each gets its own copy.
+# every build and check loads it. Callers may change their table, so each gets its own copy, which
+# pickle makes far faster than a deep copy.
 @functools.lru_cache(maxsize=8)
 def _parsed(text):
-    return yaml.safe_load(text)
+    return pickle.dumps(yaml.safe_load(text))
 
 
 class RuleTable:
@@ -47,7 +48,7 @@ class RuleTable:
         if not text.startswith(HEADER):
             raise RuleError(f"{path}: first line is not '{HEADER} ...'; the table is written by the importer only")
         try:
-            data = copy.deepcopy(_parsed(text))
+            data = pickle.loads(_parsed(text))
         except yaml.YAMLError as error:
             raise RuleError(f"{path}: garbled YAML ({error})") from None
         if not isinstance(data, dict):

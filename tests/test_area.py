@@ -4,7 +4,6 @@ from pathlib import Path
 import pytest
 
 from wardedrows.area import AreaError, built_sites, cell_floor, main, width_floor
-from wardedrows.build import build
 from wardedrows.netlist import NetlistError, read_cdl
 from wardedrows.template import ROOT, Template
 
@@ -118,20 +117,13 @@ def test_sdffv_1_floor(template):
 
 # BUILT CELLS
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    widths = {}
-    for name in ("inv_1", "nand2_1", "maj3_1"):
-        widths[name] = built_sites(ROOT / "build" / "reports" / f"{name}.json", name)
-        if widths[name] is None:
-            widths[name] = build(name, out=tmp_path_factory.mktemp(name))["width_sites"]
-    return widths
-
-
 @pytest.mark.parametrize("name", ["inv_1", "nand2_1", "maj3_1"])
-def test_built_width_is_at_or_above_the_floor(template, built, name):
+def test_built_width_is_at_or_above_the_floor(template, shared, name):
+    built = built_sites(ROOT / "build" / "reports" / f"{name}.json", name)
+    if built is None:
+        built = shared.build(name)[0]["width_sites"]
     floor = cell_floor(name, template=template)
-    assert floor.sites <= built[name], f"{name}: floor {floor.sites} sites over the built {built[name]}"
+    assert floor.sites <= built, f"{name}: floor {floor.sites} sites over the built {built}"
 
 
 # BAD INPUT

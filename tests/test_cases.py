@@ -23,20 +23,20 @@ def pending_misses():
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_case_builds(tmp_path, name):
+def test_case_builds(tmp_path, shared, name):
     cdl = CASES / f"{name}.cdl"
     if name in MISSES:
         with pytest.raises(BuildError):
             build(name, out=tmp_path, cdl=cdl)
         pytest.xfail(MISSES[name])
-    report = build(name, out=tmp_path, cdl=cdl)
+    report, out = shared.build(name, cdl)
     assert report["routing"]["result"] == "sat"
     assert report["attempts"][-1]["result"] == "sat"
     assert all(attempt["result"] == "unsat" for attempt in report["attempts"][:-1])
     assert report["extra_sites"] == report["width_sites"] - report["least_sites"] >= 0
     if report["fingers"] <= BRUTE_FORCE_DEVICES:
         assert report["brute_force"]["width_sites"] == report["least_sites"]
-    assert (tmp_path / "gds" / f"{name}.gds").exists()
+    assert (out / "gds" / f"{name}.gds").exists()
 
 
 def test_every_case_has_a_record():

@@ -4,7 +4,6 @@ import random
 import klayout.db as db
 import pytest
 
-from wardedrows.build import build
 from wardedrows.checks.recheck import METAL_LAYERS, RULES, VIAS, RecheckError, main, measure, recheck
 from wardedrows.rules import DEFAULT, RuleTable
 
@@ -853,10 +852,9 @@ def test_clean_cell_passes_every_rule(tmp_path):
 
 # BUILT CELL
 
-@pytest.fixture(scope="module")
-def built_inv(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    build("inv_1", out=out)
+@pytest.fixture
+def built_inv(shared):
+    _, out = shared.build("inv_1")
     return out / "gds" / "inv_1.gds", out / "claims" / "inv_1.json"
 
 

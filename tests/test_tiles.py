@@ -163,13 +163,26 @@ def build_copy(package, out, name="sdlat_1"):
     return json.loads(result.stdout.strip().splitlines()[-1])
 
 
-def test_kept_routes_are_reused_until_a_router_source_changes(tmp_path):
-    package = tmp_path / "src"
-    shutil.copytree(ROOT / "wardedrows", package / "wardedrows", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "rules", package / "rules")
-    out = tmp_path / "build"
+@pytest.fixture
+def first_build(shared):
+    """sdlat_1 built once in a run from a copy of the package, with the tiles of its report."""
+    def make(folder):
+        package = folder / "src"
+        shutil.copytree(ROOT / "wardedrows", package / "wardedrows", ignore=shutil.ignore_patterns("__pycache__"))
+        shutil.copytree(ROOT / "rules", package / "rules")
+        tiles = build_copy(package, folder / "build")
+        (folder / "tiles.json").write_text(json.dumps(tiles))
 
-    first = build_copy(package, out)
+    folder = shared("tiled-sdlat_1", make)
+    return folder, json.loads((folder / "tiles.json").read_text())
+
+
+def test_kept_routes_are_reused_until_a_router_source_changes(tmp_path, first_build):
+    folder, first = first_build
+    shutil.copytree(folder, tmp_path / "copy")
+    package = tmp_path / "copy" / "src"
+    out = tmp_path / "copy" / "build"
+
     assert all(routed >= 1 and reused == 0 for _, routed, reused in first)
     gds = (out / "gds" / "sdlat_1.gds").read_bytes()
 
@@ -194,16 +207,17 @@ def test_a_cached_entry_is_written_whole(tmp_path):
 
 # THE TILED CASE
 
-def test_the_tiled_case_builds_and_passes_the_recheck_and_the_ring_check(tmp_path):
+def test_the_tiled_case_builds_and_passes_the_recheck_and_the_ring_check(first_build):
     from wardedrows.checks.rings import check as check_rings
-    report = build("sdlat_1", out=tmp_path, cdl=CASES / "sdlat_1.cdl", record=CASES / "sdlat_1.yaml", workers=1)
+    out = first_build[0] / "build"
+    report = json.loads((out / "reports" / "sdlat_1.json").read_text())
     assert [t["tile"] for t in report["tiles"]] == report["order"]["tiles"]
     assert report["width_sites"] == sum(t["width_sites"] for t in report["tiles"])
     assert set(report["order"]["metal3_rows_um"]) == {"CLK", "ckn", "mx"}
-    claims = json.loads((tmp_path / "claims" / "sdlat_1.json").read_text())
+    claims = json.loads((out / "claims" / "sdlat_1.json").read_text())
     assert set(claims["metal"]["Metal3"]) == {"CLK", "ckn", "mx"}
     assert report["floor"]["sites"] <= report["width_sites"]
 
     # The ring check names the devices through nets that only the Metal3 joins make whole.
-    rings = check_rings(tmp_path / "gds" / "sdlat_1.gds", "sdlat_1", CASES / "sdlat_1.cdl", CASES / "sdlat_1.yaml")
+    rings = check_rings(out / "gds" / "sdlat_1.gds", "sdlat_1", CASES / "sdlat_1.cdl", CASES / "sdlat_1.yaml")
     assert len(rings.rings) == 6 and not rings.failed

@@ -1033,3 +1033,29 @@ def test_main_bad_input(tmp_path, capsys):
     gds, _ = save_clean(tmp_path)
     assert main([str(gds), str(tmp_path / "nothere.json")]) == 2
     assert "nothere.json" in capsys.readouterr().err
+
+
+# THE FIRST PASS OVER TWICE THE LIMIT
+# The space and enclosure rules look only within twice the limit first, and over the whole window
+# when that finds nothing there. The probes of pSD.c, NW.c1, NW.e1 and TGO.c draw a second
+# feature, whose own value is the least once the probed one passes about twice the limit, so they
+# cannot show this.
+TWO_PASS = ["Act.b", "Gat.b1", "Cnt.b", "Cnt.c", "Cnt.d", "M1.b", "V1.b", "M2.b", "V2.b", "M3.b",
+            "pSD.c1", "pSD.i1", "TGO.a"]
+
+
+@pytest.mark.parametrize("rule", TWO_PASS)
+@pytest.mark.parametrize("delta", [-STEP, 0, STEP])
+def test_least_value_just_inside_and_past_twice_the_limit(tmp_path, rule, delta):
+    result, (value,) = run(tmp_path, rule, [limit_of(rule) + delta])
+    assert result.findings == []
+    assert result.least_um == pytest.approx(value)
+
+
+@pytest.mark.parametrize("rule", TWO_PASS)
+@pytest.mark.parametrize("near_first", [True, False])
+def test_least_of_values_either_side_of_twice_the_limit(tmp_path, rule, near_first):
+    deltas = [STEP, limit_of(rule) + STEP]
+    result, values = run(tmp_path, rule, deltas if near_first else deltas[::-1])
+    assert result.findings == []
+    assert result.least_um == pytest.approx(min(values))

@@ -103,7 +103,9 @@ MPV3 vo lbo vp2 VDD sg13_hv_pmos W=3.2u L=0.4u
 MPV4 vp2 p2o VDD VDD sg13_hv_pmos W=3.2u L=0.4u
 MPV5 vp2 lao VDD VDD sg13_hv_pmos W=3.2u L=0.4u
 
-* PH1, transparent while CLK is high, five times the width of a sample latch
+* PH1, transparent while CLK is high, five times the width of a sample latch. The keeper's PMOS
+* switch takes CLK itself rather than ck, so it is on before ckn turns the pass PMOS off, and p1m at 1
+* keeps a pull-up through the whole closing edge.
 MNQ1 p1m ck vo VSS sg13_hv_nmos W=4.0u L=0.45u
 MPQ1 p1m ckn vo VDD sg13_hv_pmos W=8.0u L=0.4u
 MNQ2 p1o p1m VSS VSS sg13_hv_nmos W=4.0u L=0.45u
@@ -111,7 +113,7 @@ MPQ2 p1o p1m VDD VDD sg13_hv_pmos W=8.0u L=0.4u
 MNQ3 p1fn p1o VSS VSS sg13_hv_nmos W=4.0u L=0.45u
 MNQ4 p1m ckn p1fn VSS sg13_hv_nmos W=4.0u L=0.45u
 MPQ3 p1fp p1o VDD VDD sg13_hv_pmos W=8.0u L=0.4u
-MPQ4 p1m ck p1fp VDD sg13_hv_pmos W=8.0u L=0.4u
+MPQ4 p1m CLK p1fp VDD sg13_hv_pmos W=8.0u L=0.4u
 
 * OUTPUT BUFFER
 MNO1 Q p1o VSS VSS sg13_hv_nmos W=0.8u L=0.45u

@@ -82,7 +82,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - PH1 built as a plain latch at 0.8/1.6 µm reaches about 88 fC at typical and 63 fC at slow, and about 116 fC at slow at twice the width. All are below the 0.15 pC target.
      - PH1's devices are folded to about three times a plain latch, and PH1 is sized on the schematic at the slow corner before it is drawn.
      - ``qcrit_single`` row at both corners.
-     - Met on the schematic. PH1 is five times a sample latch, with clock inverters twice as wide, because three and four times missed 0.15 pC at slow (doc/qcrit.rst, Sizing). ``make qcrit`` meets ``qcrit_single`` at both corners (doc/qcrit.rst, Figures). On the extracted cell p1m misses at slow (0.1442 pC), and the row is listed (``wardedrows:spec:qcrit_single``).
+     - Met on the schematic and on the extracted cell. PH1 is five times a sample latch, with clock inverters twice as wide, because three and four times missed 0.15 pC at slow (doc/qcrit.rst, Sizing). ``make qcrit`` meets ``qcrit_single`` at both corners (doc/qcrit.rst, Figures). The layout took p1m at slow to 0.1442 pC, so PH1's keeper PMOS takes CLK since 3af99c0, and on the extracted cell p1m gives 0.3370 pC at slow and 0.5051 pC at typical (doc/qcrit.rst, PH1's keeper). ``make qcrit`` has not been run on the schematic since that change.
    * - 9
      - medium
      - The row stack left out TGO.a (0.27 µm) at the bottom and sides and NW.e1 at the sides, so every cell would fail its own DRC.
@@ -112,7 +112,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Critical charge is measured only on storage nodes. A 0.15 pC strike on an internal voter node just before CLK falls gives a wrong voter output that PH1 captures, so Q is wrong for a whole cycle although all three copies are right.
      - The bench strikes every internal node (voter, clock drivers, scan multiplexer, delay line) at its sensitive time, which for the voter is CLK's fall. Every non-storage node must reach 0.15 pC and is counted in ``qcrit.single_min_pc``. The voter is sized for this.
      - ``qcrit_single`` row at both corners, with the non-storage nodes listed.
-     - Met on the schematic. Every net of the record is a node with its class's strike time, and the voter and clock nodes are in the table of doc/qcrit.rst. The voter at twice maj3_1's width needed no change, and the clock inverters were doubled with PH1. Sign-off judges it on the extracted cell, where p1m misses at slow (``wardedrows:spec:qcrit_single``).
+     - Met on the schematic. Every net of the record is a node with its class's strike time, and the voter and clock nodes are in the table of doc/qcrit.rst. The voter at twice maj3_1's width needed no change, and the clock inverters were doubled with PH1. Sign-off judges it on the extracted cell, where the bench found no miss at either corner after PH1's keeper took CLK (doc/qcrit.rst, PH1's keeper).
    * - 14
      - medium
      - Hold stated at the loss of Q (about −1.2 ns) lets STA pass data that changes after LB has sampled. LB then takes the next bit, and the vote has no redundancy left for the rest of the cycle.
@@ -197,7 +197,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - The PH1 class's strike times are 1.15 ns apart at slow, and PH1 hands over within about 100 ps of CLK's fall. A strike on p1m 50 ps after CLK's fall at slow gave 0.159 to 0.164 pC, up to 3 % under the bench's 0.163 pC at its grid time, so the margin over 0.15 pC is about 6 %, not 8 %.
      - Where a class's sweep has its least value at a window edge or between two shares far apart, the study refines the time around it, and the record keeps the refined share.
      - The study's refined share for the storage-single class, and ``qcrit`` on the extracted cell at both corners.
-     - Open. ``make qcrit-study`` searches eleven fixed shares and refines no time (doc/qcrit.rst, Study), and at slow it stops before the end (``miss:qcrit_study_slow``). No run of ours has struck p1m between the grid times. On the extracted cell at slow, p1m misses at 0.1442 pC at its grid time (``wardedrows:spec:qcrit_single``).
+     - Open. ``make qcrit-study`` searches eleven fixed shares and refines no time (doc/qcrit.rst, Study), and at slow it stops before the end (``miss:qcrit_study_slow``). On the schematic at slow, p1m struck from 0 to 500 ps after CLK's fall gave 0.1594 pC at worst with the old keeper and 0.2837 pC with the keeper on CLK (doc/qcrit.rst, PH1's keeper). On the extracted cell at slow, p1m gives 0.3370 pC at its grid time.
    * - 28
      - high
      - The class strike times are chosen once at typical and used at slow as well. A line-only deck placed a strike so that its pulse at Md covers LA's and LB's closing times (width T_s3, 1.14 ns at typical and 1.88 ns at slow) and found the line's weakest node (d3, state 1) at about 0.156 pC at typical and 0.146 pC at slow, where the bench's share 0.5 reports 0.225 pC and above 2.0 pC.

@@ -198,6 +198,8 @@ PH1 is most sensitive at CLK's fall, while its transmission gate closes and its 
 taken over. p1m at 1, struck toward VSS, is the weakest node there. Twice-wide clock inverters
 shorten that handover, and PH1 at five times a sample latch reaches 0.15 pC at slow. Design
 review row 27 gives a strike time between the shares of the sweep at which the margin is smaller.
+The layout later took p1m under 0.15 pC at slow, and the keeper's PMOS switch now takes CLK
+(PH1's keeper, below).
 The voter at twice maj3_1's width stays above 0.28 pC at every step, so it was left as it is.
 
 Figures
@@ -658,14 +660,218 @@ Every node of a redundant copy stays above 2.0 pC. The layout moved three figure
 - p1m fell from 0.2438 to 0.1991 pC at typical and from 0.1626 to 0.1442 pC at slow, under the
   0.15 pC target (``wardedrows:spec:qcrit_single``). PH1 is split over three tiles, so p1m runs on
   Metal3 from the transmission gates to the inverter and the feedback stage, and a strike at its
-  label meets the restoring devices through that wire. We have not yet told this apart from the
-  change of PH1's timing, and PH1 is not re-sized.
+  label meets the restoring devices through that wire. PH1's keeper has since been rewired (PH1's
+  keeper, below).
 - The delay-line and multiplexer nodes read above 2.0 pC at typical on the extracted cell, where
   the schematic gave 0.22 to 1.51 pC. Their strike times are the typical schematic's shares of the
   window, and the layout moved the line's timing (doc/sdffv_1.rst, Extracted cell), so these strikes
   no longer fall where the node is weakest. The figures show a strike time that is off, not a line
   that is harder (review rows 27 and 28).
 - The clock nodes gained 0.03 to 0.05 pC from their wiring.
+
+PH1's keeper
+------------
+
+PH1's keeper is a clocked inverter, with MPQ4 and MNQ4 as its switches. MPQ4 used to take ck, so p1m
+at 1 lost its pull-up between ckn's rise, which turns the pass PMOS MPQ1 off, and ck's fall, which
+turns MPQ4 on. In the schematic's unstruck run at slow, ckn crosses half of VDD 148 ps after CLK's
+fall and ck 275 ps after it, and in that gap p1m at 1 is held only by the pass NMOS MNQ1. The strike
+at CLK's fall puts most of its charge into that gap. MPQ4 now takes CLK itself, so it turns on
+before MPQ1 turns off. Its gate comes off ck, which lightens the inverter that drives ck. At the
+opening edge it turns off before the transmission gate turns on, so a new value no longer fights it,
+and Q's fall after CLK's rise is faster (doc/sdffv_1.rst, Extracted cell). The change adds no device
+and no gate area. CLK now drives 8.0 µm² of gate instead of 4.8 µm².
+
+We looked for the change with the least added gate width that raises p1m at slow by 20 % over
+``make qcrit``'s 0.1626 pC on the schematic, to at least 0.195 pC, and leaves every other PH1 node at 0.15
+pC or more. Each row below is a run of the bench's code on the schematic of 006b86b with the change
+shown, at slow, at the bench's strike times, searched to 2 % (``--resolution 0.02``), with a copy of
+the record that keeps only PH1's four nodes. Other nodes are the least of p1o, p1fn and p1fp. A
+wider device adds one finger for each 0.8 µm of NMOS or 1.6 µm of PMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to PH1
+     - added gate width (µm)
+     - p1m (pC)
+     - least other PH1 node (pC)
+   * - none
+     - 0
+     - 0.1660
+     - 0.5260 (p1o)
+   * - MNQ2 4.8
+     - 0.8
+     - 0.1728
+     - 0.5260 (p1o)
+   * - MPQ2 9.6
+     - 1.6
+     - 0.1660
+     - 0.5589 (p1o)
+   * - MNQ2 4.8, MPQ2 9.6
+     - 2.4
+     - 0.1728
+     - 0.6375 (p1o)
+   * - MPQ2 6.4
+     - −1.6
+     - 0.1800
+     - 0.2159 (p1fn)
+   * - MNQ1 4.8
+     - 0.8
+     - 0.1660
+     - 0.5477 (p1o)
+   * - MNQ1 3.2
+     - −0.8
+     - 0.1660
+     - 0.5155 (p1o)
+   * - MPQ1 9.6
+     - 1.6
+     - 0.1893
+     - 0.2365 (p1fn)
+   * - MPQ1 11.2
+     - 3.2
+     - 0.1912
+     - 0.5367 (p1o)
+   * - MNQ1 4.8, MPQ1 9.6
+     - 2.4
+     - 0.1782
+     - 0.5477 (p1o)
+   * - MNQ1 3.2, MPQ1 9.6
+     - 0.8
+     - 0.1782
+     - 0.5155 (p1o)
+   * - MNQ2 4.8, MPQ1 9.6
+     - 2.4
+     - 0.1855
+     - 0.5367 (p1o)
+   * - MPQ3 9.6
+     - 1.6
+     - 0.1711
+     - 0.5207 (p1o)
+   * - MPQ4 9.6
+     - 1.6
+     - 0.1660
+     - 0.5313 (p1o)
+   * - MPQ3 and MPQ4 9.6
+     - 3.2
+     - 0.1711
+     - 0.5207 (p1o)
+   * - MNQ4 3.2
+     - −0.8
+     - 0.1626
+     - 0.5260 (p1o)
+   * - MPQ1 11.2, MPQ3 and MPQ4 9.6
+     - 6.4
+     - 0.2095
+     - 0.2697 (p1fn)
+   * - MPQ4 takes CLK (chosen)
+     - 0
+     - 0.3172
+     - 0.3922 (p1o)
+
+Widths are in µm. Sizing alone reached 0.195 pC only with 6.4 µm of added PMOS gate, four fingers.
+We read the gains of a wider MPQ1 as its load on ckn, which keeps MPQ1 on later into the strike, and
+those of a wider MNQ2 as a lower trip point of PH1's inverter. Neither closes the gap, and a wider
+MNQ1 loads ck and lengthens it. At typical the chosen circuit gave p1m 0.4659 pC against 0.2438 pC,
+with p1o 0.5999, p1fn 1.1121 and p1fp 0.5155 pC (same runs, at typ). The bench's 5 % search on the
+schematic figures of Figures above is from the circuit before the change.
+
+Since the strike times will be derived again, we also struck p1m alone later in the window, with a
+copy of the record whose storage-single share places the strike the given time after CLK's fall. The
+figures are in pC, at slow, searched to 2 %, and the 0 ps column is the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - 0 ps
+     - 50 ps
+     - 100 ps
+     - 200 ps
+     - 300 ps
+     - 500 ps
+   * - MPQ4 on ck (006b86b)
+     - 0.1660
+     - 0.1594
+     - 0.1643
+     - 0.2116
+     - 0.2539
+     - 0.2809
+   * - MPQ4 on CLK
+     - 0.3172
+     - 0.3236
+     - 0.3046
+     - 0.2895
+     - 0.2866
+     - 0.2837
+
+With MPQ4 on ck, p1m is weakest 50 ps after CLK's fall, 4 % under its figure at the bench's time.
+With MPQ4 on CLK it is never under 0.28 pC, about what both circuits give 500 ps after the edge, so
+the figure no longer hangs on where in the edge the strike falls.
+
+On the extracted cell
+~~~~~~~~~~~~~~~~~~~~~
+
+The table gives every node whose critical charge changed, in pC, from ``python -m wardedrows.qcrit
+sdffv_1 --netlist build/signoff/wardedrows/netlists/sdffv_1.spice --corner CORNER --workers 2`` on
+the extraction of ``signoff run signoff/wardedrows.toml --only drc,lvs,pex``. The columns with MPQ4
+on ck are at 006b86b and those with MPQ4 on CLK at cd4bc10. drc and lvs pass at both. The cell keeps
+its tile order (``floorplan`` in the record), so only PH1's tile ph1_c was routed again. Every node
+not in the table, the delay line's among them, gave the same figure in both runs, with its strike
+time within 3 ps, and no node misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - MPQ4 on ck, typical
+     - MPQ4 on CLK, typical
+     - MPQ4 on ck, slow
+     - MPQ4 on CLK, slow
+   * - p1m
+     - 0.1991
+     - 0.5051
+     - 0.1442
+     - 0.3370
+   * - p1o
+     - 0.6440
+     - 0.6184
+     - 0.5260
+     - 0.4126
+   * - p1fn
+     - 1.5066
+     - 0.5703
+     - above 2.0
+     - 1.7011
+   * - p1fp
+     - above 2.0
+     - 0.5051
+     - 1.5066
+     - 0.3509
+   * - vo
+     - 0.5051
+     - 0.5051
+     - 0.3509
+     - 0.3654
+   * - ckn
+     - 0.3654
+     - 0.3962
+     - 0.2753
+     - 0.2985
+   * - ck
+     - 0.3962
+     - 1.2814
+     - 0.3108
+     - 1.9207
+
+``single_min_pc`` is now 0.3962 pC at typical and 0.2985 pC at slow (ckn), and p1m meets its target
+at slow by 2.2 times. The keeper's stack nodes p1fn and p1fp lost charge, which we put down to
+the keeper now conducting through the closing edge, but each stays above 0.35 pC. ck gained the most,
+because it no longer drives the keeper.
+
+With the tile order that CP-SAT chose for the rewired cell (at 3af99c0), p1m gave 0.4851 pC at
+typical and 0.3236 pC at slow, but the swapped tiles moved the Sync chains' timing (doc/sdffv_1.rst,
+Extracted cell), so the record keeps the earlier order.
 
 Time step
 ---------

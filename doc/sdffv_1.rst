@@ -52,7 +52,9 @@ Circuit
 - The voter is the mirror majority gate of maj3_1, at twice its width. It takes the inverted outputs
   of PH2, LA and LB, so its output ``vo`` is the voted Md.
 - PH1 is transparent while CLK is high and is five times the width of a sample latch, the least
-  that reaches 0.15 pC at the slow corner (doc/qcrit.rst). Q is buffered from PH1 by one inverter.
+  that reaches 0.15 pC at the slow corner (doc/qcrit.rst). Its keeper's PMOS switch takes CLK
+  rather than ck, so p1m at 1 keeps a pull-up while PH1 closes (doc/qcrit.rst, PH1's keeper). Q is
+  buffered from PH1 by one inverter.
 
 The cell has 92 transistors and 89.6 µm² of gate area (the sum of W × L). No resistor or capacitor
 device is used, and every device is sg13_hv_nmos or sg13_hv_pmos.
@@ -546,6 +548,87 @@ stages of each Sync chain are 0.3 µm devices with 3 to 3.5 µm channels, the we
 cell, and in the layout they also drive their wiring. We have not split the added delay node by
 node. If the margin is to grow again, the line needs a longer stage or the chains' first stages a
 wider device, and both must then be checked again against the critical charge.
+
+PH1's keeper moved from ck to CLK at 3af99c0 (doc/qcrit.rst, PH1's keeper). The table sets the
+sampling bench before and after it, ``python -m wardedrows.sampling sdffv_1 --netlist
+build/signoff/wardedrows/netlists/sdffv_1.spice --corner CORNER --workers 2`` on the extraction of
+``signoff run signoff/wardedrows.toml --only drc,lvs,pex``, at 006b86b and at cd4bc10. Rows not
+shown gave the same figure in both runs (``set_upsets``, ``late_upsets``, ``edge_corruptions``,
+``edge_upsets`` and ``glitches`` 0, ``wide_upsets`` 6), and ``window_errors`` stayed at 1 at
+typical and 2 at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (ns, pJ)
+     - before, typical
+     - after, typical
+     - before, slow
+     - after, slow
+   * - clock to Q, rise
+     - 0.3990
+     - 0.4023
+     - 0.5919
+     - 0.6008
+   * - clock to Q, fall
+     - 0.4767
+     - 0.3844
+     - 0.7108
+     - 0.5711
+   * - T_s2
+     - 2.1859
+     - 2.1861
+     - 3.6468
+     - 3.6470
+   * - T_s3
+     - 1.3584
+     - 1.3582
+     - 2.2633
+     - 2.2631
+   * - T_xedcu
+     - 0.5143
+     - 0.5083
+     - 0.7930
+     - 0.7838
+   * - T_s2 + T_s3 + T_xedcu
+     - 4.0586
+     - 4.0526
+     - 6.7031
+     - 6.6939
+   * - setup, as found
+     - 3.8824
+     - 3.8760
+     - 6.2411
+     - 6.2347
+   * - hold, as found
+     - −0.2421
+     - −0.2335
+     - −0.1453
+     - −0.1453
+   * - energy a cycle, D constant
+     - 2.4767
+     - 2.2657
+     - 1.9984
+     - 1.8260
+   * - energy a cycle, D toggling
+     - 5.1788
+     - 4.8842
+     - 4.1593
+     - 3.9257
+
+The keeper no longer fights p1m's fall after CLK's rise, so Q falls 0.09 ns sooner at typical and
+0.14 ns at slow, and the cell spends less energy a cycle. The hold at typical moved by 8.6 ps, less
+than the 10 ps bracket of the hold search, and setup moved by 6 ps. The stated setup and hold are
+left as they are, because the window cases gave the same count before and after. Note that at slow
+the hold found, −0.1453 ns in both runs, is 4.7 ps later than the stated −0.15 ns, which rounded
+outward to 50 ps would be −0.10 ns. That is part of ``wardedrows:spec:window_edges`` and does not
+come from PH1.
+
+The cell first took the tile order that CP-SAT found for the rewired netlist, with sync2 and lb
+swapped and clock and ph1_a swapped. On that extraction (3af99c0) the same bench gave T_s3 of
+1.5331 ns at typical and 2.5656 ns at slow, 0.17 and 0.30 ns longer, T_s2 − T_s3 of 0.5296 and
+0.8678 ns, and T_xedcu of 0.6286 and 0.9670 ns. The record therefore keeps the earlier order as
+its ``floorplan``, and the figures above are from that layout.
 
 Comparison with a plain scan flip-flop
 --------------------------------------

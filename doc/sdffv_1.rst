@@ -534,13 +534,51 @@ netlist).
      - 0.5495
      - 0.5964
 
-Every row of the bench is met on the extracted cell at both corners except ``window_edges``, which
-found 4 wrong cases at each corner with the setup and hold stated from the schematic. Those values
-are restated from the extracted run in ``cells/sdffv_1.yaml`` (typical 3.90 and −0.20 ns, slow 6.25
-and −0.15 ns). ``.ci/run`` at 8c4d28a still found 1 wrong case at typical and 2 at slow with them, so
-the row stays listed (``wardedrows:spec:window_edges``). We have not yet read out which cases fail.
-That run, on the netlist with its short wire pieces joined, found setup and hold within 5 ps of the
-whole netlist's (3.8819 and −0.2416 ns at typical, 6.2424 and −0.1446 ns at slow).
+Every row of the bench was met on the extracted cell at both corners except ``window_edges``,
+which found 4 wrong cases at each corner with the setup and hold stated from the schematic, and
+still 1 at typical and 2 at slow with one setup and one hold restated from the extracted run. The
+cases that failed were the hold cases (``window_hold_at_0`` at slow, ``window_hold_early_1`` at
+both corners). D's two senses have holds 0.10 ns (typical) and 0.22 ns (slow) apart, as Δ rising
+and falling differ, while a window case sits only 30 % of the hold, 0.05 to 0.07 ns, from the
+stated value, so no single hold can pass both senses. The record therefore states setup and hold
+for D rising and for D falling apart, as a Liberty rise and fall constraint does, each the bench's
+figure rounded outward to 10 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (ns)
+     - found, typical
+     - stated, typical
+     - found, slow
+     - stated, slow
+   * - setup, D rising
+     - 3.6192
+     - 3.62
+     - 5.8108
+     - 5.82
+   * - setup, D falling
+     - 3.8760
+     - 3.88
+     - 6.2347
+     - 6.24
+   * - hold, D rising
+     - −0.2335
+     - −0.23
+     - −0.1453
+     - −0.14
+   * - hold, D falling
+     - −0.3360
+     - −0.33
+     - −0.3659
+     - −0.36
+
+The found values are ``python -m wardedrows.sampling sdffv_1 --netlist ... --corner CORNER
+--workers 4`` at 6327690 on the extraction of ``signoff run signoff/wardedrows.toml --only
+drc,lvs,pex``, and the same command with the stated values in the record gave 0 window cases
+wrong and 0 late data lost at both corners. The sampling bench names each window case it judges
+(``window_setup_at_0`` and so on). The joined netlist had found setup and hold within 5 ps of the
+whole netlist's before (3.8819 and −0.2416 ns at typical, 6.2424 and −0.1446 ns at slow).
 
 The layout moved T_s2 most, by 0.86 ns at typical and 1.48 ns at slow, and Δ by less, so the data
 delay line now covers T_s2 + T_s3 by only 0.25 ns at typical and 0.15 ns at slow. The first two
@@ -618,11 +656,8 @@ typical and 2 at slow.
 
 The keeper no longer fights p1m's fall after CLK's rise, so Q falls 0.09 ns sooner at typical and
 0.14 ns at slow, and the cell spends less energy a cycle. The hold at typical moved by 8.6 ps, less
-than the 10 ps bracket of the hold search, and setup moved by 6 ps. The stated setup and hold are
-left as they are, because the window cases gave the same count before and after. Note that at slow
-the hold found, −0.1453 ns in both runs, is 4.7 ps later than the stated −0.15 ns, which rounded
-outward to 50 ps would be −0.10 ns. That is part of ``wardedrows:spec:window_edges`` and does not
-come from PH1.
+than the 10 ps bracket of the hold search, and setup moved by 6 ps. The stated setup and hold of
+the table above are taken from the rewired cell.
 
 The cell first took the tile order that CP-SAT found for the rewired netlist, with sync2 and lb
 swapped and clock and ph1_a swapped. On that extraction (3af99c0) the same bench gave T_s3 of

@@ -218,21 +218,14 @@ def test_short_wires_keeps_the_net_name_in_either_order(tmp_path):
         assert "X0 Y n VSS VSS" in "\n".join(spice_subckt(tmp_path / "out.spice", "rc")[1])
 
 
-@pytest.mark.parametrize("bad", ["R0 n__p1 n", "R0 n__p1 n many"])
-def test_short_wires_fails_on_a_garbled_resistor(tmp_path, bad):
+@pytest.mark.parametrize("line, bad, kind", [
+    ("R0 n__p1 n 29.99", "R0 n__p1 n", "resistor"), ("R0 n__p1 n 29.99", "R0 n__p1 n many", "resistor"),
+    ("C0 n__p1 VSS 1f", "C0 n__p1 VSS", "capacitor"), ("C0 n__p1 VSS 1f", "C0 n__p1 VSS big", "capacitor")])
+def test_short_wires_fails_on_a_garbled_wire_element(tmp_path, line, bad, kind):
     from wardedrows.netlist import NetlistError, short_wires
     source = tmp_path / "rc.spice"
-    source.write_text(RC_CELL.replace("R0 n__p1 n 29.99", bad))
-    with pytest.raises(NetlistError, match=f"{source}: cannot read resistor"):
-        short_wires(source, "rc", 30, tmp_path / "out.spice")
-
-
-@pytest.mark.parametrize("bad", ["C0 n__p1 VSS", "C0 n__p1 VSS big"])
-def test_short_wires_fails_on_a_garbled_capacitor(tmp_path, bad):
-    from wardedrows.netlist import NetlistError, short_wires
-    source = tmp_path / "rc.spice"
-    source.write_text(RC_CELL.replace("C0 n__p1 VSS 1f", bad))
-    with pytest.raises(NetlistError, match=f"{source}: cannot read capacitor"):
+    source.write_text(RC_CELL.replace(line, bad))
+    with pytest.raises(NetlistError, match=f"{source}: cannot read {kind} '{bad}' of rc"):
         short_wires(source, "rc", 30, tmp_path / "out.spice")
     assert not (tmp_path / "out.spice").exists()
 

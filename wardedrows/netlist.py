@@ -316,7 +316,7 @@ def canonical_elements(path, cell, ports, elements):
         count = element_nodes(path, cell, words)
         nodes, rest = words[1:1 + count], words[1 + count:]
         head = words[0][0].lower()
-        if len(nodes) < count or (head in "rc" and not rest):
+        if len(nodes) < count or (head in "rc" and (not rest or spice_number(rest[0]) is None)):
             kind = {"r": "resistor", "c": "capacitor"}.get(head, "element")
             raise NetlistError(f"{path}: cannot read {kind} '{line.strip()}' of {cell}")
         rows.append((words[0], head, nodes, rest))
@@ -451,10 +451,7 @@ def short_wires(path, cell, ohms, out):
     for line in canonical_elements(path, cell, ports, lumped_capacitors(path, cell, ports, elements)):
         words = line.split()
         if words[0][0].lower() == "r":
-            value = spice_number(words[3]) if len(words) > 3 else None
-            if value is None:
-                raise NetlistError(f"{path}: cannot read resistor '{line.strip()}' of {cell}")
-            if value < ohms:
+            if spice_number(words[3]) < ohms:
                 first, second = find(words[1]), find(words[2])
                 if first != second:
                     keep, drop = sorted((first, second), key=rank)

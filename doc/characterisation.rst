@@ -269,12 +269,11 @@ on a two-core machine in the lines below. Where several stages share a line, the
 stand in the row of its first stage and the others name it. The built tests have no line of their
 own and are counted in the block's line.
 
-The measured column is ``.ci/run`` on a clean clone of main at 8c4d28a, held to two cores with
-``taskset -c 0,1`` and an empty HOME, while a second ``.ci/run`` used the other six cores. It took
-1,809.3 s and ended SIGNOFF FAIL, because in that run p1m met its target at slow and the pending
-row for it then covered nothing (``miss:qcrit_extracted_repeat``). Sign-off's faults took 51.3 s
-(``report.json``), and its spec check 1,153 s, nearly all of it the sampling and critical-charge
-benches on the extracted sdffv_1.
+The measured column is ``.ci/run`` on a clean clone of main at 6402fb3, held to two cores with
+``taskset -c 0,1`` and an empty HOME, with the other six cores nearly idle. It took 1,484.5 s and
+ended SIGNOFF OPEN. Sign-off runs its checks side by side on the two cores: its spec check (the
+sampling, critical-charge and ring benches on the extracted sdffv_1) took 987.4 s of wall time
+while arcs took 924.7 s and logic 412.1 s, and its faults took 26.0 s (``report.json``).
 
 .. list-table::
    :header-rows: 1
@@ -286,44 +285,44 @@ benches on the extracted sdffv_1.
    * - install
      - ``.ci/run``: make, git and time from Debian, and python3-venv where python3 lacks venv
      - 4, install and set-up, with setup
-     - 3.6
+     - 2.1
    * - setup
      - .venv from requirements.txt
      - in the install line
-     - 29.0
+     - 23.1
    * - unit
      - pytest on the tests not marked built, one worker a core
      - 2, unit tests
-     - 180.1, over its line
+     - 67.1
    * - cells
      - ``python -m wardedrows build`` on inv_1, nand2_1, maj3_1 and sdffv_1 (15 tiles)
      - 5, build cells and LEF
-     - 89.0
+     - 63.9
    * - rings
      - the tap-ring check on the GDS of every built cell
      - in the signoff line
-     - 1.9
+     - 0.6
    * - extract
      - ``signoff extract`` on the built cells, with wire resistance
      - 10, extract and characterise, with characterise
-     - 3.2
+     - 2.9
    * - characterise
      - Liberty at both corners and the Verilog models of inv_1, nand2_1 and maj3_1
      - in the extract line
-     - 273.6
+     - 285.4
    * - block
      - synthesis, place and route, stream-out and timing of the test block at both corners
      - 4, block and its timing, with built
-     - 14.6
+     - 16.8
    * - built
      - pytest on the tests marked built (extracted netlists, Liberty and the routed block)
      - in the block line
-     - 8.5
+     - 8.1
    * - signoff
      - ``signoff run signoff/wardedrows.toml``: drawn and model checks, the sdffv_1 benches on the
        extracted cell (sampling, qcrit, rings) and the faults
      - 25, sdffv_1 benches (14), drawn and model checks (5) and faults (6)
-     - 1,205.2, the benches over theirs
+     - 1,013.9
    * - margin
      -
      - 10
@@ -331,12 +330,14 @@ benches on the extracted sdffv_1.
    * - total
      -
      - 60
-     - 1,809.3
+     - 1,484.5
 
-The unit stage is over its two-minute line by a minute, mostly the case builds of
-``tests/test_cases.py`` and the tiled builds of ``tests/test_tiles.py``. The sign-off stage took
-20 minutes against its 25 minutes of lines, but the benches on the extracted sdffv_1 took about 19
-of them against their line of 14. Both are to be reworked before more is added to them.
+Both stages that were over their lines at 8c4d28a were reworked. The unit tests share one build
+of each cell within a run and the recheck measures its space and enclosure rules within twice the
+limit first, which also shortened the cells stage. The critical-charge runs take about 560 time
+points instead of 1,030 (doc/qcrit.rst, Time step). The benches' share of the sign-off stage can no
+longer be read off on its own, because arcs and logic run beside them, but the whole stage now
+takes 16.9 minutes against the 25 minutes of its three lines.
 
 Characterisation is 122 ngspice runs a corner: 63 with seven transients each, 56 with one, and
 three of operating points for leakage.

@@ -576,7 +576,8 @@ figure rounded outward to 10 ps:
 The found values are ``python -m wardedrows.sampling sdffv_1 --netlist ... --corner CORNER
 --workers 4`` at 6327690 on the extraction of ``signoff run signoff/wardedrows.toml --only
 drc,lvs,pex``, and the same command with the stated values in the record gave 0 window cases
-wrong and 0 late data lost at both corners. The sampling bench names each window case it judges
+wrong and 0 late data lost at both corners, as did sign-off in ``.ci/run`` at 6402fb3 on a fresh
+extraction. The sampling bench names each window case it judges
 (``window_setup_at_0`` and so on). The joined netlist had found setup and hold within 5 ps of the
 whole netlist's before (3.8819 and −0.2416 ns at typical, 6.2424 and −0.1446 ns at slow).
 

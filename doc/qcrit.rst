@@ -870,7 +870,8 @@ the keeper now conducting through the closing edge, but each stays above 0.35 pC
 because it no longer drives the keeper.
 
 Sign-off in ``.ci/run`` at 6402fb3, which strikes with 100 ps steps (Time step, below) on a fresh
-extraction, gave every figure of the rewired cell in this table again, at both corners, with no node missing its target.
+extraction, gave every figure of the rewired cell in this table again, at both corners, with no
+node missing its target.
 
 With the tile order that CP-SAT chose for the rewired cell (at 3af99c0), p1m gave 0.4851 pC at
 typical and 0.3236 pC at slow, but the swapped tiles moved the Sync chains' timing (doc/sdffv_1.rst,

@@ -530,14 +530,16 @@ netlist, written by ``netlist.short_wires`` into the run folder (``sdffv_1.wires
 
 - Every capacitor is moved from the pieces of its nets to each net's own node, and parallel ones
   are summed. Magic's resistance extraction hangs a net's capacitance on some of its terminal
-  pieces, and which pieces changes from one extraction of the same GDS to the next. Five runs of
-  ``signoff run signoff/wardedrows.toml --only pex`` on one build gave five different netlists of
-  sdffv_1, with the same resistors and devices (the same graph once the capacitors are left out)
-  and the same capacitor values, but with, for example, 0.29 fF from p1fp to p1m on a different
-  end of the 4.3 Ω and 6.0 Ω pieces of p1fp. ngspice then gave p1m at slow as 0.1442 pC in some
-  runs and 0.1562 pC in others (``.ci/run`` at 8c4d28a). On the net's own node the netlist follows
-  the layout alone. The largest resistor that a moved capacitor crossed is a poly gate strap of
-  2.5 kΩ, so a few fF moved by it stand for about 1 ps.
+  pieces, and which pieces changes from one extraction of the same GDS to the next. We ran
+  ``signoff run signoff/wardedrows.toml --only pex`` five times on one build, and each of the last
+  four sdffv_1 netlists differed from the first. The first two held the same resistors and
+  devices (the same graph once the capacitors are left out) and the same capacitor values, but
+  with, for example, 0.29 fF from p1fp to p1m on a different end of the 4.3 Ω and 6.0 Ω pieces of
+  p1fp. ngspice then gave p1m at slow as 0.1442 pC in some runs and 0.1562 pC in others
+  (``.ci/run`` at 8c4d28a). On the net's own node the netlist follows the layout alone. In the
+  extraction of ``.ci/run`` at d15229f, every piece that holds capacitance lies within 101 Ω of its
+  net's node along its least-resistance path. The largest product is CLK's 6.5 fF piece 83 Ω away,
+  0.54 ps. The resistors of over 10 kΩ (110, on VDD and VSS) all lie beside such paths.
 - Every pair of pieces that a resistor of less than 30 Ω connects is joined
   (``bench.WIRE_SHORT_OHMS``), keeping the ports and the labelled nets by name. For sdffv_1 409
   resistors are joined and 318 are left, and the same run took 2.1 s on an idle core. A piece holds

@@ -307,8 +307,9 @@ def canonical_elements(path, cell, ports, elements):
     NET__wK and every wire element RwK or CwK, numbered in the order of a colour refinement of the
     circuit's graph (nodes and elements, edges labelled by terminal), started from the net names,
     the device models and parameters, and the element values. Where refinement leaves members of a
-    class alike, the first of them in the file is set apart and refinement goes on; alike members
-    of an extracted cell are mirror pieces of one wire, which give one text in either order."""
+    class alike, the first of them in the file is set apart and refinement goes on. Members that are
+    alike only by refinement, not by symmetry, would then follow the file's order; five extractions
+    of sdffv_1 gave one text (doc/qcrit.rst, Extracted netlist)."""
     named = {port for port in ports}
     rows = []
     for line in elements:

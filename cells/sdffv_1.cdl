@@ -18,18 +18,30 @@ MPM4 mx seb mps VDD sg13_hv_pmos W=1.6u L=0.4u
 * so that a strike holds a stage for less than T_s3
 MND1 d1 mx VSS VSS sg13_hv_nmos W=1.2u L=3u
 MPD1 d1 mx VDD VDD sg13_hv_pmos W=1.2u L=1u
-MND2 d2 d1 VSS VSS sg13_hv_nmos W=1.2u L=3u
-MPD2 d2 d1 VDD VDD sg13_hv_pmos W=1.2u L=1u
+MND2 d2 ldm VSS VSS sg13_hv_nmos W=1.2u L=3u
+MPD2 d2 ldm VDD VDD sg13_hv_pmos W=1.2u L=1u
 MND3 d3 d2 VSS VSS sg13_hv_nmos W=1.2u L=3u
 MPD3 d3 d2 VDD VDD sg13_hv_pmos W=1.2u L=1u
 MND4 d4 d3 VSS VSS sg13_hv_nmos W=1.2u L=3u
 MPD4 d4 d3 VDD VDD sg13_hv_pmos W=1.2u L=1u
-MND5 d5 d4 VSS VSS sg13_hv_nmos W=1.2u L=3u
-MPD5 d5 d4 VDD VDD sg13_hv_pmos W=1.2u L=1u
+MND5 d5 d4 VSS VSS sg13_hv_nmos W=1.2u L=3.45u
+MPD5 d5 d4 VDD VDD sg13_hv_pmos W=1.2u L=1.15u
 MND6 mdn d5 VSS VSS sg13_hv_nmos W=0.8u L=0.45u
 MPD6 mdn d5 VDD VDD sg13_hv_pmos W=1.6u L=0.4u
 MND7 md mdn VSS VSS sg13_hv_nmos W=0.8u L=0.45u
 MPD7 md mdn VDD VDD sg13_hv_pmos W=1.6u L=0.4u
+
+* LINE LATCH LD, transparent while CLK is low. While CLK is high it holds the line past d1, so the
+* next cycle's value waits at d1 and no strike on the line can carry it to Md before LB closes. The
+* line after LD is timed so that LD closes just before LB's sample passes it (doc/sdffv_1.rst).
+MNH1 ldm ckn d1 VSS sg13_hv_nmos W=0.8u L=0.45u
+MPH1 ldm CLK d1 VDD sg13_hv_pmos W=1.6u L=0.4u
+MNH2 ldo ldm VSS VSS sg13_hv_nmos W=0.8u L=0.45u
+MPH2 ldo ldm VDD VDD sg13_hv_pmos W=1.6u L=0.4u
+MNH3 ldfn ldo VSS VSS sg13_hv_nmos W=0.8u L=0.45u
+MNH4 ldm ck ldfn VSS sg13_hv_nmos W=0.8u L=0.45u
+MPH3 ldfp ldo VDD VDD sg13_hv_pmos W=1.6u L=0.4u
+MPH4 ldm ckn ldfp VDD sg13_hv_pmos W=1.6u L=0.4u
 
 * MASTER AND SLAVE CLOCK, shared by PH2 and PH1, twice the width of a plain inverter
 MNC1 ckn CLK VSS VSS sg13_hv_nmos W=1.6u L=0.45u

@@ -18,6 +18,7 @@ FIRST_EDGE_NS = 10.0            # of the timing and energy runs
 TIMING_T0_NS = FIRST_EDGE_NS + CLOCK_NS
 JUDGE_NS = T0_NS + CLOCK_NS / 2 - EDGE_NS   # every sample latch closed, none reopened
 TAIL_NS = 3.0                   # after the timing run's last edge, for the falling clock-to-Q
+LOW_PHASE_NS = 1.0              # D changes this long after CLK's fall, while the line's latch is open
 
 # RATED TOLERANCES AND CASES
 XPULSE_NS = 1.0
@@ -174,7 +175,7 @@ def search_all(bench, ports, searches, extra=()):
 def timing(bench, ports):
     """T_s2, T_s3, the line's delay each way and clock-to-Q, from one run."""
     t0 = TIMING_T0_NS
-    rise_at, fall_at = t0 - CLOCK_NS / 2, t0 + 5.0
+    rise_at, fall_at = t0 - CLOCK_NS / 2 + LOW_PHASE_NS, t0 + CLOCK_NS / 2 + LOW_PHASE_NS
     case = Case("timing", [(0.0, 0), (rise_at, 1), (fall_at, 0)], FIRST_EDGE_NS, t0 + CLOCK_NS + TAIL_NS, "timing")
     case = run_all(bench, [case], ports)[0]
     vdd = bench.vdd

@@ -28,7 +28,7 @@ venv_steps = command -v $(PYTHON3) > /dev/null \
 # A cell is rebuilt when its netlist or record, the rule table or template, a module that the build
 # imports or the venv changes. The benches, the characteriser and the views written from Liberty are
 # left out, because they draw nothing.
-UNDRAWN = bench blockgrid characterise grid liberty logic measure qcrit sampling spice verilog checks/rings
+UNDRAWN = bench blockgrid characterise grid liberty logic measure qcrit qcrit_scan sampling spice verilog checks/rings
 DRAWING_SOURCES = $(filter-out $(UNDRAWN:%=wardedrows/%.py),$(wildcard wardedrows/*.py wardedrows/*/*.py))
 CELL_GDS = $(CELLS:%=build/gds/%.gds)
 
@@ -124,6 +124,26 @@ qcrit-study: $(VENV_STAMP)
 	cat build/qcrit-study/$$corner.txt; \
 	done
 
+# Each case of tests/cases/qcrit strikes its classes at every step of their windows on the cell's
+# extraction from make extract, outside make test. A case with a miss fails the target unless
+# signoff/pending lists miss:qcrit_scan_CASE.
+QCRIT_SCAN_CASES = $(wildcard tests/cases/qcrit/*.yaml)
+qcrit-scan: $(VENV_STAMP)
+	[ -n "$(QCRIT_SCAN_CASES)" ] || { echo "make qcrit-scan found no case in tests/cases/qcrit" >&2; exit 1; }
+	mkdir -p build/qcrit-scan
+	for path in $(QCRIT_SCAN_CASES); do \
+	name=$$(basename $$path .yaml); \
+	$(PY) -m wardedrows.qcrit_scan $$path --netlists build/extracted --out build/qcrit-scan \
+	> build/qcrit-scan/$$name.txt || exit 1; \
+	cat build/qcrit-scan/$$name.txt; \
+	done
+	for path in $(QCRIT_SCAN_CASES); do \
+	name=$$(basename $$path .yaml); \
+	grep -q '^misses: ' build/qcrit-scan/$$name.txt || { echo "no misses line in build/qcrit-scan/$$name.txt" >&2; exit 1; }; \
+	grep -q '^misses: none$$' build/qcrit-scan/$$name.txt || grep -q "^miss:qcrit_scan_$$name " signoff/pending \
+	|| { echo "case $$name misses and signoff/pending has no miss:qcrit_scan_$$name" >&2; exit 1; }; \
+	done
+
 # One strike on one node of sdffv_1's schematic in each state, at its class's time and at its target
 # or CHARGE (pC), at CORNER (typical by default). Fails when Q is upset; the shared-stage fault uses it.
 qcrit-probe: $(VENV_STAMP)
@@ -143,7 +163,7 @@ signoff_steps = mkdir -p build; \
 stage = TIMEFORMAT='stage $(1): %1R s'; time ( $($(1)_steps) )
 
 # TARGETS
-.PHONY: all cells rings unit sampling qcrit qcrit-probe qcrit-study plain-ff extract characterise block built signoff test rules clean
+.PHONY: all cells rings unit sampling qcrit qcrit-probe qcrit-study qcrit-scan plain-ff extract characterise block built signoff test rules clean
 
 all: characterise
 	$(views_steps)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 import yaml
 
-from wardedrows import qcrit
+from wardedrows import qcrit, qcrit_scan
 from wardedrows.bench import STEP_PS, Bench, BenchError
 from wardedrows.netlist import NetlistError, spice_of_cdl, spice_transistors
 from wardedrows.qcrit import Node, QcritError, Search
@@ -338,7 +338,7 @@ def test_stack_node_levels_come_from_the_unstruck_run(tmp_path):
                              shares={node_class: 0.5 for node_class in qcrit.WINDOWS})
     nodes = {item.key: item for item in qcrit.prepare(bench, qcrit.check_nets(bench))}
     vdd = bench.base.vdd
-    assert bench.runs == 2
+    assert bench.runs == 4
 
     # PH1's NMOS stack node sits a threshold below VDD and is struck toward VSS.
     assert 0.55 * vdd < nodes["p1fn_1"].level < 0.85 * vdd
@@ -399,9 +399,14 @@ def test_a_shared_first_stage_reaches_both_sync_nets(tmp_path):
 # STRIKE TIMES FROM A KNOWN WAVEFORM
 
 # Every event of the unstruck run at a round time (ns). Generator net g1 reaches sync1 1.0 ns after
-# it switches, line net d1 reaches md 2.0 ns after, and multiplexer net m1 reaches md 3.5 ns after.
-EDGES = {"CLK": [8.0, 20.5, 33.0], "sync2": [10.5, 23.0], "sync1": [9.2], "md": [12.0], "mx": [9.0],
+# it switches. In this run md waits for CLK's fall, as behind a clocked stage, so the line delays come
+# from the delay run below instead.
+EDGES = {"CLK": [8.0, 20.5, 33.0], "sync2": [10.5, 23.0], "sync1": [9.2], "md": [20.8], "mx": [9.0],
          "g1": [8.2], "d1": [10.0], "m1": [8.5]}
+
+# The delay run, with D changing 1.0 ns after CLK's fall at 20.5: d1 reaches md 2.0 ns after it
+# switches, m1 3.5 ns after, and mx 3.0 ns after.
+DELAY_EDGES = {"CLK": [8.0, 20.5, 33.0], "md": [25.5], "mx": [22.5], "d1": [23.5], "m1": [22.0]}
 CLASSES = {"c1": "storage copy", "s1": "storage single", "v1": "voter", "k1": "clock",
            "g1": "generator", "m1": "multiplexer", "d1": "delay line"}
 
@@ -409,21 +414,25 @@ CLASSES = {"c1": "storage copy", "s1": "storage single", "v1": "voter", "k1": "c
 # The settled end is 1.0 ns before the next edge at 33.0, the voter starts 1.0 ns before CLK
 # falls, and the line window starts 2.0 ns before CLK rises at 8.0.
 HAND = {"c1": (10.5, 20.5), "s1": (20.5, 32.0), "v1": (19.5, 20.5), "k1": (23.0, 32.0),
-        "g1": (12.0 - 1.0, 20.5 - 1.0), "m1": (6.0 - 3.5, 10.5 - 3.5), "d1": (6.0 - 2.0, 10.5 - 2.0)}
+        "g1": (10.5 - 1.0, 20.5 - 1.0), "m1": (6.0 - 3.5, 10.5 - 3.5), "d1": (6.0 - 2.0, 10.5 - 2.0)}
 
 
-def known_waves():
+def known_waves(edges=EDGES):
     """Each edge is a 0.1 ns ramp centred on its time, so half of VDD is crossed exactly there."""
     time = np.round(np.arange(0.0, qcrit.STOP_NS + 0.005, 0.01), 6)
     waves = {"time": time}
     for net in ("CLK", "sync2", "sync1", "md", "mx", "g1", "d1", "m1", "c1", "s1", "v1", "k1"):
         corners, level = [(0.0, 0.0)], 0.0
-        for edge in EDGES.get(net, []):
+        for edge in edges.get(net, []):
             corners += [(edge - 0.05, level), (edge + 0.05, 1.0 - level)]
             level = 1.0 - level
         corners.append((qcrit.STOP_NS, level))
         waves[net] = VDD * np.interp(time, *zip(*corners))
     return waves
+
+
+def known_delay_run():
+    return known_waves(DELAY_EDGES), "known delay run"
 
 
 def known_bench(tmp_path, share):
@@ -435,28 +444,208 @@ def known_bench(tmp_path, share):
     return qcrit.Bench(base, dict(CLASSES), {node_class: share for node_class in CLASSES.values()})
 
 
+def test_the_delay_run_changes_d_after_clk_falls():
+    assert qcrit.DELAY_CHANGE_NS == qcrit.T0_NS + 12.5 + qcrit.DELAY_DATA_NS == 21.5
+
+
 @pytest.mark.parametrize("share", [0, 0.5, 1])
 def test_strike_time_at_each_share_of_every_window(tmp_path, share):
-    times, _ = qcrit.strike_times(known_bench(tmp_path, share), 0, known_waves(), "known run")
+    times = qcrit.strike_times(known_bench(tmp_path, share), known_waves(), "known run", known_delay_run())
     expected = {net: start + share * (end - start) for net, (start, end) in HAND.items()}
     assert times == pytest.approx(expected, abs=1e-6)
+
+
+def test_a_node_that_does_not_change_takes_the_multiplexer_delay(tmp_path):
+    edges = dict(DELAY_EDGES)
+    del edges["m1"]
+    spans = qcrit.windows(known_bench(tmp_path, 0), known_waves(), "known run", (known_waves(edges), "run"))
+    assert spans["m1"] == pytest.approx((6.0 - 3.0, 10.5 - 3.0), abs=1e-6)
+
+
+def test_missing_delay_run_or_events_fail(tmp_path):
+    with pytest.raises(QcritError, match="known run: multiplexer net m1 needs a delay run"):
+        qcrit.windows(known_bench(tmp_path, 0), known_waves(), "known run")
+    edges = dict(DELAY_EDGES)
+    del edges["mx"]
+    with pytest.raises(QcritError, match="run: mx never follows D"):
+        qcrit.windows(known_bench(tmp_path, 0), known_waves(), "known run", (known_waves(edges), "run"))
+    edges = dict(EDGES)
+    del edges["sync2"]
+    with pytest.raises(QcritError, match="known run sync2"):
+        qcrit.windows(known_bench(tmp_path, 0), known_waves(edges), "known run", known_delay_run())
 
 
 def test_a_strike_before_the_start_of_the_run_fails(tmp_path):
     # The line window opens 2.0 ns before the edge at 8.0, and m1 takes a delay of 5.02 ns to md off
     # it, so m1 would be struck 0.98 ns into the run; with 4.98 ns it is struck at 1.02 ns.
-    waves = known_waves()
-    switch = qcrit.T0_NS + 0.5
+    waves = known_waves(DELAY_EDGES)
+    switch = qcrit.DELAY_CHANGE_NS + 0.5
     waves["m1"] = VDD * np.interp(waves["time"], [0.0, switch - 0.05, switch + 0.05, qcrit.STOP_NS], [0, 0, 1, 1])
     for delay, strike in ((5.02, None), (4.98, 1.02)):
         change = switch + delay
         waves["md"] = VDD * np.interp(waves["time"], [0.0, change - 0.05, change + 0.05, qcrit.STOP_NS], [0, 0, 1, 1])
         if strike is None:
             with pytest.raises(QcritError, match="known run: m1 would be struck at 0.980 ns, before 1 ns into the run"):
-                qcrit.strike_times(known_bench(tmp_path, 0), 0, waves, "known run")
+                qcrit.strike_times(known_bench(tmp_path, 0), known_waves(), "known run", (waves, "run"))
         else:
-            times, _ = qcrit.strike_times(known_bench(tmp_path, 0), 0, waves, "known run")
+            times = qcrit.strike_times(known_bench(tmp_path, 0), known_waves(), "known run", (waves, "run"))
             assert times["m1"] == pytest.approx(strike, abs=1e-6)
+
+
+# SCAN OF STRIKE TIMES
+
+def test_scan_grid_holds_both_ends():
+    times = qcrit.scan_times(10.0, 11.0, 0.05)
+    assert len(times) == 21
+    assert times[0] == 10.0 and times[-1] == 11.0
+    assert np.diff(times) == pytest.approx(np.full(20, 0.05))
+    times = qcrit.scan_times(10.0, 11.01, 0.05)
+    assert len(times) == 22 and times[-1] == 11.01
+    assert times[-1] - times[-2] == pytest.approx(0.01)
+
+
+def test_a_window_shorter_than_a_step_strikes_both_ends():
+    assert qcrit.scan_times(10.0, 10.03, 0.05) == [10.0, 10.03]
+    assert qcrit.scan_times(10.0, 10.0, 0.05) == [10.0]
+
+
+def test_scan_step_just_past_its_limit_fails():
+    for step in (0.0, -0.001, math.nan, math.inf):
+        with pytest.raises(QcritError, match="scan step .* ns is not above 0"):
+            qcrit.scan_times(10.0, 11.0, step)
+    assert len(qcrit.scan_times(10.0, 11.0, 0.001)) == 1001
+    with pytest.raises(QcritError, match="window 11.000 to 10.990 ns ends before it starts"):
+        qcrit.scan_times(11.0, 10.99, 0.05)
+
+
+def test_least_charge_and_its_time_in_both_orders():
+    assert qcrit.least_at({10.0: 0.14, 10.5: 0.13}) == (0.13, 10.5)
+    assert qcrit.least_at({10.0: 0.13, 10.5: 0.14}) == (0.13, 10.0)
+    assert qcrit.least_at({10.5: 0.13, 10.0: 0.14}) == (0.13, 10.5)
+    assert qcrit.least_at({10.5: 0.13, 10.0: 0.13}) == (0.13, 10.0)
+    assert qcrit.least_at({}) is None
+
+
+def scanned(thresholds, node_class="delay line"):
+    """One scan a node, struck at times 10.0, 10.05, ... against a threshold per time (None: no upset
+    up to the ceiling), with its run count."""
+    scans = [qcrit.Scan(net, node_class, 0, 10.0, 10.0 + 0.05 * (len(values) - 1),
+                        [10.0 + 0.05 * index for index in range(len(values))])
+             for net, values in thresholds.items()]
+    tried = []
+
+    def trial(scan, index, charge):
+        tried.append((scan.point(index), charge))
+        threshold = thresholds[scan.net][index]
+        return threshold is not None and charge >= threshold
+
+    runs = qcrit.scan_strikes(scans, trial, 2)
+    assert runs == len(tried) == len(set(tried))
+    return scans, runs
+
+
+def test_scan_upset_exactly_at_the_target_misses_and_just_above_does_not():
+    scans, runs = scanned({"d1": [None, 0.15, None], "d2": [None, 0.1501, 0.3]})
+    assert scans[0].upsets == [False, True, False] and scans[0].missed
+    assert scans[0].least[0] <= 0.15 < scans[0].least[0] * (1 + qcrit.RESOLUTION)
+    assert scans[0].least[1] == pytest.approx(10.05)
+    assert not any(scans[1].upsets) and not scans[1].missed and scans[1].least is None
+    assert runs == 6 + searched(0.15)[1] - 1
+
+
+def test_scan_keeps_the_least_charge_in_both_orders():
+    for values, at in (([0.12, 0.14], 10.0), ([0.14, 0.12], 10.05)):
+        scans, _ = scanned({"d3": values})
+        assert scans[0].least[1] == pytest.approx(at)
+        assert scans[0].least[0] == searched(0.12)[0].result
+        assert set(scans[0].charges.values()) == {searched(0.12)[0].result, searched(0.14)[0].result}
+
+
+def test_scan_report():
+    scans, _ = scanned({"d1": [None, 0.1, 0.1, None, 0.1], "mx": [None, None]})
+    bench = qcrit.Bench(Bench("sdffv_1", [], Path("x"), "", VDD, "slow_3p00V_125C", Path("."), Path("."), {}, {}),
+                        {}, {}, runs=42)
+    lines = qcrit.scan_report(scans, bench, 0.05)
+    assert lines[2].split() == ["d1", "delay", "line", "0", "2.000", "2.200", "5", "0.0975", "2.050", "0.15",
+                                "miss", "2.050..2.100,", "2.200"]
+    assert lines[3].split() == ["mx", "delay", "line", "0", "2.000", "2.050", "2", "above", "0.15", "-", "0.15",
+                                "met", "none"]
+    assert lines[-2:] == ["runs = 42", "misses: d1_0"]
+    scans[0].upsets = [False] * len(scans[0].upsets)
+    assert qcrit.scan_report(scans, bench, 0.05)[-1] == "misses: none"
+
+
+def test_scan_options_outside_a_scan_fail(capsys):
+    assert qcrit.main(["sdffv_1", "--step", "0.05"]) == 1
+    assert "--classes and --step go with --scan" in capsys.readouterr().err
+    assert qcrit.main(["sdffv_1", "--scan", "--netlist", "x.spice", "--corner", "typ_3p30V_25C", "--step", "0"]) == 1
+    assert "scan step 0 ns is not above 0" in capsys.readouterr().err
+
+
+def test_scan_bench_takes_only_its_classes(tmp_path):
+    netlist = schematic(tmp_path)
+    bench = qcrit.scan_bench("sdffv_1", RECORD, netlist, "typ_3p30V_25C", tmp_path, 1, 0.05, ["multiplexer"])
+    assert set(bench.classes.values()) == {"multiplexer"} and "mx" in bench.classes
+    with pytest.raises(QcritError, match="unknown class 'line'"):
+        qcrit.scan_bench("sdffv_1", RECORD, netlist, "typ_3p30V_25C", tmp_path, 1, 0.05, ["line"])
+    record = yaml.safe_load(RECORD.read_text())
+    record["probes"] = {net: node_class for net, node_class in record["probes"].items() if node_class != "delay line"}
+    path = tmp_path / "sdffv_1.yaml"
+    path.write_text(yaml.safe_dump(record))
+    with pytest.raises(QcritError, match="sdffv_1.yaml: no probe of class 'delay line'"):
+        qcrit.scan_bench("sdffv_1", path, netlist, "typ_3p30V_25C", tmp_path, 1, 0.05, ["multiplexer", "delay line"])
+
+
+# SCAN CASES
+
+CASE = "cell: sdffv_1\ncorner: slow_3p00V_125C\nclasses: [multiplexer, delay line]\nstep_ns: 0.05\n"
+
+
+def test_committed_scan_cases_read():
+    for name, corner in (("line_slow", "slow_3p00V_125C"), ("line_typ", "typ_3p30V_25C")):
+        case = qcrit_scan.read_case(ROOT / "tests" / "cases" / "qcrit" / f"{name}.yaml")
+        assert (case.name, case.cell, case.corner, case.classes, case.step_ns) == \
+            (name, "sdffv_1", corner, ["multiplexer", "delay line"], 0.05)
+
+
+@pytest.mark.parametrize("text, message", [
+    (CASE.replace("cell: sdffv_1\n", ""), "missing cell"),
+    (CASE.replace("step_ns: 0.05\n", ""), "missing step_ns"),
+    (CASE + "steps: 3\n", "unknown key steps"),
+    (CASE.replace("delay line", "line"), "classes holds 'line', which is not a node class"),
+    (CASE.replace("[multiplexer, delay line]", "[]"), "classes must be a list"),
+    (CASE.replace("[multiplexer, delay line]", "multiplexer"), "classes must be a list"),
+    (CASE.replace("delay line", "multiplexer"), "classes names a class twice"),
+    (CASE.replace("0.05", "0"), "step_ns must be a number of ns above 0, not 0"),
+    (CASE.replace("0.05", "-0.05"), "step_ns must be a number of ns above 0, not -0.05"),
+    (CASE.replace("0.05", "fast"), "step_ns must be a number of ns above 0, not 'fast'"),
+    (CASE.replace("0.05", "true"), "step_ns must be a number of ns above 0, not True"),
+    (CASE.replace("slow_3p00V_125C", "nokit_tt"), "corner nokit_tt is not in the limits file"),
+    (CASE.replace("sdffv_1", "[sdffv_1]"), "cell must be a cell name"),
+    ("cell: [sdffv_1\n", "not valid YAML"),
+    ("- sdffv_1\n", "a scan case is a mapping"),
+])
+def test_garbled_scan_case_fails_naming_file_and_key(tmp_path, text, message):
+    path = tmp_path / "garbled.yaml"
+    path.write_text(text)
+    with pytest.raises(QcritError, match=f"garbled.yaml: {message}"):
+        qcrit_scan.read_case(path)
+
+
+def test_scan_case_just_inside_the_step_limit_reads(tmp_path):
+    path = tmp_path / "fine.yaml"
+    path.write_text(CASE.replace("0.05", "0.001"))
+    assert qcrit_scan.read_case(path).step_ns == 0.001
+
+
+def test_missing_scan_case_or_netlist_fails(tmp_path, capsys):
+    assert qcrit_scan.main([str(tmp_path / "absent.yaml")]) == 1
+    assert "absent.yaml: scan case not found" in capsys.readouterr().err
+    path = tmp_path / "line_slow.yaml"
+    path.write_text(CASE)
+    assert qcrit_scan.main([str(path), "--netlists", str(tmp_path / "extracted")]) == 1
+    assert "extracted/sdffv_1.spice: no extracted netlist of sdffv_1; make extract writes it" in capsys.readouterr().err
+    assert capsys.readouterr().out == ""
 
 
 # ONE-STRIKE PROBE

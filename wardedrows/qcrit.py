@@ -2,7 +2,7 @@ import argparse
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +52,13 @@ NEXT_DATA_NS = 0.5              # D takes the next cycle's value this long after
 SETTLE_NS = 1.0                 # windows that end at the next edge stop this early
 VOTER_NS = 1.0                  # the voter is struck over the last part of the high phase
 LINE_LEAD_NS = 2.0              # multiplexer and line strikes reach Md from this long before T0
+CLK_FALL_NS = T0_NS + CLOCK_NS / 2
+
+# A multiplexer or line node's delay to Md is read in a run of its own, in which D changes while CLK
+# is low. A clocked stage in the line then passes the change at once, so the delay holds no wait for
+# CLK's fall.
+DELAY_DATA_NS = 1.0             # D takes the other value this long after CLK's fall in the delay runs
+DELAY_CHANGE_NS = CLK_FALL_NS + DELAY_DATA_NS
 
 # Each class's window at the node: two events of the unstruck run, and the net whose delay from
 # the node is taken off both ends.
@@ -60,7 +67,7 @@ WINDOWS = {
     "storage single": ("clk_fall", "settled", None),
     "voter": ("voter_start", "clk_fall", None),
     "clock": ("sync2_fall", "settled", None),
-    "generator": ("md_change", "clk_fall", "sync"),
+    "generator": ("sync2_rise", "clk_fall", "sync"),
     "multiplexer": ("line_start", "sync2_rise", "data"),
     "delay line": ("line_start", "sync2_rise", "data"),
 }
@@ -234,8 +241,8 @@ def check_nets(bench):
 
 # RUNS
 
-def run(bench, ports, name, state, probes, strike=None):
-    case = Case(name, [(0.0, state), (T0_NS + NEXT_DATA_NS, 1 - state)], T0_NS, STOP_NS, "strike")
+def run(bench, ports, name, state, probes, strike=None, change_ns=T0_NS + NEXT_DATA_NS):
+    case = Case(name, [(0.0, state), (change_ns, 1 - state)], T0_NS, STOP_NS, "strike")
     run_case(bench.base, case, ports, ["CLK", "Q"] + [f"xdut.{net}" for net in probes], "qcrit", (SOLVER,),
              [strike] if strike else [])
     return case.waves, case.label
@@ -262,7 +269,7 @@ def first_change(waves, net, after_ns, vdd, label):
 
 
 def events(bench, waves, label):
-    """The unstruck run's clock, Sync and Md events that bound the strike windows, in ns."""
+    """The unstruck run's clock and Sync events that bound the strike windows, in ns."""
     base, vdd = bench.base, bench.base.vdd
     nets = base.nets
 
@@ -277,10 +284,6 @@ def events(bench, waves, label):
     found["sync2_rise"] = cross(nets["sync2"], True, found["clk_rise"])
     found["sync2_fall"] = cross(nets["sync2"], False, found["clk_fall"])
     found["next_edge"] = cross("CLK", True, found["clk_fall"])
-    change = first_change(waves, nets["data"], T0_NS + NEXT_DATA_NS, vdd, label)
-    if change is None:
-        raise QcritError(f"{label}: {nets['data']} never takes the next cycle's value")
-    found["md_change"] = change
     found["settled"] = found["next_edge"] - SETTLE_NS
     found["voter_start"] = found["clk_fall"] - VOTER_NS
     found["line_start"] = found["clk_rise"] - LINE_LEAD_NS
@@ -330,18 +333,21 @@ def delay_to(waves, net, targets, after_ns, vdd, label):
     return min(ends) - start
 
 
-def strike_times(bench, state, waves, label):
-    """Each node's strike time in this state: its class's share of the window, less its own delay."""
+def windows(bench, waves, label, delay_run=None):
+    """Each node's strike window in one state, in ns: two events of the unstruck run, both less the
+    node's own delay. delay_run holds the waveforms and label of the state's delay run."""
     base, vdd = bench.base, bench.base.vdd
+    data, mux = base.nets["data"], base.nets["mux"]
     found = events(bench, waves, label)
     reached = sync_targets(bench)
-    mux_delay = delay_to(waves, base.nets["mux"], [base.nets["data"]], T0_NS, vdd, label)
-    if mux_delay is None:
-        raise QcritError(f"{label}: {base.nets['mux']} never takes the next cycle's value")
-    times = {}
+    mux_delay = None
+    if delay_run is not None:
+        delay_waves, delay_label = delay_run
+        mux_delay = delay_to(delay_waves, mux, [data], DELAY_CHANGE_NS, vdd, delay_label)
+        if mux_delay is None:
+            raise QcritError(f"{delay_label}: {mux} never follows D")
+    spans = {}
     for net, node_class in bench.classes.items():
-        if node_class not in bench.shares:
-            raise QcritError(f"{base.cell}: the record's qcrit section gives no strike share for '{node_class}'")
         start, end, towards = WINDOWS[node_class]
         delay = 0.0
         if towards == "sync":
@@ -351,16 +357,31 @@ def strike_times(bench, state, waves, label):
             if delay is None:
                 raise QcritError(f"{label}: generator net {net} does not switch with CLK")
         elif towards == "data":
-            delay = 0.0 if net == base.nets["data"] else \
-                delay_to(waves, net, [base.nets["data"]], T0_NS, vdd, label)
+            if delay_run is None:
+                raise QcritError(f"{label}: {node_class} net {net} needs a delay run")
+            delay = 0.0 if net == data else delay_to(delay_waves, net, [data], DELAY_CHANGE_NS, vdd, delay_label)
             if delay is None:
                 delay = mux_delay
-        share = bench.shares[node_class]
-        times[net] = found[start] + share * (found[end] - found[start]) - delay
-        if times[net] < EARLIEST_STRIKE_NS:
-            raise QcritError(f"{label}: {net} would be struck at {times[net]:.3f} ns, before "
-                             f"{EARLIEST_STRIKE_NS:g} ns into the run")
-    return times, found
+        spans[net] = (found[start] - delay, found[end] - delay)
+    return spans
+
+
+def check_start(net, time, label):
+    if time < EARLIEST_STRIKE_NS:
+        raise QcritError(f"{label}: {net} would be struck at {time:.3f} ns, before "
+                         f"{EARLIEST_STRIKE_NS:g} ns into the run")
+
+
+def strike_times(bench, waves, label, delay_run=None):
+    """Each node's strike time in one state: its class's share of its window."""
+    times = {}
+    for net, (start, end) in windows(bench, waves, label, delay_run).items():
+        node_class = bench.classes[net]
+        if node_class not in bench.shares:
+            raise QcritError(f"{bench.base.cell}: the record's qcrit section gives no strike share for '{node_class}'")
+        times[net] = start + bench.shares[node_class] * (end - start)
+        check_start(net, times[net], label)
+    return times
 
 
 def judge(base, waves, state, label):
@@ -385,17 +406,29 @@ def moved(node, waves, vdd, label):
 
 # BENCH
 
-def prepare(bench, ports):
-    """The unstruck run of each state, and every node's strike time, level and search."""
+def unstruck(bench, ports, state):
+    """The runs of one state without a strike: the struck runs' own vector, in which Q must hold, and
+    the delay run where a class needs it. Returns the first's waveforms and label, and the delay run's
+    or None."""
     base = bench.base
+    probes = sorted(set(bench.classes) | {base.nets[role] for role in ("data", "sync1", "sync2", "mux")})
+    waves, label = run(bench, ports, f"unstruck_{state}", state, probes)
+    bench.runs += 1
+    if judge(base, waves, state, label):
+        raise QcritError(f"{label}: Q does not hold {state} at the next edge with no strike")
+    delay_run = None
+    if any(WINDOWS[node_class][2] == "data" for node_class in bench.classes.values()):
+        delay_run = run(bench, ports, f"delay_{state}", state, probes, change_ns=DELAY_CHANGE_NS)
+        bench.runs += 1
+    return waves, label, delay_run
+
+
+def prepare(bench, ports):
+    """The unstruck runs of each state, and every node's strike time, level and search."""
     nodes = []
     for state in (0, 1):
-        probes = sorted(set(bench.classes) | {base.nets[role] for role in ("data", "sync1", "sync2", "mux")})
-        waves, label = run(bench, ports, f"unstruck_{state}", state, probes)
-        bench.runs += 1
-        if judge(base, waves, state, label):
-            raise QcritError(f"{label}: Q does not hold {state} at the next edge with no strike")
-        times, _ = strike_times(bench, state, waves, label)
+        waves, label, delay_run = unstruck(bench, ports, state)
+        times = strike_times(bench, waves, label, delay_run)
         for net, node_class in bench.classes.items():
             level = value_at(waves, net, times[net], label)
             nodes.append(Node(net, node_class, state, times[net], level,
@@ -403,11 +436,12 @@ def prepare(bench, ports):
     return nodes
 
 
-def strike(bench, ports, node, charge):
-    """One strike on the node at its time: whether Q is upset, and how far the node moved (V)."""
+def strike(bench, ports, node, charge, name=None):
+    """One strike on the node at its time: whether Q is upset, and how far the node moved (V). The run
+    is named after the node's key, or after name."""
     vdd = bench.base.vdd
     source = strike_source(f"xdut.{node.net}", node.level > vdd / 2, charge, node.strike_ns)
-    waves, label = run(bench, ports, f"{node.key}_{charge:.5f}", node.state, [node.net], source)
+    waves, label = run(bench, ports, f"{name or node.key}_{charge:.5f}", node.state, [node.net], source)
     swing = moved(node, waves, vdd, label)
     if charge == CEILING_PC and swing < MOVE_SHARE * vdd:
         raise QcritError(f"{label}: {node.net} moved {swing:.3g} V at {CEILING_PC:g} pC, "
@@ -552,6 +586,165 @@ def sweep_report(found, worst, corner, resolution):
     return lines
 
 
+# SCAN OF STRIKE TIMES
+
+SCAN_CLASSES = ("multiplexer", "delay line")
+SCAN_STEP_NS = 0.05
+
+
+@dataclass
+class Scan:
+    """One node in one state, struck at its target at every time of its window."""
+    net: str
+    node_class: str
+    state: int
+    start_ns: float
+    end_ns: float
+    times: list
+    levels: list = field(default_factory=list)      # the unstruck run's level at each time, in V
+    upsets: list = field(default_factory=list)      # at the target, one a time
+    charges: dict = field(default_factory=dict)     # time to critical charge, at every upsetting time
+
+    @property
+    def key(self):
+        return f"{self.net}_{self.state}"
+
+    def point(self, index):
+        return f"{self.key}_{index:03d}"
+
+    @property
+    def missed(self):
+        return any(self.upsets)
+
+    @property
+    def least(self):
+        return least_at(self.charges)
+
+
+def check_step(step_ns):
+    if not (math.isfinite(step_ns) and step_ns > 0):
+        raise QcritError(f"scan step {step_ns:g} ns is not above 0")
+
+
+def scan_times(start_ns, end_ns, step_ns):
+    """Strike times from start to end every step, both ends included; the last step may be short."""
+    check_step(step_ns)
+    if end_ns < start_ns:
+        raise QcritError(f"window {start_ns:.3f} to {end_ns:.3f} ns ends before it starts")
+    # A last step under a millionth of a step is float noise, not a time of its own.
+    count = math.ceil((end_ns - start_ns) / step_ns - 1e-6)
+    return [start_ns + index * step_ns for index in range(count)] + [end_ns]
+
+
+def least_at(charges):
+    """The least critical charge and its time, the earliest time on a tie, or None for no charge."""
+    found = None
+    for time in sorted(charges):
+        if found is None or charges[time] < found[0]:
+            found = (charges[time], time)
+    return found
+
+
+def scan_strikes(scans, trial, workers, resolution=RESOLUTION):
+    """Strikes every scan at its target at each of its times, side by side, then searches the critical
+    charge at every time that upsets. trial(scan, index, charge) returns True for an upset. Returns the
+    number of runs."""
+    points = {scan.point(index): (scan, index) for scan in scans for index in range(len(scan.times))}
+    keys = list(points)
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        found = list(pool.map(lambda key: trial(*points[key], target_of(points[key][0].node_class)), keys))
+
+    searches = {}
+    for scan in scans:
+        scan.upsets = [False] * len(scan.times)
+    for key, upset in zip(keys, found):
+        scan, index = points[key]
+        scan.upsets[index] = upset
+        if upset:
+            target = target_of(scan.node_class)
+            searches[key] = Search(target, resolution=resolution)
+            searches[key].record(target, True)
+    runs = len(keys) + run_searches(searches, lambda key, charge, number: trial(*points[key], charge), workers)
+    for key, search in searches.items():
+        scan, index = points[key]
+        scan.charges[scan.times[index]] = search.result
+    return runs
+
+
+def scan(bench, step_ns):
+    """Every node of the bench's classes struck at its target at each step of its window, in both
+    states, with the critical charge at each time that upsets."""
+    ports = check_nets(bench)
+    spans, runs = {}, {}
+    for state in (0, 1):
+        waves, label, delay_run = unstruck(bench, ports, state)
+        runs[state] = (waves, label)
+        spans[state] = windows(bench, waves, label, delay_run)
+    scans = []
+    for net, node_class in bench.classes.items():
+        for state in (0, 1):
+            waves, label = runs[state]
+            start, end = spans[state][net]
+            times = scan_times(start, end, step_ns)
+            check_start(net, times[0], label)
+            levels = [value_at(waves, net, time, label) for time in times]
+            scans.append(Scan(net, node_class, state, start, end, times, levels))
+
+    def trial(item, index, charge):
+        node = Node(item.net, item.node_class, item.state, item.times[index], item.levels[index])
+        return strike(bench, ports, node, charge, item.point(index))[0]
+
+    bench.runs += scan_strikes(scans, trial, bench.base.workers, bench.resolution)
+    return scans
+
+
+def upset_ranges(scan):
+    """The upsetting times as runs of neighbouring grid times, in ns after T0."""
+    ranges, first = [], None
+    for index, upset in enumerate(scan.upsets):
+        if upset and first is None:
+            first = index
+        if first is not None and (not upset or index == len(scan.upsets) - 1):
+            last = index if upset else index - 1
+            ranges.append((scan.times[first] - T0_NS, scan.times[last] - T0_NS))
+            first = None
+    return ranges
+
+
+def scan_report(scans, bench, step_ns):
+    classes = ", ".join(dict.fromkeys(scan.node_class for scan in scans))
+    lines = [f"scan of {classes} at {bench.base.corner}: each node at its target every {step_ns:g} ns of its "
+             f"window, both ends included; search to {bench.resolution:.0%} at every time that upsets",
+             f"{'node':<8} {'class':<15} {'state':>5} {'start_ns':>9} {'end_ns':>9} {'times':>5} "
+             f"{'least_pc':>11} {'at_ns':>9} {'target_pc':>9}  result  upsets at (ns)"]
+    for item in scans:
+        target = target_of(item.node_class)
+        least = item.least
+        charge, time = (f"above {target:.2f}", "-") if least is None else (f"{least[0]:.4f}", f"{least[1] - T0_NS:.3f}")
+        ranges = ", ".join(f"{first:.3f}" if first == last else f"{first:.3f}..{last:.3f}"
+                           for first, last in upset_ranges(item)) or "none"
+        lines.append(f"{item.net:<8} {item.node_class:<15} {item.state:>5} {item.start_ns - T0_NS:>9.3f} "
+                     f"{item.end_ns - T0_NS:>9.3f} {len(item.times):>5} {charge:>11} {time:>9} {target:>9.2f}  "
+                     f"{'miss' if item.missed else 'met':<6}  {ranges}")
+    lines.append(f"runs = {bench.runs}")
+    missed = [item.key for item in scans if item.missed]
+    lines.append("misses: " + (" ".join(missed) if missed else "none"))
+    return lines
+
+
+def scan_bench(cell, record, netlist, corner, out, workers, resolution, classes):
+    """The bench with only the named classes' nodes."""
+    unknown = [node_class for node_class in classes if node_class not in WINDOWS]
+    if unknown:
+        raise QcritError(f"unknown class '{unknown[0]}' (known: {', '.join(WINDOWS)})")
+    bench = make_bench(cell, record, netlist, corner, out, workers, resolution)
+    bench.classes = {net: node_class for net, node_class in bench.classes.items() if node_class in classes}
+    for node_class in classes:
+        if node_class not in bench.classes.values():
+            raise QcritError(f"{record}: no probe of class '{node_class}'")
+    return bench
+
+
 # COMMAND LINE
 
 def make_bench(cell, record, netlist, corner, out, workers, resolution=RESOLUTION, shares=None):
@@ -567,12 +760,29 @@ def main(argv=None):
     parser.add_argument("--sweep", action="store_true", help="strike every class at each share of its window")
     parser.add_argument("--probe", metavar="NET", help="strike one node once in each state; exit 1 if Q is upset")
     parser.add_argument("--charge", type=float, metavar="PC", help="the probe's charge (default: its class's target)")
+    parser.add_argument("--scan", action="store_true",
+                        help="strike each node of the classes at its target at every step of its window")
+    parser.add_argument("--classes", nargs="+", metavar="CLASS",
+                        help=f"the scan's classes (default: {', '.join(SCAN_CLASSES)})")
+    parser.add_argument("--step", type=float, metavar="NS", help=f"the scan's step (default: {SCAN_STEP_NS:g})")
     options = parser.parse_args(argv)
     record = record_of(options)
     try:
         check_options(options)
         if not 0 < options.resolution <= 1:
             raise QcritError(f"--resolution {options.resolution:g} is not a share between 0 and 1")
+        if (options.classes or options.step is not None) and not options.scan:
+            raise QcritError("--classes and --step go with --scan")
+        if options.scan:
+            if not options.netlist:
+                raise QcritError("--scan runs outside signoff, with --netlist and --corner")
+            step = SCAN_STEP_NS if options.step is None else options.step
+            check_step(step)
+            bench = scan_bench(options.cell, record, options.netlist, options.corner, Path(options.out) / options.cell,
+                               options.workers, options.resolution, options.classes or SCAN_CLASSES)
+            scans = scan(bench, step)
+            print("\n".join(scan_report(scans, bench, step)))
+            return 0
         if options.sweep:
             if not options.netlist:
                 raise QcritError("--sweep runs outside signoff, with --netlist and --corner")

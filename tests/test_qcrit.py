@@ -298,14 +298,15 @@ def test_reads_past_a_run_that_stops_before_the_next_edge_fail(tmp_path):
     base = Bench("sdffv_1", [], tmp_path / "absent.spice", "", VDD, "typ_3p30V_25C", tmp_path, tmp_path, {}, {})
     time = np.linspace(0, qcrit.E2_NS - 0.1, 4112)
     short = {"time": time, "Q": np.where(time > 20.0, VDD, 0.0)}
-    with pytest.raises(QcritError, match="unstruck_0 at typ_3p30V_25C Q: read at 33 ns, outside the simulated "
-                                         "0 to 32.9 ns"):
+    edge = f"{qcrit.E2_NS:g}"
+    with pytest.raises(QcritError, match=f"unstruck_0 at typ_3p30V_25C Q: read at {edge} ns, outside the simulated "
+                                         f"0 to {qcrit.E2_NS - 0.1:g} ns"):
         qcrit.judge(base, short, 0, "sdffv_1 unstruck_0 at typ_3p30V_25C")
     assert qcrit.first_change(short, "Q", 19.0, VDD, "run") == pytest.approx(20.0, abs=0.01)
-    with pytest.raises(QcritError, match="run: read at 33 ns"):
+    with pytest.raises(QcritError, match=f"run: read at {edge} ns"):
         qcrit.first_change(short, "Q", qcrit.E2_NS, VDD, "run")
     struck = Node("Q", "storage single", 0, strike_ns=qcrit.E2_NS, level=0.0)
-    with pytest.raises(QcritError, match="run Q: read at 33 ns"):
+    with pytest.raises(QcritError, match=f"run Q: read at {edge} ns"):
         qcrit.moved(struck, short, VDD, "run")
 
 
@@ -398,23 +399,23 @@ def test_a_shared_first_stage_reaches_both_sync_nets(tmp_path):
 
 # STRIKE TIMES FROM A KNOWN WAVEFORM
 
-# Every event of the unstruck run at a round time (ns). Generator net g1 reaches sync1 1.0 ns after
-# it switches. In this run md waits for CLK's fall, as behind a clocked stage, so the line delays come
-# from the delay run below instead.
-EDGES = {"CLK": [8.0, 20.5, 33.0], "sync2": [10.5, 23.0], "sync1": [9.2], "md": [20.8], "mx": [9.0],
-         "g1": [8.2], "d1": [10.0], "m1": [8.5]}
+# Every event of the unstruck run at a round time, in ns after T0. Generator net g1 reaches sync1
+# 1.0 ns after it switches. In this run md waits for CLK's fall, as behind a clocked stage, so the
+# line delays come from the delay run below instead.
+EDGES = {"CLK": [0.0, 12.5, 25.0], "sync2": [2.5, 15.0], "sync1": [1.2], "md": [12.8], "mx": [1.0],
+         "g1": [0.2], "d1": [2.0], "m1": [0.5]}
 
-# The delay run, with D changing 1.0 ns after CLK's fall at 20.5: d1 reaches md 2.0 ns after it
-# switches, m1 3.5 ns after, and mx 3.0 ns after.
-DELAY_EDGES = {"CLK": [8.0, 20.5, 33.0], "md": [25.5], "mx": [22.5], "d1": [23.5], "m1": [22.0]}
+# The delay run, with D changing 1.0 ns after CLK's fall: d1 reaches md 2.0 ns after it switches, m1
+# 3.5 ns after, and mx 3.0 ns after.
+DELAY_EDGES = {"CLK": [0.0, 12.5, 25.0], "md": [17.5], "mx": [14.5], "d1": [15.5], "m1": [14.0]}
 CLASSES = {"c1": "storage copy", "s1": "storage single", "v1": "voter", "k1": "clock",
            "g1": "generator", "m1": "multiplexer", "d1": "delay line"}
 
 # Windows by hand from the events above: each class's start and end, less the node's delay.
-# The settled end is 1.0 ns before the next edge at 33.0, the voter starts 1.0 ns before CLK
-# falls, and the line window starts 2.0 ns before CLK rises at 8.0.
-HAND = {"c1": (10.5, 20.5), "s1": (20.5, 32.0), "v1": (19.5, 20.5), "k1": (23.0, 32.0),
-        "g1": (10.5 - 1.0, 20.5 - 1.0), "m1": (6.0 - 3.5, 10.5 - 3.5), "d1": (6.0 - 2.0, 10.5 - 2.0)}
+# The settled end is 1.0 ns before the next edge at 25.0, the voter starts 1.0 ns before CLK
+# falls, and the line window starts 2.0 ns before CLK rises.
+HAND = {"c1": (2.5, 12.5), "s1": (12.5, 24.0), "v1": (11.5, 12.5), "k1": (15.0, 24.0),
+        "g1": (2.5 - 1.0, 12.5 - 1.0), "m1": (-2.0 - 3.5, 2.5 - 3.5), "d1": (-2.0 - 2.0, 2.5 - 2.0)}
 
 
 def known_waves(edges=EDGES):
@@ -424,6 +425,7 @@ def known_waves(edges=EDGES):
     for net in ("CLK", "sync2", "sync1", "md", "mx", "g1", "d1", "m1", "c1", "s1", "v1", "k1"):
         corners, level = [(0.0, 0.0)], 0.0
         for edge in edges.get(net, []):
+            edge += qcrit.T0_NS
             corners += [(edge - 0.05, level), (edge + 0.05, 1.0 - level)]
             level = 1.0 - level
         corners.append((qcrit.STOP_NS, level))
@@ -445,13 +447,13 @@ def known_bench(tmp_path, share):
 
 
 def test_the_delay_run_changes_d_after_clk_falls():
-    assert qcrit.DELAY_CHANGE_NS == qcrit.T0_NS + 12.5 + qcrit.DELAY_DATA_NS == 21.5
+    assert qcrit.DELAY_CHANGE_NS == qcrit.T0_NS + 12.5 + qcrit.DELAY_DATA_NS == qcrit.T0_NS + 13.5
 
 
 @pytest.mark.parametrize("share", [0, 0.5, 1])
 def test_strike_time_at_each_share_of_every_window(tmp_path, share):
     times = qcrit.strike_times(known_bench(tmp_path, share), known_waves(), "known run", known_delay_run())
-    expected = {net: start + share * (end - start) for net, (start, end) in HAND.items()}
+    expected = {net: qcrit.T0_NS + start + share * (end - start) for net, (start, end) in HAND.items()}
     assert times == pytest.approx(expected, abs=1e-6)
 
 
@@ -459,7 +461,7 @@ def test_a_node_that_does_not_change_takes_the_multiplexer_delay(tmp_path):
     edges = dict(DELAY_EDGES)
     del edges["m1"]
     spans = qcrit.windows(known_bench(tmp_path, 0), known_waves(), "known run", (known_waves(edges), "run"))
-    assert spans["m1"] == pytest.approx((6.0 - 3.0, 10.5 - 3.0), abs=1e-6)
+    assert spans["m1"] == pytest.approx((qcrit.T0_NS - 2.0 - 3.0, qcrit.T0_NS + 2.5 - 3.0), abs=1e-6)
 
 
 def test_missing_delay_run_or_events_fail(tmp_path):
@@ -476,12 +478,13 @@ def test_missing_delay_run_or_events_fail(tmp_path):
 
 
 def test_a_strike_before_the_start_of_the_run_fails(tmp_path):
-    # The line window opens 2.0 ns before the edge at 8.0, and m1 takes a delay of 5.02 ns to md off
-    # it, so m1 would be struck 0.98 ns into the run; with 4.98 ns it is struck at 1.02 ns.
+    # The line window opens 2.0 ns before the edge at T0, and m1 takes a delay to md off it that
+    # leaves it 0.02 ns before or after the earliest strike 1 ns into the run.
     waves = known_waves(DELAY_EDGES)
     switch = qcrit.DELAY_CHANGE_NS + 0.5
     waves["m1"] = VDD * np.interp(waves["time"], [0.0, switch - 0.05, switch + 0.05, qcrit.STOP_NS], [0, 0, 1, 1])
-    for delay, strike in ((5.02, None), (4.98, 1.02)):
+    lead = qcrit.T0_NS - 2.0 - 1.0
+    for delay, strike in ((lead + 0.02, None), (lead - 0.02, 1.02)):
         change = switch + delay
         waves["md"] = VDD * np.interp(waves["time"], [0.0, change - 0.05, change + 0.05, qcrit.STOP_NS], [0, 0, 1, 1])
         if strike is None:
@@ -527,10 +530,11 @@ def test_least_charge_and_its_time_in_both_orders():
 
 
 def scanned(thresholds, node_class="delay line"):
-    """One scan a node, struck at times 10.0, 10.05, ... against a threshold per time (None: no upset
+    """One scan a node, struck 2.0, 2.05, ... ns after T0 against a threshold per time (None: no upset
     up to the ceiling), with its run count."""
-    scans = [qcrit.Scan(net, node_class, 0, 10.0, 10.0 + 0.05 * (len(values) - 1),
-                        [10.0 + 0.05 * index for index in range(len(values))])
+    first = qcrit.T0_NS + 2.0
+    scans = [qcrit.Scan(net, node_class, 0, first, first + 0.05 * (len(values) - 1),
+                        [first + 0.05 * index for index in range(len(values))])
              for net, values in thresholds.items()]
     tried = []
 
@@ -548,15 +552,15 @@ def test_scan_upset_exactly_at_the_target_misses_and_just_above_does_not():
     scans, runs = scanned({"d1": [None, 0.15, None], "d2": [None, 0.1501, 0.3]})
     assert scans[0].upsets == [False, True, False] and scans[0].missed
     assert scans[0].least[0] <= 0.15 < scans[0].least[0] * (1 + qcrit.RESOLUTION)
-    assert scans[0].least[1] == pytest.approx(10.05)
+    assert scans[0].least[1] == pytest.approx(qcrit.T0_NS + 2.05)
     assert not any(scans[1].upsets) and not scans[1].missed and scans[1].least is None
     assert runs == 6 + searched(0.15)[1] - 1
 
 
 def test_scan_keeps_the_least_charge_in_both_orders():
-    for values, at in (([0.12, 0.14], 10.0), ([0.14, 0.12], 10.05)):
+    for values, at in (([0.12, 0.14], 2.0), ([0.14, 0.12], 2.05)):
         scans, _ = scanned({"d3": values})
-        assert scans[0].least[1] == pytest.approx(at)
+        assert scans[0].least[1] == pytest.approx(qcrit.T0_NS + at)
         assert scans[0].least[0] == searched(0.12)[0].result
         assert set(scans[0].charges.values()) == {searched(0.12)[0].result, searched(0.14)[0].result}
 

@@ -41,10 +41,11 @@ TARGET_PC = {"storage copy": 0.77}
 SINGLE_TARGET_PC = 0.15
 
 # TIME BASE, in ns, on the flip-flop bench's clock
-# The struck runs have their first edge 8 ns earlier than the flip-flop bench's, because nothing
+# The struck runs have their first edge 6 ns earlier than the flip-flop bench's, because nothing
 # before it is judged. D holds its first level from the operating point on, and the earliest strike
-# (the multiplexer's at slow) comes 3.8 ns before the edge.
-T0_NS = 8.0
+# (the start of the multiplexer's window in the scan on the extracted cell at slow) comes 7.6 ns
+# before the edge.
+T0_NS = 10.0
 E2_NS = T0_NS + CLOCK_NS
 STOP_NS = E2_NS + EDGE_NS
 EARLIEST_STRIKE_NS = 1.0

@@ -142,7 +142,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Strike times on the Sync stages followed D rather than Md. At slow, D changing at T0 + 1 ns reaches Md at T0 + 9 ns, so a strike at T0 + 6 ns reopened LA onto the old value and read as above 2.0 pC, even for a shared stage.
      - Each Sync stage is struck between Md's change and CLK's fall, moved earlier by the stage's delay to its Sync net.
      - A ``[[fault]]`` whose two Sync chains share their first stage, which must upset.
-     - Covered on the schematic. Generator windows run from Md's change, read in the run without a strike, to CLK's fall, less the node's delay to the first Sync net it reaches. The ``shared_sync_stage`` fault is caught (row 12).
+     - Covered on the schematic. Generator windows run from Sync2's rise, read in the run without a strike, to CLK's fall, less the node's delay to the first Sync net it reaches (doc/qcrit.rst, Strike windows). The ``shared_sync_stage`` fault is caught (row 12).
    * - 19
      - medium
      - Setup stated at PH2 (about 8.3 ns at slow) is not disturbed when D arrives 30 % short of it, because LA and LB still take D and Q is only late. ``arcs`` would therefore judge the setup pessimistic, and the LB hold of row 14 as well.
@@ -203,7 +203,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - The class strike times are chosen once at typical and used at slow as well. A line-only deck placed a strike so that its pulse at Md covers LA's and LB's closing times (width T_s3, 1.14 ns at typical and 1.88 ns at slow) and found the line's weakest node (d3, state 1) at about 0.156 pC at typical and 0.146 pC at slow, where the bench's share 0.5 reports 0.225 pC and above 2.0 pC.
      - Strike times are found at each corner. For the line and multiplexer classes the strike is first placed from the mechanism, so that its pulse reaches Md just before LA closes, using the delay from the node to Md that the run without a strike gives at that corner, and the search refines around it. A node that then misses 0.15 pC is a listed miss, and the line is sized again. The study must finish at slow.
      - ``qcrit`` on the extracted cell at both corners with strike times for each corner, and the study at both corners.
-     - Open. ``cells/sdffv_1.yaml`` keeps one share for each class, from the sweep at typical (doc/qcrit.rst, Strike times), and the bench places no strike from the mechanism. No run of ours has repeated the review's d3 case, so it is not a listed miss yet. The slow study stops before the end (``miss:qcrit_study_slow``). On the extracted cell the line's nodes meet 0.15 pC at both corners at the typical shares, which proves nothing of the review's case.
+     - Open. ``cells/sdffv_1.yaml`` keeps one share for each class, from the sweep at typical (doc/qcrit.rst, Strike times), and the bench places no strike from the mechanism. ``make qcrit-scan`` strikes every multiplexer and line node at 0.15 pC every 50 ps of its window on the extracted cell (doc/qcrit.rst, Strike-time scan). At slow six line nodes upset Q, d3 at 1 down to 0.1334 pC, which is the review's case, and the case is listed as ``miss:qcrit_scan_line_slow``. At typical none upsets. The slow study stops before the end (``miss:qcrit_study_slow``). On the extracted cell the line's nodes meet 0.15 pC at both corners at the typical shares, which proves nothing of the review's case.
    * - 29
      - medium
      - A kept placement ignored the tile's ports. sdlat_1 with an internal net of one tile added to its port line rebuilt from a kept ``build/`` failed (the old placement shared the net without a contact), where a fresh build passed.

@@ -33,14 +33,15 @@ Vectors and upsets
 ------------------
 
 Each node is struck in both states of the stored bit. D holds the state from the start, CLK rises
-at T0 = 8 ns, and D takes the other value 0.5 ns after T0, past every hold, so that latches which
+at T0 = 10 ns, and D takes the other value 0.5 ns after T0, past every hold, so that latches which
 reopen find the next cycle's value. An upset is a Q more than 10 % of VDD from the stored state's
 rail at the next rising edge, T0 + 25 ns.
 
 A run without a strike comes first for each state. It gives each node's level at its strike time,
 which sets the strike's sense. A node inside a series stack sits about one threshold from its rail,
 and a floating node keeps the level that coupling left it at, so no rail is assumed. The same run
-gives the clock, Sync and Md events that bound the windows below.
+gives the clock and Sync events that bound the windows below. A second run without a strike for each
+state, the delay run, gives the multiplexer and line nodes' delays to Md (below).
 
 Strike windows
 --------------
@@ -63,16 +64,81 @@ section.
    * - clock (PH2 and PH1's clock inverters)
      - Sync2's fall, when LA and LB have reopened, to 1 ns before the next rising edge
    * - generator (both Sync chains)
-     - Md's change to CLK's fall, both less the node's delay to the first Sync net it reaches
+     - Sync2's rise, when all three copies have closed, to CLK's fall, both less the node's delay to
+       the first Sync net it reaches
    * - multiplexer, delay line
      - 2 ns before T0 to Sync2's rise at Md, less the node's delay to Md
 
 A generator node's Sync net is found by tracing the netlist forward from the node through generator
 nets. In an RC extraction the trace reads every piece of wire that resistors join to a named net
 as that net, and it fails when a group of pieces holds two net names or none. The node's delay
-is read on CLK's rise in the run without a strike. A multiplexer or line node's delay to Md is
-read on D's change in the same run. A node that does not change there (the SE
-inverter output, and the stack nodes on the SI side) takes the multiplexer output's delay.
+is read on CLK's rise in the run without a strike. The window used to open at Md's change to the
+next cycle's value. It now opens at Sync2's rise, because a latch that holds the line's input while
+CLK is high would keep Md from changing before CLK's fall.
+
+A multiplexer or line node's delay to Md is read in the delay run, in which D takes the other value
+1 ns after CLK's fall (``DELAY_DATA_NS``), from the node's first change after D's to Md's next
+change. D changes there while CLK is low, so a clocked stage in the line passes it at once and the
+delay holds no wait for CLK's fall. A node that does not change there (the SE inverter output, and
+the stack nodes on the SI side) takes the multiplexer output's delay.
+
+The delay run made every multiplexer and line strike earlier, md's own excepted, against the
+delays read on D's change after T0. We ran ``python -m wardedrows.qcrit sdffv_1 --netlist NETLIST
+--corner CORNER --workers 4`` at f41e745 (before) and at ef711d5 (after), on the schematic at
+typical and on ``build/extracted/sdffv_1.spice`` from ``make extract`` at both corners. The strikes
+moved by 104 to 121 ps at typical on both netlists and by 123 to 181 ps at slow on the extracted
+cell. In the schematic's runs at typical, mdn changed within 3 ps of the same time after D in both
+runs, but md followed mdn after about 40 ps in the run without a strike and after 160 ps in the
+delay run. PH2, LA and LB have closed when Md changes in the first and are open in the second, so
+in the delay run Md's last stage drives three latch inputs. While a line strike is judged, the
+latches close one after another, so neither delay holds exactly. The figures that changed are
+below (pC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - schematic, typical, before
+     - after
+     - extracted, slow, before
+     - after
+   * - mx
+     - 0.6440
+     - 0.8902
+     - above 2.0
+     - above 2.0
+   * - mnd
+     - 1.3894
+     - above 2.0
+     - above 2.0
+     - above 2.0
+   * - d1
+     - 0.2753
+     - 0.1836
+     - 0.9270
+     - 1.5688
+   * - d2
+     - 0.2248
+     - 0.1764
+     - 0.4296
+     - 0.6440
+   * - d3
+     - 0.3236
+     - 0.1912
+     - 0.7271
+     - 1.0466
+   * - d4
+     - above 2.0
+     - 0.4474
+     - 1.0466
+     - 1.6336
+
+No other node's figure changed, and no node misses its target in either run. On the extracted cell
+at typical every multiplexer and line node stayed above 2.0 pC. ``single_min_pc`` on the schematic
+at typical fell from 0.2248 to 0.1764 pC (d2), and on the extracted cell it stayed at 0.3962 pC at
+typical and 0.2985 pC at slow. The generator strikes moved earlier with their window, by 1.05 to
+1.06 ns on the schematic at typical and 0.30 to 0.54 ns on the extracted cell, and every generator
+node stayed above 2.0 pC.
 
 Search
 ------
@@ -143,6 +209,7 @@ share on a tie. The record keeps the whole sweep.
      - Md 0.23 ns after T0
      - 0.225, with 0.244 at 0.4 and 0.234 at 0.7
 
+The generator sweep was made on the earlier generator window, which opened at Md's change.
 The line and the multiplexer are sensitive only where the pulse that reaches Md spans two samples,
 so their sweep is uneven. A finer study of those classes is the first use of ``make qcrit-study``.
 
@@ -884,9 +951,12 @@ Time step
 
 A struck run is limited by its largest time step over most of its length, so its cost follows the
 number of time points. With a 50 ps step and the first edge at 16 ns, a run of the extracted cell
-took about 1,030 points. The runs now take 100 ps steps and put the first edge at 8 ns, because
-nothing before the edge is judged and the earliest strike (the multiplexer's at slow) comes 3.8 ns
-before it. They take about 560 points, and the bench fails a strike time under 1 ns into the run.
+took about 1,030 points. The runs now take 100 ps steps and put the first edge at 10 ns, because
+nothing before the edge is judged and the earliest strike comes 7.6 ns before it. That strike opens
+the multiplexer's window in the strike-time scan on the extracted cell at slow (below). The bench
+fails a strike time under 1 ns into the run. With the edge at 8 ns, the struck runs took about 560
+points. On the schematic at typical, the deck ``d2_0_0.15000`` took 600 points with the edge at
+8 ns and 620 at 10 ns, and the bench printed the same table with both (81fa737 and ef711d5).
 
 As a second simulation, the bench was run on one extracted netlist (the capacitors moved) with
 both settings at both corners: ``signoff run ... --only spec`` at 006b86b with 50 ps and 16 ns,
@@ -1018,3 +1088,65 @@ The shares in the record are within 3 % of the worst share found at 1 %, for the
 0.5 % for the clock nodes, whose charge hardly changes over the low phase. The bench's 5 % search
 reports the lower end of its bracket, so its figures for d2 and p1m in the node table above lie just
 under the 1 % ones here.
+
+Strike-time scan
+----------------
+
+The bench strikes each class at one share of its window, and a line node can upset Q between the
+shares. ``python -m wardedrows.qcrit sdffv_1 --scan --netlist NETLIST --corner CORNER`` strikes
+every node of the classes given by ``--classes`` (by default the multiplexer and the delay line)
+in both states, at the class's target, every ``--step`` ns of the class's window (50 ps by
+default) with both ends included. It uses the bench's own runs without a strike, vector, solver
+and judge. At every time where the target upsets Q, the bench's search then finds the critical
+charge, and the least over those times is kept with its time. A node misses when any time upsets
+at its target. The command prints a line for each node and state, then ``runs = N`` and a last
+line ``misses: NODE_STATE ...`` or ``misses: none``.
+
+Each file of ``tests/cases/qcrit`` is a case with the keys ``cell``, ``corner``, ``classes`` and
+``step_ns``. ``make qcrit-scan`` runs every case through ``python -m wardedrows.qcrit_scan`` on
+``build/extracted/CELL.spice``, which ``make extract`` writes, and writes
+``build/qcrit-scan/CASE.txt``. It fails when a case cannot run and when a case with misses has no
+``miss:qcrit_scan_CASE`` row in ``signoff/pending``. It is not part of ``make test``.
+
+A scan takes four runs without a strike, one run for each time of each node and state, and about
+eight runs for each time that upsets. The windows on the extracted cell are 7.9 ns long at slow
+(160 times) and 5.5 ns at typical (112 times).
+
+``make qcrit-scan`` at ef711d5, with four workers on four cores, ran ``line_slow`` in 4,660 runs
+(62 minutes) and ``line_typ`` in 2,916 runs (44 minutes). At typical no node upsets Q at 0.15 pC at
+any time. At slow no multiplexer node upsets, and six line nodes upset Q at 0.15 pC, each struck
+toward the value that the next cycle's D brings to it. Each early edge then runs on down the line,
+so the next cycle's value reaches Md before LA and LB close. This case is the pending row
+``miss:qcrit_scan_line_slow``.
+
+.. list-table:: ``line_slow``, the nodes that upset Q (times in ns after T0)
+   :header-rows: 1
+
+   * - node, state
+     - window
+     - upsetting times
+     - least critical charge (pC), at
+   * - d1, 1
+     - −6.563 to 1.346
+     - −1.363 to −0.863
+     - 0.1387, −1.113
+   * - d2, 0
+     - −5.580 to 2.327
+     - −0.480 to 0.270
+     - 0.1387, −0.380
+   * - d2, 1
+     - −5.454 to 2.454
+     - −0.104 to −0.004
+     - 0.1442, −0.104
+   * - d3, 0
+     - −4.425 to 3.482
+     - 0.675 to 1.375
+     - 0.1283, 0.875
+   * - d3, 1
+     - −4.323 to 3.585
+     - 0.927 to 1.377
+     - 0.1334, 1.077
+   * - d4, 0
+     - −3.310 to 4.598
+     - 2.090 to 2.390
+     - 0.1283, 2.290

@@ -10,7 +10,8 @@ was found while the router was built. The fourth covered the tiles, the
 extracted benches and the budgets and gave rows 22 to 28. A fifth, by one
 reviewer who had no part in it, covered the tiles as drawn (joins on Metal3,
 split groups, poly straps, kept routes) by reading, hand counts and runs of
-its own in a copy of the project, and gave rows 29 to 37. Rows 22 to 26 were
+its own in a copy of the project, and gave rows 29 to 37. Row 38 is a fault found on the
+extracted cell. Rows 22 to 26 were
 worked by reading, and rows 27 and 28 come from ngspice decks of the review's
 own on the sdffv_1 schematic, run outside the project.
 
@@ -258,6 +259,12 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Row 22's run uses a fixed floorplan once the check exists.
      - ``make separation`` on both, and the copies-too-close fault.
      - Open (``check:separation``).
+   * - 38
+     - high
+     - Line strikes at slow carried the next value to Md before LA and LB closed (0.128 pC).
+     - D after the hold never passes LD while LA or LB is open.
+     - ``make qcrit-scan``.
+     - Fixed (doc/qcrit.rst, Strike-time scan).
 
 Confirmed without change
 ------------------------

@@ -33,7 +33,7 @@ Vectors and upsets
 ------------------
 
 Each node is struck in both states of the stored bit. D holds the state from the start, CLK rises
-at T0 = 10 ns, and D takes the other value 0.5 ns after T0, past every hold, so that latches which
+at T0 = 12 ns, and D takes the other value 0.5 ns after T0, past every hold, so that latches which
 reopen find the next cycle's value. An upset is a Q more than 10 % of VDD from the stored state's
 rail at the next rising edge, T0 + 25 ns.
 
@@ -73,10 +73,11 @@ A generator node's Sync net is found by tracing the netlist forward from the nod
 nets. In an RC extraction the trace reads every piece of wire that resistors join to a named net
 as that net, and it fails when a group of pieces holds two net names or none. The node's delay
 is read on CLK's rise in the run without a strike. The window used to open at Md's change to the
-next cycle's value. It now opens at Sync2's rise, because a latch that holds the line's input while
-CLK is high would keep Md from changing before CLK's fall.
+next cycle's value. It now opens at Sync2's rise, because the line latch LD (doc/sdffv_1.rst,
+Circuit) keeps Md from changing before CLK's fall.
 
-A multiplexer or line node's delay to Md is read in the delay run, in which D takes the other value
+LD's nodes (``ldm``, ``ldo``, ``ldfn``, ``ldfp``) are of the delay-line class. A multiplexer or
+line node's delay to Md is read in the delay run, in which D takes the other value
 1 ns after CLK's fall (``DELAY_DATA_NS``), from the node's first change after D's to Md's next
 change. D changes there while CLK is low, so a clocked stage in the line passes it at once and the
 delay holds no wait for CLK's fall. A node that does not change there (the SE inverter output, and
@@ -171,7 +172,9 @@ Strike times
 The shares in ``cells/sdffv_1.yaml`` come from ``python -m wardedrows.qcrit sdffv_1 --sweep`` at
 typical, on the sized schematic, searched to 5 % at eleven shares from 0 to 1, and were committed
 with the sweep at ae77704. Each class's share is the one with its least critical charge, the first
-share on a tie. The record keeps the whole sweep.
+share on a tie. The record keeps the whole sweep. The sweep is of the circuit before the line
+latch LD and has not been run again, so the multiplexer and line are judged at both corners by the
+strike-time scan instead.
 
 .. list-table::
    :header-rows: 1
@@ -951,9 +954,10 @@ Time step
 
 A struck run is limited by its largest time step over most of its length, so its cost follows the
 number of time points. With a 50 ps step and the first edge at 16 ns, a run of the extracted cell
-took about 1,030 points. The runs now take 100 ps steps and put the first edge at 10 ns, because
-nothing before the edge is judged and the earliest strike comes 7.6 ns before it. That strike opens
-the multiplexer's window in the strike-time scan on the extracted cell at slow (below). The bench
+took about 1,030 points. The runs now take 100 ps steps and put the first edge at 12 ns, because
+nothing before the edge is judged and the earliest strike comes 9.1 ns before it. That strike opens
+the multiplexer's window in the strike-time scan on the extracted cell with LD at slow (below), and
+it came 7.6 ns before the edge without LD. The bench
 fails a strike time under 1 ns into the run. With the edge at 8 ns, the struck runs took about 560
 points. On the schematic at typical, the deck ``d2_0_0.15000`` took 600 points with the edge at
 8 ns and 620 at 10 ns, and the bench printed the same table with both (81fa737 and ef711d5).

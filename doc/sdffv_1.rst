@@ -41,7 +41,11 @@ Circuit
 - The data delay line is five delay stages and two plain inverters from ``mx`` to ``md`` (Md), so
   Md follows D, delayed by Δ. Its stages have the Sync stage's channel lengths at four times the
   width, so that a strike on the line cannot hold a stage long enough to spoil two samples
-  (doc/qcrit.rst).
+  (doc/qcrit.rst). The fifth stage has 15 % longer channels (N 1.2/3.45 µm, P 1.2/1.15 µm), which
+  times the line after LD as described under Timing.
+- The line latch LD sits between the first and the second stage. It is PH2's latch with its pass
+  PMOS on CLK instead of ck, transparent while CLK is low. While CLK is high it holds the line past
+  ``d1``, so the next cycle's value waits at ``d1`` until CLK falls, after LB has closed.
 - PH2 is a transmission-gate latch with a clocked feedback inverter. It is transparent while CLK is
   low, clocked by the inverter pair ``ckn`` and ``ck``, which are twice the width of a plain
   inverter because they also clock PH1.
@@ -56,12 +60,11 @@ Circuit
   rather than ck, so p1m at 1 keeps a pull-up while PH1 closes (doc/qcrit.rst, PH1's keeper). Q is
   buffered from PH1 by one inverter.
 
-The cell has 92 transistors and 89.6 µm² of gate area (the sum of W × L). No resistor or capacitor
+The cell has 100 transistors and 94.3 µm² of gate area (the sum of W × L). No resistor or capacitor
 device is used, and every device is sg13_hv_nmos or sg13_hv_pmos.
 
-The cell record ``cells/sdffv_1.yaml`` plans eighteen groups as nine tiles, each with an NMOS row and
-a PMOS row in rings of their own. The tiles are the multiplexer, the delay line, the Sync1 chain,
-the Sync2 chain, PH2, LA, LB, the voter, and PH1 with its clock inverters and the Q buffer. The
+The cell record ``cells/sdffv_1.yaml`` plans 32 groups as 16 tiles, each with an NMOS row and a
+PMOS row in rings of their own (Layout, below). The
 record lists the three storage nets of the copies (``p2m``, ``lam``, ``lbm``). It also lists every
 internal net with its node class (storage copy, storage single, generator, voter, clock,
 multiplexer, delay line). Q is driven from PH1's node ``p1o`` by one inverter, so no internal net
@@ -71,8 +74,19 @@ Timing
 ------
 
 With T0 the rising edge of CLK, PH2 closes at T0, LA at T1 = T0 + T_s2 and LB at T2 = T1 + T_s3.
-Through the line, these latches sample D at T0 − Δ, T1 − Δ and T2 − Δ. Δ is longer than T_s2 + T_s3
-plus LB's own hold, so every sample is taken before the edge and the hold at the pin is negative.
+Through the line, PH2 and LA sample D at T0 − Δ and T1 − Δ. LD closes shortly after T0 and stops
+every later change of D at ``d1``. The line after LD is timed so that LD closes just before the
+value that LB would take reaches it, so LB's sample is the value that LD holds, D at T0 less the
+delay from D to LD. With the bench's 0.1 ns edges on CLK and D every sample is therefore taken
+before the edge, the hold at the pin is negative, and a change of D after the hold never enters the
+line past LD. Slower edges have not been measured on this circuit. Without LD such a change
+was in the line while LA and LB were open, and a strike on a line node could carry it to Md early
+enough for LA and LB to take it (doc/qcrit.rst, Strike-time scan).
+
+The spacing of LA's and LB's samples is then the time from LA's sample to LD's closing, which is
+less than T_s3. LD must also close before LB's sample passes it, at both corners and in both
+senses of D. The sampling bench prints neither figure. Its T_xpulse cases test the spacing, and the
+strike-time scan of doc/qcrit.rst tests the order of LD's closing and LB's sample.
 
 - Setup is stated where PH2 stops catching a new value. Before that point all three latches take D,
   and after it the vote still stores D through LA and LB, with Q late. The sampling bench checks
@@ -252,12 +266,14 @@ stages with longer channels, which must then be checked again against its critic
 Layout
 ------
 
-The cell is drawn as a row of 15 tiles joined on Metal3 (doc/router.rst, "Tiles"). The delay line,
+The cell is drawn as a row of 16 tiles joined on Metal3 (doc/router.rst, "Tiles"). The delay line,
 the voter and PH1 are split over several tiles, each part in its own rings, because they did not
 route in one piece: the whole line routed in 86 s on 78 sites, and the voter and PH1 rows ran out of
-z3's resource count. The clock inverters have a tile of their own. The figures below are from
-``python -m wardedrows build sdffv_1`` at c3a5ce1 (``build/reports/sdffv_1.json``), with routing
-effort per tile from the first routing of each tile.
+z3's resource count. The clock inverters and LD have tiles of their own, and LD's tile ``ld`` sits
+between ``line_a`` and ``line_b``. The figures below are from ``python -m wardedrows build sdffv_1``
+at c3a5ce1 (``build/reports/sdffv_1.json``), before LD, with routing effort per tile from the
+first routing of each tile. With LD the build at 863df5f gives ``ld`` 12 sites and ``line_b`` 38,
+and the other tiles keep their widths.
 
 .. list-table::
    :header-rows: 1
@@ -363,14 +379,14 @@ The tiles are listed in their order from left to right. Every tile routed on its
 its least width. The most joins over one boundary is 6 (between voter_b and voter_c), and 18 nets are
 joins.
 
-The cell is 293 sites (140.64 µm, 1063.2 µm²). Its width floor, every NMOS finger in one unbroken
-row inside one ring (``python -m wardedrows.area sdffv_1``), is 218 sites (791.1 µm²), so the
-layout is 75 sites over the floor. Our target of 440 µm² (121 sites) is 0.55 times the floor and
-0.41 times the layout. The floor is higher than the review's 200 sites because only five NMOS nets
+At 863df5f the cell is 307 sites (147.36 µm, 1114.0 µm²). Its width floor, every NMOS finger in one
+unbroken row inside one ring (``python -m wardedrows.area sdffv_1``), is 227 sites (823.7 µm²), so
+the layout is 80 sites over the floor. Our target of 440 µm² (121 sites) is 0.53 times the floor
+and 0.39 times the layout. The floor is higher than the review's 200 sites because only five NMOS nets
 may share a diffusion without a contact; the review counted every share as plain.
 
-The 75 sites over the floor come from the tiles. Each tile is as wide as its longer row, so the
-PMOS rows of the line, the Sync chains and the multiplexer leave room unused, and each of the 15
+The 80 sites over the floor come from the tiles. Each tile is as wide as its longer row, so the
+PMOS rows of the line, the Sync chains and the multiplexer leave room unused, and each of the 16
 tiles pays for its own rings and insets on both sides. The target still needs a change of circuit,
 as the area study above found.
 

@@ -41,11 +41,11 @@ TARGET_PC = {"storage copy": 0.77}
 SINGLE_TARGET_PC = 0.15
 
 # TIME BASE, in ns, on the flip-flop bench's clock
-# The struck runs have their first edge 6 ns earlier than the flip-flop bench's, because nothing
-# before it is judged. D holds its first level from the operating point on, and the earliest strike
-# (the start of the multiplexer's window in the scan on the extracted cell at slow) comes 7.6 ns
-# before the edge.
-T0_NS = 10.0
+# The struck runs have their first edge 4 ns earlier than the flip-flop bench's, because nothing
+# before it is judged. D holds its first level from the operating point on. The earliest strike, the
+# start of the multiplexer's window in the scan on the extracted cell at slow, comes 9.1 ns before
+# the edge, because LD adds its own delay to the line.
+T0_NS = 12.0
 E2_NS = T0_NS + CLOCK_NS
 STOP_NS = E2_NS + EDGE_NS
 EARLIEST_STRIKE_NS = 1.0

@@ -382,7 +382,7 @@ joins.
 At 863df5f the cell is 307 sites (147.36 µm, 1114.0 µm²). Its width floor, every NMOS finger in one
 unbroken row inside one ring (``python -m wardedrows.area sdffv_1``), is 227 sites (823.7 µm²), so
 the layout is 80 sites over the floor. Our target of 440 µm² (121 sites) is 0.53 times the floor
-and 0.39 times the layout. The floor is higher than the review's 200 sites because only five NMOS nets
+and 0.39 times the layout. The floor is higher than the review's 200 sites because only six NMOS nets
 may share a diffusion without a contact; the review counted every share as plain.
 
 The 80 sites over the floor come from the tiles. Each tile is as wide as its longer row, so the
@@ -491,7 +491,52 @@ on Md or inside the line is tested by the critical-charge bench's strikes on the
 Extracted cell
 ~~~~~~~~~~~~~~
 
-Sign-off runs the same bench on the RC-extracted layout. The table sets the schematic run at c5afa15
+Sign-off runs the same bench on the RC-extracted layout. The cell with LD gave the figures below,
+from ``python -m wardedrows.sampling sdffv_1 --netlist build/extracted/sdffv_1.spice --corner
+CORNER --workers 1`` at 863df5f on the extraction of ``make extract``. The stated setup and hold
+in the record are these figures rounded outward to 10 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+   * - T_s2 (ns)
+     - 1.9071
+     - 3.1676
+   * - T_s3 (ns)
+     - 1.6342
+     - 2.7287
+   * - Δ, D rising / falling (ns)
+     - 4.2130 / 4.0934
+     - 6.7619 / 6.6830
+   * - T_xedcu (ns)
+     - 0.5330
+     - 0.8212
+   * - T_s2 + T_s3 + T_xedcu (ns)
+     - 4.0743
+     - 6.7175
+   * - setup, D rising / falling (ns)
+     - 4.3366 / 4.4444
+     - 6.9379 / 7.2269
+   * - hold, D rising / falling (ns)
+     - −1.0537 / −1.2480
+     - −1.6815 / −2.0884
+   * - clock to Q, rising / falling (ns)
+     - 0.4882 / 0.5555
+     - 0.7221 / 0.8375
+   * - energy a cycle, D constant / toggling (pJ)
+     - 3.1106 / 6.0933
+     - 2.5239 / 4.9031
+
+``set_upsets``, ``late_upsets``, ``edge_corruptions``, ``edge_upsets`` and ``glitches`` were 0 and
+``wide_upsets`` 6 at both corners. That run still had the stated values of the cell before LD, so
+it found 4 window cases wrong at each corner (``setup_at`` and ``hold_early`` in both senses). The
+window cases with the new stated values are judged by sign-off in ``make test``. T_s2 − T_s3 is 0.27 ns at typical and 0.44 ns at slow. LD moved T_s2 and T_s3 through the
+layout more than through its devices, because the ``ck`` and ``ckn`` wires now reach the third tile.
+
+The rest of this section is of the cell before LD. The table sets the schematic run at c5afa15
 (``make sampling``) beside ``make signoff`` at c3a5ce1 on the extracted cell, whose netlist was then
 simulated whole (the benches join short wire pieces since 5156a8a, doc/qcrit.rst, Extracted
 netlist).
@@ -558,7 +603,7 @@ both corners). D's two senses have holds 0.10 ns (typical) and 0.22 ns (slow) ap
 and falling differ, while a window case sits only 30 % of the hold, 0.05 to 0.07 ns, from the
 stated value, so no single hold can pass both senses. The record therefore states setup and hold
 for D rising and for D falling apart, as a Liberty rise and fall constraint does, each the bench's
-figure rounded outward to 10 ps:
+figure rounded outward to 10 ps. Before LD these were:
 
 .. list-table::
    :header-rows: 1

@@ -103,16 +103,16 @@ def test_the_longer_half_sets_the_floor(template, name, half, sites):
 # SDFFV_1
 
 def test_sdffv_1_floor(template):
-    # The NMOS row holds 2 * 340 + 75100 + 5 * 250 + 68 * 380 + 2 * 780 = 104430 nm. Only
-    # five NMOS nets may go without contact; with every share plain the row would be 95.59 um.
+    # The NMOS row holds 2 * 340 + 77800 + 6 * 250 + 71 * 380 + 2 * 780 = 108520 nm. Only
+    # six NMOS nets may go without contact.
     floor = cell_floor("sdffv_1", template=template)
-    assert floor.fingers == {"nmos": 74, "pmos": 69}
-    assert floor.gate_um == {"nmos": pytest.approx(75.1), "pmos": pytest.approx(34.6)}
-    assert floor.plain == {"nmos": 5, "pmos": 5}
-    assert floor.lengths_um == {"nmos": pytest.approx(104.43), "pmos": pytest.approx(62.73)}
+    assert floor.fingers == {"nmos": 78, "pmos": 73}
+    assert floor.gate_um == {"nmos": pytest.approx(77.8), "pmos": pytest.approx(36.35)}
+    assert floor.plain == {"nmos": 6, "pmos": 6}
+    assert floor.lengths_um == {"nmos": pytest.approx(108.52), "pmos": pytest.approx(65.87)}
     assert floor.half == "nmos"
-    assert floor.sites == 218
-    assert floor.area_um2 == pytest.approx(791.0784)
+    assert floor.sites == 227
+    assert floor.area_um2 == pytest.approx(823.7376)
 
 
 # BUILT CELLS
@@ -185,8 +185,8 @@ def test_command_line_sdffv_1_target(tmp_path, capsys):
     # 440 / (0.48 * 7.56) = 121.25, so the target holds 121 sites
     assert main(["sdffv_1", "--reports", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert ("sdffv_1: area target 440 um2 (121 sites) against the floor of 791.08 um2 (218 sites), "
-            "1.80 times the target") in out
+    assert ("sdffv_1: area target 440 um2 (121 sites) against the floor of 823.74 um2 (227 sites), "
+            "1.87 times the target") in out
 
     assert main(["inv_1", "--reports", str(tmp_path)]) == 0
     assert "target" not in capsys.readouterr().out

@@ -204,7 +204,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - The class strike times are chosen once at typical and used at slow as well. A line-only deck placed a strike so that its pulse at Md covers LA's and LB's closing times (width T_s3, 1.14 ns at typical and 1.88 ns at slow) and found the line's weakest node (d3, state 1) at about 0.156 pC at typical and 0.146 pC at slow, where the bench's share 0.5 reports 0.225 pC and above 2.0 pC.
      - Strike times are found at each corner. For the line and multiplexer classes the strike is first placed from the mechanism, so that its pulse reaches Md just before LA closes, using the delay from the node to Md that the run without a strike gives at that corner, and the search refines around it. A node that then misses 0.15 pC is a listed miss, and the line is sized again. The study must finish at slow.
      - ``qcrit`` on the extracted cell at both corners with strike times for each corner, and the study at both corners.
-     - Open. ``cells/sdffv_1.yaml`` keeps one share for each class, from the sweep at typical (doc/qcrit.rst, Strike times), and the bench places no strike from the mechanism. ``make qcrit-scan`` strikes every multiplexer and line node at 0.15 pC every 50 ps of its window on the extracted cell (doc/qcrit.rst, Strike-time scan). At slow six line nodes upset Q, d3 at 1 down to 0.1334 pC, which is the review's case, and the case is listed as ``miss:qcrit_scan_line_slow``. At typical none upsets. The slow study stops before the end (``miss:qcrit_study_slow``). On the extracted cell the line's nodes meet 0.15 pC at both corners at the typical shares, which proves nothing of the review's case.
+     - Open. ``cells/sdffv_1.yaml`` keeps one share for each class, from the sweep at typical (doc/qcrit.rst, Strike times), and the bench places no strike from the mechanism. ``make qcrit-scan`` strikes every multiplexer and line node at 0.15 pC every 50 ps of its window on the extracted cell (doc/qcrit.rst, Strike-time scan). Without LD it found six line nodes at slow that upset Q, d3 at 1 down to 0.1334 pC, which is the review's case (row 38). With LD no line or LD node upsets Q at slow, and the multiplexer class and the typical case at 50 ps have not run again (``miss:qcrit_scan_line_slow``, ``miss:qcrit_scan_line_typ``). The slow study stops before the end (``miss:qcrit_study_slow``). On the extracted cell the line's nodes meet 0.15 pC at both corners at the typical shares, which proves nothing of the review's case.
    * - 29
      - medium
      - A kept placement ignored the tile's ports. sdlat_1 with an internal net of one tile added to its port line rebuilt from a kept ``build/`` failed (the old placement shared the net without a contact), where a fresh build passed.

@@ -1116,41 +1116,16 @@ A scan takes four runs without a strike, one run for each time of each node and 
 eight runs for each time that upsets. The windows on the extracted cell are 7.9 ns long at slow
 (160 times) and 5.5 ns at typical (112 times).
 
-``make qcrit-scan`` at ef711d5, with four workers on four cores, ran ``line_slow`` in 4,660 runs
-(62 minutes) and ``line_typ`` in 2,916 runs (44 minutes). At typical no node upsets Q at 0.15 pC at
-any time. At slow no multiplexer node upsets, and six line nodes upset Q at 0.15 pC, each struck
-toward the value that the next cycle's D brings to it. Each early edge then runs on down the line,
-so the next cycle's value reaches Md before LA and LB close. This case is the pending row
-``miss:qcrit_scan_line_slow``.
+Without the line latch LD, ``line_slow`` found six line nodes that upset Q at 0.15 pC, down to
+0.1283 pC on d3 and d4 (``make qcrit-scan`` at ef711d5). Each was struck toward the value that the
+next cycle's D brought to it, and the early edge ran on down the line to Md before LA and LB
+closed. LD now holds that value at ``d1`` while CLK is high (doc/sdffv_1.rst, Timing).
 
-.. list-table:: ``line_slow``, the nodes that upset Q (times in ns after T0)
-   :header-rows: 1
-
-   * - node, state
-     - window
-     - upsetting times
-     - least critical charge (pC), at
-   * - d1, 1
-     - −6.563 to 1.346
-     - −1.363 to −0.863
-     - 0.1387, −1.113
-   * - d2, 0
-     - −5.580 to 2.327
-     - −0.480 to 0.270
-     - 0.1387, −0.380
-   * - d2, 1
-     - −5.454 to 2.454
-     - −0.104 to −0.004
-     - 0.1442, −0.104
-   * - d3, 0
-     - −4.425 to 3.482
-     - 0.675 to 1.375
-     - 0.1283, 0.875
-   * - d3, 1
-     - −4.323 to 3.585
-     - 0.927 to 1.377
-     - 0.1334, 1.077
-   * - d4, 0
-     - −3.310 to 4.598
-     - 2.090 to 2.390
-     - 0.1283, 2.290
+On the cell with LD we ran ``python -m wardedrows.qcrit sdffv_1 --scan --classes "delay line"
+--netlist build/extracted/sdffv_1.spice --corner CORNER`` at 0fc91db, with ``--step 0.05`` and six
+workers at slow and ``--step 0.1`` and one worker at typical. The delay-line class holds the line's
+seven nodes and LD's four. At slow each of the 22 nodes and states was struck at 159 times, 3,502
+runs in all, and none upset Q at 0.15 pC. The windows there run from 8.8 ns before T0 (LD's
+keeper nodes) to 5.9 ns after it (md). The typical run and the multiplexer class of both cases are
+listed below, and the two cases of ``make qcrit-scan`` have not been run whole on the cell with LD,
+so their pending rows stay.

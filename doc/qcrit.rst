@@ -1126,6 +1126,6 @@ On the cell with LD we ran ``python -m wardedrows.qcrit sdffv_1 --scan --classes
 workers at slow and ``--step 0.1`` and one worker at typical. The delay-line class holds the line's
 seven nodes and LD's four. At slow each of the 22 nodes and states was struck at 159 times, 3,502
 runs in all, and none upset Q at 0.15 pC. The windows there run from 8.8 ns before T0 (LD's
-keeper nodes) to 5.9 ns after it (md). The typical run and the multiplexer class of both cases are
-listed below, and the two cases of ``make qcrit-scan`` have not been run whole on the cell with LD,
-so their pending rows stay.
+keeper nodes) to 5.9 ns after it (md). At typical, 1,258 runs every 100 ps found no upset either.
+The multiplexer class was not run again, so the two cases of ``make qcrit-scan`` have not run whole
+on the cell with LD and their pending rows stay.

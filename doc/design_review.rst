@@ -119,7 +119,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Hold stated at the loss of Q (about −1.2 ns) lets STA pass data that changes after LB has sampled. LB then takes the next bit, and the vote has no redundancy left for the rest of the cycle.
      - Liberty hold is stated where LB first takes the changed data. If sign-off accepts only the loss-of-Q hold, the difference is applied as hold uncertainty in the block's STA and in the datasheet's timing rules. The sampling bench changes D at several times before the edge, not only at 0 ns.
      - ``sampling`` with D changed before the edge, ``arcs`` on hold, and the block's own STA.
-     - On the schematic. The sampling bench finds the hold at LB, and ``cells/sdffv_1.yaml`` states it rounded outward to 50 ps (doc/sdffv_1.rst, Sampling figures). At both corners LB keeps its value at the stated hold and takes the change 30 % earlier. The edge case changes D at the edge itself and no sample takes it. On the extracted cell the record states the hold for D rising and for D falling apart, from its own run, and ``window_edges`` is met at both corners (doc/sdffv_1.rst, Extracted cell). ``arcs`` and the block's STA wait for the Liberty (``wardedrows:arcs:sdffv_1/*``).
+     - On the schematic. The sampling bench finds the hold at LB, and ``cells/sdffv_1.yaml`` states it rounded outward to 50 ps (doc/sdffv_1.rst, Sampling figures). At both corners LB keeps its value at the stated hold and takes the change 30 % earlier. The edge case changes D at the edge itself and no sample takes it. On the extracted cell the record states the hold for D rising and for D falling apart, from its own run, and ``window_edges`` is met at both corners with 0.1 ns input ramps (doc/sdffv_1.rst, Extracted cell). With CLK and D each from one inv_1, a probe outside the project's benches found LB taking D that changes at the stated hold at typical in both senses and at slow for D falling (``miss:sampling_hold_inv1_clock``). ``arcs`` and the block's STA wait for the Liberty (``wardedrows:arcs:sdffv_1/*``).
    * - 15
      - high
      - Tiles could not be joined. Metal2 ran only vertically and a tile's horizontal Metal1 is blocked by strip bars, straps and gate pads, so nets between tiles need the middle band. In each of the 40,320 orders of sdffv_1's eight tiles, some tile has three nets passing over it (CLK, Md and PH2's output over LA in the best order). A tile routed first with no track held back blocks the band, and a wider cell gains columns but no tracks.
@@ -149,7 +149,7 @@ Every open row names the ``signoff/pending`` rows that carry it.
      - Setup stated at PH2 (about 8.3 ns at slow) is not disturbed when D arrives 30 % short of it, because LA and LB still take D and Q is only late. ``arcs`` would therefore judge the setup pessimistic, and the LB hold of row 14 as well.
      - Setup and hold carry ``differs`` with this reason, and the ``sampling`` bench checks both. PH2 must take D at the stated setup and miss it 30 % later, and LB must keep its value when D changes at the stated hold and take it 30 % earlier. The locked ``window_edges`` row holds this at 0 cases.
      - ``sampling`` setup and hold cases at both corners.
-     - On the schematic. ``window_edges`` is met at both corners with the setup and hold of ``cells/sdffv_1.yaml`` (doc/sdffv_1.rst, Sampling figures). On the extracted cell the schematic's values gave 4 wrong cases at each corner. Setup and hold are now stated for each sense of D from the extracted run, and the row is met at both corners (doc/sdffv_1.rst, Extracted cell).
+     - On the schematic. ``window_edges`` is met at both corners with the setup and hold of ``cells/sdffv_1.yaml`` (doc/sdffv_1.rst, Sampling figures). On the extracted cell the schematic's values gave 4 wrong cases at each corner. Setup and hold are now stated for each sense of D from the extracted run, and the row is met at both corners with 0.1 ns input ramps (doc/sdffv_1.rst, Extracted cell). With CLK and D each from one inv_1, LB takes D that changes at the stated hold, which is the ``hold_at`` case, at typical in both senses and at slow for D falling (``miss:sampling_hold_inv1_clock``, row 14).
    * - 20
      - high
      - A first trial of a plain grid router in z3 routed cells of six to eight devices in 0.07 to 90 s. The mirror majority gate was unsat at up to two sites over its least width, and a transmission-gate latch was still undecided after 600 s.

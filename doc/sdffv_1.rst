@@ -79,9 +79,14 @@ every later change of D at ``d1``. The line after LD is timed so that LD closes 
 value that LB would take reaches it, so LB's sample is the value that LD holds, D at T0 less the
 delay from D to LD. With the bench's 0.1 ns edges on CLK and D every sample is therefore taken
 before the edge, the hold at the pin is negative, and a change of D after the hold never enters the
-line past LD. Slower edges have not been measured on this circuit. Without LD such a change
-was in the line while LA and LB were open, and a strike on a line node could carry it to Md early
-enough for LA and LB to take it (doc/qcrit.rst, Strike-time scan).
+line past LD. Without LD such a change was in the line while LA and LB were open, and a strike on a
+line node could carry it to Md early enough for LA and LB to take it (doc/qcrit.rst, Strike-time
+scan). The hold is set by LD's closing against D's arrival at LD, and both move with the shape of
+the input edges, so the stated hold is for the bench's edges only. A probe outside the project's
+benches, on the extraction at be4c5c5, drove CLK and D each from one extracted inv_1. LB then took D
+that changes at the stated hold at typical in both senses and at slow for D falling, although the
+hold at the pin stayed negative (``miss:sampling_hold_inv1_clock``). With 2.56 ns ramps (20 to 80 %)
+on both inputs the same probe found LB keeping its value at the stated hold at both corners.
 
 The spacing of LA's and LB's samples is then the time from LA's sample to LD's closing, which is
 less than T_s3. LD must also close before LB's sample passes it, at both corners and in both
@@ -493,8 +498,9 @@ Extracted cell
 
 Sign-off runs the same bench on the RC-extracted layout. The cell with LD gave the figures below,
 from ``python -m wardedrows.sampling sdffv_1 --netlist build/extracted/sdffv_1.spice --corner
-CORNER --workers 1`` at 863df5f on the extraction of ``make extract``. The stated setup and hold
-in the record are these figures rounded outward to 10 ps.
+CORNER --workers 1`` at 863df5f on the extraction of ``make extract``. The bench drives CLK and D
+with 0.1 ns ramps, and the stated setup and hold in the record are these figures rounded outward to
+10 ps, so they too are for 0.1 ns ramps on CLK and D (Timing, above).
 
 .. list-table::
    :header-rows: 1
